@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# function.tcl   whole amplifier from power-up with a 4 GHz tone
+# ------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim.tcl]
+source [file join $root scripts rf.tcl]
+
+# ------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------
+
+set ramp        1e-6
+set tone_start  3e-6
+set tone_length 60e-9
+set window      20e-9
+set stop        [expr {$tone_start + $tone_length}]
+set frequency   4e9
+
+# -30 dBm available from 50 ohm: 20 mV open circuit, 10 mV into a match
+set source_amplitude 0.02
+set available        [expr {$source_amplitude / 2.0}]
+
+set devices {}
+foreach cell {xt1a xt1b xt2a xt2b} {
+    foreach device {xm1 xm2} {
+        lappend devices $cell.$device
+    }
+}
+
+bench::main {
+    lassign [trim::search] code table
+
+    # ------------------------------------------------------------------
+    # Transient from the supply ramp
+    # ------------------------------------------------------------------
+
+    set saved {v(rf_out) v(xdut.mid2)}
+    foreach device $devices {
+        foreach parameter {vds vdss} {
+            lappend saved "@n.xdut.$device.nsg13_lv_nmos\[$parameter\]"
+        }
+    }
+
+    # The step is left to the error control, which follows the tone;
+    # a fixed 10 ps step over the whole start-up costs minutes.
+    # Only the last cycles are stored, from a little before the window.
+    set body [join [list [bench::sources $code -ramp $ramp -edge $ramp] \
+        "vtone tone 0 dc 0 sin(0 $source_amplitude $frequency $tone_start)" \
+        "rsource tone rf_in 50" \
+        "rload rf_out 0 50" \
+        ".control" \
+        "save $saved" \
+        "tran 2n $stop [expr {$stop - $window - 2e-9}] 2n" \
+        "set filetype=ascii" \
+        "write function.raw" \
+        "rusage all" \
+        ".endc"] \n]
+    ngspice::run function [ngspice::deck "function at code $code" $body]
+    set columns [ngspice::read_raw [file join $env(SIGNOFF_DIR) function.raw]]
+    set times [dict get $columns time]
+    set start [expr {$stop - $window}]
+
+    # ------------------------------------------------------------------
+    # Figures
+    # ------------------------------------------------------------------
+
+    if {![dict exists $columns v(rf_out)] || ![dict exists $columns v(xdut.mid2)]} {
+        error "function.raw lacks v(rf_out) or v(xdut.mid2)"
+    }
+    set amplitude [rf::tone_amplitude $times [dict get $columns v(rf_out)] $frequency $start $stop]
+
+    set least ""
+    foreach device $devices {
+        set names {}
+        foreach parameter {vds vdss} {
+            set name "v(@n.xdut.$device.nsg13_lv_nmos\[$parameter\])"
+            if {![dict exists $columns $name]} {
+                error "function.raw lacks $name"
+            }
+            lappend names $name
+        }
+        set margins {}
+        foreach vds [dict get $columns [lindex $names 0]] vdss [dict get $columns [lindex $names 1]] {
+            lappend margins [expr {1e3 * ($vds - $vdss)}]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        bench::say [format "function: %s Vds - Vdsat %.0f mV" $device $margin]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+
+    bench::figure gain_db      [rf::db20 [expr {$amplitude / $available}]]
+    bench::figure headroom_mv  $least %.1f
+    bench::figure interstage_v [rf::average $times [dict get $columns v(xdut.mid2)] $start $stop]
+    bench::figure trim_code    $code %d
+}

@@ -1,0 +1,164 @@
+==============
+TMA2X2 benches
+==============
+
+1. Testbench
+============
+
+Every bench instantiates the top level as ``xdut`` between a 50 ohm source and a
+50 ohm load. The supply reaches ``vdd`` from the bench source ``{vdd}`` through
+1 nH and 0.2 ohm. The ``en`` and ``trim[3:0]`` pins are driven through 100 ohm by
+PWL sources with 1 ns edges. Each of these sources also carries its final level
+as its DC value, so an operating point, ``.sp`` or ``.noise`` sees the applied
+code, while a transient sees the supply ramp and the edges. The cells are biased
+by ``bias_gen`` alone.
+
+The gain, match, stability and noise benches first run the trim procedure
+(``scripts/trim.tcl``). It works at the corner's process with ``trim_vdd`` and
+``trim_temp``, always on the circuit without mismatch, so each mismatch sample
+holds the code of the typical circuit. One ngspice run steps all 16 codes by
+altering the trim sources and takes a one-point ``.sp`` at 4 GHz for each. The
+code whose S21 lies nearest 12 dB is held for the measurement at the corner. The
+search fails when ngspice fails or reports an error, and when any code lacks a
+valid gain. A gain that does not rise with the code is reported on stderr.
+
+2. Benches
+==========
+
+The benches below are listed in ``signoff/tma.toml``. Command benches are Tcl
+scripts that write their own decks, and plain decks are run by signoff directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Form
+     - Run
+     - Figures
+   * - function
+     - command
+     - trim, then a transient from a 1 us supply ramp with en and the code
+       applied at its end, and a 4 GHz tone of -30 dBm available from 3 us to
+       3.06 us, measured over its last 20 ns
+     - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``trim_code``
+   * - sparam
+     - command
+     - trim, then ``.sp`` from 0.1 to 20 GHz in 50 MHz steps
+     - ``gain_4g_db``, ``ripple_db``, ``s11_max_db``, ``s22_max_db``,
+       ``s22_peak_ghz``, ``k_min``, ``delta_max``, ``trim_code``,
+       ``gain_05g_db``, ``gain_8g_db``
+   * - noise
+     - command
+     - trim, then ``.noise`` from 0.5 to 8 GHz at 151 evenly spaced points
+     - ``nf_avg_db``, ``trim_code``, ``share_GROUP_1g_pct`` and the same at
+       4 and 8 GHz
+   * - power
+     - deck
+     - code 8, transient of 4 us, supply power averaged from 3.5 to 4 us
+     - ``supply_mw``
+   * - startup
+     - deck
+     - code 8, supply ramp of 1 us with en high, en low from 8 to 10 us, run
+       to 17 us
+     - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``
+
+The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
+and ``vdss``) of XM1 and XM2 in ``xt1a``, ``xt1b``, ``xt2a`` and ``xt2b``, saved
+during the measured cycles. Its transient step is left to the error control,
+because a fixed 10 ps step over the whole start-up takes about 310,000 points
+and 6 minutes. ``gain_db`` is the 4 GHz component of ``rf_out`` against the
+10 mV available input amplitude, and ``interstage_v`` is the mean of
+``xdut.mid2`` over the measured cycles.
+
+The noise bench holds the source resistor at 290 K (instance temperature
+16.85 C). The load and the bench resistors are made noiseless with ngspice's
+``noisy=0``, so the noise factor is the output noise over the part due to the
+source. The noise sources are grouped as follows, and the groups must add up to
+the whole output noise within 1 percent, or the bench fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Contents
+   * - source
+     - the 50 ohm source resistor
+   * - rg, ri
+     - the input and interstage terminations (rsil and rppd in series)
+   * - t1a, t1b, t2a, t2b
+     - each gain cell
+   * - coils
+     - every coil and choke model
+   * - bias
+     - ``bias_gen``
+   * - shunts
+     - the other rppd in the lines (drain shunts, interstage damping)
+   * - other
+     - everything else, such as the tier-2 gate resistors
+
+The startup bench computes the conducting operating point in the same deck, with
+``.nodeset`` on ``xdut.xbias.nbias`` (0.7 V) and ``xdut.xbias.pbias``
+(``vdd`` - 0.65 V). A settle time is the time from the ramp end, or from the
+enable edge, until the supply current stays within 2 percent of its final value
+(the mean over the last 0.5 us before the next edge or the end). Both settle
+times are printed only when each final current lies within 5 percent of the
+operating point. Otherwise the deck says why and the start-up rows fail.
+``idle_ua`` is the mean supply current from 9.5 to 10 us, with en low.
+
+3. CPU time
+===========
+
+The table gives the CPU time (user plus system) of one
+``signoff sim signoff/tma.toml BENCH --corner CORNER --samples 0`` on the
+schematic cells, which includes about 1 s of signoff's own work, and the
+accepted time points of the bench's transient (ngspice ``rusage``). The sparam
+and noise benches run no transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt CPU (s)
+     - tt points
+     - ss_cold CPU (s)
+     - ss_cold points
+     - ff_hot CPU (s)
+     - ff_hot points
+   * - function
+     - 19.8
+     - 9914
+     - 19.7
+     - 9986
+     - 19.3
+     - 9889
+   * - sparam
+     - 2.7
+     - 0
+     - 2.7
+     - 0
+     - 3.0
+     - 0
+   * - noise
+     - 4.5
+     - 0
+     - 4.4
+     - 0
+     - 4.2
+     - 0
+   * - power
+     - 4.7
+     - 2252
+     - 5.3
+     - 2228
+     - 4.5
+     - 2269
+   * - startup
+     - 8.5
+     - 4091
+     - 6.4
+     - 4072
+     - 7.1
+     - 4030
+
+The trim search in each command bench takes 0.5 to 0.9 s of this. The runs chose
+trim code 7 at tt, 14 at ss_cold and 3 at ff_hot.

@@ -1,0 +1,368 @@
+# ------------------------------------------------------------------
+# ngspice.tcl   running ngspice and reading its results
+# ------------------------------------------------------------------
+
+namespace eval ngspice {}
+namespace eval bench {}
+
+# ------------------------------------------------------------------
+# Header and deck
+# ------------------------------------------------------------------
+
+proc ngspice::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set, so this bench must run under signoff"
+    }
+    return $::env($name)
+}
+
+# Drops the _mismatch sections and optionally replaces .temp and .param vdd
+proc ngspice::rewrite_header {text plain temp vdd} {
+    set lines {}
+    set seen_temp 0
+    set seen_vdd 0
+    foreach line [split $text \n] {
+        if {$plain && [regexp -nocase {^(\s*\.lib\s+\S+\s+\S+)_mismatch\s*$} $line -> kept]} {
+            set line $kept
+        }
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            incr seen_temp
+            if {$temp ne ""} {
+                set line ".temp $temp"
+            }
+        }
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            incr seen_vdd
+            if {$vdd ne ""} {
+                set line ".param vdd=$vdd"
+            }
+        }
+        lappend lines $line
+    }
+    if {$temp ne "" && $seen_temp != 1} {
+        error "header holds $seen_temp .temp lines, expected one"
+    }
+    if {$vdd ne "" && $seen_vdd != 1} {
+        error "header holds $seen_vdd .param vdd lines, expected one"
+    }
+    return [join $lines \n]
+}
+
+proc ngspice::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ngspice::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Header, cells and top in front of the bench's own lines
+proc ngspice::deck {title body args} {
+    set options [dict merge {-plain 0 -temp "" -vdd ""} $args]
+    set header [rewrite_header [read_file [environment SIGNOFF_HEADER]] \
+        [dict get $options -plain] [dict get $options -temp] [dict get $options -vdd]]
+    set cells [environment SIGNOFF_NETLIST]
+    if {![file readable $cells]} {
+        error "cannot read the cell netlist $cells"
+    }
+    set top [file normalize spice/tma2x2.spice]
+    if {![file readable $top]} {
+        error "cannot read $top"
+    }
+    return [join [list "* $title" $header ".include $cells" ".include $top" \
+        $body ".end" ""] \n]
+}
+
+# ------------------------------------------------------------------
+# Run and log
+# ------------------------------------------------------------------
+
+# Lines that void a run even when ngspice exits 0
+proc ngspice::errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {(^|\s)error\M|timestep too small|simulation\(s\) aborted|no such vector|no such variable|fatal|can't evaluate|iteration limit} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc ngspice::run {name text} {
+    set folder [environment SIGNOFF_DIR]
+    environment SPICE_USERINIT_DIR
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    write_file $deck $text
+    set status [catch {
+        exec -ignorestderr sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} \
+            sh $folder $deck $log
+    } message]
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck"
+    }
+    set output [read_file $log]
+    if {$status} {
+        error "ngspice failed on $deck, see $log"
+    }
+    set found [errors $output]
+    if {[llength $found]} {
+        error "ngspice reported an error in $log: [lindex $found 0]"
+    }
+    return $output
+}
+
+# Fields of every log line that starts with the tag
+proc ngspice::tagged {text tag} {
+    set rows {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $tag} {
+            lappend rows [lrange $fields 1 end]
+        }
+    }
+    return $rows
+}
+
+proc ngspice::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# ------------------------------------------------------------------
+# ASCII raw files
+# ------------------------------------------------------------------
+
+# Returns a dict of name -> list of values, complex values as {re im}.
+# Only the first vector of a repeated name is kept.
+proc ngspice::read_raw {path} {
+    set lines [split [read_file $path] \n]
+    set count -1
+    set points -1
+    set complex 0
+    set index 0
+    foreach line $lines {
+        incr index
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags]} {
+            set complex [expr {[lsearch $flags complex] >= 0}]
+        } elseif {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} {
+        } elseif {[regexp {^No\. Points:\s*(\d+)} $line -> points]} {
+        } elseif {$line eq "Variables:"} {
+            break
+        }
+    }
+    if {$count < 1 || $points < 1} {
+        error "$path has no variable or point count"
+    }
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+        incr index
+        if {[llength $fields] < 2 || [lindex $fields 0] ne $i} {
+            error "$path: garbled variable line [expr {$index}]"
+        }
+        lappend names [lindex $fields 1]
+    }
+    if {[string trim [lindex $lines $index]] ne "Values:"} {
+        error "$path: no Values: line after the variables"
+    }
+    incr index
+    set values {}
+    foreach line [lrange $lines $index end] {
+        lappend values {*}[regexp -all -inline {\S+} $line]
+    }
+    if {[llength $values] != $points * ($count + 1)} {
+        error "$path holds [llength $values] fields, expected [expr {$points * ($count + 1)}]"
+    }
+    set columns [dict create]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            dict set columns $name {}
+        }
+    }
+    set position 0
+    for {set p 0} {$p < $points} {incr p} {
+        if {[lindex $values $position] ne $p} {
+            error "$path: point $p out of order"
+        }
+        incr position
+        set kept [dict create]
+        foreach name $names {
+            set field [lindex $values $position]
+            incr position
+            if {[dict exists $kept $name]} {
+                continue
+            }
+            dict set kept $name 1
+            if {$complex} {
+                set parts [split $field ,]
+                if {[llength $parts] != 2} {
+                    error "$path: '$field' of $name is not complex"
+                }
+                set value [list [number [lindex $parts 0] "$name at point $p"] \
+                    [number [lindex $parts 1] "$name at point $p"]]
+                if {$name eq [lindex $names 0]} {
+                    set value [lindex $value 0]
+                }
+            } else {
+                set value [number $field "$name at point $p"]
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# ------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------
+
+# Supply through 1 nH and 0.2 ohm, en and trim through 100 ohm with 1 ns
+# edges. Every source carries its DC level, so .op, .sp and .noise see the
+# code while a transient sees the ramp and the edges. -noiseless keeps the
+# bench resistors out of a .noise run.
+proc bench::sources {code args} {
+    set options [dict merge {-ramp 1e-6 -edge 1e-6 -noiseless 0} $args]
+    set ramp [dict get $options -ramp]
+    set edge [dict get $options -edge]
+    set quiet [expr {[dict get $options -noiseless] ? " noisy=0" : ""}]
+    set top [expr {$edge + 1e-9}]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "trim code '$code' is outside 0 to 15"
+    }
+    set lines [list \
+        "vsupply supply 0 dc {vdd} pwl(0 0 $ramp {vdd})" \
+        "lsupply supply supply_l 1n" \
+        "rsupply supply_l vdd 0.2$quiet" \
+        "venable enable_source 0 dc {vdd} pwl(0 0 $edge 0 $top {vdd})" \
+        "renable enable_source en 100$quiet"]
+    foreach bit {3 2 1 0} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines \
+            "vtrim$bit trim${bit}_source 0 dc $level pwl(0 0 $edge 0 $top $level)" \
+            "rtrim$bit trim${bit}_source trim$bit 100$quiet"
+    }
+    lappend lines "xdut rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 tma2x2"
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+proc bench::figure {name value {format %.4g}} {
+    ngspice::number $value $name
+    puts "$name = [format $format $value]"
+}
+
+# Messages on stderr never take the figure form, so '=' is replaced
+proc bench::say {message} {
+    puts stderr [string map {= :} $message]
+}
+
+proc bench::main {script} {
+    if {[catch {uplevel #0 $script} message]} {
+        say "[file tail $::argv0]: $message"
+        exit 1
+    }
+}
+
+# ------------------------------------------------------------------
+# Netlist hierarchy
+# ------------------------------------------------------------------
+
+# Text of a netlist with its .include files, paths relative to the
+# project root or to the including file
+proc ngspice::expand {path {depth 0}} {
+    if {$depth > 8} {
+        error "includes nested too deep at $path"
+    }
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            set found ""
+            foreach candidate [list $name [file join [file dirname $path] $name]] {
+                if {[file readable $candidate]} {
+                    set found $candidate
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "$path includes $name, which cannot be read"
+            }
+            lappend lines [expand $found [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# Dict of subcircuit -> instance -> subcircuit it calls, for x lines
+proc ngspice::subckts {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $joined]} {
+            lset joined end "[lindex $joined end] $rest"
+        } else {
+            lappend joined $line
+        }
+    }
+    set result [dict create]
+    set current ""
+    foreach line $joined {
+        set line [string tolower [string trim $line]]
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set current $name
+            dict set result $current [dict create]
+        } elseif {[regexp {^\.ends} $line]} {
+            set current ""
+        } elseif {$current ne "" && [regexp {^x\S*} $line]} {
+            set fields [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+            set model ""
+            foreach field [lrange $fields 1 end] {
+                if {[string first = $field] < 0} {
+                    set model $field
+                } else {
+                    break
+                }
+            }
+            if {$model eq ""} {
+                error "no subcircuit name on '$line'"
+            }
+            dict set result $current [lindex $fields 0] $model
+        }
+    }
+    return $result
+}
+
+# Chain of {instance subcircuit} pairs from the top subcircuit down to
+# the device that owns a .noise source name such as n.xdut.xt1a.xm1.nsg13_lv_nmos
+proc ngspice::owners {hierarchy top path} {
+    set chain {}
+    set current $top
+    foreach instance $path {
+        if {![dict exists $hierarchy $current $instance]} {
+            break
+        }
+        set model [dict get $hierarchy $current $instance]
+        lappend chain [list $instance $model]
+        if {![dict exists $hierarchy $model]} {
+            break
+        }
+        set current $model
+    }
+    return $chain
+}

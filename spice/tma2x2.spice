@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------
+* tma2x2.spice   TMA2X2 top level
+* ------------------------------------------------------------------
+* The gain cells and bias_gen come from their own netlists, which the
+* deck that uses this file must provide.
+
+.include spice/passives.spice
+.include spice/line_in.spice
+.include spice/line_mid.spice
+.include spice/line_out.spice
+
+.subckt tma2x2 rf_in rf_out en trim[3] trim[2] trim[1] trim[0] vdd vss
+
+* ------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------
+xbias  vdd vss en trim[3] trim[2] trim[1] trim[0] vb1 vb2 vcas bias_gen
+
+* ------------------------------------------------------------------
+* Input line and tier 1
+* ------------------------------------------------------------------
+xcin   rf_in  input  cap_cmim  w=57.7e-6  l=57.7e-6  m=4
+xin    input  g1a  g1b  vb1  vss  line_in
+xt1a   mid1   g1a  vcas  vss  gain_cell_t1
+xt1b   mid2   g1b  vcas  vss  gain_cell_t1
+
+* ------------------------------------------------------------------
+* Interstage line and tier 2
+* ------------------------------------------------------------------
+xmid   mid1   mid2  feed  g2a  g2b  vb2  vdd  vss  line_mid
+xfeed  feed   vdd   choke  l=80n
+xt2a   out1   g2a  vcas  vss  gain_cell_t2
+xt2b   out2   g2b  vcas  vss  gain_cell_t2
+
+* ------------------------------------------------------------------
+* Output line
+* ------------------------------------------------------------------
+xout   out1   out2  output  vdd  vss  line_out
+xload  output vdd   choke  l=40n
+xcout  output rf_out  cap_cmim  w=57.7e-6  l=57.7e-6  m=4
+
+* ------------------------------------------------------------------
+* Decoupling
+* ------------------------------------------------------------------
+xdvb1  vb1    vss   cap_cmim  w=70e-6  l=70e-6  m=6
+xdvdd  vdd    vss   cap_cmim  w=70e-6  l=70e-6  m=6
+
+* The cells hold only a few pF on vcas, which is 80 ohm at 0.5 GHz and
+* lifts the cascode gates off ground at the low end of the band.
+xdvcas vcas   vss   cap_cmim  w=70e-6  l=70e-6  m=6
+
+.ends tma2x2
