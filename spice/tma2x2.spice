@@ -45,6 +45,12 @@ xcout  output rf_out  cap_cmim  w=57.7e-6  l=57.7e-6  m=4
 xdvb1  vb1    vss   cap_cmim  w=70e-6  l=70e-6  m=6
 xdvdd  vdd    vss   cap_cmim  w=70e-6  l=70e-6  m=6
 
+* The package and board feed, about 1 nH, rings with the direct
+* decoupling near 0.8 GHz, inside the band. A larger bank behind a
+* series rppd damps that resonance.
+xdvddb vdd    vddamp  vss  rppd  w=20e-6  l=0.3e-6  m=1  b=0
+xdvddc vddamp vss   cap_cmim  w=70e-6  l=70e-6  m=30
+
 * The cells hold only a few pF on vcas, which is 80 ohm at 0.5 GHz and
 * lifts the cascode gates off ground at the low end of the band.
 xdvcas vcas   vss   cap_cmim  w=70e-6  l=70e-6  m=6
