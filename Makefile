@@ -10,7 +10,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test tt signoff pending check clean
+# Parallel runs of the review targets, kept low on a shared machine
+JOBS     ?= 2
+
+.PHONY: all netlists test tt review sweep signoff pending check clean
 
 all: netlists
 
@@ -27,6 +30,17 @@ test:
 # Main bench at typical
 tt: netlists
 	signoff sim signoff/tma.toml function --corner tt
+
+# Review benches, which no row reads
+review: netlists
+	signoff sim signoff/tma.toml codes   -j $(JOBS) --corner tt,ss_cold,ff_hot
+	signoff sim signoff/tma.toml lines   -j $(JOBS) --corner tt
+	signoff sim signoff/tma.toml margins -j $(JOBS) --corner tt,ss_cold
+
+# S-parameters from -40 to 85 C at typical, each trimmed at 27 C
+sweep: netlists
+	signoff sim signoff/tma.toml sparam -j $(JOBS) --corner tt --samples 0 \
+	    --at temp=-40,0,27,55,85
 
 # Whole sign-off on each configuration
 signoff: netlists

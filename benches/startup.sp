@@ -61,13 +61,15 @@ let ramp_error = abs(ramp_final_a - conducting) / conducting
 let enable_error = abs(enable_final_a - conducting) / conducting
 let idle_ua = 1e6 * idle_a
 echo "idle_ua = $&idle_ua"
-if ramp_error le 0.05 and enable_error le 0.05
+* A dead multiplier in the op as well would make every error small, so
+* the conducting point must also carry at least 5 mA.
+if conducting ge 5e-3 and ramp_error le 0.05 and enable_error le 0.05
   let supply_settle_us = 1e6 * (supply_settle ge 0) * supply_settle
   let enable_settle_us = 1e6 * (enable_settle ge 0) * enable_settle
   echo "supply_settle_us = $&supply_settle_us"
   echo "enable_settle_us = $&enable_settle_us"
 else
-  echo "startup: the current after the ramp or after enable is more than 5 percent off the conducting operating point, so no settle time is given"
+  echo "startup: the operating point carries under 5 mA, or the current after the ramp or after enable is more than 5 percent off it, so no settle time is given"
 end
 rusage all
 .endc

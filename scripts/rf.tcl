@@ -341,3 +341,23 @@ proc rf::average {times values start stop} {
     }
     return [expr {$area / ($stop - $start)}]
 }
+
+# ------------------------------------------------------------------
+# Phase
+# ------------------------------------------------------------------
+
+# Phase by which phasor b lags phasor a, in degrees within (-180, 180]
+proc rf::phase_lag {a b} {
+    if {[cabs $a] == 0 || [cabs $b] == 0} {
+        error "phase of a zero phasor"
+    }
+    lassign $a ar ai
+    lassign $b br bi
+    set real [expr {$ar * $br + $ai * $bi}]
+    set imaginary [expr {$ai * $br - $ar * $bi}]
+    set degrees [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
+    if {$degrees <= -180.0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    return $degrees
+}

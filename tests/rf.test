@@ -185,4 +185,29 @@ test average-2 {empty window or one outside the waveform fails} {
     list [catch {rf::average {0 1 2} {0.0 1.0 2.0} 1 1}] [catch {rf::average {0 1 2} {0.0 1.0 2.0} 1 3}]
 } {1 1}
 
+# ------------------------------------------------------------------
+# Phase
+# ------------------------------------------------------------------
+
+proc phasor {magnitude degrees} {
+    set radians [expr {$degrees * acos(-1.0) / 180.0}]
+    list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
+}
+
+test phase-1 {lag of the second phasor, magnitudes ignored} {
+    list [near [rf::phase_lag [phasor 1.0 10] [phasor 0.3 -35]] 45.0] \
+        [near [rf::phase_lag [phasor 2.0 -35] [phasor 1.0 10]] -45.0]
+} {1 1}
+
+test phase-2 {lags beyond a half turn wrap into (-180, 180]} {
+    list [near [rf::phase_lag [phasor 1.0 100] [phasor 1.0 -120]] -140.0] \
+        [near [rf::phase_lag [phasor 1.0 0] [phasor 1.0 -180]] 180.0] \
+        [near [rf::phase_lag {-1.0 0.0} {1.0 0.0}] 180.0]
+} {1 1 1}
+
+test phase-3 {zero or garbled phasor fails} {
+    list [catch {rf::phase_lag {0 0} {1 0}}] [catch {rf::phase_lag {1 0} {1}}] \
+        [catch {rf::phase_lag {1 x} {1 0}}]
+} {1 1 1}
+
 cleanupTests
