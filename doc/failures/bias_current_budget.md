@@ -15,3 +15,7 @@ The beta multiplier runs one cell finger at the cell's own density (about 120 uA
 ## 4. Fix
 
 Each replica is one finger (CS and cascode of w=2u, l=0.13u), and the DAC unit leg was halved to 3.53 uA. The generator now draws 480 uA at typical and code 8, and 668 uA at ff_hot and code 15.
+
+## 5. Later change
+
+The one-finger replicas and the small multiplier devices then failed the mismatch rows (bias_mismatch.md). Matching took larger devices and 2.15 mA at typical, code 8, which is over the plan's 1 mA bias budget. The specification limits supply power only (40 mW), and the amplifier draws about 24 mW with the larger bias, so the 1 mA budget was given up.
