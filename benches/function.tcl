@@ -10,8 +10,10 @@ source [file join $root scripts rf.tcl]
 # Timing
 # ------------------------------------------------------------------
 
+# The tone starts 4 us after the ramp, because the bias takes up to 2 us
+# to settle at ss_cold and the gain goes about as its square
 set ramp        1e-6
-set tone_start  3e-6
+set tone_start  5e-6
 set tone_length 60e-9
 set window      20e-9
 set stop        [expr {$tone_start + $tone_length}]

@@ -6,7 +6,7 @@ With rsil-only terminations of 51 ohm and the line values tuned at 27 C, the rip
 
 ## 2. Run
 
-S-parameter decks at tt and 1.2 V, at -40 and 85 C, with the bias current scaled by -10 and +10 percent to stand in for the tracking of bias_gen at a held trim code. The same decks were run with rppd-only terminations, which left the shape unchanged (ripple 1.07 to 1.12 dB), so the devices were not the cause.
+Scratch S-parameter decks (not kept) at tt and 1.2 V, at -40 and 85 C, with the bias current scaled by -10 and +10 percent to stand in for the tracking of bias_gen at a held trim code. The same decks were run with rppd-only terminations, which left the shape unchanged (ripple 1.07 to 1.12 dB), so the devices were not the cause.
 
 ## 3. Cause
 
@@ -15,3 +15,7 @@ rsil moves -21 and +18 percent at -40 and 85 C. At 0.5 GHz the gain follows Rg a
 ## 4. Fix
 
 Rg and Ri are each a 16.7 ohm rsil in series with rppd (42 and 59 ohm in total), an rppd shunt of about 500 ohm at mid1 absorbs part of the reverse wave, and the lines were retuned at 27, -40 and 85 C together. The ripple is 0.93, 1.39 and 1.37 dB at 27, -40 and 85 C. The margin at -40 and 85 C is thin. At 85 C, 1.14 V and rsil wcs (rsil 34 percent high) the ripple is 2.8 dB, which no locked corner covers.
+
+## 5. Still open
+
+With the bias generator in place and the code held from 27 C, `signoff run signoff/tma_drift.toml` gives a ripple of 1.35 dB at tt_cold and 1.06 dB at tt_hot with nominal resistors, which meets the 1.5 dB limit. With the opposing resistor corners the ripple is 2.61 dB at tt_cold_rbcs (rsil low and cold) and 2.26 dB at tt_hot_rwcs (rsil high and hot). Each of Rg and Ri then moves by about 17 to 19 percent, and the gain at 0.5 GHz follows it while the gain at 8 GHz does not. Reaching 1.5 dB there would take a rsil share of about 10 percent in each termination, which would no longer be the rsil termination that the specification names. The rows stay on the pending list with these figures. Shares of the bias resistor of 50, 65, 70 and 72 percent rsil were tried and move the ripple at these corners by under 0.05 dB, because the bias scales the gain at every frequency alike.
