@@ -112,7 +112,8 @@ The table gives the CPU time (user plus system) of one
 ``signoff sim signoff/tma.toml BENCH --corner CORNER --samples 0`` on the
 schematic cells, which includes about 1 s of signoff's own work, and the
 accepted time points of the bench's transient (ngspice ``rusage``). The sparam
-and noise benches run no transient.
+and noise benches run no transient. The figures were read from one run of each
+bench at each corner on the release's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -125,40 +126,42 @@ and noise benches run no transient.
      - ff_hot CPU (s)
      - ff_hot points
    * - function
-     - 19.8
-     - 9914
-     - 19.7
-     - 9986
-     - 19.3
-     - 9889
+     - 21.4
+     - 10825
+     - 20.3
+     - 10954
+     - 20.4
+     - 10750
    * - sparam
-     - 2.7
+     - 3.6
      - 0
-     - 2.7
+     - 3.3
      - 0
      - 3.0
      - 0
    * - noise
-     - 4.5
-     - 0
      - 4.4
      - 0
-     - 4.2
+     - 4.6
+     - 0
+     - 4.0
      - 0
    * - power
-     - 4.7
-     - 2252
-     - 5.3
-     - 2228
-     - 4.5
-     - 2269
+     - 5.2
+     - 2150
+     - 6.2
+     - 2148
+     - 5.1
+     - 2136
    * - startup
-     - 8.5
-     - 4091
-     - 6.4
-     - 4072
-     - 7.1
-     - 4030
+     - 7.7
+     - 3779
+     - 7.2
+     - 3835
+     - 7.5
+     - 3698
 
 The trim search in each command bench takes 0.5 to 0.9 s of this. The runs chose
-trim code 7 at tt, 14 at ss_cold and 3 at ff_hot.
+trim code 7 at tt, 13 at ss_cold and 2 at ff_hot. A whole
+``signoff run signoff/tma.toml``, with the ten mismatch samples of sparam, took
+23 s of wall time on 8 cores.
