@@ -58,9 +58,9 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``supply_mw``
    * - startup
      - deck
-     - code 8, supply ramp of 1 us with en high, en low from 8 to 10 us, run
-       to 17 us
-     - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``
+     - code 8, supply ramp of 1 us with en high, en low from 8 to 10 us, en
+       released by its driver at 17 us, run to 20 us
+     - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``, ``float_ua``
 
 The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
 and ``vdss``) of XM1 and XM2 in ``xt1a``, ``xt1b``, ``xt2a`` and ``xt2b``, saved
@@ -104,6 +104,8 @@ enable edge, until the supply current stays within 2 percent of its final value
 times are printed only when each final current lies within 5 percent of the
 operating point. Otherwise the deck says why and the start-up rows fail.
 ``idle_ua`` is the mean supply current from 9.5 to 10 us, with en low.
+``float_ua`` is the mean from 19.5 to 20 us, after a bench switch has opened
+the en driver, so that only the pull-down inside ``bias_gen`` holds the pin.
 
 3. CPU time
 ===========
