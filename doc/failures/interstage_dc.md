@@ -6,7 +6,7 @@ At typical the interstage sits at 1.044 V at mid2 and 0.999 V at mid1, with VDD 
 
 ## 2. Run
 
-Operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen.
+Scratch run, not kept in the repository: operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen.
 
 ## 3. Cause
 

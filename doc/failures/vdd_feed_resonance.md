@@ -14,4 +14,4 @@ The 1 nH feed rings with the 44 pF VDD decoupling at 1/(2 pi sqrt(1 nH x 44 pF))
 
 ## 4. Fix
 
-A second decoupling bank of 220 pF cmim behind a series rppd of a few ohm damps the resonance. The ripple at ss_cold fell to 0.83 dB and S22 to -10.0 dB at 1.45 GHz; at tt the ripple fell from 1.30 to 0.52 dB.
+A second decoupling bank of 220 pF cmim behind a series rppd of about 7 ohm damps the resonance. The ripple at ss_cold fell to 0.83 dB and S22 to -10.0 dB at 1.45 GHz; at tt the ripple fell from 1.30 to 0.52 dB.
