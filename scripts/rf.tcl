@@ -248,31 +248,12 @@ proc rf::noise_factor {total source} {
 # trapezoidal integration over unevenly spaced points. The window should
 # hold a whole number of periods.
 proc rf::tone_amplitude {times values frequency start stop} {
-    curve $times $values
     finite $frequency frequency
-    if {$stop <= $start} {
-        error "tone window $start to $stop is empty"
-    }
-    set slack [expr {1e-9 * $stop}]
-    if {$start < [lindex $times 0] - $slack || $stop > [lindex $times end] + $slack} {
-        error "tone window $start to $stop lies outside the waveform"
-    }
-    set start [expr {max($start, [lindex $times 0])}]
-    set stop [expr {min($stop, [lindex $times end])}]
-    set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set xs [list $start]
-    set ys [list [at $times $values $start]]
-    foreach t $times v $values {
-        if {$t > $start && $t < $stop} {
-            lappend xs $t
-            lappend ys $v
-        }
-    }
-    lappend xs $stop
-    lappend ys [at $times $values $stop]
+    lassign [window $times $values $start $stop] xs ys
     if {[llength $xs] < 8} {
         error "tone window holds only [llength $xs] points"
     }
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
     set in_phase 0.0
     set quadrature 0.0
     foreach t0 [lrange $xs 0 end-1] t1 [lrange $xs 1 end] \
@@ -281,7 +262,7 @@ proc rf::tone_amplitude {times values frequency start stop} {
         set in_phase [expr {$in_phase + 0.5 * $h * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
         set quadrature [expr {$quadrature + 0.5 * $h * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
     }
-    set length [expr {$stop - $start}]
+    set length [expr {[lindex $xs end] - [lindex $xs 0]}]
     return [expr {2.0 / $length * hypot($in_phase, $quadrature)}]
 }
 
@@ -312,8 +293,9 @@ proc rf::noise_devices {names} {
     return $devices
 }
 
-# Time average over [start, stop], trapezoidal
-proc rf::average {times values start stop} {
+# Samples inside [start, stop] with both ends interpolated. A window may
+# pass the waveform's ends by a relative 1e-9, for rounding in the times.
+proc rf::window {times values start stop} {
     curve $times $values
     if {$stop <= $start} {
         error "window $start to $stop is empty"
@@ -334,12 +316,18 @@ proc rf::average {times values start stop} {
     }
     lappend xs $stop
     lappend ys [at $times $values $stop]
+    return [list $xs $ys]
+}
+
+# Time average over [start, stop], trapezoidal
+proc rf::average {times values start stop} {
+    lassign [window $times $values $start $stop] xs ys
     set area 0.0
     foreach t0 [lrange $xs 0 end-1] t1 [lrange $xs 1 end] \
             v0 [lrange $ys 0 end-1] v1 [lrange $ys 1 end] {
         set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
     }
-    return [expr {$area / ($stop - $start)}]
+    return [expr {$area / ([lindex $xs end] - [lindex $xs 0])}]
 }
 
 # ------------------------------------------------------------------
