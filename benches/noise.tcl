@@ -10,8 +10,8 @@ set groups  {source rg ri t1a t1b t2a t2b coils bias shunts other}
 set reports {1e9 4e9 8e9}
 
 # Group of one noise source from its chain of owning instances. Rg and
-# Ri are each rsil and rppd in series (xrg*, xri*). Other rppd in the
-# lines are drain shunts and damping.
+# Ri are each rsil and rppd in series (xrg*, xri*). The other rsil and
+# rppd in the lines are drain shunts and damping.
 proc group_of {device hierarchy} {
     set path [split $device .]
     if {[lindex $path 1] ne "xdut"} {
@@ -36,7 +36,7 @@ proc group_of {device hierarchy} {
                 if {[string match xri* $instance]} {
                     return ri
                 }
-                if {$model eq "rppd"} {
+                if {$model ne "rhigh"} {
                     return shunts
                 }
             }

@@ -6,40 +6,39 @@
 * gate overfill one 122 fF node, so the tier-1a drain (mid1) and the
 * tier-2a gate (tap) sit on separate 100 ohm nodes. The line ends by a
 * half-section into Ri at the feed node, where the feed choke at the
-* top level brings the tier-1 DC from VDD. Coil and padding values are
-* tuned from the constant-k values in simulation for flat gain at 27,
-* -40 and 85 C.
+* top level brings the tier-1 DC from VDD.
 
 .subckt line_mid mid1 mid2 feed g2a g2b vb2 vdd vss
 
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  mid1   tap    coil  l=1948p
-xl2  tap    mid2   coil  l=1282p
-xl3  mid2   feed   coil  l=251p
+xl1  mid1   tap    coil  l=2762p
+xl2  tap    mid2   coil  l=1194p
+xl3  mid2   feed   coil  l=209p
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
 xc1  mid1   vss    cap_cmim  w=5.07e-6  l=5.07e-6  m=1
-xc2  tap    vss    cap_cmim  w=3.64e-6  l=3.64e-6  m=1
-xc3  mid2   vss    cap_cmim  w=6.09e-6  l=6.09e-6  m=1
+xc2  tap    vss    cap_cmim  w=3.46e-6  l=3.46e-6  m=1
+xc3  mid2   vss    cap_cmim  w=4.25e-6  l=4.25e-6  m=1
 
 * ------------------------------------------------------------------
 * Termination Ri
 * ------------------------------------------------------------------
-* Ri is rsil and rppd in series, for the same reason as Rg.
-xris feed   join   vss  rsil  w=4e-6  l=8.3e-6  m=1  b=0
-xrip join   vdd    vss  rppd  w=10e-6  l=1.35e-6  m=1  b=0
+* Ri is 57 ohm, 26 percent of it rsil, for the same reason as Rg.
+xris feed   join   vss  rsil  w=4e-6  l=7.24e-6  m=1  b=0
+xrip join   vdd    vss  rppd  w=10e-6  l=1.36e-6  m=1  b=0
 
 * ------------------------------------------------------------------
 * Open-end damping
 * ------------------------------------------------------------------
 * The open end returns every reverse wave that a termination error
-* launches. An rppd shunt of about 500 ohm at mid1 absorbs part of it,
-* which cuts the temperature tilt of the gain for about 1 dB of gain.
-xrd  mid1   vdd    vss  rppd  w=4e-6  l=7.51e-6  m=1  b=0
+* launches, and Rd at mid1 absorbs part of it. Rd is rsil on purpose.
+* Where rsil is low, Rd takes more of the 8 GHz gain than of the
+* 0.5 GHz gain, which offsets part of the tilt that Rg and Ri give.
+xrd  mid1   vdd    vss  rsil  w=2e-6  l=98.56e-6  m=1  b=0
 
 * ------------------------------------------------------------------
 * Tier-2 gate coupling and bias

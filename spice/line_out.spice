@@ -3,31 +3,30 @@
 * ------------------------------------------------------------------
 * Sections of 100 ohm then 50 ohm for the 50 ohm port, so the tier-2
 * drain currents cancel in the reverse direction. The far end is open.
-* Coil and padding values are tuned from the constant-k values in
-* simulation for flat gain at 27, -40 and 85 C.
 
 .subckt line_out out1 out2 output vdd vss
 
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  out1   out2   coil  l=1496p
-xl2  out2   output coil  l=639p
+xl1  out1   out2   coil  l=1859p
+xl2  out2   output coil  l=757p
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  out1   vss    cap_cmim  w=5.54e-6  l=5.54e-6  m=1
-xc2  out2   vss    cap_cmim  w=8.67e-6  l=8.67e-6  m=1
+xc1  out1   vss    cap_cmim  w=5.28e-6  l=5.28e-6  m=1
+xc2  out2   vss    cap_cmim  w=9.11e-6  l=9.11e-6  m=1
 
 * ------------------------------------------------------------------
 * Drain shunts
 * ------------------------------------------------------------------
-* The rppd shunts damp the open-ended ladder, which would otherwise
-* take S22 to 0 dB where it is a quarter wave long. Each is about twice
-* its section impedance, so it acts as line loss and not as a
-* termination.
-xr1  out1   vdd    vss  rppd  w=4e-6  l=2.5e-6  m=1  b=0
-xr2  out2   vdd    vss  rppd  w=4e-6  l=2.5e-6  m=1  b=0
+* The shunts damp the open-ended ladder, which would otherwise take S22
+* to 0 dB where it is a quarter wave long, and together they hold S22
+* at 0.5 GHz. xr1 is rsil for the same reason as Rd on the interstage
+* line. xr2 stays rppd because its loss is flat over the band, so in
+* rsil it would move the gain with temperature and not the tilt.
+xr1  out1   vdd    vss  rsil  w=2e-6  l=70.41e-6  m=1  b=0
+xr2  out2   vdd    vss  rppd  w=4e-6  l=1.69e-6  m=1  b=0
 
 .ends line_out

@@ -109,11 +109,11 @@ C {lab_pin.sym} 880 -620 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 920 -590 0 1 {name=l59 lab=source}
 C {lab_pin.sym} 920 -620 0 1 {name=l60 lab=vss}
 T {K = 8 times MN1} 990 -640 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rsil.sym} 900 -460 0 0 {name=RSIL w=1u l=206u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 -460 0 0 {name=RSIL w=1u l=260u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -490 0 0 {name=l61 lab=source}
 C {lab_pin.sym} 900 -430 0 0 {name=l62 lab=split}
-T {70 percent of R, sets the temperature tracking} 990 -480 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rppd.sym} 900 -340 0 0 {name=RPPD w=2u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {88 percent of R, sets the temperature tracking} 990 -480 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/rppd.sym} 900 -340 0 0 {name=RPPD w=2u l=1.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -370 0 0 {name=l63 lab=split}
 C {lab_pin.sym} 900 -310 0 0 {name=l64 lab=vss}
 T {rest of R, nearly flat in temperature} 990 -360 0 0 0.2 0.2 {layer=4}
