@@ -92,7 +92,7 @@ the whole output noise within 1 percent, or the bench fails.
    * - bias
      - ``bias_gen``
    * - shunts
-     - the other rppd in the lines (drain shunts, interstage damping)
+     - the other rsil and rppd in the lines (drain shunts, interstage damping)
    * - other
      - everything else, such as the tier-2 gate resistors
 
@@ -128,42 +128,42 @@ bench at each corner on the release's netlists.
      - ff_hot CPU (s)
      - ff_hot points
    * - function
-     - 21.4
-     - 10825
-     - 20.3
-     - 10954
-     - 20.4
-     - 10750
+     - 28.2
+     - 10867
+     - 27.2
+     - 11079
+     - 24.1
+     - 10789
    * - sparam
-     - 3.6
-     - 0
-     - 3.3
-     - 0
-     - 3.0
-     - 0
-   * - noise
-     - 4.4
-     - 0
      - 4.6
      - 0
-     - 4.0
+     - 4.1
+     - 0
+     - 3.9
+     - 0
+   * - noise
+     - 5.4
+     - 0
+     - 4.7
+     - 0
+     - 4.4
      - 0
    * - power
      - 5.2
-     - 2150
-     - 6.2
-     - 2148
-     - 5.1
+     - 2142
+     - 4.8
+     - 2149
+     - 5.2
      - 2136
    * - startup
-     - 7.7
-     - 3779
-     - 7.2
-     - 3835
-     - 7.5
-     - 3698
+     - 8.8
+     - 4452
+     - 9.8
+     - 4513
+     - 7.0
+     - 4374
 
 The trim search in each command bench takes 0.5 to 0.9 s of this. The runs chose
-trim code 7 at tt, 13 at ss_cold and 2 at ff_hot. A whole
-``signoff run signoff/tma.toml``, with the ten mismatch samples of sparam, took
-23 s of wall time on 8 cores.
+trim code 6 at tt, 11 at ss_cold and 2 at ff_hot. A whole
+``signoff run signoff/tma.toml``, with the ten mismatch samples of sparam and
+the planted fault, took 28 s of wall time on 8 cores.

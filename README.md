@@ -24,7 +24,7 @@ This release is the whole amplifier at transistor level. The leaf cells are xsch
  bias_gen: en, trim[3:0] -> vb1, vb2 (rhigh to the tier-2 gates), vcas
 ```
 
-The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd. Rd (rppd, about 500 ohm) damps reverse waves at the open end of the interstage line, and the rppd shunts Rsh damp the open-ended output line.
+The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd. Rd (rsil, about 350 ohm) damps reverse waves at the open end of the interstage line, and the shunts Rsh (rsil at out1, rppd at out2) damp the open-ended output line.
 
 ## 2. Pins
 
@@ -43,28 +43,28 @@ en and trim must be driven. A floating en leaves the amplifier off.
 
 ## 3. Results at typical
 
-The table gives the figures at tt, 1.2 V and 27 C. Each comes from the sign-off run of this release (`make signoff`, configuration `signoff/tma.toml`), on the schematic cells with estimated wire loads, not on an extracted layout or the model. The trim procedure chose code 7.
+The table gives the figures at tt, 1.2 V and 27 C. Each comes from the sign-off run of this release (`make signoff`, configuration `signoff/tma.toml`), on the schematic cells with estimated wire loads, not on an extracted layout or the model. The trim procedure chose code 6.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Gain at 4 GHz, S21 | 11.95 dB | 11 to 13 dB | sparam |
-| Gain of a 4 GHz tone after power-up | 11.89 dB | 11 to 13 dB | function |
-| Ripple, 0.5 to 8 GHz | 0.50 dB | 1.5 dB or less | sparam |
-| Highest S11, 0.5 to 8 GHz | -12.9 dB | below -7 dB | sparam |
-| Highest S22, 0.5 to 8 GHz | -11.1 dB at 1.6 GHz | below -7 dB | sparam |
-| Lowest Rollett K, 0.1 to 20 GHz | 332 | above 1 | sparam |
-| Highest abs(Delta), 0.1 to 20 GHz | 0.60 | below 1 | sparam |
-| Mean noise figure, 0.5 to 8 GHz | 5.49 dB | 7 dB or less | noise |
-| Supply power at code 8 | 24.3 mW | 40 mW or less | power |
-| Bias settled after the supply ramp | 1.16 us | 5 us or less | startup |
-| Bias settled after enable | 1.69 us | 5 us or less | startup |
-| Least Vds - Vdsat in the cells | 125 mV | 0 mV or more | function |
+| Gain at 4 GHz, S21 | 11.90 dB | 11 to 13 dB | sparam |
+| Gain of a 4 GHz tone after power-up | 11.85 dB | 11 to 13 dB | function |
+| Ripple, 0.5 to 8 GHz | 0.52 dB | 1.5 dB or less | sparam |
+| Highest S11, 0.5 to 8 GHz | -13.2 dB | below -7 dB | sparam |
+| Highest S22, 0.5 to 8 GHz | -12.2 dB at 1.55 GHz | below -7 dB | sparam |
+| Lowest Rollett K, 0.1 to 20 GHz | 376 | above 1 | sparam |
+| Highest abs(Delta), 0.1 to 20 GHz | 0.58 | below 1 | sparam |
+| Mean noise figure, 0.5 to 8 GHz | 4.91 dB | 7 dB or less | noise |
+| Supply power at code 8 | 24.4 mW | 40 mW or less | power |
+| Bias settled after the supply ramp | 1.17 us | 5 us or less | startup |
+| Bias settled after enable | 1.68 us | 5 us or less | startup |
+| Least Vds - Vdsat in the cells | 128 mV | 0 mV or more | function |
 
-At ss_cold and ff_hot every locked row is met as well (worst cases: gain at 4 GHz 11.54 dB at ss_cold, ripple 1.15 dB at ff_hot, S22 -10.1 dB at ss_cold, noise figure 5.95 dB at ff_hot, headroom 46 mV at ss_cold), and the ten mismatch samples at typical give 11.71 to 12.16 dB at 4 GHz with the typical code held. `doc/design_review.rst` gives the runs behind the design choices and `doc/benches.rst` describes the benches.
+At ss_cold and ff_hot every locked row is met as well (worst cases: gain at 4 GHz 11.40 dB at ss_cold, ripple 1.18 dB at ff_hot, S22 -11.9 dB at ss_cold, noise figure 5.43 dB at ff_hot, headroom 42 mV at ss_cold), and the ten mismatch samples at typical give 11.69 to 12.13 dB at 4 GHz with the typical code held. The project's own configuration `signoff/tma_drift.toml` holds the ripple at 1.20 dB or less with the 27 C code held from -40 to 85 C and over the resistor corners. `doc/design_review.rst` gives the runs behind the design choices and `doc/benches.rst` describes the benches.
 
 ## 4. Set-up and use
 
-The project needs GNU make, Tcl 8.6, ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. This release ends on SIGNOFF OPEN, with every open item in `signoff/pending`.
+The project needs GNU make, Tcl 8.6, ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The run of `signoff/tma.toml` in this release ends on SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 Two commands do all the set-up:
 
