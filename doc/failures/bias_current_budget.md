@@ -6,7 +6,7 @@ With replicas of two cell fingers for vb1 and vb2, fed with 240 uA each at code 
 
 ## 2. Run
 
-An operating point of bias_gen with its cell loads (two tier-1 cells through 50 ohm and 40 pF, two tier-2 cells through 100 kohm rhigh) at ff, 1.26 V, 85 C, res_bcs and cap_bcs, code 8.
+Scratch run, not kept in the repository: an operating point of bias_gen with its cell loads (two tier-1 cells through 50 ohm and 40 pF, two tier-2 cells through 100 kohm rhigh) at ff, 1.26 V, 85 C, res_bcs and cap_bcs, code 8. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

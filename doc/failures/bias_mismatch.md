@@ -6,7 +6,7 @@ With a one-finger multiplier device MN1 and one-finger replicas for vb1 and vb2,
 
 ## 2. Run
 
-`signoff sim signoff/tma.toml sparam --corner tt` and `signoff sim signoff/tma.toml power --corner tt --samples 10`. The spread was split with operating points of the whole amplifier under the kit's mismatch sections at seeds 1 to 40, with the draw of one device group switched off at a time (mm_ok=0 on the instance).
+`signoff sim signoff/tma.toml sparam --corner tt` and `signoff sim signoff/tma.toml power --corner tt --samples 10`. The spread was split in scratch runs, not kept in the repository, with operating points of the whole amplifier under the kit's mismatch sections at seeds 1 to 40, with the draw of one device group switched off at a time (mm_ok=0 on the instance). Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

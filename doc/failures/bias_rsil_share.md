@@ -6,7 +6,7 @@ After the multiplier devices were given a 4 um channel (bias_mismatch.md), a mul
 
 ## 2. Run
 
-`signoff sim signoff/tma_drift.toml sparam --corner C --samples 0` for C in tt, tt_cold, tt_hot, tt_cold_rbcs and tt_hot_rwcs, once for each rsil share.
+`signoff sim signoff/tma_drift.toml sparam --corner C --samples 0` for C in tt, tt_cold, tt_hot, tt_cold_rbcs and tt_hot_rwcs, once for each rsil share. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With a base leg of 24 LSB, the tier-1 cell gm rose from 34.51 mS at code 0 to 35
 
 ## 2. Run
 
-Operating points of bias_gen with its cell loads at all 16 codes, tt, 1.2 V, 27 C, reading the cell current and the PSP gm of the tier-1 CS device.
+Scratch run, not kept in the repository: operating points of bias_gen with its cell loads at all 16 codes, tt, 1.2 V, 27 C, reading the cell current and the PSP gm of the tier-1 CS device. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With the tone starting at 3 us, 2 us after the supply ramp, the function bench g
 
 ## 2. Run
 
-`signoff run signoff/tma.toml`, rows function and gain_4g at ss_cold, trim code 13. The startup bench of the same run gave a supply settle time of 1.99 us at ss_cold.
+`signoff run signoff/tma.toml`, rows function and gain_4g at ss_cold, trim code 13. The startup bench of the same run gave a supply settle time of 1.99 us at ss_cold. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

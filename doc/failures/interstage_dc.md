@@ -6,7 +6,7 @@ At typical the interstage sits at 1.044 V at mid2 and 0.999 V at mid1, with VDD 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen.
+Scratch run, not kept in the repository: operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

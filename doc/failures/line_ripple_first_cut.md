@@ -6,7 +6,7 @@ With every line at its constant-k values (245 fF and 612.5 pH at 50 ohm, 122 fF 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: S-parameter deck at tt, 1.2 V and 27 C with ideal bias sources in place of bias_gen (120 uA a finger), followed by an AC run that printed every line node against the input port.
+Scratch run, not kept in the repository: S-parameter deck at tt, 1.2 V and 27 C with ideal bias sources in place of bias_gen (120 uA a finger), followed by an AC run that printed every line node against the input port. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With rsil-only terminations of 51 ohm and the line values tuned at 27 C, the rip
 
 ## 2. Run
 
-Scratch S-parameter decks (not kept) at tt and 1.2 V, at -40 and 85 C, with the bias current scaled by -10 and +10 percent to stand in for the tracking of bias_gen at a held trim code. The same decks were run with rppd-only terminations, which left the shape unchanged (ripple 1.07 to 1.12 dB), so the devices were not the cause.
+Scratch S-parameter decks (not kept) at tt and 1.2 V, at -40 and 85 C, with the bias current scaled by -10 and +10 percent to stand in for the tracking of bias_gen at a held trim code. The same decks were run with rppd-only terminations, which left the shape unchanged (ripple 1.07 to 1.12 dB), so the devices were not the cause. Every figure in this note is from the schematic cells.
 
 ## 3. Cause
 
