@@ -72,15 +72,6 @@ foreach coil [dict keys $sections] {
     lappend op_names "@r.xdut.$coil.rloss\[resistance\]"
 }
 
-# Value of a vector from its 'name = value' line in an ngspice log
-proc printed {log name} {
-    set rows [ngspice::tagged $log $name]
-    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 2 || [lindex $rows 0 0] ne "="} {
-        error "log holds no single value of $name"
-    }
-    return [ngspice::number [lindex $rows 0 1] $name]
-}
-
 proc mean {values} {
     return [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
 }
@@ -132,7 +123,7 @@ bench::main {
     set log [ngspice::run lines_q10 [ngspice::deck "lines with Q = 10 coils at code $code" $body]]
     set values [dict create]
     foreach name $op_names {
-        dict set values $name [printed $log $name]
+        dict set values $name [ngspice::printed $log $name]
     }
     lassign [gain_curve [file join $folder lines_q10.raw]] freqs lossy
 
@@ -153,8 +144,8 @@ bench::main {
         "rusage all" \
         ".endc"] \n]
     set log [ngspice::run lines_lossless [ngspice::deck "lines with lossless coils at code $code" $body]]
-    if {[printed $log $probe] > 1e-3} {
-        error "coil_loss = 0 left [printed $log $probe] ohm in a coil"
+    if {[ngspice::printed $log $probe] > 1e-3} {
+        error "coil_loss = 0 left [ngspice::printed $log $probe] ohm in a coil"
     }
     lassign [gain_curve [file join $folder lines_lossless.raw]] lossless_freqs lossless
 

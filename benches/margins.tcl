@@ -44,15 +44,6 @@ proc devices {hierarchy model_names {current tma2x2} {prefix ""}} {
     return $found
 }
 
-# Value of a vector from its 'name = value' line in an ngspice log
-proc printed {log name} {
-    set rows [ngspice::tagged $log $name]
-    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 2 || [lindex $rows 0 0] ne "="} {
-        error "log holds no single value of $name"
-    }
-    return [ngspice::number [lindex $rows 0 1] $name]
-}
-
 bench::main {
     lassign [trim::search] code table
 
@@ -112,9 +103,9 @@ bench::main {
     foreach entry $found {
         lassign $entry path model
         set base "@n.xdut.$path.n$model"
-        set vds [expr {abs([printed $log "$base\[vds\]"])}]
-        set vdss [expr {abs([printed $log "$base\[vdss\]"])}]
-        set current [expr {abs([printed $log "$base\[ids\]"])}]
+        set vds [expr {abs([ngspice::printed $log "$base\[vds\]"])}]
+        set vdss [expr {abs([ngspice::printed $log "$base\[vdss\]"])}]
+        set current [expr {abs([ngspice::printed $log "$base\[ids\]"])}]
         set margin [expr {1e3 * ($vds - $vdss)}]
         bench::figure "margin_[string map {. _} $path]_mv" $margin %.1f
 

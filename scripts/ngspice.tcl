@@ -133,6 +133,16 @@ proc ngspice::tagged {text tag} {
     return $rows
 }
 
+# Value of a vector from its one 'name = value' line, as print writes it;
+# a missing or repeated line fails, because print drops an unknown name
+proc ngspice::printed {log name} {
+    set rows [tagged $log $name]
+    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 2 || [lindex $rows 0 0] ne "="} {
+        error "log holds no single value of $name"
+    }
+    return [number [lindex $rows 0 1] $name]
+}
+
 proc ngspice::number {text what} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text]
             || [string match -nocase *inf* $text]} {

@@ -48,6 +48,17 @@ test tagged-1 {fields after the tag} {
     ngspice::tagged "x 1\n  tag 1 2\ntagged 3\ntag 4" tag
 } {{1 2} 4}
 
+test printed-1 {one printed value is read} {
+    ngspice::printed "note\n@n.x1\[gm\] = 4.0e-02\nv(out) = 1.5" "@n.x1\[gm\]"
+} 0.04
+
+test printed-2 {a missing, repeated or garbled value fails} {
+    list [catch {ngspice::printed "v(out) = 1.5" "v(in)"}] \
+        [catch {ngspice::printed "v(out) = 1.5\nv(out) = 1.6" "v(out)"}] \
+        [catch {ngspice::printed "v(out) = nan" "v(out)"}] \
+        [catch {ngspice::printed "v(out) 1.5" "v(out)"}]
+} {1 1 1 1}
+
 test number-1 {nan, inf and text are refused} {
     list [catch {ngspice::number nan v}] [catch {ngspice::number -inf v}] \
         [catch {ngspice::number 1.2.3 v}] [ngspice::number 1e-3 v]
