@@ -310,7 +310,7 @@ The margins are from an operating point. The function bench, which takes the
 least margin of the cells over the tone, reads 42 mV at ss_cold, because the
 tone moves the tier-2 CS gate.
 
-At ff_hot the replica cascodes in bias_gen leave saturation. The replica CS gate
+At ff_hot the replica cascodes in bias_gen leave saturation (replica_cascode_ff_hot.md). The replica CS gate
 is tied to the top of its stack, so the cascode drain sits one CS gate voltage
 above ground, and with its gate at VDD the cascode would need a higher drain
 than the CS gate voltage gives at ff and 85 C. The replica CS still serves as the

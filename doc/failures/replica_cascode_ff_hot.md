@@ -1,0 +1,17 @@
+# Replica cascodes of bias_gen in triode at ff_hot
+
+## 1. Failure
+
+At ff_hot the replica cascodes XMR1C and XMR2C of bias_gen sit 129.5 mV below saturation (Vds - Vdsat), while every device of the four gain cells keeps 214 mV or more.
+
+## 2. Run
+
+`signoff sim signoff/tma.toml margins --corner ff_hot` (trim code 2), with the same bench at tt and ss_cold for comparison (53.3 and 257.6 mV on the same devices). Every figure in this note is from the schematic cells.
+
+## 3. Cause
+
+The replica CS gate is tied to the top of its stack, so the cascode drain sits one CS gate voltage above ground. The cascode gate is at VDD through the vcas filter, so the cascode needs a drain of about VDD - Vth + Vdsat, which the CS gate voltage of about 0.6 V at ff and 85 C does not reach.
+
+## 4. Fix
+
+None in this release. The replica CS still carries its current and sets vb1 and vb2. Its margin is 191 mV against 239 mV in the cells' CS, so its Vds is somewhat lower than theirs and the cells run slightly above the replica's density. The headroom, gain and ripple rows hold at ff_hot. A level shift in the diode connection, or a vcas below VDD for the replica alone, would put the replica cascode back in saturation; the corner work takes this up.
