@@ -320,8 +320,8 @@ proc ngspice::expand {path {depth 0}} {
     return [join $lines \n]
 }
 
-# Dict of subcircuit -> instance -> subcircuit it calls, for x lines
-proc ngspice::subckts {text} {
+# Lines of a netlist with each continuation joined to its line
+proc ngspice::joined {text} {
     set joined {}
     foreach line [split $text \n] {
         if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $joined]} {
@@ -330,9 +330,14 @@ proc ngspice::subckts {text} {
             lappend joined $line
         }
     }
+    return $joined
+}
+
+# Dict of subcircuit -> instance -> subcircuit it calls, for x lines
+proc ngspice::subckts {text} {
     set result [dict create]
     set current ""
-    foreach line $joined {
+    foreach line [joined $text] {
         set line [string tolower [string trim $line]]
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
             set current $name
@@ -376,3 +381,5 @@ proc ngspice::owners {hierarchy top path} {
     }
     return $chain
 }
+
+source [file join [file dirname [info script]] devices.tcl]
