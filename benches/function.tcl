@@ -23,24 +23,33 @@ set frequency   4e9
 set source_amplitude 0.02
 set available        [expr {$source_amplitude / 2.0}]
 
-set devices {}
-foreach cell {xt1a xt1b xt2a xt2b} {
-    foreach device {xm1 xm2} {
-        lappend devices $cell.$device
-    }
-}
+set cells {xt1a xt1b xt2a xt2b}
 
 bench::main {
     lassign [trim::search] code table
+
+    # CS and cascode devices of each cell, found by their nets
+    set text [devices::netlist]
+    set hierarchy [ngspice::subckts $text]
+    set found [devices::mos $text]
+    set devices {}
+    foreach cell $cells {
+        foreach role {cs cascode} {
+            foreach device [devices::of_instance $hierarchy $found $cell $role] {
+                lappend devices [list $cell.[dict get $device name] [dict get $device model] $role]
+            }
+        }
+    }
 
     # ------------------------------------------------------------------
     # Transient from the supply ramp
     # ------------------------------------------------------------------
 
     set saved {v(rf_out) v(xdut.mid2)}
-    foreach device $devices {
+    foreach entry $devices {
+        lassign $entry path model
         foreach parameter {vds vdss} {
-            lappend saved "@n.xdut.$device.nsg13_lv_nmos\[$parameter\]"
+            lappend saved [devices::probe $path $model $parameter]
         }
     }
 
@@ -73,10 +82,11 @@ bench::main {
     set amplitude [rf::tone_amplitude $times [dict get $columns v(rf_out)] $frequency $start $stop]
 
     set least ""
-    foreach device $devices {
+    foreach entry $devices {
+        lassign $entry path model role
         set names {}
         foreach parameter {vds vdss} {
-            set name "v(@n.xdut.$device.nsg13_lv_nmos\[$parameter\])"
+            set name "v([devices::probe $path $model $parameter])"
             if {![dict exists $columns $name]} {
                 error "function.raw lacks $name"
             }
@@ -87,7 +97,7 @@ bench::main {
             lappend margins [expr {1e3 * ($vds - $vdss)}]
         }
         set margin [tcl::mathfunc::min {*}$margins]
-        bench::say [format "function: %s Vds - Vdsat %.0f mV" $device $margin]
+        bench::say [format "function: %s (%s) Vds - Vdsat %.0f mV" $path $role $margin]
         if {$least eq "" || $margin < $least} {
             set least $margin
         }
