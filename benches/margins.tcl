@@ -5,71 +5,127 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 
-set models {sg13_lv_nmos sg13_lv_pmos}
-
 # ------------------------------------------------------------------
 # Devices left out of the least margin
 # ------------------------------------------------------------------
 # Switches and devices that are off in operation carry no bias current
-# or sit in triode by design:
-#   xbias.xmpd              en pull-down, on with no current
-#   xbias.xmenp xmenn       en inverter
-#   xbias.xmtp* xmtn*       trim inverters
-#   xbias.xmoffp xmoffn     enable clamps of the multiplier, off
-#   xbias.xmoff1 xmoff2     enable clamps of vb1 and vb2, off
-#   xbias.xmsp xmss xmsk    start-up detector, idle once biased
-#   xbias.xmsi              start-up injector, off
-#   xbias.xms1* xms2*       leg switches, in triode
-#   xbias.xmd1N xmd2N       mirror legs of trim bits at 0, off
-set switches {
-    xbias.xmpd xbias.xmenp xbias.xmenn xbias.xmtp* xbias.xmtn*
-    xbias.xmoffp xbias.xmoffn xbias.xmoff1 xbias.xmoff2
-    xbias.xmsp xbias.xmss xbias.xmsk xbias.xmsi
-    xbias.xms1* xbias.xms2*
+# or sit in triode by design. A device is left out when one of its
+# terminals (d, g, s or b) sits on the net of a rule. In a net, {bit}
+# stands for every trim bit, or under "at_0" for the bits that the code
+# leaves at 0. Every rule must match a device, so that a stale rule is
+# seen.
+set rules {
+    bias_gen  d  en           always  "en pull-down, on with no current"
+    bias_gen  g  en           always  "en inverter, multiplier clamp"
+    bias_gen  g  en_b         always  "enable clamps, start-up switches, base leg switches"
+    bias_gen  g  trim[{bit}]  always  "trim inverters"
+    bias_gen  g  trim_b{bit}  always  "trim leg switches, in triode"
+    bias_gen  d  kick         always  "start-up detector, idle once biased"
+    bias_gen  g  kick         always  "start-up injector, off"
+    bias_gen  d  leg1{bit}    at_0    "vb1 mirror leg of a trim bit at 0, off"
+    bias_gen  d  leg2{bit}    at_0    "vb2 mirror leg of a trim bit at 0, off"
 }
+
+# Cells whose devices are all CS or cascode, and all counted
+set gain_cells {gain_cell_t1 gain_cell_t2}
 
 # A device counted in the least margin must carry at least this
 set least_current 1e-6
 
-# Instance paths below the top of every MOS device in the IP
-proc devices {hierarchy model_names {current tma2x2} {prefix ""}} {
-    set found {}
-    dict for {instance model} [dict get $hierarchy $current] {
-        if {[lsearch -exact $model_names $model] >= 0} {
-            lappend found [list $prefix$instance $model]
-        } elseif {[dict exists $hierarchy $model]} {
-            lappend found {*}[devices $hierarchy $model_names $model "$prefix$instance."]
+# Rules of the table for one code, as {cell terminal net reason}
+proc expand_rules {rules code} {
+    set expanded {}
+    foreach {cell terminal net when reason} $rules {
+        if {$terminal ni {d g s b} || $when ni {always at_0}} {
+            error "rule '$cell $terminal $net $when' is not understood"
+        }
+        set nets [list $net]
+        if {[string first "{bit}" $net] >= 0} {
+            set nets {}
+            foreach bit {3 2 1 0} {
+                if {$when eq "always" || !(($code >> $bit) & 1)} {
+                    lappend nets [string map [list "{bit}" $bit] $net]
+                }
+            }
+        }
+        foreach one $nets {
+            lappend expanded [list $cell $terminal $one $reason]
         }
     }
-    return $found
+    return $expanded
+}
+
+# Every MOS device under the top, as {path cell device}
+proc walk {hierarchy found {current tma2x2} {prefix ""}} {
+    set result {}
+    if {[dict exists $found $current]} {
+        foreach device [dict get $found $current] {
+            lappend result [list $prefix[dict get $device name] $current $device]
+        }
+    }
+    dict for {instance model} [dict get $hierarchy $current] {
+        if {[dict exists $hierarchy $model]} {
+            lappend result {*}[walk $hierarchy $found $model "$prefix$instance."]
+        }
+    }
+    return $result
 }
 
 bench::main {
     lassign [trim::search] code table
 
-    set hierarchy [ngspice::subckts "[ngspice::expand spice/tma2x2.spice]\n[ngspice::read_file $env(SIGNOFF_NETLIST)]"]
-    set found [devices $hierarchy $models]
+    set text [devices::netlist]
+    set mos [devices::mos $text]
+    set found [walk [ngspice::subckts $text] $mos]
     if {![llength $found]} {
         error "no MOS device under tma2x2"
     }
 
-    # Legs of the trim bits that the code leaves at 0
-    set left_out $switches
-    foreach bit {3 2 1 0} {
-        if {!(($code >> $bit) & 1)} {
-            lappend left_out xbias.xmd1$bit xbias.xmd2$bit
-        }
-    }
-    foreach pattern $left_out {
-        set matched 0
-        foreach entry $found {
-            if {[string match $pattern [lindex $entry 0]]} {
-                set matched 1
-                break
+    # ------------------------------------------------------------------
+    # Devices counted and left out
+    # ------------------------------------------------------------------
+
+    set members [dict create]
+    foreach cell $gain_cells {
+        foreach role {cs cascode} {
+            foreach device [devices::role $mos $cell $role] {
+                dict lappend members $cell [dict get $device name]
             }
         }
-        if {!$matched} {
-            error "no device matches $pattern, so the list of switches is out of date"
+    }
+
+    set expanded [expand_rules $rules $code]
+    set used [dict create]
+    set counted {}
+    foreach entry $found {
+        lassign $entry path cell device
+        if {[dict exists $members $cell]} {
+            if {[dict get $device name] ni [dict get $members $cell]} {
+                error "$path is neither the CS nor the cascode of $cell"
+            }
+            lappend counted $path
+            continue
+        }
+        set reason ""
+        foreach rule $expanded {
+            lassign $rule rule_cell terminal net why
+            if {$rule_cell eq $cell && [dict get $device $terminal] eq [string tolower $net]} {
+                dict set used $rule 1
+                if {$reason eq ""} {
+                    set reason $why
+                }
+            }
+        }
+        if {$reason eq ""} {
+            lappend counted $path
+        } else {
+            bench::say "margins: $path left out, $reason"
+        }
+    }
+    foreach rule $expanded {
+        if {![dict exists $used $rule]} {
+            lassign $rule cell terminal net
+            error "no device of $cell has $terminal on $net, so the rules are out of date"
         }
     }
 
@@ -79,9 +135,9 @@ bench::main {
 
     set names {}
     foreach entry $found {
-        lassign $entry path model
+        lassign $entry path cell device
         foreach parameter {vds vdss ids} {
-            lappend names "@n.xdut.$path.n$model\[$parameter\]"
+            lappend names [devices::probe $path [dict get $device model] $parameter]
         }
     }
     set body [join [list [bench::sources $code] \
@@ -101,26 +157,19 @@ bench::main {
     # PSP reports PMOS voltages with the NMOS sign, so magnitudes serve both
     set least ""
     foreach entry $found {
-        lassign $entry path model
-        set base "@n.xdut.$path.n$model"
-        set vds [expr {abs([ngspice::printed $log "$base\[vds\]"])}]
-        set vdss [expr {abs([ngspice::printed $log "$base\[vdss\]"])}]
-        set current [expr {abs([ngspice::printed $log "$base\[ids\]"])}]
+        lassign $entry path cell device
+        set model [dict get $device model]
+        set vds [expr {abs([ngspice::printed $log [devices::probe $path $model vds]])}]
+        set vdss [expr {abs([ngspice::printed $log [devices::probe $path $model vdss]])}]
+        set current [expr {abs([ngspice::printed $log [devices::probe $path $model ids]])}]
         set margin [expr {1e3 * ($vds - $vdss)}]
         bench::figure "margin_[string map {. _} $path]_mv" $margin %.1f
 
-        set counted 1
-        foreach pattern $left_out {
-            if {[string match $pattern $path]} {
-                set counted 0
-                break
-            }
-        }
-        if {!$counted} {
+        if {[lsearch -exact $counted $path] < 0} {
             continue
         }
         if {$current < $least_current} {
-            error [format "%s carries %.3g A, so either it is off and belongs with the switches or the op settled unbiased" $path $current]
+            error [format "%s carries %.3g A, so either it is off and needs a rule or the op settled unbiased" $path $current]
         }
         if {$least eq "" || $margin < $least} {
             set least $margin
