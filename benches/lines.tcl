@@ -53,15 +53,9 @@ set frequency 4e9
 # exp(-Rs / 2Z) summed along a path, averaged over the two paths of the
 # line.
 
+# Probes of the passives; those of the CS devices follow once the
+# netlist has been read
 set op_names {}
-foreach cell {xt1a xt1b xt2a xt2b} {
-    lappend op_names "@n.xdut.$cell.xm1.nsg13_lv_nmos\[gm\]"
-}
-foreach cell {xt2a xt2b} {
-    foreach parameter {cgg cgsol cgdol} {
-        lappend op_names "@n.xdut.$cell.xm1.nsg13_lv_nmos\[$parameter\]"
-    }
-}
 foreach shunt {xr1 xr2} {
     lappend op_names "@n.xdut.xout.$shunt.nr1\[r_ac\]"
 }
@@ -72,8 +66,25 @@ foreach coil [dict keys $sections] {
     lappend op_names "@r.xdut.$coil.rloss\[resistance\]"
 }
 
+# CS op parameters of each cell: gm, and for tier 2 the gate capacitances
+set cs_parameters {
+    xt1a  {gm}
+    xt1b  {gm}
+    xt2a  {gm cgg cgsol cgdol}
+    xt2b  {gm cgg cgsol cgdol}
+}
+
 proc mean {values} {
     return [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
+}
+
+# Sum of one op parameter over the parallel CS devices of a cell
+proc cs_sum {values cs cell parameter} {
+    set sum 0.0
+    foreach probe [dict get $cs [list $cell $parameter]] {
+        set sum [expr {$sum + [dict get $values $probe]}]
+    }
+    return $sum
 }
 
 # S21 in dB at 0.5 to 8 GHz from an sp run's raw file
@@ -90,6 +101,21 @@ proc gain_curve {path} {
 bench::main {
     lassign [trim::search] code table
     set folder $env(SIGNOFF_DIR)
+
+    # Probes of the CS devices of each cell, found by their nets
+    set text [devices::netlist]
+    set hierarchy [ngspice::subckts $text]
+    set found [devices::mos $text]
+    set cs [dict create]
+    dict for {cell parameters} $cs_parameters {
+        foreach device [devices::of_instance $hierarchy $found $cell cs] {
+            foreach parameter $parameters {
+                set probe [devices::probe $cell.[dict get $device name] [dict get $device model] $parameter]
+                dict lappend cs [list $cell $parameter] $probe
+                lappend op_names $probe
+            }
+        }
+    }
 
     set ports [join [list [bench::sources $code] \
         "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
@@ -186,18 +212,15 @@ bench::main {
     # Equation terms
     # ------------------------------------------------------------------
 
-    set gm1 [mean [list [dict get $values "@n.xdut.xt1a.xm1.nsg13_lv_nmos\[gm\]"] \
-        [dict get $values "@n.xdut.xt1b.xm1.nsg13_lv_nmos\[gm\]"]]]
-    set gm2 [mean [list [dict get $values "@n.xdut.xt2a.xm1.nsg13_lv_nmos\[gm\]"] \
-        [dict get $values "@n.xdut.xt2b.xm1.nsg13_lv_nmos\[gm\]"]]]
+    set gm1 [mean [list [cs_sum $values $cs xt1a gm] [cs_sum $values $cs xt1b gm]]]
+    set gm2 [mean [list [cs_sum $values $cs xt2a gm] [cs_sum $values $cs xt2b gm]]]
     # PSP gives cgg without the overlaps. The CS drain swings about -1
     # times the gate into a cascode of the same size, so the drain
     # overlap counts twice.
     set gates {}
     foreach cell {xt2a xt2b} {
-        set base "@n.xdut.$cell.xm1.nsg13_lv_nmos"
-        lappend gates [expr {[dict get $values "$base\[cgg\]"] + [dict get $values "$base\[cgsol\]"]
-            + 2.0 * [dict get $values "$base\[cgdol\]"]}]
+        lappend gates [expr {[cs_sum $values $cs $cell cgg] + [cs_sum $values $cs $cell cgsol]
+            + 2.0 * [cs_sum $values $cs $cell cgdol]}]
     }
     set gate [mean $gates]
     set coupling [mean [list [dict get $values "@c.xdut.xmid.xcca.c1\[capacitance\]"] \
