@@ -63,8 +63,9 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``, ``float_ua``
 
 The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
-and ``vdss``) of XM1 and XM2 in ``xt1a``, ``xt1b``, ``xt2a`` and ``xt2b``, saved
-during the measured cycles. Its transient step is left to the error control,
+and ``vdss``) of the CS and cascode devices in ``xt1a``, ``xt1b``, ``xt2a`` and
+``xt2b``, saved during the measured cycles. The devices are found by their nets
+as described in section 3. Its transient step is left to the error control,
 because a fixed 10 ps step over the whole start-up takes about 310,000 points
 and 6 minutes. ``gain_db`` is the 4 GHz component of ``rf_out`` against the
 10 mV available input amplitude, and ``interstage_v`` is the mean of
@@ -107,7 +108,59 @@ operating point. Otherwise the deck says why and the start-up rows fail.
 ``float_ua`` is the mean from 19.5 to 20 us, after a bench switch has opened
 the en driver, so that only the pull-down inside ``bias_gen`` holds the pin.
 
-3. CPU time
+3. Device probes
+================
+
+The benches find the MOS devices of a cell by the nets on their terminals and
+not by their instance names. A drawn cell is simulated from the netlist
+extracted from its layout, which is flat, keeps the port order and net names of
+the schematic, and numbers the devices anew (``X0``, ``X1``, ...). One
+schematic device can also come back as several parallel devices. Each bench
+reads the cell netlist that it is given (``$SIGNOFF_NETLIST``) together with
+``spice/tma2x2.spice``, joins the continuation lines and lists the MOS devices
+of each subcircuit (``scripts/devices.tcl``). Net names are compared without
+regard to case.
+
+The roles in ``gain_cell_t1`` and ``gain_cell_t2`` are defined by the nets in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Gate
+     - Drain
+     - Source
+   * - CS
+     - ``g``
+     - any
+     - ``vss``
+   * - cascode
+     - ``vcas``
+     - ``d``
+     - any
+
+All devices that match a role are kept. The bench fails when a role matches no
+device, and when a MOS line cannot be read, for example one with a count of nets
+other than four or a field after the model that is not a parameter.
+
+With parallel devices, the function bench takes the least margin over all of
+them, and the lines bench sums ``gm``, ``cgg``, ``cgsol`` and ``cgdol`` over the
+CS devices of a cell. The margins bench prints the margin of each MOS device
+under ``tma2x2`` and takes the least over the devices that it counts. Each
+device of a gain cell must be its CS or its cascode, and is counted. A device of
+``bias_gen`` is left out when one of its terminals sits on a net of the rule
+table at the top of ``benches/margins.tcl``, which covers the switches, the
+inverters, the start-up devices and the mirror legs of the trim bits at 0. The
+bench fails when a rule matches no device or when a counted device carries less
+than 1 uA.
+
+No netlist extracted from a layout has been simulated by these benches yet. On
+the schematic netlists they find XM1 as the CS and XM2 as the cascode. The
+extracted form is covered by the Tcl tests in ``tests/devices.test``, on
+hand-written netlists.
+
+4. CPU time
 ===========
 
 The table gives the CPU time (user plus system) of one
