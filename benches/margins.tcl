@@ -16,14 +16,16 @@ source [file join $root scripts trim.tcl]
 # seen.
 set rules {
     bias_gen  d  en           always  "en pull-down, on with no current"
-    bias_gen  g  en           always  "en inverter, multiplier clamp"
-    bias_gen  g  en_b         always  "enable clamps, start-up switches, base leg switches"
-    bias_gen  g  trim[{bit}]  always  "trim inverters"
-    bias_gen  g  trim_b{bit}  always  "trim leg switches, in triode"
-    bias_gen  d  kick         always  "start-up detector, idle once biased"
+    bias_gen  g  en           always  "en inverter, enable clamp of pbias, clamp switch"
+    bias_gen  g  en_b         always  "enable clamps, start-up gate, feed-forward switch"
+    bias_gen  g  trim[{bit}]  always  "trim inverters and leg gate switches"
+    bias_gen  g  trim_b{bit}  always  "leg gate switches"
+    bias_gen  d  sense        always  "start-up detector and its pull-down"
+    bias_gen  g  sense        always  "start-up gate"
     bias_gen  g  kick         always  "start-up injector, off"
-    bias_gen  d  leg1{bit}    at_0    "vb1 mirror leg of a trim bit at 0, off"
-    bias_gen  d  leg2{bit}    at_0    "vb2 mirror leg of a trim bit at 0, off"
+    bias_gen  d  hold         always  "vcas clamp sense and load, idle below the clamp level"
+    bias_gen  g  hold         always  "vcas clamp pull-down"
+    bias_gen  g  lg{bit}      at_0    "DAC legs of trim bits at 0, off"
 }
 
 # Cells whose devices are all CS or cascode, and all counted

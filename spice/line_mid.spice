@@ -20,9 +20,9 @@ xl3  mid2   feed   coil  l=209p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  mid1   vss    cap_cmim  w=5.07e-6  l=5.07e-6  m=1
+xc1  mid1   vss    cap_cmim  w=3.96e-6  l=3.96e-6  m=1
 xc2  tap    vss    cap_cmim  w=3.46e-6  l=3.46e-6  m=1
-xc3  mid2   vss    cap_cmim  w=4.25e-6  l=4.25e-6  m=1
+xc3  mid2   vss    cap_cmim  w=2.84e-6  l=2.84e-6  m=1
 
 * ------------------------------------------------------------------
 * Termination Ri

@@ -15,8 +15,8 @@ xl2  out2   output coil  l=757p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  out1   vss    cap_cmim  w=5.28e-6  l=5.28e-6  m=1
-xc2  out2   vss    cap_cmim  w=9.11e-6  l=9.11e-6  m=1
+xc1  out1   vss    cap_cmim  w=2.80e-6  l=2.80e-6  m=1
+xc2  out2   vss    cap_cmim  w=7.94e-6  l=7.94e-6  m=1
 
 * ------------------------------------------------------------------
 * Drain shunts

@@ -26,15 +26,15 @@ proc table {gains} {
 # ------------------------------------------------------------------
 
 test pick-1 {nearest code of a measured table} {
-    trim::pick [trim::parse [case trim_ok.log]]
+    trim::pick [trim::parse [case trim_ok.log]] 12.0
 } 7
 
 test pick-2 {nearer of two unequal neighbours, lower one nearer} {
-    trim::pick [table {10.0 11.0 11.9 12.3 13.0}]
+    trim::pick [table {10.0 11.0 11.9 12.3 13.0}] 12.0
 } 2
 
 test pick-3 {nearer of two unequal neighbours, upper one nearer} {
-    trim::pick [table {10.0 11.0 11.7 12.1 13.0}]
+    trim::pick [table {10.0 11.0 11.7 12.1 13.0}] 12.0
 } 3
 
 test pick-4 {target below and above the range} {
@@ -46,13 +46,17 @@ test pick-5 {other target} {
 } 1
 
 test pick-6 {a table that is not monotonic still gives the nearest code and says so} -body {
-    trim::pick [table {10.0 11.0 13.5 11.95 12.6}]
+    trim::pick [table {10.0 11.0 13.5 11.95 12.6}] 12.0
 } -result 3 -errorOutput {trim: gain is not monotonic in the code (code 3 gives 11.950 dB, code 2 gives 13.500 dB), nearest code taken
 }
 
 test pick-7 {a monotonic table says nothing} -body {
     trim::pick [table {10.0 11.0 12.0}]
 } -result 2 -errorOutput {}
+
+test pick-9 {the default target sits above 12 dB, where the drift over supply and temperature is centred} {
+    list [trim::pick [table {11.9 12.2 12.5}]] [trim::pick [table {11.95 12.22 12.36}]]
+} {1 2}
 
 test pick-8 {empty table fails} {
     catch {trim::pick {}}

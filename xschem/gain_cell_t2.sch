@@ -11,13 +11,13 @@ C {opin.sym} -360 -220 0 0 {name=p1 lab=d}
 C {ipin.sym} -360 -190 0 0 {name=p2 lab=g}
 C {ipin.sym} -360 -160 0 0 {name=p3 lab=vcas}
 C {iopin.sym} -360 -130 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p5 lab=d}
 C {lab_pin.sym} -20 0 0 0 {name=p6 lab=vcas}
 C {lab_pin.sym} 20 30 0 0 {name=p7 lab=cs_drain}
 C {lab_pin.sym} 20 0 0 0 {name=p8 lab=vss}
-T {cascode, same 25 fingers as the CS
-so that the bias replica finger matches} 60 -20 0 0 0.2 0.2 {}
+T {cascode, 25 fingers of 4u, twice the CS width
+for a lower gate-source drop and more CS headroom} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=p9 lab=cs_drain}
 C {lab_pin.sym} -20 200 0 0 {name=p10 lab=g}
