@@ -15,3 +15,7 @@ The replica CS gate is tied to the top of its stack, so the cascode drain sits o
 ## 4. Fix
 
 None in this release. The replica CS still carries its current and sets vb1 and vb2. Its margin is 191 mV against 239 mV in the cells' CS, so its Vds is somewhat lower than theirs and the cells run slightly above the replica's density. The headroom, gain and ripple rows hold at ff_hot. A level shift in the diode connection, or a vcas below VDD for the replica alone, would put the replica cascode back in saturation; the corner work takes this up.
+
+## 5. Later change
+
+The vcas clamp of bias_gen (vcas_clamp.md) now holds vcas near vb1 plus one sense Vgs wherever VDD would otherwise take the replica cascodes out of saturation. Both replica cascodes stay saturated at all 48 crossings.

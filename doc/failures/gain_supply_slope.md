@@ -1,0 +1,21 @@
+# Gain moving with the supply
+
+## 1. Failure
+
+At tt and 27 C with the trim code held, the first-stage amplifier gave 11.39, 11.90 and 12.30 dB at 4 GHz at 1.14, 1.2 and 1.26 V, 7.6 dB per volt. At ss, 1.26 V and -40 C with res and cap bcs it reached 13.42 dB.
+
+## 2. Run
+
+Scratch runs, not kept in the repository: operating points and a one-point `.sp` at 4 GHz of the whole amplifier at 1.14, 1.2 and 1.26 V, first with bias_gen, then with ideal sources in its place (a fixed vb1, and ideal currents into the replicas). Every figure in this note is from the schematic cells.
+
+## 3. Cause
+
+Two parts add. The bias current rose 4 percent over the supply range, from the channel length modulation of MP1, MN2 and the DAC legs, whose drains follow VDD while the mirror diode does not. With ideal currents the gain still rose 0.59 dB, because the CS drain sits one cascode Vgs below vcas, and vcas was VDD. Near the saturation edge the CS gm at a fixed current rose 1.8 percent, and the share of the signal current lost in the CS output conductance fell by about as much.
+
+## 4. Fix
+
+- A feed-forward resistor RX (57 kohm rppd) injects a supply-proportional current into the multiplier resistor. Each ampere injected takes about two from the loop, which cancels most of the rise of the bias current (tt, 27 C, code 8: the replica current rises 1.0 percent from 1.14 to 1.26 V, against 4.0 percent before).
+- The vcas clamp (bias_gen.sch, vcas filter and clamp) holds vcas below VDD where the replica cascodes would leave saturation, so at tt and ff the CS drain no longer follows the supply above about 1.15 V.
+- The cell cascodes are wider (gain_cell_headroom.md), which moves the CS further from the saturation edge.
+
+At tt and 27 C the gain now moves 0.30 dB from 1.14 to 1.26 V at a held code. At ss with res bcs, where the clamp stays open, it moves up to 0.93 dB (ss, 85 C, res and cap bcs), and 0.3 dB or less is not reached there.
