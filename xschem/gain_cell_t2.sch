@@ -25,22 +25,7 @@ C {lab_pin.sym} 20 230 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=p12 lab=vss}
 T {CS, 25 fingers of 2u at 120 uA a finger
 (3 mA, about 20 mS at code 8)} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=18.5e-6 l=18.5e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=p13 lab=vcas}
 C {lab_pin.sym} 400 30 0 0 {name=p14 lab=vss}
-T {vcas AC ground, 2 pF is about 25 times the cascode gate load} 440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=p15 lab=d}
-C {lab_pin.sym} 400 230 0 0 {name=p16 lab=vss}
-T {d wire load, 8 fF
-estimated until extraction} 420 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 560 200 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 560 170 0 0 {name=p17 lab=g}
-C {lab_pin.sym} 560 230 0 0 {name=p18 lab=vss}
-T {g wire load, 8 fF
-estimated until extraction} 580 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 200 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=p19 lab=cs_drain}
-C {lab_pin.sym} 720 230 0 0 {name=p20 lab=vss}
-T {cs_drain wire load, 4 fF
-estimated until extraction} 740 240 0 0 0.15 0.15 {}
+T {vcas AC ground, four 18.5 um units, about 2 pF, about 25 times the cascode gate load} 440 -20 0 0 0.2 0.2 {}
