@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# Makefile   TMA2X2 netlists, tests and sign-off
+# Makefile   TMA2X2 netlists, layout, tests and sign-off
 # ------------------------------------------------------------------
 
 export PDK_ROOT ?= /opt/pdk
@@ -7,13 +7,16 @@ export PDK      := ihp-sg13g2
 
 CELLS    := gain_cell_t1 gain_cell_t2 bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN    := gain_cell_t1 gain_cell_t2
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 # Parallel runs of the review targets, kept low on a shared machine
 JOBS     ?= 2
 
-.PHONY: all netlists test tt review sweep signoff pending check clean
+.PHONY: all netlists layout test tt review sweep signoff pending check clean
 
 all: netlists
 
@@ -22,6 +25,15 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $@
+
+# Drawn cells, one Magic run each. Magic can end a failed script with
+# exit status 0, so the GDS is removed first and must be there after.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
 
 # Tcl tests of the product scripts
 test:
@@ -36,6 +48,7 @@ review: netlists
 	signoff sim signoff/tma.toml codes   -j $(JOBS) --corner tt,ss_cold,ff_hot
 	signoff sim signoff/tma.toml lines   -j $(JOBS) --corner tt
 	signoff sim signoff/tma.toml margins -j $(JOBS) --corner tt,ss_cold
+	signoff sim signoff/tma.toml gate_resistance -j $(JOBS) --corner tt
 
 # S-parameters from -40 to 85 C at typical, each trimmed at 27 C
 sweep: netlists
@@ -43,7 +56,7 @@ sweep: netlists
 	    --at temp=-40,0,27,55,85
 
 # Whole sign-off on each configuration
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -53,7 +66,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists layout test signoff pending
 
 clean:
 	rm -rf build
