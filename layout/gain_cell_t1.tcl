@@ -96,9 +96,10 @@ for {set j 0} {$j <= $fingers} {incr j} {
 # cs_drain bar between the devices
 rect m3 [expr {[strip_x 0] - $strap}] $gap_bottom [expr {[strip_x [expr {$fingers + 1}]] + $strap}] $gap_top
 
-# d bus above the cascode ring
+# d bus above the cascode ring. The d and vss buses are 4 um wide, for
+# the whole cell current at the kit's 2 mA/um in Metal3.
 set d_bottom [expr {$upper + 3.5}]
-set d_top    [expr {$d_bottom + 2.0}]
+set d_top    [expr {$d_bottom + 4.0}]
 rect m3 $left $d_bottom $right $d_top
 
 # ------------------------------------------------------------------
@@ -128,7 +129,7 @@ rect m4 $left [lindex $g_bar 0] $feed [lindex $g_bar 1]
 # Substrate tie and vss bus
 # ------------------------------------------------------------------
 
-set vss_bottom -3.0
+set vss_bottom -4.35
 set vss_top    -0.35
 rect m3 $left $vss_bottom $right $vss_top
 rect m2 0 -1.3 $width -0.4
@@ -139,6 +140,7 @@ for {set x 0.5} {$x < $width - 0.4} {set x [expr {$x + 1.02}]} {
 }
 rect m4 $left $vss_bottom $right -0.6
 rect via3 [expr {$left + 0.2}] -1.6 [expr {$right - 0.2}] -0.8
+rect via4 [expr {$left + 0.2}] [expr {$vss_bottom + 0.2}] [expr {$right - 0.2}] -2.1
 
 # ------------------------------------------------------------------
 # vcas decoupling, 2 by 2 cmim units
@@ -148,7 +150,7 @@ rect via3 [expr {$left + 0.2}] -1.6 [expr {$right - 0.2}] -0.8
 # around the MIM, units 0.6 um apart
 set plate  [expr {$unit + 1.2}]
 set cap_x  [expr {$left + $plate + 0.6}]
-set cap_y  [expr {-3.8 - $plate}]
+set cap_y  [expr {$vss_bottom - 0.8 - $plate}]
 box values [format %.3fum $cap_x] [format %.3fum $cap_y] [format %.3fum $cap_x] [format %.3fum $cap_y]
 set mim [dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit nx 2 ny 2 doports 0]]
 magic::gencell sg13g2::cap_cmim decoupling {*}$mim
@@ -156,7 +158,6 @@ magic::gencell sg13g2::cap_cmim decoupling {*}$mim
 # bottom plates joined, and tied to vss under the bus
 rect m5 [expr {$cap_x - 0.6}] [expr {$cap_y - $plate}] $cap_x [expr {$cap_y + $plate}]
 rect m5 $left [expr {$cap_y + $plate}] $feed -0.6
-rect via4 [expr {$left + 0.2}] -2.8 [expr {$feed - 0.2}] -2.1
 
 # top plates joined across the columns
 rect m6 [expr {$cap_x - 1.4}] [expr {$cap_y + 10}] [expr {$cap_x + 0.8}] [expr {$cap_y + 12}]
