@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level. The leaf cells are xschem schematics with estimated wire loads, the levels above them are SPICE, and every locked row has its bench at the three sign-off corners. The layout, the Verilog-A model and the datasheet are not built yet. They are listed in `signoff/pending`.
+This release is the whole amplifier at transistor level. The leaf cells are xschem schematics (bias_gen with estimated wire loads), the levels above them are SPICE, and every locked row has its bench at the three sign-off corners. The two gain cells are drawn in Magic and signed off on their own, while the amplifier rows still simulate their schematics. The layout of bias_gen, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -64,16 +64,16 @@ At ss_cold and ff_hot every locked row is met as well (worst cases: gain at 4 GH
 
 ## 4. Set-up and use
 
-The project needs GNU make, Tcl 8.6, ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The run of `signoff/tma.toml` in this release ends on SIGNOFF OPEN, with every open item in `signoff/pending`.
+The project needs GNU make, Tcl 8.6, ngspice 45, xschem 3.4.7, Magic, KLayout and netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The run of `signoff/tma.toml` in this release ends on SIGNOFF OPEN, with every open item in `signoff/pending`.
 
 Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
-| `make check` | netlists, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
+| `make check` | netlists, draws the gain cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make review` (trim table, line phases and gain equation, device margins) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make layout` (the gain cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
 ## 5. Files
 
@@ -82,6 +82,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
+| `layout/` | Magic scripts that draw gain_cell_t1 and gain_cell_t2 into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
 | `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches |
 | `scripts/` | netlisting, the trim procedure, ngspice runs and RF measurements |
