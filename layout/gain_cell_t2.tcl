@@ -6,10 +6,10 @@ set cell    gain_cell_t2
 set fingers 25
 set unit    18.5
 
-# Kit generator pitches for a 2 um, 0.13 um finger
-set pitch   0.51
+# Geometry of the kit generator's 2 um by 0.13 um fingers
+set pitch         0.51
 set device_height 3.18
-set strap   0.14
+set strap         0.14
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -28,6 +28,7 @@ proc strip_x {index} {
     return [expr {0.51 + $::pitch * $index}]
 }
 
+# Generated subcells get random names, kept from run to run by the seed
 random seed 1
 load $cell
 box values 0um 0um 0um 0um
@@ -47,12 +48,12 @@ magic::gencell sg13g2::sg13_lv_nmos cs {*}[dict replace $mos gtc 0]
 box values [format %.3fum $pitch] [format %.3fum $device_height] [format %.3fum $pitch] [format %.3fum $device_height]
 magic::gencell sg13g2::sg13_lv_nmos cascode {*}$mos
 
-set width  [expr {3.06 + ($fingers - 4) * $pitch}]
-set upper  $device_height
-set column 1.6
-set left   [expr {-0.5 - $column}]
-set right  [expr {$width + 0.68}]
-set feed   [expr {$right + $column}]
+set width   [expr {3.06 + ($fingers - 4) * $pitch}]
+set upper   $device_height
+set column  1.6
+set left    [expr {-0.5 - $column}]
+set right   [expr {$width + 0.68}]
+set feed    [expr {$right + $column}]
 
 # Strip rows of a device, bottom and top gate buses (Metal2)
 set strip_bottom 0.725
