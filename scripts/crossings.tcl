@@ -1,0 +1,840 @@
+# ------------------------------------------------------------------
+# crossings.tcl   benches at the crossings of supply, temperature, corners
+# ------------------------------------------------------------------
+# usage: tclsh scripts/crossings.tcl ?-jobs N? ?-doc-only?
+
+namespace eval crossings {
+    variable processes    {tt ss ff}
+    variable supplies     {1.14 1.26}
+    variable temperatures {-40 85}
+    variable passives     {bcs wcs}
+    variable benches      {sparam function noise startup}
+    variable folder       build/crossings
+    variable document     doc/crossings.rst
+
+    # heading, unit, bench, figure, rows, format
+    variable columns {
+        {"Code"          ""    sparam   trim_code        {trim_code_sparam}          %.0f}
+        {"S21 4 GHz"     dB    sparam   gain_4g_db       {gain_4g}                   %.2f}
+        {"Ripple"        dB    sparam   ripple_db        {ripple}                    %.2f}
+        {"S11 max"       dB    sparam   s11_max_db       {s11}                       %.1f}
+        {"S22 max"       dB    sparam   s22_max_db       {s22}                       %.1f}
+        {"K min"         ""    sparam   k_min            {rollett_k}                 %.4g}
+        {"|Delta| max"   ""    sparam   delta_max        {delta}                     %.3f}
+        {"NF mean"       dB    noise    nf_avg_db        {noise_figure}              %.2f}
+        {"Tone gain"     dB    function gain_db          {function function_tt}      %.2f}
+        {"Headroom"      mV    function headroom_mv      {headroom}                  %.0f}
+        {"Interstage"    V     function interstage_v     {interstage_v}              %.3f}
+        {"Supply settle" us    startup  supply_settle_us {startup_supply}            %.2f}
+        {"Enable settle" us    startup  enable_settle_us {startup_enable}            %.2f}
+    }
+
+    # Figures with no locked row, recorded as stretch rows so that
+    # spec/values.csv holds them; the code of every command bench is kept
+    # to show that the three searches agree
+    variable records {
+        {trim_code_sparam   sparam.trim_code     ""  "trim code chosen by the sparam bench"}
+        {trim_code_function function.trim_code   ""  "trim code chosen by the function bench"}
+        {trim_code_noise    noise.trim_code      ""  "trim code chosen by the noise bench"}
+        {interstage_v       function.interstage_v V  "mean of mid2 over the measured cycles"}
+    }
+}
+
+# ------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------
+
+proc crossings::corner_name {process vdd temp res cap} {
+    set supply [format %.0f [expr {$vdd * 100}]]
+    set degrees [string map {- m} $temp]
+    set resistor [string index $res 0]
+    set capacitor [string index $cap 0]
+    return "${process}_${supply}_${degrees}_r${resistor}_c${capacitor}"
+}
+
+# hbt follows the resistor corner
+proc crossings::corners {} {
+    variable processes
+    variable supplies
+    variable temperatures
+    variable passives
+    set corners {}
+    foreach process $processes {
+        foreach vdd $supplies {
+            foreach temp $temperatures {
+                foreach res $passives {
+                    foreach cap $passives {
+                        lappend corners [dict create \
+                            name [corner_name $process $vdd $temp $res $cap] \
+                            process $process vdd $vdd temp $temp \
+                            res $res cap $cap hbt $res \
+                            trim_vdd 1.2 trim_temp 27]
+                    }
+                }
+            }
+        }
+    }
+    return $corners
+}
+
+proc crossings::names {corners} {
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------
+
+proc crossings::rule {} {
+    return "# [string repeat - 66]"
+}
+
+proc crossings::config_text {corners} {
+    variable records
+    set lines [list [rule] "# crossings.toml   benches at the corner crossings" [rule] \
+        "# Written by scripts/crossings.tcl, do not edit." \
+        "" \
+        {include = ["signoff/tma.limits.toml", "signoff/common/amplifier.toml"]} \
+        "" \
+        [rule] "# Crossings" [rule] \
+        "# Each trims at its own process and passive corner, 1.2 V and 27 C." ""]
+    foreach corner $corners {
+        dict with corner {
+            lappend lines \
+                {[[corner]]} \
+                "name    = \"$name\"" \
+                "process = \"$process\"" \
+                "vdd     = $vdd" \
+                "temp    = $temp" \
+                "res     = \"$res\"" \
+                "cap     = \"$cap\"" \
+                "hbt     = \"$hbt\"" \
+                "params  = \{trim_vdd = $trim_vdd, trim_temp = $trim_temp\}" \
+                ""
+        }
+    }
+    lappend lines [rule] "# Recorded figures" [rule] ""
+    foreach record $records {
+        lassign $record name figure unit about
+        lappend lines \
+            {[[spec]]} \
+            "name    = \"$name\"" \
+            "figure  = \"$figure\""
+        if {$unit ne ""} {
+            lappend lines "unit    = \"$unit\""
+        }
+        lappend lines \
+            "stretch = true" \
+            "about   = \"$about\"" \
+            ""
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# Reading signoff's output
+# ------------------------------------------------------------------
+
+proc crossings::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc crossings::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc crossings::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+            || [string match -nocase *inf* $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# values.csv as row -> where -> value
+proc crossings::read_values {path} {
+    set lines [split [string trimright [read_file $path] \n] \n]
+    set heads [split [string trimright [lindex $lines 0] \r] ,]
+    foreach name {row where value} {
+        set column($name) [lsearch -exact $heads $name]
+        if {$column($name) < 0} {
+            error "$path has no column '$name'"
+        }
+    }
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != [llength $heads]} {
+            error "$path line $number holds [llength $fields] fields, expected [llength $heads]"
+        }
+        set row [lindex $fields $column(row)]
+        set where [lindex $fields $column(where)]
+        if {[dict exists $values $row $where]} {
+            error "$path gives $row at $where twice"
+        }
+        dict set values $row $where \
+            [number [lindex $fields $column(value)] "$path line $number, $row at $where"]
+    }
+    return $values
+}
+
+# "at least 11, at most 13" as {11 13}, a missing side as ""
+proc crossings::read_limit {text} {
+    set low ""
+    set high ""
+    if {$text eq "no limit"} {
+        return [list $low $high]
+    }
+    foreach part [split $text ,] {
+        set part [string trim $part]
+        if {[regexp {^at least (\S+)$} $part -> value]} {
+            set low [number $value "limit '$text'"]
+        } elseif {[regexp {^at most (\S+)$} $part -> value]} {
+            set high [number $value "limit '$text'"]
+        } else {
+            error "unread limit '$text'"
+        }
+    }
+    if {$low eq "" && $high eq ""} {
+        error "unread limit '$text'"
+    }
+    return [list $low $high]
+}
+
+# table.md as a list of {about limit status}, in the order of its lines
+proc crossings::read_table {path} {
+    set entries {}
+    set heads ""
+    foreach line [split [read_file $path] \n] {
+        if {![string match |* $line]} {
+            continue
+        }
+        set fields {}
+        foreach field [lrange [split [string map {\\| \x01} $line] |] 1 end-1] {
+            lappend fields [string trim [string map {\x01 |} $field]]
+        }
+        if {$heads eq ""} {
+            set heads $fields
+            foreach name {Row Limit Status} {
+                set column($name) [lsearch -exact $heads $name]
+                if {$column($name) < 0} {
+                    error "$path has no column '$name'"
+                }
+            }
+            continue
+        }
+        if {[regexp {^-*$} [join $fields ""]]} {
+            continue
+        }
+        if {[llength $fields] != [llength $heads]} {
+            error "$path holds a line of [llength $fields] fields, expected [llength $heads]"
+        }
+        lappend entries [dict create about [lindex $fields $column(Row)] \
+            limit [lindex $fields $column(Limit)] status [lindex $fields $column(Status)]]
+    }
+    if {$heads eq ""} {
+        error "$path holds no table"
+    }
+    return $entries
+}
+
+proc crossings::outside {value limit} {
+    lassign $limit low high
+    expr {($low ne "" && $value < $low) || ($high ne "" && $value > $high)}
+}
+
+# Bench lines ("BENCH CORNER: name=value, ...") and row lines of one
+# signoff sim. Returns a dict with runs (corner -> figures or a failure)
+# and rows (name -> what signoff said of it).
+proc crossings::read_printout {text bench corners} {
+    set runs [dict create]
+    set rows [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^row (\S+), (.*)$} $line -> name said]} {
+            if {[dict exists $rows $name]} {
+                error "signoff printed row $name twice"
+            }
+            dict set rows $name [read_row $said]
+            continue
+        }
+        if {![regexp {^(\S+) (\S+): (.*)$} $line -> first corner rest]
+                || $first ne $bench || $corner ni $corners} {
+            continue
+        }
+        if {[dict exists $runs $corner]} {
+            error "signoff printed bench $bench at $corner twice"
+        }
+        # signoff cuts a long line short with "and N more"
+        regsub { and \d+ more$} $rest "" rest
+        set figures [dict create]
+        foreach pair [split $rest ,] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $pair -> name value]
+                    || ![string is double -strict $value]} {
+                set figures ""
+                break
+            }
+            dict set figures $name $value
+        }
+        if {$figures eq ""} {
+            dict set runs $corner [dict create failed $rest]
+        } else {
+            dict set runs $corner [dict create figures $figures]
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $runs $corner]} {
+            error "signoff printed no line of bench $bench at $corner"
+        }
+    }
+    return [dict create runs $runs rows $rows]
+}
+
+proc crossings::read_row {said} {
+    set figure {(-?[0-9.]+(?:e[-+]?[0-9]+)?)}
+    if {[regexp "^(met|missed|measured) on (\[^:\]+): ${figure}(?: (\\S+))? \\((\[^)\]*)\\) at (\\S+); (\\d+) values from $figure to ${figure}(?:, (\\d+) outside)?\$" \
+            $said -> status netlist worst unit limit where count least greatest outside]} {
+        if {$outside eq ""} {
+            set outside 0
+        }
+        return [dict create status $status netlist $netlist worst $worst unit $unit \
+            limit $limit where $where count $count least $least greatest $greatest \
+            outside $outside]
+    }
+    if {[regexp {^not measured: (\d+) of (\d+) runs gave no value: (.*)$} $said -> missing count reason]} {
+        return [dict create status "not measured" missing $missing count $count reason $reason]
+    }
+    error "unread row line '$said'"
+}
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+proc crossings::simulate {config bench corners jobs} {
+    variable folder
+    set out [file join $folder sim $bench]
+    set log [file join $folder $bench.log]
+    set times [file join $folder $bench.time]
+    file delete -force $log $times
+    puts "== signoff sim $bench at [llength $corners] crossings"
+    set status [catch {
+        exec /usr/bin/time -f "%e %U %S" -o $times \
+            signoff sim $config $bench --corner [join [names $corners] ,] \
+            --samples 0 -j $jobs --out $out >& $log
+    } message options]
+
+    # signoff sim exits 1 when a row is missed, which is a result here
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set exit [lindex [dict get $options -errorcode] 2]
+        if {$code ne "CHILDSTATUS" || $exit != 1} {
+            puts stderr "signoff sim $bench failed ($message), see $log"
+        }
+    }
+}
+
+# Everything that one bench left, or the reason it can't be read
+proc crossings::collect {bench corners} {
+    variable folder
+    set log [file join $folder $bench.log]
+    set out [file join $folder sim $bench spec]
+    set names [names $corners]
+    set result [dict create]
+    if {[catch {
+        set text [read_file $log]
+        if {![regexp -line {^Not a sign-off\.} $text]} {
+            error "signoff sim $bench did not finish, see $log"
+        }
+        set printout [read_printout $text $bench $names]
+        dict set result values [read_values [file join $out values.csv]]
+
+        # signoff prints no limit for a row that it could not measure, so
+        # each limit is taken from table.md, whose lines follow the row lines
+        set entries [read_table [file join $out table.md]]
+        set rows [dict get $printout rows]
+        if {[llength $entries] != [dict size $rows]} {
+            error "table.md of $bench holds [llength $entries] rows, signoff printed [dict size $rows]"
+        }
+        foreach name [dict keys $rows] entry $entries {
+            set limit [dict get $entry limit]
+            if {[dict exists $rows $name limit] && [dict get $rows $name limit] ne $limit} {
+                error "row $name has limit '[dict get $rows $name limit]' as printed and '$limit' in table.md"
+            }
+            dict set printout rows $name limit $limit
+        }
+        dict set result printout $printout
+    } message]} {
+        dict set result broken $message
+    }
+    if {[catch {
+        # time writes a line of its own first when the exit status is not 0
+        lassign [lindex [split [string trim [read_file [file join $folder $bench.time]]] \n] end] wall user system
+        dict set result wall [number $wall "wall time of $bench"]
+        dict set result cpu [expr {[number $user "user time of $bench"] + [number $system "system time of $bench"]}]
+    }]} {
+        dict set result wall ""
+        dict set result cpu ""
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------
+
+# A cell is {value text rows-missed} or {failed reason}
+proc crossings::cell {results column corner} {
+    lassign $column heading unit bench figure rows format
+    set result [dict get $results $bench]
+    if {[dict exists $result broken]} {
+        return [list failed [dict get $result broken]]
+    }
+    set run [dict get $result printout runs $corner]
+    if {[dict exists $run failed]} {
+        return [list failed [dict get $run failed]]
+    }
+    set row [lindex $rows 0]
+    if {[dict exists $result values $row $corner]} {
+        set value [dict get $result values $row $corner]
+    } elseif {[dict exists $run figures $figure]} {
+        # signoff leaves a row out of values.csv when any run lacks it
+        set value [number [dict get $run figures $figure] "$bench $figure at $corner"]
+    } else {
+        return [list failed "no value of $figure was printed"]
+    }
+    set missed {}
+    foreach name $rows {
+        set said [row_said $results $bench $name]
+        if {[dict exists $said limit] && [outside $value [read_limit [dict get $said limit]]]} {
+            lappend missed $name
+        }
+    }
+    return [list value [format $format $value] $missed]
+}
+
+proc crossings::row_said {results bench name} {
+    if {![dict exists $results $bench printout rows $name]} {
+        error "signoff printed nothing of row $name"
+    }
+    return [dict get $results $bench printout rows $name]
+}
+
+# Marks must agree with signoff's word on the row and its count outside
+proc crossings::agree {results corners} {
+    variable columns
+    set problems {}
+    foreach column $columns {
+        lassign $column heading unit bench figure rows
+        if {[dict exists $results $bench broken]} {
+            continue
+        }
+        foreach name $rows {
+            set said [row_said $results $bench $name]
+            if {[dict get $said status] eq "not measured"} {
+                continue
+            }
+            set marked 0
+            foreach corner [names $corners] {
+                set cell [cell $results $column $corner]
+                if {[lindex $cell 0] eq "value" && $name in [lindex $cell 2]} {
+                    incr marked
+                }
+            }
+            set expected [expr {[dict get $said status] eq "missed" ? [dict get $said outside] : 0}]
+            if {$marked != $expected} {
+                lappend problems "row $name: signoff says [dict get $said status] with $expected outside, the table marks $marked"
+            }
+        }
+    }
+
+    # A row with no column would be missed silently
+    variable records
+    set known {}
+    foreach column $columns {
+        lappend known {*}[lindex $column 4]
+    }
+    foreach record $records {
+        lappend known [lindex $record 0]
+    }
+    dict for {bench result} $results {
+        if {[dict exists $result broken]} {
+            continue
+        }
+        foreach name [dict keys [dict get $result printout rows]] {
+            if {$name ni $known} {
+                lappend problems "row $name of bench $bench has no column in the table"
+            }
+        }
+    }
+    return $problems
+}
+
+# ------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------
+
+proc crossings::title {text mark} {
+    return [list $text [string repeat $mark [string length $text]] ""]
+}
+
+proc crossings::list_table {widths rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: [join $widths]" ""]
+    foreach row $rows {
+        set first 1
+        foreach entry $row {
+            lappend lines "   [expr {$first ? "*" : " "}] - $entry"
+            set first 0
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc crossings::heading {column} {
+    lassign $column heading unit
+    if {$unit eq ""} {
+        return [rst_escape $heading]
+    }
+    return [rst_escape "$heading ($unit)"]
+}
+
+proc crossings::document_text {results corners run} {
+    variable columns
+    variable benches
+    set names [names $corners]
+    set revision [dict get $run revision]
+
+    set text [list \
+        ".. Written by scripts/crossings.tcl (make crossings) from source revision $revision." \
+        ".. Edit the script and rerun it, not this file." \
+        "" \
+        "=========================" \
+        "TMA2X2 corner crossings" \
+        "=========================" \
+        "" \
+        "The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and" \
+        "then held over the supply range of 1.14 to 1.26 V and the temperature range of" \
+        "-40 to 85 C. This document gives the sparam, function, noise and startup benches" \
+        "at every crossing of the ends of these ranges with the process and passive" \
+        "corners, run once on the design at source revision ``$revision``. Each figure" \
+        "comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``" \
+        "writes into ``build/crossings/``. It includes the locked limits, so every" \
+        "locked row of these benches is judged at every crossing. Mismatch is left out" \
+        "(``--samples 0``), and the crossings are not part of CI." \
+        "" \
+        {*}[title "1. Crossings" =] \
+        "The crossings are every combination of the values below, [llength $names] in all. Each" \
+        "crossing trims at its own process, resistor and capacitor corner at 1.2 V and" \
+        "27 C (``trim_vdd`` and ``trim_temp``), then runs the bench at its supply and" \
+        "temperature with that code. The HBT corner follows the resistor corner. A" \
+        "crossing is named by its fields in the order of the table, for example" \
+        "``ss_114_m40_rb_cw``." \
+        ""]
+    lappend text {*}[list_table {20 30 30} {
+        {Field Values "In the name"}
+        {Process "tt, ss, ff" "tt, ss, ff"}
+        {VDD "1.14, 1.26 V" "114, 126"}
+        {Temperature "-40, 85 C" "m40, 85"}
+        {"Resistors" "bcs, wcs" "rb, rw"}
+        {"Capacitors" "bcs, wcs" "cb, cw"}
+    }]
+
+    # results table
+    set header [list Crossing]
+    foreach column $columns {
+        lappend header [heading $column]
+    }
+    set rows [list $header]
+    set missed [dict create]
+    set failures [dict create]
+    foreach corner $names {
+        set row [list "``$corner``"]
+        foreach column $columns {
+            set bench [lindex $column 2]
+            set cell [cell $results $column $corner]
+            if {[lindex $cell 0] eq "failed"} {
+                lappend row failed
+                dict set failures [list $corner $bench [lindex $cell 1]] 1
+                continue
+            }
+            lassign $cell kind shown rows_missed
+            if {[llength $rows_missed]} {
+                set shown "**$shown** ([join $rows_missed {, }])"
+                foreach name $rows_missed {
+                    dict lappend missed $corner $name
+                }
+            }
+            if {[lindex $column 3] eq "trim_code"} {
+                append shown [other_codes $results $corner $shown]
+            }
+            lappend row $shown
+        }
+        lappend rows $row
+    }
+
+    set unjudged {}
+    foreach column $columns {
+        lassign $column heading unit bench figure column_rows
+        if {![dict exists $results $bench broken]
+                && [dict get [row_said $results $bench [lindex $column_rows 0]] status] eq "not measured"} {
+            lappend unjudged $bench
+        }
+    }
+    set unjudged [lsort -unique $unjudged]
+
+    lappend text {*}[title "2. Results" =] \
+        "The table gives the main figures at each crossing. A figure that misses a" \
+        "locked row is set in bold with the row's name. A bench that did not run, or" \
+        "printed no value of a figure, is shown as failed at that crossing. The code" \
+        "is the one chosen by the sparam bench. The codes of the function and noise" \
+        "benches are added in parentheses where their own search chose another."
+    if {[llength $unjudged]} {
+        lappend text \
+            "Where a bench failed at any crossing, signoff judges none of its rows and" \
+            "writes none of their values. The figures of such a bench are taken from the" \
+            "lines that signoff sim printed for it, and they are marked against the limits" \
+            "in its table.md. In this run that applies to [words $unjudged]."
+    }
+    lappend text ""
+    lappend text {*}[list_table [concat 18 [lrepeat [llength $columns] 7]] $rows]
+
+    # missed rows
+    lappend text {*}[title "3. Missed rows" =]
+    if {[dict size $missed] == 0} {
+        lappend text "Every locked row of these benches was met at every crossing where its bench" \
+            "ran." ""
+    } else {
+        lappend text "The following crossings missed locked rows." ""
+        dict for {corner names_missed} $missed {
+            lappend text "- ``$corner``: [join [lsort -unique $names_missed] {, }]"
+        }
+        lappend text ""
+    }
+    lappend text "The row function_tt has the same figure and limits as the row function. The" \
+        "specification binds it at tt alone, but ``--corner`` takes the place of every" \
+        "row's corners, so it is judged at each crossing and listed with function." ""
+
+    # failed runs
+    lappend text {*}[title "4. Failed runs" =]
+    if {![dict size $failures]} {
+        lappend text "Every bench ran and printed its figures at every crossing." ""
+    } else {
+        lappend text "The following runs failed, with the reason that signoff printed." ""
+        set rows [list {Crossing Bench Reason}]
+        foreach failure [dict keys $failures] {
+            lassign $failure corner bench reason
+            lappend rows [list "``$corner``" $bench [rst_escape $reason]]
+        }
+        lappend text {*}[list_table {20 12 68} $rows]
+    }
+
+    # worst values
+    lappend text {*}[title "5. Worst values" =] \
+        "The table gives the worst value of each figure over the crossings, as signoff" \
+        "printed it for the figure's row, with the row's limit and the range of the" \
+        "figure. The codes and the interstage voltage have no limit, so only their" \
+        "range is given." ""
+    set rows [list {Figure Row Limit Worst Crossing Range Status}]
+    foreach column $columns {
+        lassign $column heading unit bench figure column_rows
+        set name [lindex $column_rows 0]
+        if {[dict exists $results $bench broken]} {
+            lappend rows [list [heading $column] $name "" failed "" "" "bench failed"]
+            continue
+        }
+        set said [row_said $results $bench $name]
+        set limit [dict get $said limit]
+        if {$limit eq "no limit"} {
+            set name "none"
+            set limit "none"
+        }
+        if {[dict get $said status] eq "not measured"} {
+            lappend rows [list [heading $column] $name $limit "not judged" "" \
+                [range $results $column $names] \
+                "failed at [dict get $said missing] of [dict get $said count]"]
+            continue
+        }
+        set range "[dict get $said least] to [dict get $said greatest]"
+        if {$limit eq "none"} {
+            lappend rows [list [heading $column] $name $limit "" "" $range "recorded"]
+            continue
+        }
+        set status [dict get $said status]
+        if {$status eq "missed"} {
+            append status " at [dict get $said outside] of [dict get $said count]"
+        }
+        lappend rows [list [heading $column] $name $limit \
+            [dict get $said worst] "``[dict get $said where]``" $range $status]
+    }
+    lappend text {*}[list_table {16 14 20 10 18 14 10} $rows]
+
+    # run time
+    lappend text {*}[title "6. Run time" =] \
+        "The table gives the time of each bench over the [llength $names] crossings, from one" \
+        "``signoff sim`` with ``-j [dict get $run jobs]`` on a shared machine of 8 cores. CPU" \
+        "time is the user and system time of signoff and every simulation that it" \
+        "started." ""
+    set rows [list {Bench "Wall (s)" "CPU (s)" "CPU per crossing (s)"}]
+    foreach bench $benches {
+        set wall [dict get $results $bench wall]
+        set cpu [dict get $results $bench cpu]
+        if {$wall eq ""} {
+            lappend rows [list $bench "not recorded" "not recorded" "not recorded"]
+            continue
+        }
+        lappend rows [list $bench [format %.0f $wall] [format %.0f $cpu] \
+            [format %.1f [expr {$cpu / [llength $names]}]]]
+    }
+    lappend text {*}[list_table {25 25 25 25} $rows]
+    return "[string trimright [join $text \n] \n]\n"
+}
+
+proc crossings::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc crossings::rst_escape {text} {
+    string map {* \\* ` \\` | \\|} $text
+}
+
+# Least and greatest of the figures shown in a column
+proc crossings::range {results column names} {
+    set values {}
+    foreach corner $names {
+        set cell [cell $results $column $corner]
+        if {[lindex $cell 0] eq "value"} {
+            lappend values [lindex $cell 1]
+        }
+    }
+    if {![llength $values]} {
+        return ""
+    }
+    set values [lsort -real $values]
+    return "[lindex $values 0] to [lindex $values end]"
+}
+
+# Codes of the function and noise benches where they differ from sparam's
+proc crossings::other_codes {results corner code} {
+    set notes {}
+    foreach {bench row} {function trim_code_function noise trim_code_noise} {
+        set result [dict get $results $bench]
+        if {[dict exists $result broken] || [dict exists $result printout runs $corner failed]} {
+            continue
+        }
+        if {[dict exists $result values $row $corner]} {
+            set other [format %.0f [dict get $result values $row $corner]]
+        } elseif {[dict exists $result printout runs $corner figures trim_code]} {
+            set other [format %.0f [dict get $result printout runs $corner figures trim_code]]
+        } else {
+            continue
+        }
+        if {$other ne $code} {
+            lappend notes "$bench $other"
+        }
+    }
+    if {![llength $notes]} {
+        return ""
+    }
+    return " ([join $notes {, }])"
+}
+
+# ------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------
+
+proc crossings::main {arguments} {
+    variable folder
+    variable document
+    variable benches
+    set jobs 2
+    set doc_only 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -jobs {
+                set arguments [lassign $arguments jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
+                    error "-jobs takes 1 or 2 on this shared machine"
+                }
+            }
+            -doc-only {
+                set doc_only 1
+            }
+            default {
+                error "usage: crossings.tcl ?-jobs N? ?-doc-only?"
+            }
+        }
+    }
+
+    set corners [corners]
+    set config [file join $folder crossings.toml]
+    set run_file [file join $folder run]
+    if {!$doc_only} {
+        file mkdir $folder
+        write_file $config [config_text $corners]
+        exec signoff validate $config
+
+        # The revision is taken before the runs, so that the document
+        # written after them does not mark the tree dirty
+        write_file $run_file "revision [exec git describe --always --dirty]\njobs $jobs\n"
+        foreach bench $benches {
+            simulate $config $bench $corners $jobs
+        }
+    }
+    set run [string trim [read_file $run_file]]
+
+    set results [dict create]
+    foreach bench $benches {
+        dict set results $bench [collect $bench $corners]
+    }
+    set problems [agree $results $corners]
+    if {[llength $problems]} {
+        error "the table disagrees with signoff:\n[join $problems \n]"
+    }
+    write_file $document [document_text $results $corners $run]
+    puts "crossings: wrote $document"
+
+    # Failed runs are recorded in the table and still fail the target
+    set failed 0
+    foreach bench $benches {
+        set result [dict get $results $bench]
+        if {[dict exists $result broken]} {
+            puts stderr "crossings: $bench: [dict get $result broken]"
+            incr failed [llength $corners]
+            continue
+        }
+        foreach corner [names $corners] {
+            if {[dict exists $result printout runs $corner failed]} {
+                incr failed
+            }
+        }
+    }
+    if {$failed} {
+        error "$failed bench runs failed, see $document"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {crossings::main $argv} message]} {
+        puts stderr "crossings: $message"
+        exit 1
+    }
+}
