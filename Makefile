@@ -10,10 +10,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-# Parallel runs of the review targets, kept low on a shared machine
+# Parallel runs of the review and crossings targets, kept low on a shared machine
 JOBS     ?= 2
 
-.PHONY: all netlists test tt review sweep signoff pending check clean
+.PHONY: all netlists test tt review sweep crossings signoff pending check clean
 
 all: netlists
 
@@ -41,6 +41,10 @@ review: netlists
 sweep: netlists
 	signoff sim signoff/tma.toml sparam -j $(JOBS) --corner tt --samples 0 \
 	    --at temp=-40,0,27,55,85
+
+# Benches at the 48 supply, temperature and corner crossings, outside CI
+crossings: netlists
+	tclsh scripts/crossings.tcl -jobs $(JOBS)
 
 # Whole sign-off on each configuration
 signoff: netlists
