@@ -167,3 +167,16 @@ The trim search in each command bench takes 0.5 to 0.9 s of this. The runs chose
 trim code 6 at tt, 11 at ss_cold and 2 at ff_hot. A whole
 ``signoff run signoff/tma.toml``, with the ten mismatch samples of sparam and
 the planted fault, took 28 s of wall time on 8 cores.
+
+4. Crossings
+============
+
+``make crossings`` runs the sparam, function, noise and startup benches once at
+each of the 48 crossings of process (tt, ss, ff), VDD (1.14, 1.26 V),
+temperature (-40, 85 C) and the resistor and capacitor corners (bcs, wcs each).
+Every crossing trims at its own process and passive corner at 1.2 V and 27 C.
+``scripts/crossings.tcl`` writes the configuration into ``build/crossings/``
+with the locked limits included, runs ``signoff sim`` on it with ``--samples 0``
+and writes ``doc/crossings.rst`` from the values that signoff leaves. The
+configuration is kept out of ``signoff/``, so CI does not run it. Misses and
+failed runs are kept in the table, and a failed run also fails the target.

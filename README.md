@@ -72,6 +72,7 @@ Two commands do all the set-up:
 |---|---|
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
 | `make check` | netlists, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
+| `make crossings` | runs sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners (outside CI) and writes `doc/crossings.rst` |
 
 `.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make review` (trim table, line phases and gain equation, device margins) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
