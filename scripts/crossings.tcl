@@ -12,21 +12,23 @@ namespace eval crossings {
     variable folder       build/crossings
     variable document     doc/crossings.rst
 
-    # heading, unit, bench, figure, rows, format
+    # heading, unit, bench, figure, rows, format. Figures keep the four
+    # significant digits that signoff writes, so that none is rounded onto
+    # its limit.
     variable columns {
         {"Code"          ""    sparam   trim_code        {trim_code_sparam}          %.0f}
-        {"S21 4 GHz"     dB    sparam   gain_4g_db       {gain_4g}                   %.2f}
-        {"Ripple"        dB    sparam   ripple_db        {ripple}                    %.2f}
-        {"S11 max"       dB    sparam   s11_max_db       {s11}                       %.1f}
-        {"S22 max"       dB    sparam   s22_max_db       {s22}                       %.1f}
+        {"S21 4 GHz"     dB    sparam   gain_4g_db       {gain_4g}                   %.4g}
+        {"Ripple"        dB    sparam   ripple_db        {ripple}                    %.4g}
+        {"S11 max"       dB    sparam   s11_max_db       {s11}                       %.4g}
+        {"S22 max"       dB    sparam   s22_max_db       {s22}                       %.4g}
         {"K min"         ""    sparam   k_min            {rollett_k}                 %.4g}
-        {"|Delta| max"   ""    sparam   delta_max        {delta}                     %.3f}
-        {"NF mean"       dB    noise    nf_avg_db        {noise_figure}              %.2f}
-        {"Tone gain"     dB    function gain_db          {function function_tt}      %.2f}
-        {"Headroom"      mV    function headroom_mv      {headroom}                  %.0f}
-        {"Interstage"    V     function interstage_v     {interstage_v}              %.3f}
-        {"Supply settle" us    startup  supply_settle_us {startup_supply}            %.2f}
-        {"Enable settle" us    startup  enable_settle_us {startup_enable}            %.2f}
+        {"|Delta| max"   ""    sparam   delta_max        {delta}                     %.4g}
+        {"NF mean"       dB    noise    nf_avg_db        {noise_figure}              %.4g}
+        {"Tone gain"     dB    function gain_db          {function function_tt}      %.4g}
+        {"Headroom"      mV    function headroom_mv      {headroom}                  %.4g}
+        {"Interstage"    V     function interstage_v     {interstage_v}              %.4g}
+        {"Supply settle" us    startup  supply_settle_us {startup_supply}            %.4g}
+        {"Enable settle" us    startup  enable_settle_us {startup_enable}            %.4g}
     }
 
     # Figures with no locked row, recorded as stretch rows so that
@@ -496,7 +498,7 @@ proc crossings::list_table {widths rows} {
     foreach row $rows {
         set first 1
         foreach entry $row {
-            lappend lines "   [expr {$first ? "*" : " "}] - $entry"
+            lappend lines [string trimright "   [expr {$first ? "*" : " "}] - $entry"]
             set first 0
         }
     }
