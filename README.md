@@ -73,7 +73,7 @@ Two commands do all the set-up:
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
 | `make check` | netlists, draws the gain cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make layout` (the gain cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into `doc/crossings.rst`), `make layout` (the gain cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
 ## 5. Files
 
