@@ -2,14 +2,19 @@
 # gain_cell_t2.tcl   tier-2 cascode gain cell layout
 # ------------------------------------------------------------------
 
-set cell    gain_cell_t2
-set fingers 25
-set unit    18.5
+set cell          gain_cell_t2
+set fingers       25
+set cs_width      2.0
+set cascode_width 4.0
+set unit          18.5
+set d_width       2.5
+set vss_width     4.0
 
-# Geometry of the kit generator's 2 um by 0.13 um fingers
-set pitch         0.51
-set device_height 3.18
-set strap         0.14
+# Generator geometry of 0.13 um fingers
+set pitch     0.51
+set ring_gap  1.0
+set contact   0.50
+set strap     0.1
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -25,120 +30,159 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 proc strip_x {index} {
-    return [expr {0.51 + $::pitch * $index}]
+    return [expr {$::pitch * ($index + 1)}]
+}
+
+proc ring_height {width} {
+    return [expr {$width + 0.74 + 2 * $::ring_gap}]
+}
+
+proc bus_offset {width} {
+    return [expr {$width / 2.0 + 0.22}]
+}
+
+# Via1 at the outer end of a strip's contact, on Metal1 grown 0.05 um
+# past it, and a Metal2 pad grown outward to the minimum Metal2 area
+# with Via2 at its far end. Returns the y where a Metal3 strap starts.
+proc strip_stack {x center direction length} {
+    set end   [expr {$center + $direction * $length / 2.0}]
+    set lower [expr {$end - $direction * 0.095}]
+    set inner [expr {$lower - $direction * 0.145}]
+    set outer [expr {$inner + $direction * 0.75}]
+    set upper [expr {$outer - $direction * 0.15}]
+    rect m1   [expr {$x - 0.13}] [expr {min($end, $end + $direction * 0.05)}] \
+              [expr {$x + 0.13}] [expr {max($end, $end + $direction * 0.05)}]
+    rect via1 [expr {$x - 0.1}] [expr {$lower - 0.1}] [expr {$x + 0.1}] [expr {$lower + 0.1}]
+    rect m2   [expr {$x - 0.1}] [expr {min($inner, $outer)}] [expr {$x + 0.1}] [expr {max($inner, $outer)}]
+    rect via2 [expr {$x - 0.1}] [expr {$upper - 0.1}] [expr {$x + 0.1}] [expr {$upper + 0.1}]
+    return [expr {$upper - $direction * 0.15}]
+}
+
+proc strap {x y1 y2} {
+    rect m3 [expr {$x - $::strap}] [expr {min($y1, $y2)}] [expr {$x + $::strap}] [expr {max($y1, $y2)}]
 }
 
 # Generated subcells get random names, kept from run to run by the seed
 random seed 1
 load $cell
-box values 0um 0um 0um 0um
 
 # ------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------
-# The cascode sits one pitch to the right of the CS device, so each
-# cascode source lies over a CS drain, and the two tap rings share
-# the row between them.
+# The cascode sits straight above the CS device and the two tap rings
+# share the row between them. Each ring is set back 1 um from the gate
+# buses and carries metal only over its contacts, to keep vss off g.
 
-# The CS ring draws no contacts in its top row, which the cascode ring
-# overlaps with its own contacts at another pitch
-set mos [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
-    w 2 l 0.13 nf $fingers conn_gates 1 guard 1 topc 1 botc 1 doports 0]]
-magic::gencell sg13g2::sg13_lv_nmos cs {*}[dict replace $mos gtc 0]
-box values [format %.3fum $pitch] [format %.3fum $device_height] [format %.3fum $pitch] [format %.3fum $device_height]
-magic::gencell sg13g2::sg13_lv_nmos cascode {*}$mos
+# Source and drain contacts are cut to two per strip, or to the
+# generator's 20 percent floor on wide fingers, to shorten the facing
+# Metal1 of the source and drain strips. Vias are drawn below.
+proc mos_params {width} {
+    set coverage [expr {max(20.0, 100.0 * $::contact / ($width - 0.14))}]
+    return [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
+        w $width l 0.13 nf $::fingers conn_gates 1 guard 1 full_metal 0 \
+        topc 1 botc 1 doports 0 diffcov $coverage \
+        viasrc 0 viadrn 0 set_y_to_guard $::ring_gap]]
+}
 
-set width   [expr {3.06 + ($fingers - 4) * $pitch}]
-set upper   $device_height
-set column  1.6
+set cs_height      [ring_height $cs_width]
+set cascode_height [ring_height $cascode_width]
+set cs_center      [expr {$cs_height / 2.0}]
+set cascode_center [expr {$cs_height + $cascode_height / 2.0}]
+set top            [expr {$cs_height + $cascode_height}]
+
+box values 0um 0um 0um 0um
+magic::gencell sg13g2::sg13_lv_nmos cs {*}[mos_params $cs_width]
+box values 0um [format %.3fum $cs_height] 0um [format %.3fum $cs_height]
+magic::gencell sg13g2::sg13_lv_nmos cascode {*}[mos_params $cascode_width]
+
+# Contact lengths drawn, the wide fingers' floor rounded down to 10 nm
+set cs_contact      $contact
+set cascode_contact [expr {max($contact, floor(20.0 * ($cascode_width - 0.14)) / 100.0)}]
+
+set width   [expr {$pitch * ($fingers + 2)}]
+set column  0.6
 set left    [expr {-0.5 - $column}]
-set right   [expr {$width + 0.68}]
+set right   [expr {$width + 0.5}]
 set feed    [expr {$right + $column}]
 
-# Strip rows of a device, bottom and top gate buses (Metal2)
-set strip_bottom 0.725
-set strip_top    2.455
-set bus_bottom   {0.225 0.515}
-set bus_top      {2.665 2.955}
+# Gate bus rows of each device (Metal2, widened over the generator's)
+set g_low     [expr {$cs_center - [bus_offset $cs_width]}]
+set g_high    [expr {$cs_center + [bus_offset $cs_width]}]
+set vcas_low  [expr {$cascode_center - [bus_offset $cascode_width]}]
+set vcas_high [expr {$cascode_center + [bus_offset $cascode_width]}]
 
 # ------------------------------------------------------------------
 # Source and drain straps (Metal3)
 # ------------------------------------------------------------------
+# Straps leave each contact from its outer end only: CS sources down
+# to vss, cascode drains up to d, and each CS drain straight up to the
+# cascode source above it, so no two nets run side by side in Metal3.
+# A bar across the shared tap row joins the cs_drain straps.
 
-set gap_bottom 2.70
-set gap_top    [expr {$upper + 0.48}]
+set vss_top  -0.35
+set d_bottom [expr {$vcas_high + 0.145 + 0.6}]
+set d_top    [expr {$d_bottom + $d_width}]
 
 for {set k 0} {$k <= $fingers} {incr k} {
     set x [strip_x $k]
     if {$k % 2} {
         # CS source down to vss
-        rect m3 [expr {$x - $strap}] -0.5 [expr {$x + $strap}] $strip_top
-        rect via2 [expr {$x - 0.1}] 0.78 [expr {$x + 0.1}] 2.40
+        set start [strip_stack $x $cs_center -1 $cs_contact]
+        strap $x $start $vss_top
     } else {
-        # CS drain up to the cs_drain bar
-        rect m3 [expr {$x - $strap}] $strip_bottom [expr {$x + $strap}] $gap_top
-        rect via2 [expr {$x - 0.1}] 0.78 [expr {$x + 0.1}] 2.40
+        # CS drain up to the cascode source
+        set start [strip_stack $x $cs_center 1 $cs_contact]
+        set end   [strip_stack $x $cascode_center -1 $cascode_contact]
+        strap $x $start $end
     }
 }
-for {set j 0} {$j <= $fingers} {incr j} {
-    set x [strip_x [expr {$j + 1}]]
-    set y0 [expr {$upper + $strip_bottom}]
-    set y1 [expr {$upper + $strip_top}]
-    if {$j % 2} {
-        # cascode source down to the cs_drain bar
-        rect m3 [expr {$x - $strap}] $gap_bottom [expr {$x + $strap}] $y1
-    } else {
-        # cascode drain up to d
-        rect m3 [expr {$x - $strap}] $y0 [expr {$x + $strap}] [expr {$upper + 3.6}]
-    }
-    rect via2 [expr {$x - 0.1}] [expr {$y0 + 0.055}] [expr {$x + 0.1}] [expr {$y1 - 0.055}]
+
+for {set k 1} {$k <= $fingers} {incr k 2} {
+    # cascode drain up to d
+    set x [strip_x $k]
+    set start [strip_stack $x $cascode_center 1 $cascode_contact]
+    strap $x $start $d_bottom
 }
 
-# cs_drain bar between the devices
-rect m3 [expr {[strip_x 0] - $strap}] $gap_bottom [expr {[strip_x [expr {$fingers + 1}]] + $strap}] $gap_top
+# cs_drain bar over the shared tap row, clear of both gate buses
+rect m3 [expr {[strip_x 0] - $strap}] [expr {$cs_height - 0.2}] [expr {[strip_x $fingers] + $strap}] [expr {$cs_height + 0.2}]
 
-# d bus above the cascode ring. The d and vss buses are 4 um wide, for
-# the whole cell current at the kit's 2 mA/um in Metal3.
-set d_bottom [expr {$upper + 3.5}]
-set d_top    [expr {$d_bottom + 4.0}]
-rect m3 $left $d_bottom $right $d_top
+# d bus on the far side of the cascode
+set d_right [expr {[strip_x $fingers] + 0.5}]
+rect m3 $left $d_bottom $d_right $d_top
 
 # ------------------------------------------------------------------
 # Gate feeds
 # ------------------------------------------------------------------
-# Both gate buses of each device are fed at both ends from Metal2
-# columns, and a Metal4 bar joins the left and right columns.
+# Metal2 columns 0.6 um wide join the two gate buses of each device at
+# both ends. The ports are on the left columns. A bar from the left g
+# column to the right one over the CS added about 3 fF to g, so the
+# right columns are fed through the buses alone.
 
-foreach {base y0 y1} [list 0 [lindex $bus_bottom 0] [lindex $bus_top 1] \
-                           $upper [expr {$upper + [lindex $bus_bottom 0]}] [expr {$upper + [lindex $bus_top 1]}]] {
-    foreach bus [list $bus_bottom $bus_top] {
-        lassign $bus b0 b1
-        rect m2 $left [expr {$base + $b0}] $right [expr {$base + $b1}]
+foreach {low high} [list $g_low $g_high $vcas_low $vcas_high] {
+    foreach y [list $low $high] {
+        rect m2 $left [expr {$y - 0.145}] $feed [expr {$y + 0.145}]
     }
-    foreach {x0 x1} [list $left [expr {$left + $column}] $right $feed] {
-        rect m2 $x0 $y0 $x1 $y1
-        rect m3 $x0 $y0 $x1 $y1
-        rect via2 [expr {$x0 + 0.4}] $y0 $x1 $y1
-        rect via3 [expr {$x0 + 0.4}] $y0 $x1 $y1
-    }
+    rect m2 $left [expr {$low - 0.145}] [expr {$left + $column}] [expr {$high + 0.145}]
+    rect m2 $right [expr {$low - 0.145}] $feed [expr {$high + 0.145}]
 }
-set g_bar    [list [lindex $bus_bottom 0] [lindex $bus_top 1]]
-set vcas_bar [list [expr {$upper + [lindex $bus_bottom 0]}] [expr {$upper + [lindex $bus_top 1]}]]
-rect m4 $left [lindex $g_bar 0] $feed [lindex $g_bar 1]
 
 # ------------------------------------------------------------------
 # Substrate tie and vss bus
 # ------------------------------------------------------------------
 
-set vss_bottom -4.35
-set vss_top    -0.35
+set vss_bottom [expr {$vss_top - $vss_width}]
 rect m3 $left $vss_bottom $right $vss_top
-rect m2 0 -1.3 $width -0.4
-rect via2 0.2 -1.2 [expr {$width - 0.2}] -0.95
-for {set x 0.5} {$x < $width - 0.4} {set x [expr {$x + 1.02}]} {
-    rect m1 [expr {$x - 0.2}] -0.8 [expr {$x + 0.2}] -0.08
-    rect via1 [expr {$x - 0.1}] -0.7 [expr {$x + 0.1}] -0.45
+
+# ring sides joined in Metal1 and tied to the bus at their feet
+foreach x [list 0 $width] {
+    rect m1 [expr {$x - 0.08}] -0.9 [expr {$x + 0.08}] [expr {$top - 0.4}]
+    rect m1 [expr {$x - 0.2}] -0.9 [expr {$x + 0.2}] -0.4
+    rect via1 [expr {$x - 0.1}] -0.76 [expr {$x + 0.1}] -0.56
+    rect m2 [expr {$x - 0.15}] -0.9 [expr {$x + 0.15}] -0.4
+    rect via2 [expr {$x - 0.1}] -0.76 [expr {$x + 0.1}] -0.56
 }
+
 rect m4 $left $vss_bottom $right -0.6
 rect via3 [expr {$left + 0.2}] -1.6 [expr {$right - 0.2}] -0.8
 rect via4 [expr {$left + 0.2}] [expr {$vss_bottom + 0.2}] [expr {$right - 0.2}] -2.1
@@ -163,24 +207,27 @@ rect m5 $left [expr {$cap_y + $plate}] $feed -0.6
 # top plates joined across the columns
 rect m6 [expr {$cap_x - 1.4}] [expr {$cap_y + 10}] [expr {$cap_x + 0.8}] [expr {$cap_y + 12}]
 
-# top plate up to vcas: TopMetal1 tab, Metal5 island, Metal4 riser,
-# over a top plate of the right column and clear of the g feed
+# top plate up to the right vcas column: TopMetal1 tab, Metal5 island,
+# Metal4 riser, over a top plate of the right column and clear of g
 set riser_left  [expr {max($feed + 0.8, $cap_x + 0.8)}]
 set riser_right [expr {$riser_left + 2.5}]
 rect m6 $riser_left [expr {$cap_y + $plate - 2.0}] $riser_right 0.0
 rect m5 $riser_left -3.0 $riser_right 0.0
 rect via5 [expr {$riser_left + 0.5}] -1.5 [expr {$riser_right - 0.5}] -0.5
-rect m4 $riser_left -3.0 $riser_right [lindex $vcas_bar 1]
+rect m4 $riser_left -3.0 $riser_right [expr {$vcas_high + 0.145}]
 rect via4 [expr {$riser_left + 0.2}] -2.8 [expr {$riser_right - 0.2}] -2.1
-rect m4 $left [lindex $vcas_bar 0] $riser_right [lindex $vcas_bar 1]
+rect m3 $right [expr {$vcas_low - 0.145}] $feed [expr {$vcas_high + 0.145}]
+rect m4 $right [expr {$vcas_low - 0.145}] $riser_right [expr {$vcas_high + 0.145}]
+rect via2 [expr {$right + 0.2}] [expr {$vcas_low - 0.1}] [expr {$feed - 0.2}] [expr {$vcas_high + 0.1}]
+rect via3 [expr {$right + 0.2}] [expr {$vcas_low - 0.1}] [expr {$feed - 0.2}] [expr {$vcas_high + 0.1}]
 
 # ------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------
 
 pin d    1 m3 $left $d_bottom [expr {$left + 0.3}] $d_top
-pin g    2 m2 $left [lindex $g_bar 0] [expr {$left + 0.3}] [lindex $g_bar 1]
-pin vcas 3 m2 $left [lindex $vcas_bar 0] [expr {$left + 0.3}] [lindex $vcas_bar 1]
+pin g    2 m2 $left [expr {$g_low - 0.145}] [expr {$left + 0.3}] [expr {$g_high + 0.145}]
+pin vcas 3 m2 $left [expr {$vcas_low - 0.145}] [expr {$left + 0.3}] [expr {$vcas_high + 0.145}]
 pin vss  4 m3 $left $vss_bottom [expr {$left + 0.3}] $vss_top
 
 file mkdir build/layout
