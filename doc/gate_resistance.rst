@@ -6,14 +6,16 @@ TMA2X2 gate resistance of the cells
 ==========
 
 The CS and cascode devices of both gain cells are plain sg13_lv_nmos, drawn
-with the kit's Magic generator as fingers of 2 um by 0.13 um, 50 in
-gain_cell_t1 and 25 in gain_cell_t2. Every finger has a poly contact at each
-end, and each contact carries one Via1. The fingers of a device are joined by
-two gate buses, one above and one below, each of Metal1 (0.21 um) and Metal2
-(0.29 um) in parallel. Both buses are fed at both ends from Metal2 columns. The
-port is on the left-hand column, and a Metal4 bar 2.7 um wide brings it to the
-right-hand one. The cascode is drawn in the same way as the CS device, so its
-gate resistance is the same.
+with the kit's Magic generator as fingers of 0.13 um length. The CS fingers
+are 2 um wide in both cells. The cascode fingers are 2.5 um wide in
+gain_cell_t1 and 4 um wide in gain_cell_t2, with the same finger count as the
+CS (50 and 25). Every finger has a poly contact at each end, and each contact
+carries one Via1. The fingers of a device are joined by two gate buses, one
+above and one below, each of Metal1 (0.21 um) and Metal2 (0.29 um) in
+parallel. Metal2 columns 0.6 um wide join the two buses at both ends of the
+device. The port is on the left-hand column. The right-hand column is reached
+through the buses only, because a bar from the port to it over the CS added
+about 3 fF to g.
 
 The kit's plain MOS model gives the gate no resistance, so the figures below
 are computed from the drawing and added on the bench side.
@@ -33,15 +35,18 @@ Specification, Rev. 1.2:
 A finger contacted at both ends, with its gate current spread evenly along it,
 has 1/12 of its end-to-end poly resistance. Each end adds the poly between the
 channel and the contact (0.77 sq), the contact and the via. The buses are
-taken as fed from the port side alone, which gives 1/3 of each bus and is an
-upper bound, because the feeds at the right-hand ends can only lower it. The
-table gives each part for one device.
+taken as fed from the port side alone, which gives 1/3 of each bus. The
+right-hand column, which joins the far ends of the two buses, is left out, so
+the figures are upper bounds. The port is taken at the middle of its column,
+which is then two branches in parallel, each half the distance between the
+bus centres (w + 0.44 um for fingers of width w). The first table gives each
+part for the CS devices.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 36 15 15
 
-   * - Part
+   * - Part of the CS device
      - Computation
      - gain_cell_t1
      - gain_cell_t2
@@ -69,14 +74,58 @@ table gives each part for one device.
      - 1.27 um of 0.29 um Metal2, two in parallel
      - 0.19 ohm
      - 0.19 ohm
+   * - Metal2 column, from its middle to the buses
+     - 0.147 ohm/um x 1.22 um / 2
+     - 0.09 ohm
+     - 0.09 ohm
    * - Series gate resistance
-     - sum of the last three rows
-     - 1.46 ohm
-     - 1.53 ohm
+     - sum of the last four rows
+     - 1.55 ohm
+     - 1.62 ohm
 
-A nodal solution of the same network with both feeds, a scratch calculation
-that is not kept in the repository, gives 1.10 ohm for gain_cell_t1 and
-1.36 ohm for gain_cell_t2. The review bench uses the upper bound.
+The second table gives the cascode devices, whose wider fingers add channel
+poly and lengthen the column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 15 15
+
+   * - Part of the cascode device
+     - Computation
+     - gain_cell_t1
+     - gain_cell_t2
+   * - Finger width
+     -
+     - 2.5 um
+     - 4 um
+   * - Channel poly of one finger
+     - 7.0 ohm/sq x w / 0.13 / 12
+     - 11.2 ohm
+     - 17.9 ohm
+   * - One finger, both ends in parallel
+     - 29.4 / 2 ohm + channel poly
+     - 25.9 ohm
+     - 32.6 ohm
+   * - All fingers in parallel
+     - one finger / 50 or 25
+     - 0.52 ohm
+     - 1.31 ohm
+   * - Two gate buses, Metal1 and Metal2 at 0.192 ohm/um
+     - 0.192 x 0.51 (n - 1) um / 3 / 2
+     - 0.80 ohm
+     - 0.39 ohm
+   * - Metal2 from the column to the first finger
+     - 1.27 um of 0.29 um Metal2, two in parallel
+     - 0.19 ohm
+     - 0.19 ohm
+   * - Metal2 column, from its middle to the buses
+     - 0.147 ohm/um x (w + 0.44) um / 2 / 2
+     - 0.11 ohm
+     - 0.16 ohm
+   * - Series gate resistance
+     - sum of the last four rows
+     - 1.62 ohm
+     - 2.05 ohm
 
 3. Effect on the amplifier
 ==========================
@@ -108,3 +157,9 @@ layout.
 
 The resistance costs 0.09 dB of noise figure and 0.01 dB of gain at 4 GHz. It
 has not been run at the other corners.
+
+The bench holds one value a cell, 1.46 ohm for gain_cell_t1 and 1.53 ohm for
+gain_cell_t2, the CS figures of the earlier drawing with its 1.6 um columns,
+and puts it in series with the CS and the cascode gates alike. The figures of
+section 2 are up to 0.52 ohm higher (the cascode of gain_cell_t2). The bench
+has not been rerun with them, so the table above is for the earlier values.
