@@ -82,10 +82,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
-| `layout/` | Magic scripts that draw gain_cell_t1 (55.0 by 71.1 um) and gain_cell_t2 (40.0 by 56.1 um) into `build/layout/` (`make layout`) |
+| `layout/` | Magic scripts that draw gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um) into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
 | `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches |
 | `scripts/` | netlisting, the trim procedure, ngspice runs and RF measurements |
 | `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, benches, notes on design failures |
+| `doc/` | design review, benches, drawn gain cells and their gate resistance, notes on design failures |
