@@ -10,11 +10,11 @@ source [file join $root scripts rf.tcl]
 # Timing
 # ------------------------------------------------------------------
 
-# The tone starts 4 us after the ramp, because the bias takes up to 2 us
+# The tone starts 4 us after the ramp, because the bias takes up to 2.5 us
 # to settle at ss_cold and the gain goes about as its square
 set ramp        1e-6
 set tone_start  5e-6
-set tone_length 60e-9
+set tone_length 30e-9
 set window      20e-9
 set stop        [expr {$tone_start + $tone_length}]
 set frequency   4e9
@@ -82,6 +82,7 @@ bench::main {
     set amplitude [rf::tone_amplitude $times [dict get $columns v(rf_out)] $frequency $start $stop]
 
     set least ""
+    set groups [dict create]
     foreach entry $devices {
         lassign $entry path model role
         set names {}
@@ -94,13 +95,19 @@ bench::main {
         }
         set margins {}
         foreach vds [dict get $columns [lindex $names 0]] vdss [dict get $columns [lindex $names 1]] {
-            lappend margins [expr {1e3 * ($vds - $vdss)}]
+            lappend margins [expr {1e3 * (abs($vds) - abs($vdss))}]
         }
         set margin [tcl::mathfunc::min {*}$margins]
-        bench::say [format "function: %s (%s) Vds - Vdsat %.0f mV" $path $role $margin]
+        set group "[lindex [split $path .] 0] $role"
+        if {![dict exists $groups $group] || $margin < [dict get $groups $group]} {
+            dict set groups $group $margin
+        }
         if {$least eq "" || $margin < $least} {
             set least $margin
         }
+    }
+    dict for {group margin} $groups {
+        bench::say [format "function: %s, least Vds - Vdsat %.0f mV" $group $margin]
     }
 
     bench::figure gain_db      [rf::db20 [expr {$amplitude / $available}]]

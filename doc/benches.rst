@@ -39,7 +39,7 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - command
      - trim, then a transient from a 1 us supply ramp with en and the code
        applied at its end, and a 4 GHz tone of -30 dBm available from 5 us to
-       5.06 us, measured over its last 20 ns
+       5.03 us, measured over its last 20 ns
      - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``trim_code``
    * - sparam
      - command

@@ -85,19 +85,26 @@ proc devices::mos {text} {
 # Devices by their nets
 # ------------------------------------------------------------------
 
-# Devices whose terminals sit on the nets of a terminal-net list
+# Devices whose terminals sit on the nets of a terminal-net list. Drain
+# and source of a MOS device are interchangeable, and an extraction
+# names them finger by finger, so a device also matches with the two
+# exchanged.
 proc devices::matching {devices conditions} {
     set kept {}
     foreach device $devices {
-        set all 1
-        foreach {terminal net} $conditions {
-            if {[dict get $device $terminal] ne [string tolower $net]} {
-                set all 0
+        set exchanged [dict merge $device [list d [dict get $device s] s [dict get $device d]]]
+        foreach candidate [list $device $exchanged] {
+            set all 1
+            foreach {terminal net} $conditions {
+                if {[dict get $candidate $terminal] ne [string tolower $net]} {
+                    set all 0
+                    break
+                }
+            }
+            if {$all} {
+                lappend kept $device
                 break
             }
-        }
-        if {$all} {
-            lappend kept $device
         }
     }
     return $kept

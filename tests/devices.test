@@ -79,6 +79,10 @@ test role-3 {parallel devices of a role are all kept, in netlist order} {
     roles [cell cell_split.spice] gain_cell_t1
 } {{x0 x2 x4} {x1 x3}}
 
+test role-7 {fingers with drain and source exchanged keep their roles} {
+    roles [cell cell_exchanged.spice] gain_cell_t1
+} {{x1 x3} {x0 x2}}
+
 test role-4 {a role that matches no device fails} -body {
     devices::role [cell cell_no_cs.spice] gain_cell_t1 cs
 } -returnCodes error -result {no device of gain_cell_t1 has g on g and s on vss, so it has no cs}
