@@ -7,9 +7,9 @@ source [file join $root scripts trim.tcl]
 source [file join $root scripts rf.tcl]
 source [file join $root scripts gates.tcl]
 
-# Series gate resistance of each CS and cascode device in ohm, as
-# computed in doc/gate_resistance.rst
-set resistance {gain_cell_t1 1.46 gain_cell_t2 1.53}
+# Series gate resistance in ohm, as computed in doc/gate_resistance.rst.
+# Each cell takes the higher of its two devices (the cascode) for both.
+set resistance {gain_cell_t1 1.62 gain_cell_t2 2.05}
 
 # S21 in dB and the frequency grid of one .sp run
 proc measure_sparam {code label} {

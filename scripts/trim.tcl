@@ -5,7 +5,7 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval trim {
-    variable target_db 12.3
+    variable target_db 12.5
     variable frequency 4e9
 }
 

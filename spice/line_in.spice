@@ -15,16 +15,16 @@
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  input  g1a    coil  l=332p
-xl2  g1a    tap    coil  l=652p
-xl3  tap    g1b    coil  l=515p
-xl4  g1b    end    coil  l=311p
+xl1  input  g1a    coil  l=317p
+xl2  g1a    tap    coil  l=691p
+xl3  tap    g1b    coil  l=546p
+xl4  g1b    end    coil  l=305p
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  g1a    vss    cap_cmim  w=6.90e-6  l=6.90e-6  m=1
-xc2  tap    vss    cap_cmim  w=10.83e-6  l=10.83e-6  m=1
+xc1  g1a    vss    cap_cmim  w=6.40e-6  l=6.40e-6  m=1
+xc2  tap    vss    cap_cmim  w=10.80e-6  l=10.80e-6  m=1
 xc3  g1b    vss    cap_cmim  w=4.94e-6  l=4.94e-6  m=1
 
 * ------------------------------------------------------------------
@@ -34,7 +34,7 @@ xc3  g1b    vss    cap_cmim  w=4.94e-6  l=4.94e-6  m=1
 * rsil moves -30 and +32 percent between the cold low-resistance and
 * the hot high-resistance corners. The gain at 0.5 GHz follows Rg and
 * the gain at 8 GHz does not, so the rsil share is kept at its floor.
-xrgs end    join   vss  rsil  w=4e-6  l=6.28e-6  m=1  b=0
+xrgs end    join   vss  rsil  w=4e-6  l=6.37e-6  m=1  b=0
 xrgp join   vb1    vss  rppd  w=10e-6  l=1.17e-6  m=1  b=0
 
 .ends line_in

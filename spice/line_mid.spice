@@ -13,15 +13,15 @@
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  mid1   tap    coil  l=2762p
-xl2  tap    mid2   coil  l=1194p
-xl3  mid2   feed   coil  l=209p
+xl1  mid1   tap    coil  l=2944p
+xl2  tap    mid2   coil  l=1097p
+xl3  mid2   feed   coil  l=211p
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  mid1   vss    cap_cmim  w=3.96e-6  l=3.96e-6  m=1
-xc2  tap    vss    cap_cmim  w=3.46e-6  l=3.46e-6  m=1
+xc1  mid1   vss    cap_cmim  w=3.95e-6  l=3.95e-6  m=1
+xc2  tap    vss    cap_cmim  w=3.76e-6  l=3.76e-6  m=1
 xc3  mid2   vss    cap_cmim  w=2.84e-6  l=2.84e-6  m=1
 
 * ------------------------------------------------------------------

@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  out1   out2   coil  l=1859p
+xl1  out1   out2   coil  l=1971p
 xl2  out2   output coil  l=757p
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  out1   vss    cap_cmim  w=2.80e-6  l=2.80e-6  m=1
-xc2  out2   vss    cap_cmim  w=7.94e-6  l=7.94e-6  m=1
+xc1  out1   vss    cap_cmim  w=1.75e-6  l=1.75e-6  m=1
+xc2  out2   vss    cap_cmim  w=3.85e-6  l=3.85e-6  m=1
 
 * ------------------------------------------------------------------
 * Drain shunts
@@ -26,7 +26,7 @@ xc2  out2   vss    cap_cmim  w=7.94e-6  l=7.94e-6  m=1
 * at 0.5 GHz. xr1 is rsil for the same reason as Rd on the interstage
 * line. xr2 stays rppd because its loss is flat over the band, so in
 * rsil it would move the gain with temperature and not the tilt.
-xr1  out1   vdd    vss  rsil  w=2e-6  l=70.41e-6  m=1  b=0
-xr2  out2   vdd    vss  rppd  w=4e-6  l=1.69e-6  m=1  b=0
+xr1  out1   vdd    vss  rsil  w=2e-6  l=71.47e-6  m=1  b=0
+xr2  out2   vdd    vss  rppd  w=4e-6  l=1.60e-6  m=1  b=0
 
 .ends line_out

@@ -112,10 +112,10 @@ C {lab_pin.sym} 880 -650 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 920 -620 0 1 {name=l59 lab=source}
 C {lab_pin.sym} 920 -650 0 1 {name=l60 lab=vss}
 T {K = 8 times MN1} 990 -670 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/rsil.sym} 900 -500 0 0 {name=RSIL w=1u l=185u model=rsil body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 900 -500 0 0 {name=RSIL w=1u l=175u model=rsil body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -530 0 0 {name=l61 lab=source}
 C {lab_pin.sym} 900 -470 0 0 {name=l62 lab=split}
-T {86 percent of R, sets the temperature tracking} 990 -520 0 0 0.2 0.2 {layer=4}
+T {85 percent of R, sets the temperature tracking} 990 -520 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rppd.sym} 900 -380 0 0 {name=RPPD w=2u l=1.6u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -410 0 0 {name=l63 lab=split}
 C {lab_pin.sym} 900 -350 0 0 {name=l64 lab=vss}
