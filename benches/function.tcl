@@ -10,10 +10,11 @@ source [file join $root scripts rf.tcl]
 # Timing
 # ------------------------------------------------------------------
 
-# The tone starts 4 us after the ramp, because the bias takes up to 2.5 us
-# to settle at ss_cold and the gain goes about as its square
+# The tone starts 5 us after the ramp, because the bias takes up to 3.4 us
+# to settle at the crossings (ss, 1.14 V, -40 C) and the gain goes about
+# as its square
 set ramp        1e-6
-set tone_start  5e-6
+set tone_start  6e-6
 set tone_length 30e-9
 set window      20e-9
 set stop        [expr {$tone_start + $tone_length}]

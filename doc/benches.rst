@@ -38,8 +38,8 @@ scripts that write their own decks, and plain decks are run by signoff directly.
    * - function
      - command
      - trim, then a transient from a 1 us supply ramp with en and the code
-       applied at its end, and a 4 GHz tone of -30 dBm available from 5 us to
-       5.03 us, measured over its last 20 ns
+       applied at its end, and a 4 GHz tone of -30 dBm available from 6 us to
+       6.03 us, measured over its last 20 ns
      - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``trim_code``
    * - sparam
      - command
