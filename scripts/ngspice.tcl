@@ -96,27 +96,33 @@ proc ngspice::errors {text} {
     return $found
 }
 
+# The log holds what ngspice prints on stdout and NAME.err its messages,
+# because notes on stderr can land inside a line of a long print when
+# both go to one file.
 proc ngspice::run {name text} {
     set folder [environment SIGNOFF_DIR]
     environment SPICE_USERINIT_DIR
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     write_file $deck $text
     set status [catch {
-        exec -ignorestderr sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} \
-            sh $folder $deck $log
+        exec -ignorestderr sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>"$4"} \
+            sh $folder $deck $log $messages
     } message]
-    if {![file exists $log]} {
+    if {![file exists $log] || ![file exists $messages]} {
         error "ngspice wrote no log for $deck"
     }
     set output [read_file $log]
     if {$status} {
-        error "ngspice failed on $deck, see $log"
+        error "ngspice failed on $deck, see $log and $messages"
     }
-    set found [errors $output]
-    if {[llength $found]} {
-        error "ngspice reported an error in $log: [lindex $found 0]"
+    foreach path [list $log $messages] text [list $output [read_file $messages]] {
+        set found [errors $text]
+        if {[llength $found]} {
+            error "ngspice reported an error in $path: [lindex $found 0]"
+        }
     }
     return $output
 }

@@ -98,14 +98,14 @@ set scratch [makeDirectory ngspice_runs]
 set tools [makeDirectory ngspice_tools]
 set saved_path $env(PATH)
 
-proc stand_in {exit_code output} {
+proc stand_in {exit_code output {messages ""}} {
     set path [file join $::tools ngspice]
-    ngspice::write_file $path "#!/bin/sh\nprintf '%s\\n' '$output'\nexit $exit_code\n"
+    ngspice::write_file $path "#!/bin/sh\nprintf '%s\\n' '$messages' >&2\nprintf '%s\\n' '$output'\nexit $exit_code\n"
     file attributes $path -permissions 0755
 }
 
-proc with_stand_in {exit_code output script} {
-    stand_in $exit_code $output
+proc with_stand_in {exit_code output script {messages ""}} {
+    stand_in $exit_code $output $messages
     set ::env(PATH) "$::tools:$::saved_path"
     set ::env(SIGNOFF_DIR) $::scratch
     set ::env(SPICE_USERINIT_DIR) $::scratch
@@ -133,6 +133,18 @@ test run-3 {a non-zero exit fails} -body {
         ngspice::run crashed "* deck\n.end\n"
     }
 } -returnCodes error -match glob -result {ngspice failed on *}
+
+test run-5 {messages on stderr stay out of the returned log} {
+    with_stand_in 0 {v1 = 2.5} {
+        ngspice::run split "* deck\n.end\n"
+    } {Note: vtrim3: dc value used for op}
+} "v1 = 2.5\n"
+
+test run-6 {an error line on stderr fails} -body {
+    with_stand_in 0 {v1 = 2.5} {
+        ngspice::run failing "* deck\n.end\n"
+    } {Error: no such vector v2}
+} -returnCodes error -match glob -result {ngspice reported an error in *failing.err*no such vector v2}
 
 test run-4 {no SIGNOFF_DIR fails} -body {
     set saved $env(SIGNOFF_DIR)
