@@ -138,7 +138,7 @@ bench::main {
     set body [join [list $ports \
         ".control" \
         "op" \
-        "print [join $op_names]" \
+        {*}[ngspice::print_lines $op_names] \
         "sp lin 16 0.5e9 8e9" \
         "set filetype=ascii" \
         "write lines_q10.raw s_2_1" \

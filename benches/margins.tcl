@@ -147,7 +147,7 @@ bench::main {
         "vport2 rf_out 0 dc 0 portnum 2 z0 50" \
         ".control" \
         "op" \
-        "print [join $names]" \
+        {*}[ngspice::print_lines $names] \
         "rusage all" \
         ".endc"] \n]
     set log [ngspice::run margins [ngspice::deck "margins at code $code" $body]]

@@ -89,7 +89,7 @@ proc ngspice::deck {title body args} {
 proc ngspice::errors {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {(^|\s)error\M|timestep too small|simulation\(s\) aborted|no such vector|no such variable|fatal|can't evaluate|iteration limit} $line]} {
+        if {[regexp -nocase {(^|\s)error\M|timestep too small|simulation\(s\) aborted|no such vector|no such variable|fatal|can't evaluate|iteration limit|too many args} $line]} {
             lappend found [string trim $line]
         }
     }
@@ -125,6 +125,16 @@ proc ngspice::run {name text} {
         }
     }
     return $output
+}
+
+# print lines for a list of vectors, a few at a time, because ngspice
+# refuses a print with too many arguments
+proc ngspice::print_lines {names {count 40}} {
+    set lines {}
+    for {set first 0} {$first < [llength $names]} {incr first $count} {
+        lappend lines "print [join [lrange $names $first [expr {$first + $count - 1}]]]"
+    }
+    return $lines
 }
 
 # Fields of every log line that starts with the tag

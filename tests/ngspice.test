@@ -146,6 +146,20 @@ test run-6 {an error line on stderr fails} -body {
     } {Error: no such vector v2}
 } -returnCodes error -match glob -result {ngspice reported an error in *failing.err*no such vector v2}
 
+test print-1 {a long list of vectors is printed a few at a time, in order} {
+    ngspice::print_lines {a b c d e} 2
+} {{print a b} {print c d} {print e}}
+
+test print-2 {a short list takes one print} {
+    ngspice::print_lines {v(x) v(y)}
+} {{print v(x) v(y)}}
+
+test run-7 {a refused print fails the run} -body {
+    with_stand_in 0 {v1 = 2.5} {
+        ngspice::run refused "* deck\n.end\n"
+    } {print: too many args.}
+} -returnCodes error -match glob -result {*too many args*}
+
 test run-4 {no SIGNOFF_DIR fails} -body {
     set saved $env(SIGNOFF_DIR)
     unset env(SIGNOFF_DIR)
