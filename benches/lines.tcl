@@ -158,9 +158,11 @@ bench::main {
     # ------------------------------------------------------------------
 
     # ngspice keeps the last .param of a name, so this one overrides
-    # passives.spice. The printed series resistance proves it took.
+    # passives.spice. The printed series resistance proves it took. A
+    # zero loss is clamped to 1e-12 ohm, which leaves the operating point
+    # matrix singular with the extracted cells, so a millionth is kept.
     set probe "@r.xdut.xin.xl2.rloss\[resistance\]"
-    set body [join [list ".param coil_loss = 0" $ports \
+    set body [join [list ".param coil_loss = 1e-6" $ports \
         ".control" \
         "op" \
         "print $probe" \
@@ -171,7 +173,7 @@ bench::main {
         ".endc"] \n]
     set log [ngspice::run lines_lossless [ngspice::deck "lines with lossless coils at code $code" $body]]
     if {[ngspice::printed $log $probe] > 1e-3} {
-        error "coil_loss = 0 left [ngspice::printed $log $probe] ohm in a coil"
+        error "coil_loss = 1e-6 left [ngspice::printed $log $probe] ohm in a coil"
     }
     lassign [gain_curve [file join $folder lines_lossless.raw]] lossless_freqs lossless
 
