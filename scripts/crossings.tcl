@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 # usage: tclsh scripts/crossings.tcl ?-jobs N? ?-doc-only?
 
+source [file join [file dirname [info script]] ngspice.tcl]
+
 namespace eval crossings {
     variable processes    {tt ss ff}
     variable supplies     {1.14 1.26}
@@ -141,33 +143,9 @@ proc crossings::config_text {corners} {
 # Reading signoff's output
 # ------------------------------------------------------------------
 
-proc crossings::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc crossings::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc crossings::number {text what} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text]
-            || [string match -nocase *inf* $text]} {
-        error "$what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
-}
-
 # values.csv as row -> where -> value
 proc crossings::read_values {path} {
-    set lines [split [string trimright [read_file $path] \n] \n]
+    set lines [split [string trimright [ngspice::read_file $path] \n] \n]
     set heads [split [string trimright [lindex $lines 0] \r] ,]
     foreach name {row where value} {
         set column($name) [lsearch -exact $heads $name]
@@ -189,7 +167,7 @@ proc crossings::read_values {path} {
             error "$path gives $row at $where twice"
         }
         dict set values $row $where \
-            [number [lindex $fields $column(value)] "$path line $number, $row at $where"]
+            [ngspice::number [lindex $fields $column(value)] "$path line $number, $row at $where"]
     }
     return $values
 }
@@ -204,9 +182,9 @@ proc crossings::read_limit {text} {
     foreach part [split $text ,] {
         set part [string trim $part]
         if {[regexp {^at least (\S+)$} $part -> value]} {
-            set low [number $value "limit '$text'"]
+            set low [ngspice::number $value "limit '$text'"]
         } elseif {[regexp {^at most (\S+)$} $part -> value]} {
-            set high [number $value "limit '$text'"]
+            set high [ngspice::number $value "limit '$text'"]
         } else {
             error "unread limit '$text'"
         }
@@ -221,7 +199,7 @@ proc crossings::read_limit {text} {
 proc crossings::read_table {path} {
     set entries {}
     set heads ""
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [ngspice::read_file $path] \n] {
         if {![string match |* $line]} {
             continue
         }
@@ -357,7 +335,7 @@ proc crossings::collect {bench corners} {
     set names [names $corners]
     set result [dict create]
     if {[catch {
-        set text [read_file $log]
+        set text [ngspice::read_file $log]
         if {![regexp -line {^Not a sign-off\.} $text]} {
             error "signoff sim $bench did not finish, see $log"
         }
@@ -384,9 +362,9 @@ proc crossings::collect {bench corners} {
     }
     if {[catch {
         # time writes a line of its own first when the exit status is not 0
-        lassign [lindex [split [string trim [read_file [file join $folder $bench.time]]] \n] end] wall user system
-        dict set result wall [number $wall "wall time of $bench"]
-        dict set result cpu [expr {[number $user "user time of $bench"] + [number $system "system time of $bench"]}]
+        lassign [lindex [split [string trim [ngspice::read_file [file join $folder $bench.time]]] \n] end] wall user system
+        dict set result wall [ngspice::number $wall "wall time of $bench"]
+        dict set result cpu [expr {[ngspice::number $user "user time of $bench"] + [ngspice::number $system "system time of $bench"]}]
     }]} {
         dict set result wall ""
         dict set result cpu ""
@@ -414,7 +392,7 @@ proc crossings::cell {results column corner} {
         set value [dict get $result values $row $corner]
     } elseif {[dict exists $run figures $figure]} {
         # signoff leaves a row out of values.csv when any run lacks it
-        set value [number [dict get $run figures $figure] "$bench $figure at $corner"]
+        set value [ngspice::number [dict get $run figures $figure] "$bench $figure at $corner"]
     } else {
         return [list failed "no value of $figure was printed"]
     }
@@ -790,17 +768,17 @@ proc crossings::main {arguments} {
     set run_file [file join $folder run]
     if {!$doc_only} {
         file mkdir $folder
-        write_file $config [config_text $corners]
+        ngspice::write_file $config [config_text $corners]
         exec signoff validate $config
 
         # The revision is taken before the runs, so that the document
         # written after them does not mark the tree dirty
-        write_file $run_file "revision [exec git describe --always --dirty]\njobs $jobs\n"
+        ngspice::write_file $run_file "revision [exec git describe --always --dirty]\njobs $jobs\n"
         foreach bench $benches {
             simulate $config $bench $corners $jobs
         }
     }
-    set run [string trim [read_file $run_file]]
+    set run [string trim [ngspice::read_file $run_file]]
 
     set results [dict create]
     foreach bench $benches {
@@ -810,7 +788,7 @@ proc crossings::main {arguments} {
     if {[llength $problems]} {
         error "the table disagrees with signoff:\n[join $problems \n]"
     }
-    write_file $document [document_text $results $corners $run]
+    ngspice::write_file $document [document_text $results $corners $run]
     puts "crossings: wrote $document"
 
     # Failed runs are recorded in the table and still fail the target
