@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 # exit status 0, so the GDS is removed first and must be there after.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/gain_cell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
