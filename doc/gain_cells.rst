@@ -6,8 +6,11 @@ TMA2X2 drawn gain cells
 ==========
 
 Each gain cell is a CS device with its cascode straight above it, drawn in
-Magic by ``layout/gain_cell_t1.tcl`` and ``layout/gain_cell_t2.tcl`` with the
-kit's device generators. The two tap rings share the row between the devices.
+Magic with the kit's device generators. Both cells are drawn by one procedure
+in ``layout/gain_cell.tcl``, and ``layout/gain_cell_t1.tcl`` and
+``layout/gain_cell_t2.tcl`` hold only the values of their own cell (finger
+count and widths, cmim unit and bus widths). The two tap rings share the row
+between the devices.
 The d bus lies above the cascode, the vss bus below the CS device, and the
 vcas decoupling (2 by 2 cmim units) below the vss bus. The g and vcas ports are
 on Metal2 columns at the left-hand side, d on the d bus and vss on the vss bus.
