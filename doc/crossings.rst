@@ -1,4 +1,4 @@
-.. Written by scripts/crossings.tcl (make crossings) from source revision 09d10dd.
+.. Written by scripts/crossings.tcl (make crossings) from source revision d9b5fc8.
 .. Edit the script and rerun it, not this file.
 
 =========================
@@ -9,7 +9,7 @@ The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and
 then held over the supply range of 1.14 to 1.26 V and the temperature range of
 -40 to 85 C. This document gives the sparam, function, noise and startup benches
 at every crossing of the ends of these ranges with the process and passive
-corners, run once on the design at source revision ``09d10dd``. Each figure
+corners, run once on the design at source revision ``d9b5fc8``. Each figure
 comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``
 writes into ``build/crossings/``. It includes the locked limits, so every
 locked row of these benches is judged at every crossing. Mismatch is left out
@@ -76,698 +76,683 @@ benches are added in parentheses where their own search chose another.
      - Supply settle (us)
      - Enable settle (us)
    * - ``tt_114_m40_rb_cb``
-     - 4
-     - 11.02
-     - 1.331
-     - -12.34
-     - -14.96
-     - 308.1
-     - 0.6346
-     - 4.19
-     - **10.97** (function, function_tt)
-     - 32.8
-     - 0.9833
-     - 0.6916
-     - 1.352
+     - 5
+     - 11.81
+     - 1.197
+     - -12.44
+     - -12.06
+     - 85.17
+     - 0.6324
+     - 4.006
+     - 11.76
+     - 86.3
+     - 0.9815
+     - 1.18
+     - 1.608
    * - ``tt_114_m40_rb_cw``
-     - 4
-     - 11.02
-     - 1
-     - -13.9
-     - -14.94
-     - 374.8
-     - 0.549
-     - 4.215
-     - **10.96** (function, function_tt)
-     - 32.5
-     - 0.9833
-     - 1.012
-     - 1.627
+     - 5
+     - 11.81
+     - 0.9604
+     - -14.02
+     - -12.12
+     - 103.7
+     - 0.5469
+     - 4.029
+     - 11.76
+     - 86.6
+     - 0.9815
+     - 1.227
+     - 1.833
    * - ``tt_114_m40_rw_cb``
-     - 9
-     - 11.49
-     - 0.5558
-     - -12.32
-     - -11.89
-     - 317.6
-     - 0.6231
-     - 4.15
-     - 11.42
-     - 87.3
-     - 1.014
-     - 1.563
-     - 2.229
-   * - ``tt_114_m40_rw_cw``
-     - 9
-     - 11.42
-     - 1.062
-     - -13.66
-     - -11.89
-     - 386
-     - 0.5355
-     - 4.196
-     - 11.35
-     - 88
-     - 1.014
-     - 2.045
-     - 2.686
-   * - ``tt_114_85_rb_cb``
-     - 4
-     - **10.55** (gain_4g)
-     - 1.206
-     - -12.48
-     - -13.32
-     - 317.2
-     - 0.6295
-     - 5.777
-     - **10.5** (function, function_tt)
-     - 43.3
-     - 0.9734
-     - 0.4052
-     - 1.023
-   * - ``tt_114_85_rb_cw``
-     - 4
-     - **10.52** (gain_4g)
-     - 0.808
-     - -13.98
-     - -13.3
-     - 386.1
-     - 0.5424
-     - 5.827
-     - **10.47** (function, function_tt)
-     - 43.6
-     - 0.9734
-     - 0.7312
-     - 1.216
-   * - ``tt_114_85_rw_cb``
-     - 9
-     - 11.3
-     - 0.9307
-     - -11.93
-     - -10.24
-     - 326.1
-     - 0.617
-     - 5.643
-     - 11.24
-     - 96.7
-     - 1.003
-     - 1.063
-     - 1.647
-   * - ``tt_114_85_rw_cw``
-     - 9
-     - 11.2
-     - **1.513** (ripple)
-     - -13.03
-     - -10.23
-     - 395.5
-     - 0.5287
-     - 5.72
-     - 11.13
-     - 97.5
-     - 1.003
-     - 1.477
-     - 1.976
-   * - ``tt_126_m40_rb_cb``
-     - 4
-     - 12.23
-     - 1.378
-     - -12.35
-     - -15.01
-     - 332.6
-     - 0.6331
-     - 3.977
-     - 12.19
-     - 131.4
-     - 1.096
-     - 0.8585
-     - 1.348
-   * - ``tt_126_m40_rb_cw``
-     - 4
-     - 12.23
-     - 1.048
-     - -13.91
-     - -14.98
-     - 405.2
-     - 0.5479
-     - 3.999
-     - 12.18
-     - 131.2
-     - 1.096
-     - 1.154
-     - 1.628
-   * - ``tt_126_m40_rw_cb``
-     - 9
-     - 12.31
-     - 0.5456
-     - -12.32
-     - -11.85
-     - 308.3
-     - 0.6221
-     - 4.016
-     - 12.26
-     - 189.1
-     - 1.129
-     - 1.722
-     - 2.218
-   * - ``tt_126_m40_rw_cw``
-     - 9
-     - 12.25
-     - 1.026
-     - -13.67
-     - -11.85
-     - 374.5
-     - 0.5348
-     - 4.059
-     - 12.19
-     - 189.9
-     - 1.129
-     - 2.199
-     - 2.679
-   * - ``tt_126_85_rb_cb``
-     - 4
-     - 12.02
-     - 1.246
-     - -12.48
-     - -13.23
-     - 348.9
-     - 0.6283
-     - 5.487
-     - 11.97
-     - 132.2
-     - 1.08
-     - 0.5609
-     - 1.021
-   * - ``tt_126_85_rb_cw``
-     - 4
-     - 11.99
-     - 0.8486
-     - -13.98
-     - -13.22
-     - 424.7
-     - 0.5415
-     - 5.532
+     - 10
      - 11.94
-     - 132.6
-     - 1.08
-     - 0.8122
-     - 1.218
+     - 0.6886
+     - -12.36
+     - -12.07
+     - 82.27
+     - 0.6207
+     - 4.02
+     - 11.89
+     - 143.4
+     - 1.013
+     - 0.7001
+     - 2.364
+   * - ``tt_114_m40_rw_cw``
+     - 11
+     - 12.16
+     - 0.9709
+     - -13.71
+     - -11.98
+     - 97.5
+     - 0.533
+     - 4.026
+     - 12.11
+     - 138.4
+     - 1.01
+     - 0.8983
+     - 2.805
+   * - ``tt_114_85_rb_cb``
+     - 5
+     - 11.72
+     - 1.138
+     - -12.54
+     - -13.57
+     - 92.16
+     - 0.6273
+     - 5.576
+     - 11.68
+     - 37.6
+     - 0.9545
+     - 0.9338
+     - 1.287
+   * - ``tt_114_85_rb_cw``
+     - 5
+     - 11.7
+     - 0.8395
+     - -14.05
+     - -13.45
+     - 112.1
+     - 0.5402
+     - 5.622
+     - 11.66
+     - 37.8
+     - 0.9545
+     - 0.9906
+     - 1.434
+   * - ``tt_114_85_rw_cb``
+     - 10
+     - 11.84
+     - 0.9028
+     - -11.92
+     - -10.52
+     - 87.61
+     - 0.6146
+     - 5.55
+     - 11.79
+     - 72
+     - 0.9947
+     - 1.094
+     - 1.826
+   * - ``tt_114_85_rw_cw``
+     - 11
+     - 12.01
+     - 1.225
+     - -13.02
+     - -10.45
+     - 103.9
+     - 0.5262
+     - 5.585
+     - 11.95
+     - 68.8
+     - 0.9907
+     - 0.9737
+     - 2.134
+   * - ``tt_126_m40_rb_cb``
+     - 5
+     - 12.37
+     - 1.225
+     - -12.44
+     - -12.07
+     - 82.91
+     - 0.6315
+     - 3.896
+     - 12.33
+     - 162.3
+     - 1.098
+     - 0.7535
+     - 1.48
+   * - ``tt_126_m40_rb_cw``
+     - 5
+     - 12.37
+     - 0.9865
+     - -14.03
+     - -12.13
+     - 101
+     - 0.5462
+     - 3.918
+     - 12.33
+     - 162.5
+     - 1.098
+     - 0.6094
+     - 1.737
+   * - ``tt_126_m40_rw_cb``
+     - 10
+     - 12.24
+     - 0.642
+     - -12.36
+     - -12.04
+     - 82.31
+     - 0.6204
+     - 3.973
+     - 12.19
+     - 186.4
+     - 1.131
+     - 1.209
+     - 2.328
+   * - ``tt_126_m40_rw_cw``
+     - 11
+     - 12.47
+     - 0.9267
+     - -13.71
+     - -11.95
+     - 97.42
+     - 0.5327
+     - 3.976
+     - 12.42
+     - 183.8
+     - 1.128
+     - 1.755
+     - 2.778
+   * - ``tt_126_85_rb_cb``
+     - 5
+     - 12.26
+     - 1.188
+     - -12.54
+     - -13.5
+     - 90.75
+     - 0.6268
+     - 5.452
+     - 12.22
+     - 77.3
+     - 1.071
+     - 0.7985
+     - 1.228
+   * - ``tt_126_85_rb_cw``
+     - 5
+     - 12.24
+     - 0.8831
+     - -14.05
+     - -13.38
+     - 110.4
+     - 0.5398
+     - 5.496
+     - 12.2
+     - 77.4
+     - 1.071
+     - 0.8429
+     - 1.395
    * - ``tt_126_85_rw_cb``
-     - 9
+     - 10
+     - 12.2
+     - 0.859
+     - -11.92
+     - -10.48
+     - 87.25
+     - 0.6144
+     - 5.47
      - 12.14
-     - 0.8993
-     - -11.93
-     - -10.21
-     - 325
-     - 0.6161
-     - 5.485
-     - 12.09
-     - 198.3
-     - 1.118
-     - 1.179
-     - 1.636
+     - 110.5
+     - 1.113
+     - 0.6527
+     - 1.784
    * - ``tt_126_85_rw_cw``
-     - 9
-     - 12.04
-     - 1.486
-     - -13.03
-     - -10.19
-     - 393.7
-     - 0.5281
-     - 5.558
-     - 11.98
-     - 199.2
-     - 1.118
-     - 1.569
-     - 1.965
+     - 11
+     - 12.38
+     - 1.183
+     - -13.02
+     - -10.41
+     - 103.4
+     - 0.5261
+     - 5.502
+     - 12.32
+     - 107.4
+     - 1.109
+     - 0.06452
+     - 2.101
    * - ``ss_114_m40_rb_cb``
-     - 15
-     - **10.43** (gain_4g)
-     - 1.362
-     - -12.39
-     - -14.82
-     - 105.7
-     - 0.6279
-     - 4.509
-     - **10.36** (function, function_tt)
-     - **-64.3** (headroom)
-     - 0.9356
-     - 0.1756
-     - 1.356
+     - 7
+     - 11.64
+     - 1.249
+     - -12.46
+     - -12.07
+     - 84.71
+     - 0.6326
+     - 4.128
+     - 11.59
+     - 36.6
+     - 0.9713
+     - 3.318
+     - 3.488
    * - ``ss_114_m40_rb_cw``
-     - 15
-     - **10.42** (gain_4g)
-     - 1.03
-     - -13.94
-     - -14.84
-     - 127.3
-     - 0.5433
-     - 4.539
-     - **10.36** (function, function_tt)
-     - **-64.5** (headroom)
-     - 0.9356
-     - 0.8146
-     - 1.631
+     - 8
+     - 11.81
+     - 1.018
+     - -14.05
+     - -12.13
+     - 101.2
+     - 0.5467
+     - 4.14
+     - 11.71
+     - 31.5
+     - 0.9672
+     - 3.373
+     - 3.546
    * - ``ss_114_m40_rw_cb``
      - 11
-     - 11.46
-     - 0.5433
-     - -12.33
-     - -11.9
-     - 283.9
-     - 0.6228
-     - 4.205
-     - 11.39
-     - 41.3
-     - 1.008
-     - 1.46
-     - 2.253
+     - 11.94
+     - 0.6183
+     - -12.38
+     - -12.06
+     - 80.92
+     - 0.6207
+     - 4.065
+     - 11.86
+     - 101.5
+     - 1.01
+     - 2.705
+     - 3.115
    * - ``ss_114_m40_rw_cw``
      - 11
-     - 11.4
-     - 0.9964
-     - -13.68
-     - -11.89
-     - 345
-     - 0.5352
-     - 4.252
-     - 11.32
-     - 42
-     - 1.008
-     - 1.96
-     - 2.717
+     - 11.9
+     - 0.9176
+     - -13.73
+     - -11.97
+     - 98.22
+     - 0.5332
+     - 4.106
+     - 11.81
+     - 101.7
+     - 1.01
+     - 2.739
+     - 3.426
    * - ``ss_114_85_rb_cb``
-     - 15
-     - **9.312** (gain_4g)
-     - 1.231
-     - -12.53
-     - -13.55
-     - 117.9
-     - 0.6237
-     - 6.291
-     - **9.256** (function, function_tt)
-     - **-49.5** (headroom)
-     - 0.9365
-     - 0.189
-     - 1.023
+     - 7
+     - 11.24
+     - 1.178
+     - -12.56
+     - -13.57
+     - 90.14
+     - 0.6275
+     - 5.797
+     - 11.2
+     - 14.9
+     - 0.9427
+     - 1.207
+     - 1.486
    * - ``ss_114_85_rb_cw``
-     - 15
-     - **9.282** (gain_4g)
-     - 0.833
-     - -14.03
-     - -13.53
-     - 141.8
-     - 0.5375
-     - 6.348
-     - **9.228** (function, function_tt)
-     - **-49.2** (headroom)
-     - 0.9365
-     - 0.5075
-     - 1.221
+     - 8
+     - 11.31
+     - 0.8838
+     - -14.08
+     - -13.46
+     - 107.4
+     - 0.5402
+     - 5.853
+     - 11.27
+     - 7.3
+     - 0.937
+     - 1.272
+     - 1.599
    * - ``ss_114_85_rw_cb``
      - 11
-     - **10.89** (gain_4g)
-     - 0.8685
+     - 11.85
+     - 0.8843
      - -11.94
-     - -10.25
-     - 273.6
-     - 0.6169
-     - 5.799
-     - **10.82** (function, function_tt)
-     - 45.2
-     - 0.9973
-     - 0.9366
-     - 1.671
+     - -10.5
+     - 84.94
+     - 0.6144
+     - 5.579
+     - 11.79
+     - 91.1
+     - 0.9901
+     - 1.388
+     - 1.921
    * - ``ss_114_85_rw_cw``
      - 11
-     - **10.79** (gain_4g)
-     - 1.453
+     - 11.79
+     - 1.221
      - -13.04
-     - -10.24
-     - 332.2
-     - 0.5286
-     - 5.879
-     - **10.72** (function, function_tt)
-     - 45.9
-     - 0.9973
-     - 1.406
-     - 2.002
+     - -10.43
+     - 102.9
+     - 0.5263
+     - 5.649
+     - 11.73
+     - 91.4
+     - 0.9901
+     - 1.404
+     - 2.211
    * - ``ss_126_m40_rb_cb``
-     - 15
-     - **13.42** (gain_4g)
-     - 1.43
-     - -12.36
-     - -14.97
-     - 203
-     - 0.6296
-     - 3.95
-     - **13.35** (function, function_tt)
-     - 20.1
-     - 1.038
-     - 0.7812
-     - 1.357
+     - 7
+     - 12.6
+     - 1.27
+     - -12.46
+     - -12.09
+     - 79.6
+     - 0.631
+     - 3.905
+     - 12.55
+     - 144.5
+     - 1.087
+     - 1.164
+     - 1.618
    * - ``ss_126_m40_rb_cw``
-     - 15
-     - **13.41** (gain_4g)
-     - 1.099
-     - -13.91
-     - -14.95
-     - 247.2
-     - 0.545
-     - 3.972
-     - **13.35** (function, function_tt)
-     - 19.9
-     - 1.038
-     - 1.094
-     - 1.639
+     - 8
+     - 12.82
+     - 1.041
+     - -14.04
+     - -12.15
+     - 94.71
+     - 0.5454
+     - 3.902
+     - 12.78
+     - 138.2
+     - 1.082
+     - 1.201
+     - 1.845
    * - ``ss_126_m40_rw_cb``
      - 11
-     - 12.55
-     - 0.5465
-     - -12.34
-     - -11.84
-     - 280.6
-     - 0.6217
-     - 4.01
-     - 12.49
-     - 141.3
-     - 1.122
-     - 1.659
-     - 2.246
+     - 12.5
+     - 0.6022
+     - -12.38
+     - -12.03
+     - 78.63
+     - 0.6199
+     - 3.947
+     - 12.45
+     - 210.6
+     - 1.127
+     - 0.116
+     - 2.387
    * - ``ss_126_m40_rw_cw``
      - 11
-     - 12.49
-     - 0.959
-     - -13.69
-     - -11.84
-     - 341
-     - 0.5344
-     - 4.053
-     - 12.42
-     - 141.8
-     - 1.122
-     - 2.146
-     - 2.709
+     - 12.46
+     - 0.9029
+     - -13.73
+     - -11.94
+     - 95.45
+     - 0.5327
+     - 3.987
+     - 12.41
+     - 210.9
+     - 1.127
+     - 1.453
+     - 2.832
    * - ``ss_126_85_rb_cb``
-     - 15
-     - 12.02
-     - 1.251
-     - -12.49
-     - -13.37
-     - 177.4
-     - 0.6255
-     - 5.696
-     - 11.96
-     - 12.3
-     - 1.021
-     - 0.4408
-     - 1.028
+     - 7
+     - 12.28
+     - 1.206
+     - -12.55
+     - -13.49
+     - 87.87
+     - 0.6264
+     - 5.498
+     - 12.24
+     - 101.2
+     - 1.058
+     - 0.9483
+     - 1.298
    * - ``ss_126_85_rb_cw``
-     - 15
-     - 11.99
-     - 0.8544
-     - -13.99
-     - -13.35
-     - 215.7
-     - 0.5391
-     - 5.745
-     - 11.93
-     - 12.6
-     - 1.021
-     - 0.7542
-     - 1.224
+     - 8
+     - 12.45
+     - 0.9074
+     - -14.07
+     - -13.37
+     - 104.8
+     - 0.5393
+     - 5.522
+     - 12.41
+     - 97
+     - 1.052
+     - 1.007
+     - 1.446
    * - ``ss_126_85_rw_cb``
      - 11
-     - 12
-     - 0.8406
-     - -11.95
-     - -10.2
-     - 301.3
-     - 0.6162
-     - 5.559
-     - 11.94
-     - 144.7
-     - 1.111
-     - 1.123
-     - 1.659
+     - 12.24
+     - 0.8395
+     - -11.94
+     - -10.46
+     - 84.62
+     - 0.6141
+     - 5.488
+     - 12.19
+     - 139.9
+     - 1.108
+     - 1.064
+     - 1.839
    * - ``ss_126_85_rw_cw``
      - 11
-     - 11.9
-     - 1.43
-     - -13.05
-     - -10.19
-     - 365.5
-     - 0.5281
-     - 5.634
-     - 11.84
-     - 145.5
-     - 1.111
-     - 1.533
-     - 1.991
-   * - ``ff_114_m40_rb_cb``
-     - 2
-     - 11.24
-     - 1.282
-     - -12.32
-     - -14.96
-     - 374.4
-     - 0.6348
-     - 4.108
-     - 11.19
-     - 96.1
-     - 0.9926
-     - 0.8228
-     - 1.342
-   * - ``ff_114_m40_rb_cw``
-     - 2
-     - 11.23
-     - 0.9542
-     - -13.88
-     - -14.91
-     - 456
-     - 0.5493
-     - 4.132
-     - 11.19
-     - 95.9
-     - 0.9926
-     - 1.11
-     - 1.612
-   * - ``ff_114_m40_rw_cb``
-     - 7
-     - 11.42
-     - 0.6327
-     - -12.3
-     - -11.88
-     - 347.4
-     - 0.6233
-     - 4.137
-     - 11.36
-     - 148.2
-     - 1.021
-     - 1.659
-     - 2.201
-   * - ``ff_114_m40_rw_cw``
-     - 7
-     - 11.35
-     - 1.137
-     - -13.64
-     - -11.88
-     - 421.8
-     - 0.5357
-     - 4.183
-     - 11.29
-     - 148.9
-     - 1.021
-     - 2.133
-     - 2.653
-   * - ``ff_114_85_rb_cb``
-     - 2
-     - 11.14
-     - 1.144
-     - -12.45
-     - -13.28
-     - 396.5
-     - 0.6296
-     - 5.612
-     - 11.09
-     - 99.4
-     - 0.9779
-     - 0.5624
-     - 1.019
-   * - ``ff_114_85_rb_cw``
-     - 2
-     - 11.11
-     - 0.7524
-     - -13.95
-     - -13.26
-     - 482.7
-     - 0.5425
-     - 5.66
-     - 11.06
-     - 99.6
-     - 0.9779
-     - 0.8058
-     - 1.211
-   * - ``ff_114_85_rw_cb``
-     - 7
-     - 11.38
-     - 1.01
-     - -11.91
-     - -10.23
-     - 360.3
-     - 0.617
-     - 5.598
-     - 11.32
-     - 157.5
-     - 1.01
-     - 1.149
-     - 1.624
-   * - ``ff_114_85_rw_cw``
-     - 7
-     - 11.27
-     - **1.589** (ripple)
-     - -13.01
-     - -10.22
-     - 436
-     - 0.5287
-     - 5.674
-     - 11.22
-     - 158.3
-     - 1.01
-     - 1.534
-     - 1.948
-   * - ``ff_126_m40_rb_cb``
-     - 2
-     - 12.1
-     - 1.322
-     - -12.33
-     - -14.99
-     - 369.5
-     - 0.6335
-     - 3.972
-     - 12.06
-     - 197.5
-     - 1.107
-     - 0.9178
-     - 1.337
-   * - ``ff_126_m40_rb_cw``
-     - 2
-     - 12.09
-     - 0.9951
-     - -13.89
-     - -14.94
-     - 450.1
-     - 0.5482
-     - 3.993
-     - 12.05
-     - 197.2
-     - 1.107
-     - 1.199
-     - 1.612
-   * - ``ff_126_m40_rw_cb``
-     - 7
-     - 12.11
-     - 0.5939
-     - -12.3
-     - -11.86
-     - 337.9
-     - 0.6224
-     - 4.035
-     - 12.07
-     - 250.9
-     - 1.136
-     - 1.779
-     - 2.191
-   * - ``ff_126_m40_rw_cw``
-     - 7
-     - 12.05
-     - 1.102
-     - -13.65
-     - -11.85
-     - 410.1
-     - 0.535
-     - 4.079
-     - 12
-     - 251.6
-     - 1.136
-     - 2.254
-     - 2.643
-   * - ``ff_126_85_rb_cb``
-     - 2
-     - 12.16
-     - 1.182
-     - -12.46
-     - -13.22
-     - 388.2
-     - 0.6282
-     - 5.425
+     - 12.18
+     - 1.179
+     - -13.04
+     - -10.4
+     - 102.5
+     - 0.5261
+     - 5.557
      - 12.12
-     - 176.3
-     - 1.09
-     - 0.609
+     - 140.3
+     - 1.108
+     - 0.8602
+     - 2.154
+   * - ``ff_114_m40_rb_cb``
+     - 5
+     - 12.16
+     - 1.176
+     - -12.42
+     - -12.05
+     - 84.11
+     - 0.6319
+     - 3.934
+     - 12.11
+     - 103.7
+     - 0.9818
+     - 0.7941
+     - 1.472
+   * - ``ff_114_m40_rb_cw``
+     - 5
+     - 12.16
+     - 0.9388
+     - -14
+     - -12.11
+     - 102.4
+     - 0.5465
+     - 3.956
+     - 12.11
+     - 104
+     - 0.9818
+     - 0.6898
+     - 1.724
+   * - ``ff_114_m40_rw_cb``
+     - 10
+     - 12.08
+     - 0.6909
+     - -12.34
+     - -12.07
+     - 83.06
+     - 0.6206
+     - 4.001
+     - 12.03
+     - 128.4
      - 1.013
-   * - ``ff_126_85_rb_cw``
-     - 2
-     - 12.13
-     - 0.7908
-     - -13.96
-     - -13.2
-     - 471.9
-     - 0.5414
-     - 5.47
-     - 12.09
-     - 177.3
-     - 1.09
-     - 0.8389
-     - 1.208
-   * - ``ff_126_85_rw_cb``
-     - 7
-     - 12.14
-     - 0.9758
-     - -11.91
-     - -10.2
-     - 349.9
-     - 0.616
-     - 5.469
-     - 12.09
-     - 209.9
-     - 1.124
-     - 1.208
-     - 1.608
-   * - ``ff_126_85_rw_cw``
-     - 7
+     - 1.009
+     - 2.305
+   * - ``ff_114_m40_rw_cw``
+     - 10
      - 12.04
-     - **1.559** (ripple)
-     - -13.01
-     - -10.19
-     - 423.1
-     - 0.528
-     - 5.543
+     - 0.9864
+     - -13.69
+     - -11.98
+     - 100.8
+     - 0.5332
+     - 4.041
      - 11.99
-     - 211.1
-     - 1.124
-     - 1.582
-     - 1.939
+     - 128.7
+     - 1.013
+     - 1.615
+     - 2.748
+   * - ``ff_114_85_rb_cb``
+     - 5
+     - 11.77
+     - 1.133
+     - -12.52
+     - -13.57
+     - 95.1
+     - 0.6276
+     - 5.581
+     - 11.72
+     - 17.2
+     - 0.9552
+     - 0.7641
+     - 1.222
+   * - ``ff_114_85_rb_cw``
+     - 5
+     - 11.75
+     - 0.8303
+     - -14.03
+     - -13.45
+     - 115.7
+     - 0.5405
+     - 5.627
+     - 11.7
+     - 17.3
+     - 0.9552
+     - 0.7949
+     - 1.383
+   * - ``ff_114_85_rw_cb``
+     - 10
+     - 11.89
+     - 0.8873
+     - -11.91
+     - -10.52
+     - 89.87
+     - 0.6148
+     - 5.555
+     - 11.82
+     - 50.5
+     - 0.9954
+     - 0.6395
+     - 1.77
+   * - ``ff_114_85_rw_cw``
+     - 10
+     - 11.82
+     - 1.219
+     - -13
+     - -10.45
+     - 108.9
+     - 0.5266
+     - 5.624
+     - 11.76
+     - 50.7
+     - 0.9953
+     - 0.4001
+     - 2.076
+   * - ``ff_126_m40_rb_cb``
+     - 5
+     - 12.49
+     - 1.215
+     - -12.43
+     - -12.06
+     - 84.01
+     - 0.6315
+     - 3.883
+     - 12.44
+     - 132.9
+     - 1.099
+     - 0.1805
+     - 1.44
+   * - ``ff_126_m40_rb_cw``
+     - 5
+     - 12.49
+     - 0.9734
+     - -14.01
+     - -12.12
+     - 102.3
+     - 0.5462
+     - 3.905
+     - 12.44
+     - 133.1
+     - 1.099
+     - 0.4797
+     - 1.703
+   * - ``ff_126_m40_rw_cb``
+     - 10
+     - 12.33
+     - 0.6422
+     - -12.34
+     - -12.03
+     - 83.65
+     - 0.6205
+     - 3.963
+     - 12.28
+     - 159.3
+     - 1.132
+     - 1.454
+     - 2.281
+   * - ``ff_126_m40_rw_cw``
+     - 10
+     - 12.29
+     - 0.9397
+     - -13.69
+     - -11.95
+     - 101.6
+     - 0.5331
+     - 4.003
+     - 12.24
+     - 159.6
+     - 1.132
+     - 1.95
+     - 2.724
+   * - ``ff_126_85_rb_cb``
+     - 5
+     - 12.34
+     - 1.183
+     - -12.52
+     - -13.5
+     - 92.78
+     - 0.627
+     - 5.449
+     - 12.29
+     - 52.5
+     - 1.073
+     - 0.6238
+     - 1.185
+   * - ``ff_126_85_rb_cw``
+     - 5
+     - 12.32
+     - 0.8741
+     - -14.03
+     - -13.38
+     - 112.9
+     - 0.5401
+     - 5.493
+     - 12.27
+     - 52.7
+     - 1.073
+     - 0.5897
+     - 1.356
+   * - ``ff_126_85_rw_cb``
+     - 10
+     - 12.25
+     - 0.8468
+     - -11.91
+     - -10.48
+     - 89.36
+     - 0.6146
+     - 5.471
+     - 12.19
+     - 84.4
+     - 1.114
+     - 0.5693
+     - 1.738
+   * - ``ff_126_85_rw_cw``
+     - 10
+     - 12.19
+     - 1.182
+     - -13
+     - -10.41
+     - 108.3
+     - 0.5264
+     - 5.539
+     - 12.13
+     - 84.7
+     - 1.114
+     - 1.137
+     - 2.052
 
 3. Missed rows
 ==============
 
-The following crossings missed locked rows.
-
-- ``tt_114_m40_rb_cb``: function, function_tt
-- ``tt_114_m40_rb_cw``: function, function_tt
-- ``tt_114_85_rb_cb``: function, function_tt, gain_4g
-- ``tt_114_85_rb_cw``: function, function_tt, gain_4g
-- ``tt_114_85_rw_cw``: ripple
-- ``ss_114_m40_rb_cb``: function, function_tt, gain_4g, headroom
-- ``ss_114_m40_rb_cw``: function, function_tt, gain_4g, headroom
-- ``ss_114_85_rb_cb``: function, function_tt, gain_4g, headroom
-- ``ss_114_85_rb_cw``: function, function_tt, gain_4g, headroom
-- ``ss_114_85_rw_cb``: function, function_tt, gain_4g
-- ``ss_114_85_rw_cw``: function, function_tt, gain_4g
-- ``ss_126_m40_rb_cb``: function, function_tt, gain_4g
-- ``ss_126_m40_rb_cw``: function, function_tt, gain_4g
-- ``ff_114_85_rw_cw``: ripple
-- ``ff_126_85_rw_cw``: ripple
+Every locked row of these benches was met at every crossing where its bench
+ran.
 
 The row function_tt has the same figure and limits as the row function. The
 specification binds it at tt alone, but ``--corner`` takes the place of every
@@ -802,98 +787,98 @@ range is given.
      - none
      -
      -
-     - 2 to 15
+     - 5 to 11
      - recorded
    * - S21 4 GHz (dB)
      - gain_4g
      - at least 11, at most 13
-     - 9.282
-     - ``ss_114_85_rb_cw``
-     - 9.282 to 13.42
-     - missed at 10 of 48
+     - 12.82
+     - ``ss_126_m40_rb_cw``
+     - 11.24 to 12.82
+     - met
    * - Ripple (dB)
      - ripple
      - at most 1.5
-     - 1.589
-     - ``ff_114_85_rw_cw``
-     - 0.5433 to 1.589
-     - missed at 3 of 48
+     - 1.27
+     - ``ss_126_m40_rb_cb``
+     - 0.6022 to 1.27
+     - met
    * - S11 max (dB)
      - s11
      - at most -7
      - -11.91
      - ``ff_114_85_rw_cb``
-     - -14.03 to -11.91
+     - -14.08 to -11.91
      - met
    * - S22 max (dB)
      - s22
      - at most -7
-     - -10.19
-     - ``tt_126_85_rw_cw``
-     - -15.01 to -10.19
+     - -10.4
+     - ``ss_126_85_rw_cw``
+     - -13.57 to -10.4
      - met
    * - K min
      - rollett_k
      - at least 1
-     - 105.7
-     - ``ss_114_m40_rb_cb``
-     - 105.7 to 482.7
+     - 78.63
+     - ``ss_126_m40_rw_cb``
+     - 78.63 to 115.7
      - met
    * - \|Delta\| max
      - delta
      - at most 1
-     - 0.6348
-     - ``ff_114_m40_rb_cb``
-     - 0.528 to 0.6348
+     - 0.6326
+     - ``ss_114_m40_rb_cb``
+     - 0.5261 to 0.6326
      - met
    * - NF mean (dB)
      - noise_figure
      - at most 7
-     - 6.348
+     - 5.853
      - ``ss_114_85_rb_cw``
-     - 3.95 to 6.348
+     - 3.883 to 5.853
      - met
    * - Tone gain (dB)
      - function
      - at least 11, at most 13
-     - 9.228
-     - ``ss_114_85_rb_cw``
-     - 9.228 to 13.35
-     - missed at 12 of 48
+     - 11.2
+     - ``ss_114_85_rb_cb``
+     - 11.2 to 12.78
+     - met
    * - Headroom (mV)
      - headroom
      - at least 0
-     - -64.5
-     - ``ss_114_m40_rb_cw``
-     - -64.5 to 251.6
-     - missed at 4 of 48
+     - 7.3
+     - ``ss_114_85_rb_cw``
+     - 7.3 to 210.9
+     - met
    * - Interstage (V)
      - none
      - none
      -
      -
-     - 0.9356 to 1.136
+     - 0.937 to 1.132
      - recorded
    * - Supply settle (us)
      - startup_supply
      - at most 5
-     - 2.25403
-     - ``ff_126_m40_rw_cw``
-     - 0.17559 to 2.254
+     - 3.37298
+     - ``ss_114_m40_rb_cw``
+     - 0.064519 to 3.373
      - met
    * - Enable settle (us)
      - startup_enable
      - at most 5
-     - 2.71749
-     - ``ss_114_m40_rw_cw``
-     - 1.0127 to 2.7175
+     - 3.54555
+     - ``ss_114_m40_rb_cw``
+     - 1.1849 to 3.5455
      - met
 
 6. Run time
 ===========
 
 The table gives the time of each bench over the 48 crossings, from one
-``signoff sim`` with ``-j 2`` on a shared machine of 8 cores. CPU
+``signoff sim`` with ``-j 6`` on a machine of 8 cores. CPU
 time is the user and system time of signoff and every simulation that it
 started.
 
@@ -906,18 +891,18 @@ started.
      - CPU (s)
      - CPU per crossing (s)
    * - sparam
-     - 42
-     - 82
-     - 1.7
+     - 104
+     - 525
+     - 10.9
    * - function
-     - 620
-     - 1239
-     - 25.8
+     - 1324
+     - 7576
+     - 157.8
    * - noise
-     - 86
-     - 167
-     - 3.5
+     - 196
+     - 1093
+     - 22.8
    * - startup
-     - 167
-     - 331
-     - 6.9
+     - 459
+     - 2621
+     - 54.6
