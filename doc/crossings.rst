@@ -15,6 +15,9 @@ writes into ``build/crossings/``. It includes the locked limits, so every
 locked row of these benches is judged at every crossing. Mismatch is left out
 (``--samples 0``), and the crossings are not part of CI.
 
+In these runs bias_gen was simulated from its schematic netlist, and
+every other leaf cell from the netlist extracted from its layout.
+
 1. Crossings
 ============
 

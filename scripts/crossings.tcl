@@ -492,6 +492,37 @@ proc crossings::heading {column} {
     return [rst_escape "$heading ($unit)"]
 }
 
+# Which cells are extracted and which are schematics, for the text
+proc crossings::cells_sentence {schematic} {
+    if {![llength $schematic]} {
+        return [list "In these runs every leaf cell was simulated from the netlist extracted from" \
+            "its layout."]
+    }
+    return [list \
+        "In these runs [join $schematic {, }] was simulated from its schematic netlist, and" \
+        "every other leaf cell from the netlist extracted from its layout."]
+}
+
+# Leaf cells that signoff simulated from their schematics, as its runs
+# printed them ("Schematic of A, B; runs in ...")
+proc crossings::schematic_cells {} {
+    variable folder
+    variable benches
+    set cells {}
+    foreach bench $benches {
+        set log [file join $folder $bench.log]
+        if {![file readable $log]} {
+            continue
+        }
+        foreach {all list} [regexp -all -inline {Schematic of ([^;\n]+);} [ngspice::read_file $log]] {
+            foreach cell [split $list ,] {
+                lappend cells [string trim $cell]
+            }
+        }
+    }
+    return [lsort -unique $cells]
+}
+
 proc crossings::document_text {results corners run} {
     variable columns
     variable benches
@@ -515,6 +546,8 @@ proc crossings::document_text {results corners run} {
         "writes into ``build/crossings/``. It includes the locked limits, so every" \
         "locked row of these benches is judged at every crossing. Mismatch is left out" \
         "(``--samples 0``), and the crossings are not part of CI." \
+        "" \
+        {*}[cells_sentence [schematic_cells]] \
         "" \
         {*}[title "1. Crossings" =] \
         "The crossings are every combination of the values below, [llength $names] in all. Each" \

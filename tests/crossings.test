@@ -82,4 +82,13 @@ test values-4 {a missing file fails} -body {
     crossings::read_values [case values_absent.csv]
 } -returnCodes error -match glob -result {cannot read *}
 
+
+test cells-1 {the text names the schematic cells and says the rest are extracted} {
+    join [crossings::cells_sentence {bias_gen}] " "
+} {In these runs bias_gen was simulated from its schematic netlist, and every other leaf cell from the netlist extracted from its layout.}
+
+test cells-2 {with no schematic cell every cell is extracted} {
+    join [crossings::cells_sentence {}] " "
+} {In these runs every leaf cell was simulated from the netlist extracted from its layout.}
+
 cleanupTests
