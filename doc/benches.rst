@@ -140,7 +140,9 @@ the table below.
      - ``d``
      - any
 
-All devices that match a role are kept. The bench fails when a role matches no
+Drain and source of a MOS device are interchangeable, so a device also matches
+with the two exchanged. The extraction names them finger by finger and gives
+every other finger the other way round. All devices that match a role are kept. The bench fails when a role matches no
 device, and when a MOS line cannot be read, for example one with a count of nets
 other than four or a field after the model that is not a parameter.
 
@@ -155,73 +157,77 @@ inverters, the start-up devices and the mirror legs of the trim bits at 0. The
 bench fails when a rule matches no device or when a counted device carries less
 than 1 uA.
 
-No netlist extracted from a layout has been simulated by these benches yet. On
-the schematic netlists they find XM1 as the CS and XM2 as the cascode. The
-extracted form is covered by the Tcl tests in ``tests/devices.test``, on
-hand-written netlists.
+The amplifier benches simulate the netlists extracted from the gain cells, in
+which every finger is a device of its own (50 CS and 50 cascode devices in
+gain_cell_t1, 25 and 25 in gain_cell_t2). On the schematic netlists the benches
+find XM1 as the CS and XM2 as the cascode. Both forms, and hand-written ones
+with the devices in other orders, are covered by the Tcl tests in
+``tests/devices.test``. At tt the headroom read 124.8 mV on the schematic cells
+and 124.9 mV on the extracted ones, on the same lines.
 
 4. CPU time
 ===========
 
-The table gives the CPU time (user plus system) of one
-``signoff sim signoff/tma.toml BENCH --corner CORNER --samples 0`` on the
-schematic cells, which includes about 1 s of signoff's own work, and the
-accepted time points of the bench's transient (ngspice ``rusage``). The sparam
-and noise benches run no transient. The figures were read from one run of each
-bench at each corner on the release's netlists.
+The table gives the ngspice analysis time (``rusage``, summed over the decks of
+one bench run, the trim search included) and the accepted time points of the
+bench's transient, read from the logs of ``make check`` on this release, with
+the gain cells extracted. The sparam and noise benches run no transient, and
+the power bench runs at tt alone. With one extracted device a finger the
+function bench takes about five times longer than on the schematic cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt CPU (s)
+     - tt (s)
      - tt points
-     - ss_cold CPU (s)
+     - ss_cold (s)
      - ss_cold points
-     - ff_hot CPU (s)
+     - ff_hot (s)
      - ff_hot points
    * - function
-     - 28.2
-     - 10867
-     - 27.2
-     - 11079
-     - 24.1
-     - 10789
+     - 129.4
+     - 7200
+     - 132.3
+     - 7335
+     - 132.7
+     - 7184
    * - sparam
-     - 4.6
+     - 9.2
      - 0
-     - 4.1
+     - 5.3
      - 0
-     - 3.9
+     - 10.0
      - 0
    * - noise
-     - 5.4
+     - 10.0
      - 0
-     - 4.7
+     - 6.1
      - 0
-     - 4.4
+     - 10.4
      - 0
    * - power
-     - 5.2
-     - 2142
-     - 4.8
-     - 2149
-     - 5.2
-     - 2136
+     - 28.1
+     - 2112
+     - not run
+     - 
+     - not run
+     - 
    * - startup
-     - 8.8
-     - 4452
-     - 9.8
-     - 4513
-     - 7.0
-     - 4374
+     - 58.5
+     - 4388
+     - 60.2
+     - 4443
+     - 57.6
+     - 4359
 
-The trim search in each command bench takes 0.5 to 0.9 s of this. The runs chose
-trim code 6 at tt, 11 at ss_cold and 2 at ff_hot. A whole
-``signoff run signoff/tma.toml``, with the ten mismatch samples of sparam and
-the planted fault, took 28 s of wall time on 8 cores.
+The runs chose trim code 8 at tt, 11 at ss_cold and 5 at ff_hot. The whole
+``make check``, with the two cell configurations, ``signoff/tma.toml`` (its
+mismatch samples and planted fault) and ``signoff/tma_range.toml`` (22 corners
+and 10 mismatch samples at one of them), took 9 min 14 s of wall time and
+49 min of user time on 8 cores.
 
-4. Crossings
+5. Crossings
 ============
 
 ``make crossings`` runs the sparam, function, noise and startup benches once at

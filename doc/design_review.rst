@@ -9,15 +9,21 @@ The plan of TMA2X2 was reviewed before any design work by reviewers who had no
 part in it and worked from the specification and the plan alone. They reported
 ten faults, R1 to R10, each with a failing case, and the plan was fixed before
 the circuits were drawn. A second reading of the plan added four cases, S1 to
-S4. This document keeps the result: the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it, with the figures that
-this release measured.
+S4. The first stage of the design was then read again as at a design review
+and run at points of the specified range beyond the three sign-off corners,
+which added six findings, F1 to F6. This document keeps the result: the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it, with the figures that this release measured.
 
-Every figure below comes from ngspice on the schematic cells (xschem netlists
-with cap_cpara wire loads) and the SPICE levels above them. None comes from an
-extracted layout or from the model, because neither exists yet. A run named
-``signoff run`` is ``make signoff``, and ``BENCH at CORNER`` is
-``signoff sim signoff/tma.toml BENCH --corner CORNER``, both on this release.
+Every figure below comes from ngspice with the two gain cells simulated from
+the netlists extracted from their Magic layouts and bias_gen simulated from its
+xschem netlist with cap_cpara wire loads, unless the text says otherwise. None
+comes from the model, which does not exist yet. ``make check`` is the sign-off
+run of this release, ``BENCH at CORNER`` is ``signoff sim signoff/tma.toml
+BENCH --corner CORNER``, and ``make crossings``, ``make review`` and ``make
+sweep`` are the targets of the same names, all on this release. The crossings
+configuration is the one that ``make crossings`` writes into
+``build/crossings/crossings.toml``.
 
 2. Findings
 ===========
@@ -39,15 +45,15 @@ The table lists every finding of the review of the plan.
        the code is held from 27 C, so the gain at 4 GHz drifts by about
        1 dB and the gain at 0.5 GHz by 2 to 3 dB.
      - high
-     - The bias resistor is 88 percent rsil and 12 percent rppd, which
-       holds the gain at 4 GHz within 0.5 dB. Rg and Ri are 26 percent rsil
-       in series with rppd, and the lines were tuned over temperature and
-       the resistor corners together (S1).
-     - sparam at ss_cold and ff_hot in ``signoff run``; ``make sweep``;
-       ``signoff run signoff/tma_drift.toml``
-     - ``make sweep`` at tt, code 6: 11.74, 11.91, 11.90, 11.78 and 11.55 dB
-       at -40, 0, 27, 55 and 85 C, ripple 0.61, 0.58, 0.52, 0.50 and
-       0.50 dB.
+     - The bias resistor is 85 percent rsil and 15 percent rppd. Rg and Ri
+       are about 26 percent rsil in series with rppd, and the lines were
+       tuned over temperature and the resistor and capacitor corners
+       together (S1).
+     - sparam at ss_cold and ff_hot in ``make check``; ``make sweep``;
+       ``signoff/tma_range.toml``; ``make crossings``
+     - ``make sweep`` at tt, code 8: 12.32, 12.56, 12.57, 12.45 and
+       12.18 dB at -40, 0, 27, 55 and 85 C, ripple 0.55, 0.52, 0.48, 0.48
+       and 0.48 dB. Over the crossings 11.24 to 12.82 dB.
    * - R2
      - All tier-1 current through Ri leaves the tier-1 cascode in triode
        when hot at 1.14 V with rsil wcs.
@@ -56,26 +62,31 @@ The table lists every finding of the review of the plan.
        Ri.
      - function at every corner prints ``interstage_v`` and
        ``headroom_mv``; the crossings
-     - Interstage (mid2) 1.055 V at tt and 1.008 V at ss_cold. Headroom
-       128, 42 and 176 mV at tt, ss_cold and ff_hot. Crossings not run yet.
+     - Interstage (mid2) 1.046 V at tt and 1.010 V at ss_cold. Headroom
+       118.6, 101.7 and 52.5 mV at tt, ss_cold and ff_hot. Over the
+       crossings the interstage sits at 0.94 to 1.13 V and the least
+       headroom is 7.3 mV (ss, 1.14 V, 85 C, res bcs, cap wcs).
    * - R3
      - An output taper designed for 33 ohm meets the 50 ohm port with a
        reflection on a line open at its far end; S22 peaks near -6 dB.
      - high
      - Taper of 100 then 50 ohm for the 50 ohm port, drain shunts of
-       248 ohm (rsil, out1) and 127 ohm (rppd, out2), no absorber at the
-       output node, and a damped VDD decoupling bank.
+       about 250 ohm (rsil, out1) and 120 ohm (rppd, out2), no absorber at
+       the output node, and a damped VDD decoupling bank.
      - sparam at every corner prints ``s22_max_db`` and ``s22_peak_ghz``
-     - S22 peak -12.2 dB at 1.55 GHz (tt), -11.9 dB (ss_cold), -13.2 dB
-       (ff_hot).
+     - S22 peak -12.4 dB at 1.6 GHz (tt), -12.0 dB at 1.45 GHz (ss_cold),
+       -13.5 dB at 1.75 GHz (ff_hot). Over the crossings -10.4 dB at
+       worst.
    * - R4
      - Ripple of 4.2 dB at typical from a full end coil, unequal phase per
        section and a shunt-loss coil model.
      - high
      - Half-section ends, series-loss coils with Q = 10 at 4 GHz, line
-       values tuned over temperature and the resistor corners.
+       values tuned over temperature and the resistor and capacitor
+       corners with the gain cells extracted.
      - lines at tt (``make review``); sparam ripple
-     - Ripple 0.52 dB at tt. Section 3.1.
+     - Ripple 0.48 dB at tt, 1.27 dB at worst over the crossings.
+       Section 4.1.
    * - R5
      - Noise figure over 7 dB at ff_hot from the tier-1 drain noise and
        gate-resistor noise.
@@ -83,30 +94,34 @@ The table lists every finding of the review of the plan.
      - Tier-1 gates DC-coupled through Rg, tier 1 at 40 mS, tier-2 gate
        resistors of 162 kohm rhigh, kc of 0.96.
      - noise at every corner, with each source's share
-     - 4.91, 4.25 and 5.43 dB at tt, ss_cold and ff_hot. Section 3.2.
+     - 4.77, 4.11 and 5.45 dB at tt, ss_cold and ff_hot, 5.85 dB at worst
+       over the crossings. Section 4.2.
    * - R6
      - A linear 4-bit DAC gives steps of up to 2.5 dB and cannot add 3 dB
        above code 8.
      - medium
-     - A base leg of 26 LSB plus legs of 8, 4, 2 and 1 LSB.
+     - A base leg of 26 LSB plus legs of 8, 4, 2 and 1 LSB, switched at
+       their gates.
      - codes at tt, ss_cold and ff_hot (``make review``)
-     - Range 3.69 dB, largest step 0.35 dB at tt. Section 3.3.
+     - Range 4.05 dB, largest step 0.37 dB at tt. Section 4.3.
    * - R7
      - A vcas replica does not fit at ss, -40 C and 1.14 V, so the CS
        device leaves saturation.
      - medium
      - vcas is VDD through an rppd and cmim filter, decoupled at the top
-       level as well, so the CS devices get all the headroom there is.
-     - margins at ss_cold, tt and ff_hot (``make review``)
-     - Least margin in the cells 83.6 mV at ss_cold. The replica cascodes
-       of bias_gen leave saturation at ff_hot. Section 3.4.
+       level as well, so the CS devices get all the headroom there is. A
+       clamp holds vcas below VDD only where the replica cascodes would
+       leave saturation (F4).
+     - margins at tt and ss_cold (``make review``) and over the crossings
+     - Least margin of the bias-carrying devices 110.2 mV at tt, 109.1 mV
+       at ss_cold, 19.6 mV over the crossings. Section 4.4.
    * - R8
      - The gain equation counted the coupling divider once although both
        tiers were AC-coupled.
      - medium
      - Tier 1 is DC-coupled, so kc enters once.
      - lines at tt (``make review``)
-     - Equation 12.15 dB against 11.90 dB simulated. Section 3.5.
+     - Equation 12.70 dB against 12.57 dB simulated. Section 4.5.
    * - R9
      - The function transient at a fixed 8 ps step takes 400,000 points and
        minutes a corner.
@@ -114,8 +129,9 @@ The table lists every finding of the review of the plan.
      - The tone starts after the bias has settled, and the step before it
        is left to the error control.
      - CPU time of each bench in ``doc/benches.rst``
-     - function 24 to 28 s a corner with about 10,900 accepted points; the
-       whole ``signoff run`` 28 s of wall time on 8 cores.
+     - function 122 to 127 s a corner with about 7,200 accepted points,
+       with one extracted device a finger; ``make check`` 9 min 14 s of
+       wall time on 8 cores.
    * - R10
      - A floating en or trim pin half-turns a DAC leg and draws crowbar
        current.
@@ -123,16 +139,125 @@ The table lists every finding of the review of the plan.
      - en has a weak pull-down, an nmos of 0.15 by 20 um. en and trim must
        be driven.
      - startup releases the en driver and prints ``float_ua``
-     - 0.06 uA at tt, 0.08 uA at ss_cold, 1.37 uA at ff_hot.
+     - 0.21 uA at tt, 0.08 uA at ss_cold, 4.03 uA at ff_hot, most of it
+       the leakage of the off DAC legs.
 
-3. Runs behind the serious findings
+3. Review of the first stage
+============================
+
+The table lists the findings of the review of the first stage. F5 to F7 came
+from a reading of the next stages' work against signoff's documentation, and
+F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - This release
+   * - F1
+     - The gain held at the three sign-off corners but not over the range:
+       9.31 dB at ss, 1.14 V, 85 C, res and cap bcs; 13.42 dB at ss,
+       1.26 V, -40 C, bcs; ripple 1.59 dB at ff, 1.14 V, 85 C, wcs. The
+       multiplier and every DAC leg of bias_gen left saturation at ss,
+       1.14 V, 85 C, and the gain moved 7.6 dB/V with the supply at tt.
+       The first crossings run (revision 09d10dd) missed rows at 15 of the
+       48 crossings.
+     - high
+     - bias_gen redrawn: multiplier in moderate inversion, DAC legs
+       switched at their gates, supply feed-forward into the multiplier
+       resistor, start-up detector and NOR, vcas clamp. The cascodes of the
+       cells widened, the lines retuned with the cells extracted, the trim
+       target raised to 12.5 dB to centre the drift. Notes
+       bias_headroom_hot.md, gain_supply_slope.md, gain_cell_headroom.md,
+       startup_detector.md, vcas_clamp.md, ripple_capacitor_corners.md.
+     - ``make crossings`` (``doc/crossings.rst``); the 15 crossings and
+       their rows in ``signoff/tma_range.toml``; margins over the crossings
+     - Every locked row met at all 48 crossings: gain at 4 GHz 11.24 to
+       12.82 dB, tone gain 11.20 to 12.78 dB, ripple 1.27 dB, S11
+       -11.9 dB, S22 -10.4 dB, NF 5.85 dB, headroom 7.3 mV, settling
+       3.55 us at worst. Every bias-carrying device keeps 19.6 mV or more.
+       From 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff and
+       up to 1.14 dB at ss with res bcs, so the aim of 0.3 dB is met at
+       none of the ss crossings with res bcs. The aims kept for the
+       layout of bias_gen (11.3 to 12.7 dB, ripple 1.2 dB) are missed by
+       up to 0.12 and 0.07 dB.
+   * - F2
+     - Held-code mismatch ran at tt only; at ss_cold the ten samples reached
+       11.20 dB.
+     - high
+     - A held-code mismatch row at the crossing with the lowest gain.
+     - rows ``gain_4g_mismatch_range`` and ``ripple_mismatch_range`` at
+       ss_114_85_rb_cb in ``signoff/tma_range.toml``
+     - 11.16 to 11.31 dB and 1.09 to 1.16 dB of ripple over the ten
+       samples; 12.29 to 12.73 dB at tt.
+   * - F3
+     - No simulation carried the gate resistance of the gain cells.
+     - medium
+     - Plain sg13_lv_nmos with every finger contacted at both ends and two
+       gate buses fed at both ends; 1.55 to 2.05 ohm computed
+       (``doc/gate_resistance.rst``). The RF MOS is not used.
+     - ``gate_resistance`` at tt (``make review``) and at ss_114_85_rb_cb
+       on the crossings configuration
+     - With the resistance added S21 at 4 GHz falls 0.01 dB, the ripple
+       falls by 0.04 dB at most and the NF rises 0.10 dB, at tt and at the
+       crossing alike. Section 4.6.
+   * - F4
+     - The replica cascodes of bias_gen left saturation at ff_hot.
+     - medium
+     - The vcas clamp, with both replica cascodes at the density of the
+       tier-1 cascode.
+     - margins over the crossings
+     - The replica cascodes keep 41 mV or more at every crossing.
+   * - F5
+     - Extracted devices are renumbered, so the device probes of the
+       function and margins benches would vanish and the headroom rows
+       would fail with no figure.
+     - high
+     - The benches find each device by its nets in the netlist they are
+       given (``scripts/devices.tcl``), with drain and source taken either
+       way round, because the extraction exchanges them finger by finger.
+     - Tcl tests ``devices.test`` (renumbered devices in both orders,
+       split and exchanged fingers, a cell with no match fails); function
+       at tt on both netlists
+     - Headroom 124.8 mV on the schematic cells and 124.9 mV on the
+       extracted ones at tt, before the lines were retuned.
+   * - F6
+     - A planted fault that patches only a schematic moves nothing once its
+       cell is drawn.
+     - high
+     - The layout fault ``cs_source_strap`` patches the layout script of
+       gain_cell_t2 and its build remakes the layout. ``startup_gate``
+       patches bias_gen, which is not drawn yet, so its schematic is what
+       the benches simulate; its patch must take in the layout script when
+       bias_gen is drawn.
+     - faults check of ``signoff/gain_cell_t2.toml`` and
+       ``signoff/tma.toml`` in ``make check``
+     - ``cs_source_strap`` caught by LVS; ``startup_gate`` caught by the
+       startup row (0.13 mA after the enable cycle at tt, 0.10 mA after the
+       ramp at ss_cold, against 20.5 and 16.0 mA).
+   * - F7
+     - The wiring between the cells (vcas to four cells, vb1 and vb2, each
+       cell to its line node, supply and ground) is in no simulation.
+     - medium
+     - Not built in this release: it takes the floorplan of the core, which
+       comes with the layout of bias_gen.
+     - none yet
+     - Listed under ``extracted_rows`` in ``signoff/pending``.
+
+4. Runs behind the serious findings
 ===================================
 
-3.1 Line loss and phase (R4)
+4.1 Line loss and phase (R4)
 ----------------------------
 
-The table gives S21 after trim at tt with the coil model of Q = 10 at 4 GHz and
-with lossless coils, from lines at tt.
+The table gives S21 after trim at tt (code 8) with the coil model of Q = 10 at
+4 GHz and with nearly lossless coils (a millionth of the loss), from lines at
+tt.
 
 .. list-table::
    :header-rows: 1
@@ -141,16 +266,16 @@ with lossless coils, from lines at tt.
      - Q = 10 coils
      - Lossless coils
    * - 0.5 GHz
-     - 11.44 dB
-     - 11.50 dB
+     - 12.15 dB
+     - 12.31 dB
    * - 4 GHz
-     - 11.90 dB
-     - 12.09 dB
+     - 12.57 dB
+     - 12.84 dB
    * - 8 GHz
-     - 11.72 dB
-     - 12.34 dB
+     - 12.41 dB
+     - 13.10 dB
 
-The coil loss costs 0.62 dB at 8 GHz and 0.19 dB at 4 GHz. The phase lag of each
+The coil loss costs 0.69 dB at 8 GHz and 0.27 dB at 4 GHz. The phase lag of each
 section at 4 GHz, from the same run, is listed below. On the interstage and
 output lines the drains feed the nodes, so these are lags of the summed waves.
 
@@ -160,23 +285,22 @@ output lines the drains feed the nodes, so these are lags of the summed waves.
    * - Line
      - Sections and lag at 4 GHz
    * - input
-     - input to g1a 9.1, g1a to tap 17.9, tap to g1b 14.5, g1b to end 8.7
+     - input to g1a 8.6, g1a to tap 18.9, tap to g1b 15.4, g1b to end 8.5
        degrees
    * - interstage
-     - mid1 to tap 28.1, tap to mid2 12.6, mid2 to feed 5.2 degrees
+     - mid1 to tap 30.7, tap to mid2 11.7, mid2 to feed 5.2 degrees
    * - output
-     - out1 to out2 23.6, out2 to output 20.1 degrees
+     - out1 to out2 23.9, out2 to output 20.1 degrees
 
 The lines were tuned for flat gain over the corners rather than for equal phase
 per section, so the sections differ by more than the plan's equal-phase rule
 would give.
 
-3.2 Noise contributions (R5)
+4.2 Noise contributions (R5)
 ----------------------------
 
 The table gives each group's share of the output noise at tt, from noise at tt
-(NF averaged over 0.5 to 8 GHz 4.91 dB). The shares at ff_hot are within 5
-points of these.
+(code 8, NF averaged over 0.5 to 8 GHz 4.77 dB).
 
 .. list-table::
    :header-rows: 1
@@ -186,47 +310,47 @@ points of these.
      - 4 GHz
      - 8 GHz
    * - source
-     - 30.4 %
-     - 31.3 %
-     - 38.0 %
+     - 30.8 %
+     - 32.0 %
+     - 40.5 %
    * - Rg
-     - 28.3 %
-     - 26.9 %
-     - 10.3 %
+     - 28.6 %
+     - 26.7 %
+     - 7.1 %
    * - Ri
-     - 6.5 %
-     - 5.4 %
-     - 2.6 %
+     - 6.3 %
+     - 5.2 %
+     - 3.1 %
    * - tier-1 cells
      - 26.2 %
-     - 27.2 %
-     - 35.6 %
+     - 27.5 %
+     - 36.3 %
    * - tier-2 cells
-     - 4.0 %
-     - 4.4 %
+     - 3.7 %
+     - 4.1 %
      - 6.0 %
    * - coils and chokes
      - 1.2 %
      - 1.3 %
-     - 2.3 %
+     - 2.4 %
    * - shunts and damping
+     - 2.9 %
      - 3.2 %
-     - 3.5 %
-     - 5.2 %
+     - 4.7 %
    * - bias_gen and other
-     - 0.2 %
+     - 0.4 %
      - 0.1 %
      - 0.0 %
 
 The poly resistors of the kit do make noise in ``.noise``: Rg, which is rsil and
-rppd, carries 28 percent at 1 GHz, and the shunts and damping resistors carry
-3.2 percent.
+rppd, carries 29 percent at 1 GHz, and the shunts and damping resistors carry
+2.9 percent.
 
-3.3 Trim (R6)
+4.3 Trim (R6)
 -------------
 
-The table gives the trim table of codes at each corner, taken at the corner's
-process with 1.2 V and 27 C, from codes at each corner.
+The table gives the trim table at each corner, taken at the corner's process
+and passive corner with 1.2 V and 27 C, from codes at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -239,38 +363,42 @@ process with 1.2 V and 27 C, from codes at each corner.
      - Range
      - Chosen code
    * - tt
-     - 10.05 dB
-     - 12.40 dB
-     - 13.75 dB
-     - 0.351 dB
-     - 3.69 dB
-     - 6 (11.90 dB)
+     - 10.08 dB
+     - 12.57 dB
+     - 14.13 dB
+     - 0.366 dB
+     - 4.05 dB
+     - 8 (12.57 dB)
    * - ss_cold
-     - 8.96 dB
-     - 11.31 dB
-     - 12.70 dB
-     - 0.349 dB
-     - 3.73 dB
-     - 11 (11.97 dB)
+     - 9.21 dB
+     - 11.71 dB
+     - 13.28 dB
+     - 0.366 dB
+     - 4.08 dB
+     - 11 (12.45 dB)
    * - ff_hot
-     - 11.37 dB
-     - 13.51 dB
-     - 14.63 dB
-     - 0.329 dB
-     - 3.26 dB
-     - 2 (12.01 dB)
+     - 11.09 dB
+     - 13.34 dB
+     - 14.67 dB
+     - 0.338 dB
+     - 3.58 dB
+     - 5 (12.61 dB)
 
 Every step is positive and the largest is the one from code 0 to code 1. The
-steps fall below 0.2 dB toward code 15. ss_cold uses code 11 and keeps four codes
-above it.
+steps fall to about 0.2 dB toward code 15. The trim procedure takes the code
+nearest 12.5 dB, above the 12 dB centre of the specification, because the gain
+falls by up to 0.4 dB toward both ends of the temperature range and more at
+1.14 V than it rises at 1.26 V. Over the crossings the codes run from 5 to 11.
 
-3.4 Device margins (R7)
+4.4 Device margins (R7)
 -----------------------
 
 margins prints Vds - Vdsat (PSP ``vds`` and ``vdss``) of every MOS device at the
-corner's trim code. The table gives the devices that set the least margin.
-Switches, inverters, the start-up devices and the legs of trim bits that are 0
-are left out of the least margin, by name, in the bench.
+corner's trim code. The table gives the least of each group at the three
+sign-off corners, from margins on the crossings configuration, whose corners
+include them. Switches, inverters, the start-up devices, the vcas clamp and the
+legs of trim bits that are 0 are left out of the least margin by rules on their
+nets, in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -280,57 +408,94 @@ are left out of the least margin, by name, in the bench.
      - Tier-2 CS
      - Cascodes of the cells
      - Multiplier MN2
+     - Base DAC leg
      - Replica CS
      - Replica cascode
    * - ss_cold (11)
-     - 83.6 mV
-     - 88.0 mV
-     - 416 mV or more
-     - 175 mV
-     - 76.8 mV
-     - 258 mV
-   * - tt (6)
-     - 171.4 mV
-     - 177.6 mV
-     - 321 mV or more
-     - 149 mV
-     - 153.7 mV
-     - 53.3 mV
-   * - ff_hot (2)
-     - 238.6 mV
-     - 247.8 mV
-     - 214 mV or more
-     - 92.3 mV
-     - 191.0 mV
-     - -129.5 mV
+     - 116.2 mV
+     - 173.7 mV
+     - 404 mV or more
+     - 355 mV
+     - 209 mV
+     - 109.1 mV
+     - 241.5 mV
+   * - tt (8)
+     - 133.8 mV
+     - 198.1 mV
+     - 355 mV or more
+     - 380 mV
+     - 291 mV
+     - 119.5 mV
+     - 110.2 mV
+   * - ff_hot (5)
+     - 67.5 mV
+     - 138.6 mV
+     - 363 mV or more
+     - 389 mV
+     - 357 mV
+     - 47.7 mV
+     - 65.2 mV
 
-The least margin over the bias-carrying devices is 76.8 mV at ss_cold (replica
-CS), 53.3 mV at tt (replica cascode) and -129.5 mV at ff_hot (replica cascode).
-The margins are from an operating point. The function bench, which takes the
-least margin of the cells over the tone, reads 42 mV at ss_cold, because the
-tone moves the tier-2 CS gate.
+Over all 48 crossings every bias-carrying device keeps 19.6 mV or more, least in
+the replica CS at ss, 1.14 V, 85 C, res bcs, cap wcs, and the replica cascodes
+keep 41 mV or more. The margins are from an operating point. The function
+bench, which takes the least margin of the cells over the tone, reads 7.3 mV at
+that crossing.
 
-At ff_hot the replica cascodes in bias_gen leave saturation (replica_cascode_ff_hot.md). The replica CS gate
-is tied to the top of its stack, so the cascode drain sits one CS gate voltage
-above ground, and with its gate at VDD the cascode would need a higher drain
-than the CS gate voltage gives at ff and 85 C. The replica CS still serves as the
-current reference, with a margin of 191 mV against 239 mV in the cells' CS. The
-headroom row, which covers the cells, is met at every corner.
-
-3.5 Gain equation (R8)
+4.5 Gain equation (R8)
 ----------------------
 
 lines evaluates S21 = (2 gm1 Zi kl) kc (2 gm2 Zout kl) at the operating point
-of tt, code 6. gm1 (39.2 mS) and gm2 (19.7 mS) are the PSP gm of the CS devices,
-Zout (30.1 ohm) is 50 ohm in parallel with the two drain shunts, kc (0.961) is
-Cc against the tier-2 gate capacitance, and kl is taken a line from the coil
-model (0.977, 0.959 and 0.970). Zi is taken as 50 ohm. The equation gives
-12.15 dB against 11.90 dB simulated, 0.25 dB high. The damping resistor Rd at
-mid1, which the equation leaves out, lowers the interstage impedance that the
-tier-1 currents see. The equation serves for sizing, and the benches for the
-figures.
+of tt, code 8. gm1 (40.3 mS) and gm2 (20.7 mS) are the PSP gm summed over the CS
+fingers of the extracted cells, Zout (29.7 ohm) is 50 ohm in parallel with the
+two drain shunts, kc (0.960) is Cc against the tier-2 gate capacitance, and kl
+is taken a line from the coil model (0.977, 0.957 and 0.969). Zi is taken as
+50 ohm. The equation gives 12.70 dB against 12.57 dB simulated, 0.12 dB high.
+The damping resistor Rd at mid1, which the equation leaves out, lowers the
+interstage impedance that the tier-1 currents see. The equation serves for
+sizing, and the benches for the figures.
 
-4. Second reading of the plan
+4.6 Gate resistance (F3)
+------------------------
+
+The review bench ``gate_resistance`` trims the amplifier, then runs ``.sp`` and
+``.noise`` at that code with the cell netlists as they are and with the drawn
+gate resistance in series with every CS and cascode gate (1.62 ohm in the
+tier-1 cells and 2.05 ohm in the tier-2 cells, the higher of each cell's two
+devices, from ``doc/gate_resistance.rst``). The table gives it at tt
+(``make review``) and at the crossing with the lowest gain,
+``signoff sim build/crossings/crossings.toml gate_resistance --corner
+ss_114_85_rb_cb``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, without
+     - tt, with
+     - ss_114_85_rb_cb, without
+     - ss_114_85_rb_cb, with
+   * - S21 at 4 GHz
+     - 12.57 dB
+     - 12.56 dB
+     - 11.24 dB
+     - 11.23 dB
+   * - Ripple, 0.5 to 8 GHz
+     - 0.475 dB
+     - 0.475 dB
+     - 1.178 dB
+     - 1.138 dB
+   * - Mean NF, 0.5 to 8 GHz
+     - 4.77 dB
+     - 4.87 dB
+     - 5.80 dB
+     - 5.90 dB
+
+The drawn gate resistance costs 0.1 dB of noise figure and 0.01 dB of gain, and
+it is not in the benches that the rows read, because the kit's plain MOS model
+gives the gate none and the extraction is capacitance only.
+
+5. Second reading of the plan
 =============================
 
 The table lists the four cases of the second reading and where each stands.
@@ -353,26 +518,28 @@ The table lists the four cases of the second reading and where each stands.
        series still gave 2.61 and 2.26 dB at the opposing resistor corners
        and 1.66 dB with the resistor corner alone at 27 C. Rg and Ri are
        now 26 percent rsil, Rd and the out1 shunt are rsil so that they
-       oppose the tilt, the lines were tuned over all these corners
-       together, and the bias resistor holds 88 percent rsil.
-     - ``signoff/tma_drift.toml``, rows ``ripple_drift`` and
-       ``gain_4g_drift`` at tt, tt_cold, tt_hot, tt_cold_rbcs,
-       tt_hot_rwcs, tt_rbcs and tt_rwcs
-     - Ripple 1.20 dB or less at every one of these corners (worst at
-       tt_hot_rwcs), gain at 4 GHz 11.55 to 12.05 dB. Met.
+       oppose the tilt, the lines were tuned over these corners and the
+       capacitor corners together, and the bias resistor holds 85 percent
+       rsil.
+     - ``signoff/tma_range.toml``, rows ``gain_4g_range`` and
+       ``ripple_range`` at tt, tt_cold, tt_hot, tt_cold_rbcs,
+       tt_hot_rwcs, tt_rbcs and tt_rwcs and at the 15 crossings kept
+     - Ripple 1.27 dB or less and gain at 4 GHz 11.24 to 12.82 dB at every
+       one of these corners. Met.
    * - S2
      - The whole-amplifier rows could pass on schematics although the
        specification binds them on extracted transistors.
-     - Held, and not built yet. The benches take the cells from
-       ``$SIGNOFF_NETLIST`` and the top level instantiates them by name, so
-       the extracted cells are meant to replace the schematic ones once a
-       cell's layout key is set. That has not been run, because no cell is
-       drawn. Until then signoff prints 'simulated from the SPICE netlist,
-       with no layout extracted' for every cell, and every figure reads
-       'on the schematic'.
+     - Held in part. The benches take the cells from ``$SIGNOFF_NETLIST``
+       and the top level instantiates them by name, so the extracted cells
+       replace the schematic ones once a cell's layout key is set. The two
+       gain cells have theirs, and every bench simulates their extracted
+       netlists. bias_gen is not drawn, so signoff prints 'simulated from
+       the SPICE netlist, with no layout extracted' for it, and every
+       figure reads 'on the schematic'.
      - every ``signoff run``
-     - No cell is drawn; the binding rows stand on the pending list under
-       ``extracted_rows``.
+     - The binding rows stand on the pending list under
+       ``extracted_rows`` until bias_gen and the wiring between the cells
+       are drawn.
    * - S3
      - The enable start-up row passes when the bias generator never starts,
        because the final current is then the leakage.
@@ -381,12 +548,12 @@ The table lists the four cases of the second reading and where each stands.
        deck, and prints no settle time unless it carries 5 mA or more and
        the currents after the ramp and after the enable cycle are each
        within 5 percent of it.
-     - startup at every corner; planted fault ``startup_gate`` (the
-       start-up pull-up on en instead of en_b)
-     - Final currents 20.3, 16.0 and 27.4 mA at tt, ss_cold and ff_hot,
+     - startup at every corner; planted fault ``startup_gate`` (the pmos
+       of the start-up NOR on en instead of en_b)
+     - Final currents 20.5, 16.0 and 27.7 mA at tt, ss_cold and ff_hot,
        equal after the ramp and after enable. Under the planted fault the
-       current is 3.7 mA after the ramp and 0.05 uA after enable at tt, and
-       the start-up rows fail in ``signoff run``.
+       current is 0.13 mA after the enable cycle at tt and 0.10 mA after
+       the ramp at ss_cold, and the start-up row fails in ``make check``.
    * - S4
      - Retrimming each mismatch sample removes the gain error that the row
        should measure.
@@ -395,10 +562,10 @@ The table lists the four cases of the second reading and where each stands.
        the typical circuit.
      - sparam, rows ``gain_4g_mismatch`` and ``ripple_mismatch``; Tcl test
        of the header rewrite
-     - Code 6 in every sample; gain at 4 GHz 11.69 to 12.13 dB over the ten
-       samples.
+     - Code 8 in every sample at tt, gain at 4 GHz 12.29 to 12.73 dB; code
+       7 at ss_114_85_rb_cb, 11.16 to 11.31 dB.
 
-5. Changes from the plan
+6. Changes from the plan
 ========================
 
 The design departs from the plan where a run showed the plan's choice to fail
@@ -419,8 +586,8 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
      - an rsil damping resistor Rd of about 350 ohm at mid1
      - rsil_drift_tilt.md, ripple_resistor_corners.md
    * - rppd drain shunts of about 200 ohm
-     - 248 ohm rsil at out1 and 127 ohm rppd at out2
-     - ripple_resistor_corners.md
+     - about 250 ohm rsil at out1 and 120 ohm rppd at out2
+     - ripple_resistor_corners.md, ripple_capacitor_corners.md
    * - one interstage node for a tier-1 drain and a tier-2 gate
      - the tier-2a gate on its own node (tap), with a matching extra node
        on the input line
@@ -429,11 +596,30 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
      - 44 pF plus 220 pF behind about 7 ohm of rppd, and 44 pF on vcas
      - vdd_feed_resonance.md
    * - bias generator of 1 mA or less, multiplier device a cell finger
-     - 2.2 mA, multiplier devices of 4 um length with K = 8 and replicas of
-       eight fingers, for matching and supply rejection; the cells follow
-       the multiplier current, and the rsil share of its resistor (88
-       percent) sets the temperature behaviour
-     - bias_current_budget.md, bias_mismatch.md, bias_rsil_share.md
+     - about 2.2 mA at tt and code 8, multiplier devices of 4 um length
+       with K = 8 in moderate inversion and replicas of eight fingers, for
+       matching and
+       supply rejection; the cells follow the multiplier current, and the
+       rsil share of its resistor (85 percent) sets the temperature
+       behaviour
+     - bias_current_budget.md, bias_mismatch.md, bias_rsil_share.md,
+       bias_headroom_hot.md
    * - base leg of about 10 LSB
-     - 26 LSB, for steps of 0.35 dB or less
-     - bias_trim_step.md
+     - 26 LSB, for steps of 0.37 dB or less, with every leg switched at its
+       gate
+     - bias_trim_step.md, bias_headroom_hot.md
+   * - vcas from a replica or from VDD through an RC filter
+     - from VDD through an RC filter, with a clamp to vb1 plus one sense
+       Vgs where the replica cascodes need it
+     - replica_cascode_ff_hot.md, vcas_clamp.md
+   * - multiplier supply rejection from the devices alone
+     - a 57 kohm feed-forward resistor from VDD into the multiplier
+       resistor
+     - gain_supply_slope.md
+   * - cascode as wide as its CS
+     - 1.25 times the CS in tier 1, twice in tier 2
+     - gain_cell_headroom.md
+   * - trim to the code nearest 12 dB
+     - the code nearest 12.5 dB, which centres the drift over supply and
+       temperature
+     - gain_supply_slope.md

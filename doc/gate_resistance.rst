@@ -132,34 +132,38 @@ poly and lengthen the column.
 
 The review bench ``gate_resistance`` trims the amplifier without the added
 resistance, then runs ``.sp`` and ``.noise`` at that code twice: with the cell
-netlists as they are and with the series resistance of section 2 between the g
-port and every CS gate and between the vcas port and every cascode gate of the
-four cells. The table gives its figures from
-``signoff sim signoff/tma.toml gate_resistance --corner tt -j 2``, trim code 6.
-They come from the schematic cells, without wire loads, not from an extracted
-layout.
+netlists as they are and with a series resistance between the g port and every
+CS gate and between the vcas port and every cascode gate of the four cells. It
+holds one value a cell, the higher of the cell's two devices in section 2:
+1.62 ohm for gain_cell_t1 and 2.05 ohm for gain_cell_t2. The table gives its
+figures from ``make review`` at tt (code 8) and from ``signoff sim
+build/crossings/crossings.toml gate_resistance --corner ss_114_85_rb_cb`` at the
+crossing with the lowest gain (code 7), both with the gain cells extracted from
+their layouts and bias_gen from its schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Without
-     - With
+     - tt, without
+     - tt, with
+     - ss_114_85_rb_cb, without
+     - ss_114_85_rb_cb, with
    * - S21 at 4 GHz
-     - 12.05 dB
-     - 12.04 dB
+     - 12.57 dB
+     - 12.56 dB
+     - 11.24 dB
+     - 11.23 dB
    * - Ripple, 0.5 to 8 GHz
-     - 0.787 dB
-     - 0.753 dB
+     - 0.475 dB
+     - 0.475 dB
+     - 1.178 dB
+     - 1.138 dB
    * - Mean noise figure, 0.5 to 8 GHz
-     - 4.90 dB
-     - 4.99 dB
+     - 4.77 dB
+     - 4.87 dB
+     - 5.80 dB
+     - 5.90 dB
 
-The resistance costs 0.09 dB of noise figure and 0.01 dB of gain at 4 GHz. It
-has not been run at the other corners.
-
-The bench holds one value a cell, 1.46 ohm for gain_cell_t1 and 1.53 ohm for
-gain_cell_t2, the CS figures of the earlier drawing with its 1.6 um columns,
-and puts it in series with the CS and the cascode gates alike. The figures of
-section 2 are up to 0.52 ohm higher (the cascode of gain_cell_t2). The bench
-has not been rerun with them, so the table above is for the earlier values.
+The resistance costs 0.10 dB of noise figure and 0.01 dB of gain at 4 GHz at
+both points, and it has not been run at the other corners.

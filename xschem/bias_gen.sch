@@ -165,7 +165,7 @@ C {lab_pin.sym} 1720 -680 0 1 {name=l87 lab=sense}
 C {lab_pin.sym} 1680 -650 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1720 -620 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1720 -650 0 1 {name=l90 lab=vss}
-T {weak pull-down, about 1 uA, loses to MSD once on} 1790 -670 0 0 0.2 0.2 {layer=4}
+T {weak pull-down, 2 uA at most, loses to MSD once on} 1790 -670 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1680 -500 0 0 {name=l92 lab=sense}

@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level. The leaf cells are xschem schematics (bias_gen with estimated wire loads), the levels above them are SPICE, and every locked row has its bench at the three sign-off corners. The two gain cells are drawn in Magic and signed off on their own, while the amplifier rows still simulate their schematics. The layout of bias_gen, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range. The two gain cells are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. bias_gen is still an xschem schematic with estimated wire loads, and the levels above the cells are SPICE. The layout of bias_gen, the wiring between the cells, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -26,6 +26,8 @@ This release is the whole amplifier at transistor level. The leaf cells are xsch
 
 The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd. Rd (rsil, about 350 ohm) damps reverse waves at the open end of the interstage line, and the shunts Rsh (rsil at out1, rppd at out2) damp the open-ended output line.
 
+bias_gen is a beta multiplier in moderate inversion (K = 8, its resistor 85 percent rsil and the rest rppd) whose pbias drives a base leg of 26 LSB and four binary legs switched at their gates, into one replica (CS and cascode) for vb1 and one for vb2. A 57 kohm feed-forward resistor cancels the rise of the bias current with VDD. vcas comes from VDD through an RC filter, and a clamp holds it near vb1 plus one sense Vgs where VDD would otherwise take the replica cascodes out of saturation. The cascodes of the cells are wider than their CS devices (1.25 times in tier 1, twice in tier 2) to leave the CS drain headroom at ss, 85 C and 1.14 V.
+
 ## 2. Pins
 
 The IP has the following pins.
@@ -41,26 +43,28 @@ The IP has the following pins.
 
 en and trim must be driven. A floating en leaves the amplifier off.
 
-## 3. Results at typical
+## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C. Each comes from the sign-off run of this release (`make signoff`, configuration `signoff/tma.toml`), on the schematic cells with estimated wire loads, not on an extracted layout or the model. The trim procedure chose code 6.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from the sign-off run of this release (`make check`, configuration `signoff/tma.toml`). The crossings come from `make crossings` (`doc/crossings.rst`). All are from ngspice with the two gain cells extracted from their layouts and bias_gen simulated from its schematic, not from the model. The trim procedure chose code 8 at tt.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Gain at 4 GHz, S21 | 11.90 dB | 11 to 13 dB | sparam |
-| Gain of a 4 GHz tone after power-up | 11.85 dB | 11 to 13 dB | function |
-| Ripple, 0.5 to 8 GHz | 0.52 dB | 1.5 dB or less | sparam |
-| Highest S11, 0.5 to 8 GHz | -13.2 dB | below -7 dB | sparam |
-| Highest S22, 0.5 to 8 GHz | -12.2 dB at 1.55 GHz | below -7 dB | sparam |
-| Lowest Rollett K, 0.1 to 20 GHz | 376 | above 1 | sparam |
-| Highest abs(Delta), 0.1 to 20 GHz | 0.58 | below 1 | sparam |
-| Mean noise figure, 0.5 to 8 GHz | 4.91 dB | 7 dB or less | noise |
-| Supply power at code 8 | 24.4 mW | 40 mW or less | power |
-| Bias settled after the supply ramp | 1.17 us | 5 us or less | startup |
-| Bias settled after enable | 1.68 us | 5 us or less | startup |
-| Least Vds - Vdsat in the cells | 128 mV | 0 mV or more | function |
+| Figure | tt | Worst (where) | Limit | Bench |
+|---|---|---|---|---|
+| Gain at 4 GHz, S21 | 12.57 dB | 11.24 dB (ss, 1.14 V, 85 C, res and cap bcs); 12.82 dB (ss, 1.26 V, -40 C, res bcs, cap wcs) | 11 to 13 dB | sparam |
+| Gain of a 4 GHz tone after power-up | 12.52 dB | 11.20 dB (ss, 1.14 V, 85 C, res and cap bcs) | 11 to 13 dB | function |
+| Ripple, 0.5 to 8 GHz | 0.48 dB | 1.27 dB (ss, 1.26 V, -40 C, res and cap bcs) | 1.5 dB or less | sparam |
+| Highest S11, 0.5 to 8 GHz | -13.2 dB | -11.9 dB (ff, 1.14 V, 85 C, res wcs, cap bcs) | below -7 dB | sparam |
+| Highest S22, 0.5 to 8 GHz | -12.4 dB at 1.6 GHz | -10.4 dB (ss, 1.26 V, 85 C, res and cap wcs) | below -7 dB | sparam |
+| Lowest Rollett K, 0.1 to 20 GHz | 92 | 79 (ss, 1.26 V, -40 C, res wcs, cap bcs) | above 1 | sparam |
+| Highest abs(Delta), 0.1 to 20 GHz | 0.58 | 0.63 (ss, 1.14 V, -40 C, res and cap bcs) | below 1 | sparam |
+| Mean noise figure, 0.5 to 8 GHz | 4.77 dB | 5.85 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 7 dB or less | noise |
+| Supply power at code 8 | 24.6 mW | | 40 mW or less, at tt | power |
+| Bias settled after the supply ramp | 0.91 us | 3.37 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Bias settled after enable | 1.83 us | 3.55 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Least Vds - Vdsat in the cells | 118.6 mV | 7.3 mV (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0 mV or more | function |
 
-At ss_cold and ff_hot every locked row is met as well (worst cases: gain at 4 GHz 11.40 dB at ss_cold, ripple 1.18 dB at ff_hot, S22 -11.9 dB at ss_cold, noise figure 5.43 dB at ff_hot, headroom 42 mV at ss_cold), and the ten mismatch samples at typical give 11.69 to 12.13 dB at 4 GHz with the typical code held. The project's own configuration `signoff/tma_drift.toml` holds the ripple at 1.20 dB or less with the 27 C code held from -40 to 85 C and over the resistor corners. `doc/design_review.rst` gives the runs behind the design choices and `doc/benches.rst` describes the benches.
+Every locked row is met at the three sign-off corners and at all 48 crossings. The ten mismatch samples at tt give 12.29 to 12.73 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain (ss, 1.14 V, 85 C, res and cap bcs) give 11.16 to 11.31 dB. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each gain cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`) with DRC, LVS and a transconductance row on the extracted cell, and both end SIGNOFF PASS.
+
+The margins kept for the layout of bias_gen are thinner than aimed at. Over the crossings the gain at 4 GHz spans 11.24 to 12.82 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.27 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. `doc/design_review.rst` gives the runs behind the design choices and `doc/benches.rst` describes the benches.
 
 ## 4. Set-up and use
 
@@ -88,4 +92,4 @@ The repository is laid out as follows.
 | `scripts/` | netlisting, the trim procedure, ngspice runs and RF measurements |
 | `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, benches, drawn gain cells and their gate resistance, notes on design failures |
+| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, notes on design failures |

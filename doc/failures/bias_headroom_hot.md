@@ -23,4 +23,4 @@ The table lists the changes.
 | pmos unit finger | w=2u l=2u, 3.5 uA | w=16u l=2u, 7 uA |
 | DAC legs | series switch on each leg | gate switched, no series device |
 
-The leg gates now go to pbias through a transmission gate, or to vdd, so a leg costs one Vdsat only. At the same crossing XMN2 keeps 192 mV and the base leg 116 mV, and every bias-carrying device keeps 11.8 mV or more at all 48 crossings (margins bench, see the crossings table).
+The leg gates now go to pbias through a transmission gate, or to vdd, so a leg costs one Vdsat only. At the same crossing XMN2 keeps 160 mV and the base leg 93 mV, and every bias-carrying device keeps 19.6 mV or more at all 48 crossings and the three sign-off corners, least in the replica CS XMR1 at ss, 1.14 V, 85 C, res bcs, cap wcs (`signoff sim build/crossings/crossings.toml margins --samples 0`, after `make crossings` wrote that configuration; gain cells extracted, bias_gen from its schematic).

@@ -18,4 +18,4 @@ Two parts add. The bias current rose 4 percent over the supply range, from the c
 - The vcas clamp (bias_gen.sch, vcas filter and clamp) holds vcas below VDD where the replica cascodes would leave saturation, so at tt and ff the CS drain no longer follows the supply above about 1.15 V.
 - The cell cascodes are wider (gain_cell_headroom.md), which moves the CS further from the saturation edge.
 
-At tt and 27 C the gain now moves 0.30 dB from 1.14 to 1.26 V at a held code. At ss with res bcs, where the clamp stays open, it moves up to 0.93 dB (ss, 85 C, res and cap bcs), and 0.3 dB or less is not reached there.
+Over the 48 crossings of the final design (`make crossings`, doc/crossings.rst, gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.

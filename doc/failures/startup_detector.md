@@ -14,4 +14,4 @@ The first start-up sensed nbias with a small nmos against a weak pull-up. With t
 
 ## 4. Fix
 
-The detector XMSD is one unit pmos finger of the mirror (about 7 uA in operation) against a pull-down XMSW of w=0.15u l=20u (below 1 uA at every crossing), and the kick is NOR(sense, en_b), so it is low whenever the multiplier runs or the amplifier is disabled. XMSI carries no current at any of the 48 crossings. The planted fault startup_gate now moves the en_b input of this NOR to en.
+The detector XMSD is one unit pmos finger of the mirror, which could carry about 7 uA, against a pull-down XMSW of w=0.15u l=20u, so sense sits near VDD whenever the multiplier runs and 0.7 to 1.9 uA flows. The kick is NOR(sense, en_b), so it is low whenever the multiplier runs or the amplifier is disabled. XMSI carries 0.7 nA or less at every crossing (margins bench over the 48 crossings, final design, gain cells extracted). The planted fault startup_gate now moves the en_b input of this NOR to en.

@@ -14,4 +14,4 @@ A clamp fed from VDD through a resistor or a triode pmos sees its current change
 
 ## 4. Fix
 
-The clamp is a sense nmos XMCS from vcas to vb1 with a 1 uA load from pbias, and a pmos pull-down XMCP of w=24u. Both replica cascodes are drawn at the tier-1 cascode density (20 um, eight fingers), so the tier-2 cells run a fixed few percent above their replica, which the trim takes up. The least margin over the bias-carrying devices is now 11.8 mV (XMR2C at ff, 1.26 V, 85 C, res wcs) and the tier-1 CS keeps 45 mV at ff, 1.14 V, 85 C.
+The clamp is a sense nmos XMCS from vcas to vb1 with a 1 uA load from pbias, and a pmos pull-down XMCP of w=24u. Both replica cascodes are drawn at the tier-1 cascode density (20 um, eight fingers), so the tier-2 cells run a fixed few percent above their replica, which the trim takes up. The replica cascodes now keep 41 mV or more at every crossing (least at ff, 1.26 V, 85 C, res wcs), and no bias-carrying device keeps less than 19.6 mV (the margins bench over the 48 crossings on the final design, gain cells extracted).
