@@ -48,26 +48,7 @@ proc group_of {device hierarchy} {
 bench::main {
     lassign [trim::search] code table
 
-    # Source at 290 K (16.85 C) and a noiseless load, so F follows the
-    # standard definition; bench resistors make no noise
-    set body [join [list [bench::sources $code -noiseless 1] \
-        "vinput source_node 0 dc 0 ac 1" \
-        "rsource source_node rf_in 50 temp=16.85" \
-        "rload rf_out 0 50 noisy=0" \
-        ".control" \
-        "noise v(rf_out) vinput lin 151 0.5e9 8e9 1" \
-        "setplot noise1" \
-        "set filetype=ascii" \
-        "write noise.raw" \
-        "rusage all" \
-        ".endc"] \n]
-    ngspice::run noise [ngspice::deck "noise at code $code" $body]
-    set columns [ngspice::read_raw [file join $env(SIGNOFF_DIR) noise.raw]]
-    foreach name {frequency onoise_spectrum onoise_rsource} {
-        if {![dict exists $columns $name]} {
-            error "noise.raw holds no $name"
-        }
-    }
+    set columns [bench::noise noise $code {}]
     set freqs [dict get $columns frequency]
     set total [dict get $columns onoise_spectrum]
 

@@ -9,22 +9,8 @@ source [file join $root scripts rf.tcl]
 bench::main {
     lassign [trim::search] code table
 
-    # 50 MHz steps put 0.5, 4 and 8 GHz on the grid
-    set body [join [list [bench::sources $code] \
-        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
-        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
-        ".control" \
-        "sp lin 399 0.1e9 20e9" \
-        "set filetype=ascii" \
-        "write sparam.raw s_1_1 s_2_1 s_1_2 s_2_2" \
-        "rusage all" \
-        ".endc"] \n]
-    ngspice::run sparam [ngspice::deck "sparam at code $code" $body]
-    set columns [ngspice::read_raw [file join $env(SIGNOFF_DIR) sparam.raw]]
+    set columns [bench::sparam sparam $code {s_1_1 s_2_1 s_1_2 s_2_2}]
     foreach name {frequency s_1_1 s_2_1 s_1_2 s_2_2} {
-        if {![dict exists $columns $name]} {
-            error "sparam.raw holds no $name"
-        }
         set $name [dict get $columns $name]
     }
 

@@ -2,6 +2,8 @@
 # gates.tcl   series gate resistance in a gain cell netlist
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] ngspice.tcl]
+
 namespace eval gates {}
 
 # Moves the gate of every sg13_lv_nmos in the subcircuit whose gate is
@@ -13,15 +15,7 @@ proc gates::series {text cell resistance} {
         error "gate resistance '$resistance' is not a positive number"
     }
 
-    # Continuation lines joined first
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [ngspice::joined $text]
 
     set result {}
     set inside 0

@@ -284,6 +284,53 @@ proc bench::sources {code args} {
     return [join $lines \n]
 }
 
+# S-parameters from 0.1 to 20 GHz at a code; 50 MHz steps put 0.5, 4 and
+# 8 GHz on the grid. Returns the columns of NAME.raw, which must hold the
+# frequency and every vector asked for.
+proc bench::sparam {name code vectors} {
+    set body [join [list [sources $code] \
+        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
+        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" \
+        "sp lin 399 0.1e9 20e9" \
+        "set filetype=ascii" \
+        "write $name.raw $vectors" \
+        "rusage all" \
+        ".endc"] \n]
+    return [run_deck $name $code $body [list frequency {*}$vectors]]
+}
+
+# Output noise from 0.5 to 8 GHz at a code, with the source at 290 K
+# (16.85 C) and a noiseless load, so that F follows the standard
+# definition; bench resistors make no noise. An empty vector list writes
+# every vector, each source's share included.
+proc bench::noise {name code vectors} {
+    set body [join [list [sources $code -noiseless 1] \
+        "vinput source_node 0 dc 0 ac 1" \
+        "rsource source_node rf_in 50 temp=16.85" \
+        "rload rf_out 0 50 noisy=0" \
+        ".control" \
+        "noise v(rf_out) vinput lin 151 0.5e9 8e9 1" \
+        "setplot noise1" \
+        "set filetype=ascii" \
+        "write $name.raw $vectors" \
+        "rusage all" \
+        ".endc"] \n]
+    return [run_deck $name $code $body {frequency onoise_spectrum onoise_rsource}]
+}
+
+# Runs one deck and returns the columns of its raw file
+proc bench::run_deck {name code body needed} {
+    ngspice::run $name [ngspice::deck "$name at code $code" $body]
+    set columns [ngspice::read_raw [file join [ngspice::environment SIGNOFF_DIR] $name.raw]]
+    foreach vector $needed {
+        if {![dict exists $columns $vector]} {
+            error "$name.raw holds no $vector"
+        }
+    }
+    return $columns
+}
+
 # ------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------
