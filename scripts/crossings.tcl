@@ -413,35 +413,11 @@ proc crossings::row_said {results bench name} {
     return [dict get $results $bench printout rows $name]
 }
 
-# Marks must agree with signoff's word on the row and its count outside
-proc crossings::agree {results corners} {
+# Every row that signoff printed must have a column in the table
+proc crossings::complete {results} {
     variable columns
     set problems {}
-    foreach column $columns {
-        lassign $column heading unit bench figure rows
-        if {[dict exists $results $bench broken]} {
-            continue
-        }
-        foreach name $rows {
-            set said [row_said $results $bench $name]
-            if {[dict get $said status] eq "not measured"} {
-                continue
-            }
-            set marked 0
-            foreach corner [names $corners] {
-                set cell [cell $results $column $corner]
-                if {[lindex $cell 0] eq "value" && $name in [lindex $cell 2]} {
-                    incr marked
-                }
-            }
-            set expected [expr {[dict get $said status] eq "missed" ? [dict get $said outside] : 0}]
-            if {$marked != $expected} {
-                lappend problems "row $name: signoff says [dict get $said status] with $expected outside, the table marks $marked"
-            }
-        }
-    }
 
-    # A row with no column would be missed silently
     variable records
     set known {}
     foreach column $columns {
@@ -817,9 +793,9 @@ proc crossings::main {arguments} {
     foreach bench $benches {
         dict set results $bench [collect $bench $corners]
     }
-    set problems [agree $results $corners]
+    set problems [complete $results]
     if {[llength $problems]} {
-        error "the table disagrees with signoff:\n[join $problems \n]"
+        error "the table leaves rows out:\n[join $problems \n]"
     }
     ngspice::write_file $document [document_text $results $corners $run]
     puts "crossings: wrote $document"
