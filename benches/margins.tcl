@@ -111,7 +111,7 @@ bench::main {
         set reason ""
         foreach rule $expanded {
             lassign $rule rule_cell terminal net why
-            if {$rule_cell eq $cell && [dict get $device $terminal] eq [string tolower $net]} {
+            if {$rule_cell eq $cell && [llength [devices::matching [list $device] [list $terminal $net]]]} {
                 dict set used $rule 1
                 if {$reason eq ""} {
                     set reason $why

@@ -151,9 +151,9 @@ them, and the lines bench sums ``gm``, ``cgg``, ``cgsol`` and ``cgdol`` over the
 CS devices of a cell. The margins bench prints the margin of each MOS device
 under ``tma2x2`` and takes the least over the devices that it counts. Each
 device of a gain cell must be its CS or its cascode, and is counted. A device of
-``bias_gen`` is left out when one of its terminals sits on a net of the rule
-table at the top of ``benches/margins.tcl``, which covers the switches, the
-inverters, the start-up devices and the mirror legs of the trim bits at 0. The
+``bias_gen`` is left out when one of its terminals, drain and source taken either
+way round, sits on a net of the rule table at the top of ``benches/margins.tcl``,
+which covers the switches, the inverters, the start-up devices and the mirror legs of the trim bits at 0. The
 bench fails when a rule matches no device or when a counted device carries less
 than 1 uA.
 
