@@ -16,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # Parallel runs of the review and crossings targets, kept low on a shared machine
 JOBS     ?= 2
 
-.PHONY: all netlists layout test tt review sweep crossings signoff pending check clean
+.PHONY: all netlists layout pictures test tt review sweep crossings signoff pending check clean
 
 all: netlists
 
@@ -34,6 +34,15 @@ build/layout/%.gds: layout/%.tcl layout/gain_cell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
+
+# Pictures of the drawn cells for the documents, outside CI
+LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/render_layout.py
+	$(PYTHON) scripts/render_layout.py $< $(LYP) $@
 
 # Tcl tests of the product scripts
 test:

@@ -23,9 +23,9 @@ xl4  g1b    end    coil  l=305p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  g1a    vss    cap_cmim  w=6.40e-6  l=6.40e-6  m=1
+xc1  g1a    vss    cap_cmim  w=6.03e-6  l=6.03e-6  m=1
 xc2  tap    vss    cap_cmim  w=10.80e-6  l=10.80e-6  m=1
-xc3  g1b    vss    cap_cmim  w=4.94e-6  l=4.94e-6  m=1
+xc3  g1b    vss    cap_cmim  w=4.46e-6  l=4.46e-6  m=1
 
 * ------------------------------------------------------------------
 * Termination Rg

@@ -20,9 +20,9 @@ xl3  mid2   feed   coil  l=211p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  mid1   vss    cap_cmim  w=3.95e-6  l=3.95e-6  m=1
+xc1  mid1   vss    cap_cmim  w=3.75e-6  l=3.75e-6  m=1
 xc2  tap    vss    cap_cmim  w=3.76e-6  l=3.76e-6  m=1
-xc3  mid2   vss    cap_cmim  w=2.84e-6  l=2.84e-6  m=1
+xc3  mid2   vss    cap_cmim  w=2.56e-6  l=2.56e-6  m=1
 
 * ------------------------------------------------------------------
 * Termination Ri

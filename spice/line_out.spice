@@ -15,8 +15,8 @@ xl2  out2   output coil  l=757p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
-xc1  out1   vss    cap_cmim  w=1.75e-6  l=1.75e-6  m=1
-xc2  out2   vss    cap_cmim  w=3.85e-6  l=3.85e-6  m=1
+xc1  out1   vss    cap_cmim  w=1.26e-6  l=1.26e-6  m=1
+xc2  out2   vss    cap_cmim  w=3.65e-6  l=3.65e-6  m=1
 
 * ------------------------------------------------------------------
 * Drain shunts
