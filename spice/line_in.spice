@@ -23,6 +23,7 @@ xl4  g1b    end    coil  l=305p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
+* A node with a cell wire in the top level is padded that much less.
 xc1  g1a    vss    cap_cmim  w=6.03e-6  l=6.03e-6  m=1
 xc2  tap    vss    cap_cmim  w=10.80e-6  l=10.80e-6  m=1
 xc3  g1b    vss    cap_cmim  w=4.46e-6  l=4.46e-6  m=1

@@ -20,6 +20,7 @@ xl3  mid2   feed   coil  l=211p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
+* A node with a cell wire in the top level is padded that much less.
 xc1  mid1   vss    cap_cmim  w=3.75e-6  l=3.75e-6  m=1
 xc2  tap    vss    cap_cmim  w=3.76e-6  l=3.76e-6  m=1
 xc3  mid2   vss    cap_cmim  w=2.56e-6  l=2.56e-6  m=1

@@ -15,6 +15,7 @@ xl2  out2   output coil  l=757p
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
+* A node with a cell wire in the top level is padded that much less.
 xc1  out1   vss    cap_cmim  w=1.26e-6  l=1.26e-6  m=1
 xc2  out2   vss    cap_cmim  w=3.65e-6  l=3.65e-6  m=1
 
