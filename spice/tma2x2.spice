@@ -58,9 +58,9 @@ xdvcas vcas   vss   cap_cmim  w=70e-6  l=70e-6  m=6
 * ------------------------------------------------------------------
 * Wires between the cells
 * ------------------------------------------------------------------
-* Estimated from the floorplan of the core, at the kit's capacitance to
-* substrate per um: TopMetal1 3 um wide 91.7 aF, Metal4 2 um wide
-* 76.1 aF, TopMetal2 10 um wide 94.7 aF.
+* Estimated from the routes of TMA2X2 core floorplan, section 2, at the
+* kit's capacitance to substrate per um: TopMetal1 3 um wide 91.7 aF,
+* Metal4 2 um wide 76.1 aF, TopMetal2 10 um wide 94.7 aF.
 xwg1a  g1a    vss   cparasitic  c=6.88f     $ 75 um TopMetal1, gate over the cell's vcas cmim
 xwg1b  g1b    vss   cparasitic  c=6.88f     $ 75 um TopMetal1
 xwm1   mid1   vss   cparasitic  c=2.29f     $ 25 um TopMetal1, drain bus to interstage node
@@ -69,9 +69,9 @@ xwg2a  g2a    vss   cparasitic  c=5.50f     $ 60 um TopMetal1, Cc to the gate ov
 xwg2b  g2b    vss   cparasitic  c=5.50f     $ 60 um TopMetal1
 xwo1   out1   vss   cparasitic  c=2.29f     $ 25 um TopMetal1, drain bus to output node
 xwo2   out2   vss   cparasitic  c=2.29f     $ 25 um TopMetal1
-xwcas  vcas   vss   cparasitic  c=58.6f     $ 770 um Metal4, tree to the four cells
-xwvb1  vb1    vss   cparasitic  c=9.89f     $ 130 um Metal4, to Rg at the input line's end
-xwvb2  vb2    vss   cparasitic  c=32.0f     $ 420 um Metal4, to the tier-2 gate resistors
+xwcas  vcas   vss   cparasitic  c=67.7f     $ 890 um Metal4, spine and branches to the four cells
+xwvb1  vb1    vss   cparasitic  c=16.0f     $ 210 um Metal4, to Rg at the input line's end
+xwvb2  vb2    vss   cparasitic  c=22.8f     $ 300 um Metal4, to the tier-2 gate resistors
 xwvdd  vdd    vss   cparasitic  c=142f      $ 1500 um TopMetal2, supply bus around the core
 
 .ends tma2x2
