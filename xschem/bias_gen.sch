@@ -133,14 +133,6 @@ C {lab_pin.sym} 880 -30 0 0 {name=l68 lab=en_b}
 C {lab_pin.sym} 920 0 0 1 {name=l69 lab=source}
 C {lab_pin.sym} 920 -30 0 1 {name=l70 lab=vdd}
 T {opens the feed while off} 990 -50 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 900 110 0 0 {name=CP1 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 900 80 0 0 {name=l71 lab=pbias}
-C {lab_pin.sym} 900 140 0 0 {name=l72 lab=vss}
-T {pbias wire across both DACs} 990 90 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 900 210 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 180 0 0 {name=l73 lab=nbias}
-C {lab_pin.sym} 900 240 0 0 {name=l74 lab=vss}
-T {nbias wire} 990 190 0 0 0.2 0.2 {layer=4}
 T {Enable clamps and start-up} 1640 -1240 0 0 0.45 0.45 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1100 0 0 {name=MOFFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -1130 0 1 {name=l75 lab=vdd}
@@ -323,10 +315,6 @@ C {lab_pin.sym} 3280 -50 0 0 {name=l188 lab=en_b}
 C {lab_pin.sym} 3320 -20 0 1 {name=l189 lab=vss}
 C {lab_pin.sym} 3320 -50 0 1 {name=l190 lab=vss}
 T {pulls vb1 to 0 V while off} 3390 -70 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 3300 100 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 70 0 0 {name=l191 lab=vb1}
-C {lab_pin.sym} 3300 130 0 0 {name=l192 lab=vss}
-T {vb1 wire} 3390 80 0 0 0.2 0.2 {layer=4}
 T {DAC and vb2 replica} 4040 -1240 0 0 0.45 0.45 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -1100 0 0 {name=MD2B l=2u w=1664u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4120 -1130 0 1 {name=l193 lab=vdd}
@@ -376,10 +364,6 @@ C {lab_pin.sym} 4080 -50 0 0 {name=l222 lab=en_b}
 C {lab_pin.sym} 4120 -20 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 4120 -50 0 1 {name=l224 lab=vss}
 T {pulls vb2 to 0 V while off} 4190 -70 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 4100 100 0 0 {name=CP4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4100 70 0 0 {name=l225 lab=vb2}
-C {lab_pin.sym} 4100 130 0 0 {name=l226 lab=vss}
-T {vb2 wire} 4190 80 0 0 0.2 0.2 {layer=4}
 T {vcas filter and clamp} 4840 -1240 0 0 0.45 0.45 {layer=8}
 T {The clamp holds vcas near vb1 plus one sense Vgs, below the level at
 which the replica cascodes would leave saturation. Where vcas is below
@@ -388,14 +372,20 @@ C {sg13g2_pr/rppd.sym} 4900 -1100 0 0 {name=RVC w=0.5u l=9.5u model=rppd body=vs
 C {lab_pin.sym} 4900 -1130 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 4900 -1070 0 0 {name=l228 lab=vcas}
 T {5 kohm, RC with CVC} 4990 -1120 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 4900 -980 0 0 {name=CVC model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 -980 0 0 {name=CVC1 model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 -1010 0 0 {name=l229 lab=vcas}
 C {lab_pin.sym} 4900 -950 0 0 {name=l230 lab=vss}
-T {5 pF, supply noise off the cascodes} 4990 -1000 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 4900 -860 0 0 {name=CP5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 4900 -890 0 0 {name=l231 lab=vcas}
-C {lab_pin.sym} 4900 -830 0 0 {name=l232 lab=vss}
-T {vcas wire to four cells} 4990 -880 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 5000 -980 0 0 {name=CVC2 model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 -1010 0 0 {name=l249 lab=vcas}
+C {lab_pin.sym} 5000 -950 0 0 {name=l250 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5100 -980 0 0 {name=CVC3 model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5100 -1010 0 0 {name=l251 lab=vcas}
+C {lab_pin.sym} 5100 -950 0 0 {name=l252 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5200 -980 0 0 {name=CVC4 model=cap_cmim w=28.5u l=28.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 -1010 0 0 {name=l253 lab=vcas}
+C {lab_pin.sym} 5200 -950 0 0 {name=l254 lab=vss}
+T {5 pF, supply noise off the cascodes, as the
+four 28.5u units of the layout} 5290 -1000 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -700 0 0 {name=MCS l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 -730 0 1 {name=l233 lab=hold}
 C {lab_pin.sym} 4880 -700 0 0 {name=l234 lab=vcas}
