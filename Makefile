@@ -7,7 +7,7 @@ export PDK      := ihp-sg13g2
 
 CELLS    := gain_cell_t1 gain_cell_t2 bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN    := gain_cell_t1 gain_cell_t2
+DRAWN    := gain_cell_t1 gain_cell_t2 bias_gen
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -34,6 +34,14 @@ build/layout/%.gds: layout/%.tcl layout/gain_cell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
+
+# bias_gen draws its replicas with the gain cells' procedures, and its
+# rppd resistors get the EXTBlock that Magic leaves out
+build/layout/bias_gen.gds: layout/bias_gen.tcl layout/gain_cell.tcl scripts/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+	klayout -b -r scripts/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
 # Tcl tests of the product scripts
 test:
