@@ -757,7 +757,7 @@ proc draw_replica {} {
 set array_x  6.0
 set vss_bus  4.0
 set mn_y     6.5
-set east_x   179.5
+set east_x   178.5
 
 set spine {
     lg0     165.0
@@ -820,65 +820,16 @@ for {set k 0} {$k < 8} {incr k} {
 }
 
 # ------------------------------------------------------------------
-# East column
+# East strip
 # ------------------------------------------------------------------
-# Tracks of the east column cross the spine towards the west, where the
-# array's buses end past it, so each of them lies in a gap between the
-# drain buses and the gate tracks of an array row (the row's band).
+# Resistors and replicas stand east of the spine, over the capacitor.
+# Their tracks cross the spine towards the west, where the array's buses
+# end past it, so each of them lies in the gap between the drain buses
+# and the gate tracks of an array row (the row's band).
 
 proc band {row offset} {
     return [expr {$::array_y + $::row_pitch * $row + 5.9 + $offset}]
 }
-
-# ------------------------------------------------------------------
-# vcas capacitor, 2 by 2 cmim units
-# ------------------------------------------------------------------
-# Plates of a unit: bottom (Metal5) 0.6 um and top (TopMetal1) -0.2 um
-# around the MIM, units 0.6 um apart. The bottom plates reach down to
-# the vss bus in Metal5, and a TopMetal1 tab over the left top plate
-# takes vcas up to a Metal5 island and down to Metal3.
-
-set vcas_y    [band 0 0.2]
-set island    [expr {$vcas_y - 2.9}]
-set unit      28.5
-set plate     [expr {$unit + 1.2}]
-set cap_x     [expr {$east_x + 0.5 + $plate + 0.6}]
-set cap_y     [expr {$island - 1.8 - $plate}]
-set cell_right [expr {$cap_x + $plate + 0.5}]
-if {$cap_y - $plate - 0.3 < $vss_bus + 0.5} {
-    error "vcas capacitor runs into the vss bus"
-}
-box values [format %.3fum $cap_x] [format %.3fum $cap_y] [format %.3fum $cap_x] [format %.3fum $cap_y]
-magic::gencell sg13g2::cap_cmim cvc {*}[dict merge [sg13g2::cap_cmim_defaults] \
-    [list w $unit l $unit nx 2 ny 2 doports 0]]
-
-rect m5 [expr {$cap_x - 0.6}] [expr {$cap_y - $plate - 0.3}] $cap_x [expr {$cap_y + $plate}]
-rect m6 [expr {$cap_x - 1.4}] [expr {$cap_y + 10}] [expr {$cap_x + 0.8}] [expr {$cap_y + 12}]
-
-set tie_left  [expr {$cap_x - 25.0}]
-set tie_right [expr {$cap_x - 5.0}]
-rect m5 $tie_left 0.5 $tie_right [expr {$cap_y - $plate}]
-cut via4 [expr {($tie_left + $tie_right) / 2.0}] 2.25 [expr {$tie_right - $tie_left - 0.4}] 3.0
-
-set riser_left  [expr {$cap_x - 24.0}]
-set riser_right [expr {$riser_left + 2.5}]
-set riser_x     [expr {($riser_left + $riser_right) / 2.0}]
-rect m6 $riser_left [expr {$cap_y + $plate - 2.0}] $riser_right [expr {$island + 2.0}]
-rect m5 $riser_left $island $riser_right [expr {$island + 2.0}]
-rect via5 [expr {$riser_left + 0.5}] [expr {$island + 0.5}] [expr {$riser_right - 0.5}] [expr {$island + 1.5}]
-rect m4 $riser_left $island $riser_right [expr {$island + 2.0}]
-cut via4 $riser_x [expr {$island + 1.0}] 2.1 1.6
-cut via3 $riser_x [expr {$island + 1.0}] 0.3 1.6
-trunk vcas $riser_x [expr {$island + 0.1}] [expr {$vcas_y + 0.2}]
-
-# RVC east of the resistors, from vcas up to vdd
-set rvc_x [expr {$cap_x + 4.0}]
-lassign [resistor rppd rvc 0.5 9.5 1 $rvc_x [expr {$vcas_y + 0.8}]] rvc_strips rvc_foot rvc_head
-set rvc_vdd [expr {$rvc_head + 1.0}]
-resistor_heads $rvc_strips $rvc_foot vcas 0.23 -1 [dict create vcas $vcas_y]
-resistor_heads $rvc_strips $rvc_head vdd 0.23 1 [dict create vdd $rvc_vdd]
-track vcas $vcas_y [spine_start vcas] [expr {$rvc_x + 1.0}]
-track vdd $rvc_vdd [expr {$vdd_east - 0.5}] [expr {$rvc_x + 1.0}]
 
 # ------------------------------------------------------------------
 # Resistors of the multiplier and the feed-forward
@@ -895,6 +846,7 @@ set rsil_y     [expr {$low_vss + 0.85}]
 lassign [resistor rsil rsil 1.0 25.0 9 $rsil_x $rsil_y] rsil_strips rsil_foot rsil_head
 set rx_x [expr {[lindex $rsil_strips end] + 3.0}]
 lassign [resistor rppd rx 0.5 22.0 7 $rx_x [expr {$rsil_foot - 0.19}]] rx_strips rx_foot rx_head
+set cell_right [expr {[lindex $rx_strips end] + 1.0}]
 
 set high_vss  [expr {$rsil_head + 1.0}]
 set high_vdd  [expr {$rsil_head + 1.6}]
@@ -920,6 +872,56 @@ track vss    $low_vss    [expr {$vss_east - 0.5}] $rx_right
 track vss    $high_vss   [expr {$vss_east - 0.5}] $rx_right
 track vdd    $high_vdd   [expr {$vdd_east - 0.5}] [expr {[lindex $rx_strips 1] + 0.3}]
 track vss    $rppd_vss   [expr {$vss_east - 0.5}] [expr {$split_x + 0.3}]
+
+# RVC over RX and its tracks, from vcas in the band of row 2 up to vdd
+set rvc_vcas [band 2 5.0]
+set rvc_x    [lindex $rx_strips 3]
+lassign [resistor rppd rvc 0.5 9.5 1 [expr {$rvc_x - 0.25}] [expr {$rvc_vcas + 0.8}]] \
+    rvc_strips rvc_foot rvc_head
+set rvc_vdd [expr {$rvc_head + 1.0}]
+resistor_heads $rvc_strips $rvc_foot vcas 0.23 -1 [dict create vcas $rvc_vcas]
+resistor_heads $rvc_strips $rvc_head vdd 0.23 1 [dict create vdd $rvc_vdd]
+track vcas $rvc_vcas [spine_start vcas] [expr {$rvc_x + 0.3}]
+track vdd  $rvc_vdd  [expr {$vdd_east - 0.5}] [expr {$rvc_x + 0.3}]
+
+# ------------------------------------------------------------------
+# vcas capacitor, 2 by 2 cmim units, in the south-east corner
+# ------------------------------------------------------------------
+# Plates of a unit: bottom (Metal5) 0.6 um and top (TopMetal1) -0.2 um
+# around the MIM, units 0.6 um apart. The capacitor lies over the lower
+# spine and the tracks running into it, which stay below Metal4. The
+# bottom plates meet the Metal4 vss bus through Via4 under them, and a
+# TopMetal1 tab over the right top plate takes vcas up to a Metal5
+# island and down onto the spine's vcas trunk.
+
+set unit   28.5
+set plate  [expr {$unit + 1.2}]
+set cap_x  [expr {$cell_right - 0.5 - $plate}]
+set cap_y  [expr {0.6 + $plate + 0.9}]
+set island [expr {$cap_y + $plate + 0.3 + 1.5}]
+if {$island + 2.0 > $array_y + 2.2} {
+    error "vcas riser runs into the array's first buses"
+}
+box values [format %.3fum $cap_x] [format %.3fum $cap_y] [format %.3fum $cap_x] [format %.3fum $cap_y]
+magic::gencell sg13g2::cap_cmim cvc {*}[dict merge [sg13g2::cap_cmim_defaults] \
+    [list w $unit l $unit nx 2 ny 2 doports 0]]
+
+rect m5 [expr {$cap_x - 0.6}] [expr {$cap_y - $plate}] $cap_x [expr {$cap_y + $plate}]
+rect m6 [expr {$cap_x - 1.4}] [expr {$cap_y + 10}] [expr {$cap_x + 0.8}] [expr {$cap_y + 12}]
+set plates_left [expr {$cap_x - 0.6 - $plate}]
+cut via4 [expr {($plates_left + $cell_right - 0.5) / 2.0}] [expr {$vss_bus / 2.0 + 0.3}] \
+    [expr {$cell_right - 0.5 - $plates_left - 1.0}] [expr {$vss_bus - 1.5}]
+
+set riser_x     [lindex $spine [expr {[lsearch -exact $spine vcas] + 1}]]
+set riser_left  [expr {$riser_x - 1.25}]
+set riser_right [expr {$riser_x + 1.25}]
+rect m6 $riser_left [expr {$cap_y + $plate - 2.0}] $riser_right [expr {$island + 2.0}]
+rect m5 $riser_left $island $riser_right [expr {$island + 2.0}]
+rect via5 [expr {$riser_left + 0.5}] [expr {$island + 0.5}] [expr {$riser_right - 0.5}] [expr {$island + 1.5}]
+rect m4 $riser_left $island $riser_right [expr {$island + 2.0}]
+cut via4 $riser_x [expr {$island + 1.0}] 2.1 1.6
+cut via3 $riser_x [expr {$island + 1.0}] 0.2 1.6
+lappend spine_reach vcas $riser_x [expr {$island + 0.2}]
 
 # ------------------------------------------------------------------
 # Replicas at the east edge
