@@ -439,8 +439,8 @@ proc draw_mn_row {x0 y0 west east} {
 # net's track, "-" for a head joined to the next strip's head (whose own
 # entry is then skipped) and "+" for a head drawn by hand.
 
-# Head centres and strip centres of a resistor drawn with its first
-# strip's lower left at x y
+# Strip centres and the y of the bottom and top heads of a resistor
+# drawn with its first strip's lower left at x y
 proc resistor {device name width length strips x y} {
     set end  [expr {$device eq "rsil" ? 0.35 : 0.43}]
     set foot [expr {$device eq "rsil" ? 0.15 : 0.19}]
@@ -455,7 +455,7 @@ proc resistor {device name width length strips x y} {
 
 # Heads joined in pairs along one end, the others taken by a Metal1 stub
 # away from the body to the track of their net
-proc resistor_heads {centres y heads half direction tracks} {
+proc resistor_heads {centres y heads half tracks} {
     set count [llength $centres]
     for {set k 0} {$k < $count} {incr k} {
         set x   [lindex $centres $k]
@@ -751,8 +751,9 @@ proc draw_replica {} {
 # ------------------------------------------------------------------
 # West column, bottom to top: MN row, control row, switch row and the
 # PMOS array. The spine of Metal3 trunks runs up the east side of the
-# array, and the east column holds the vcas capacitor, the resistors
-# and the replicas, whose outputs leave from the east edge.
+# array. East of it a strip holds the resistors and the replicas, whose
+# outputs leave from the east edge, and the vcas capacitor takes the
+# south-east corner under the strip.
 
 set array_x  6.0
 set vss_bus  4.0
@@ -854,16 +855,16 @@ set rppd_vss  [expr {$rsil_head + 5.7}]
 
 set below [dict create vss $low_vss source $low_source rxs $low_rxs]
 set above [dict create vss $high_vss vdd $high_vdd]
-resistor_heads $rsil_strips $rsil_foot {vss source - - - - - - vss} 0.48 -1 $below
-resistor_heads $rsil_strips $rsil_head {vss - - - - - - + vss} 0.48 1 $above
-resistor_heads $rx_strips $rx_foot {vss - - - - rxs vss} 0.23 -1 $below
-resistor_heads $rx_strips $rx_head {vss vdd - - - - vss} 0.23 1 $above
+resistor_heads $rsil_strips $rsil_foot {vss source - - - - - - vss} 0.48 $below
+resistor_heads $rsil_strips $rsil_head {vss - - - - - - + vss} 0.48 $above
+resistor_heads $rx_strips $rx_foot {vss - - - - rxs vss} 0.23 $below
+resistor_heads $rx_strips $rx_head {vss vdd - - - - vss} 0.23 $above
 
 set split_x [lindex $rsil_strips 7]
 lassign [resistor rppd rppd 2.0 1.6 1 [expr {$split_x - 1.0}] [expr {$rsil_head + 2.4}]] \
     rppd_strips rppd_foot rppd_head
 rect m1 [expr {$split_x - 0.15}] $rsil_head [expr {$split_x + 0.15}] [expr {$rppd_foot + 0.1}]
-resistor_heads $rppd_strips $rppd_head vss 0.98 1 [dict create vss $rppd_vss]
+resistor_heads $rppd_strips $rppd_head vss 0.98 [dict create vss $rppd_vss]
 
 set rx_right [expr {[lindex $rx_strips end] + 0.5}]
 track rxs    $low_rxs    [spine_start rxs] [expr {[lindex $rx_strips 5] + 0.3}]
@@ -879,8 +880,8 @@ set rvc_x    [lindex $rx_strips 3]
 lassign [resistor rppd rvc 0.5 9.5 1 [expr {$rvc_x - 0.25}] [expr {$rvc_vcas + 0.8}]] \
     rvc_strips rvc_foot rvc_head
 set rvc_vdd [expr {$rvc_head + 1.0}]
-resistor_heads $rvc_strips $rvc_foot vcas 0.23 -1 [dict create vcas $rvc_vcas]
-resistor_heads $rvc_strips $rvc_head vdd 0.23 1 [dict create vdd $rvc_vdd]
+resistor_heads $rvc_strips $rvc_foot vcas 0.23 [dict create vcas $rvc_vcas]
+resistor_heads $rvc_strips $rvc_head vdd 0.23 [dict create vdd $rvc_vdd]
 track vcas $rvc_vcas [spine_start vcas] [expr {$rvc_x + 0.3}]
 track vdd  $rvc_vdd  [expr {$vdd_east - 0.5}] [expr {$rvc_x + 0.3}]
 
