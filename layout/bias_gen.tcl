@@ -77,7 +77,8 @@ proc spine_trunks {} {
         }
         foreach line $::tracks {
             lassign $line name x1 y1 x2 y2
-            if {$name ne $net || $x1 > $x - 0.2 || $x2 < $x + 0.2} continue
+            set half [expr {[trunk_width $net] / 2.0}]
+            if {$name ne $net || $x1 > $x - $half || $x2 < $x + $half} continue
             set low  [expr {$low eq "" ? $y1 : min($low, $y1)}]
             set high [expr {$high eq "" ? $y2 : max($high, $y2)}]
             incr count
@@ -85,17 +86,21 @@ proc spine_trunks {} {
         if {$count < 2 && $net ni {vdd vss}} {
             error "spine trunk $net joins $count tracks"
         }
-        set width 0.4
         if {$net eq "vdd"} {
-            set high  [expr {$::vdd_bus + 1.0}]
-            set width 1.0
+            set high [expr {$::vdd_bus + 1.0}]
         }
         if {$net eq "vss"} {
-            set low   [expr {$::vss_bus - 1.0}]
-            set width 1.0
+            set low [expr {$::vss_bus - 1.0}]
         }
-        trunk $net $x $low $high $width
+        trunk $net $x $low $high [trunk_width $net]
     }
+}
+
+proc trunk_width {net} {
+    if {[dict exists $::trunk_width $net]} {
+        return [dict get $::trunk_width $net]
+    }
+    return 0.4
 }
 
 # x a track of the net must reach, from the west or from the east: just
@@ -105,11 +110,11 @@ proc spine_end {net} {
     if {$index < 0 || $index % 2} {
         return {}
     }
-    return [expr {[lindex $::spine [expr {$index + 1}]] + 0.4}]
+    return [expr {[lindex $::spine [expr {$index + 1}]] + [trunk_width $net] / 2.0 + 0.2}]
 }
 
 proc spine_start {net} {
-    return [expr {[spine_end $net] - 0.8}]
+    return [expr {[spine_end $net] - [trunk_width $net] - 0.4}]
 }
 
 proc overlap {a b} {
@@ -758,7 +763,7 @@ proc draw_replica {} {
 set array_x  6.0
 set vss_bus  4.0
 set mn_y     6.5
-set east_x   178.5
+set east_x   179.5
 
 set spine {
     lg0     165.0
@@ -770,21 +775,24 @@ set spine {
     pbias   170.4
     source  171.3
     rxs     172.2
-    vb1     173.1
-    vb2     174.0
-    vcas    174.9
+    vb1     173.3
+    vb2     174.6
+    vcas    175.7
     vdd     1.0
     vss     2.5
-    vdd     176.2
-    vss     177.7
+    vdd     177.0
+    vss     178.5
 }
 set vdd_west 1.0
 set vss_west 2.5
-set vdd_east 176.2
-set vss_east 177.7
+set vdd_east 177.0
+set vss_east 178.5
+
+# The outputs carry up to 1.2 mA from the DAC rows to the replicas
+set trunk_width {vb1 0.8 vb2 0.8 vdd 1.0 vss 1.0}
 
 proc row_reach {nets ports} {
-    set reach [dict create vdd $::vdd_west vss $::vss_west]
+    set reach [dict create vdd [expr {$::vdd_west - 0.6}] vss [expr {$::vss_west - 0.6}]]
     foreach net $nets {
         set end [spine_end $net]
         if {$end ne "" && $net ni {vdd vss}} {
@@ -801,7 +809,7 @@ proc row_reach {nets ports} {
 # West column
 # ------------------------------------------------------------------
 
-draw_mn_row $array_x $mn_y 2.0 [expr {$vss_east + 0.5}]
+draw_mn_row $array_x $mn_y 1.8 [expr {$vss_east + 0.5}]
 
 set control_y   [expr {$mn_y + 17.8}]
 set control_top [draw_row control $array_x $control_y $control_nets $control_devices \
@@ -869,10 +877,10 @@ resistor_heads $rppd_strips $rppd_head vss 0.98 [dict create vss $rppd_vss]
 set rx_right [expr {[lindex $rx_strips end] + 0.5}]
 track rxs    $low_rxs    [spine_start rxs] [expr {[lindex $rx_strips 5] + 0.3}]
 track source $low_source [spine_start source] [expr {[lindex $rsil_strips 1] + 0.3}]
-track vss    $low_vss    [expr {$vss_east - 0.5}] $rx_right
-track vss    $high_vss   [expr {$vss_east - 0.5}] $rx_right
-track vdd    $high_vdd   [expr {$vdd_east - 0.5}] [expr {[lindex $rx_strips 1] + 0.3}]
-track vss    $rppd_vss   [expr {$vss_east - 0.5}] [expr {$split_x + 0.3}]
+track vss    $low_vss    [expr {$vss_east - 0.7}] $rx_right
+track vss    $high_vss   [expr {$vss_east - 0.7}] $rx_right
+track vdd    $high_vdd   [expr {$vdd_east - 0.7}] [expr {[lindex $rx_strips 1] + 0.3}]
+track vss    $rppd_vss   [expr {$vss_east - 0.7}] [expr {$split_x + 0.3}]
 
 # RVC over RX and its tracks, from vcas in the band of row 2 up to vdd
 set rvc_vcas [band 2 5.0]
@@ -883,7 +891,7 @@ set rvc_vdd [expr {$rvc_head + 1.0}]
 resistor_heads $rvc_strips $rvc_foot vcas 0.23 [dict create vcas $rvc_vcas]
 resistor_heads $rvc_strips $rvc_head vdd 0.23 [dict create vdd $rvc_vdd]
 track vcas $rvc_vcas [spine_start vcas] [expr {$rvc_x + 0.3}]
-track vdd  $rvc_vdd  [expr {$vdd_east - 0.5}] [expr {$rvc_x + 0.3}]
+track vdd  $rvc_vdd  [expr {$vdd_east - 0.7}] [expr {$rvc_x + 0.3}]
 
 # ------------------------------------------------------------------
 # vcas capacitor, 2 by 2 cmim units, in the south-east corner
@@ -934,7 +942,7 @@ set replica  [draw_replica]
 load bias_gen
 dict with replica {}
 set replica_x [expr {$east_x + 5.0}]
-set replica_y [dict create MR2 [expr {[band 3 3.0] - $g}] MR1 [expr {[band 4 0.2] - $g}]]
+set replica_y [dict create MR2 [expr {[band 3 3.6] - $g}] MR1 [expr {[band 4 0.6] - $g}]]
 
 foreach {name output} {MR1 vb1 MR2 vb2} {
     set y [dict get $replica_y $name]
@@ -942,7 +950,7 @@ foreach {name output} {MR1 vb1 MR2 vb2} {
     getcell replica child 0 0
     set x_left [expr {$replica_x + $left}]
 
-    track $output [expr {$y + $g}] [spine_start $output] [expr {$x_left + 0.3}]
+    track $output [expr {$y + $g}] [spine_start $output] [expr {$x_left + 0.3}] 1.0
     track vcas [expr {$y + ($vcas_low + $vcas_high) / 2.0}] [spine_start vcas] [expr {$x_left + 0.3}]
     rect m3 [expr {$vss_east - 0.5}] [expr {$y + $vss_bottom}] [expr {$x_left + 0.5}] [expr {$y + $vss_top}]
     lappend spine_reach vss $vss_east [expr {$y + $vss_top}]
