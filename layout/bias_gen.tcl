@@ -800,7 +800,7 @@ proc row_reach {nets ports} {
         }
     }
     foreach port $ports {
-        dict set reach $port 0.0
+        dict set reach $port 0.3
     }
     return $reach
 }
