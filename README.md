@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range. The two gain cells are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. bias_gen is still an xschem schematic with estimated wire loads, and the levels above the cells are SPICE. The layout of bias_gen, the wiring between the cells, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. The wiring between the cells, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -75,9 +75,9 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
-| `make check` | netlists, draws the gain cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
+| `make check` | netlists, draws the cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into `doc/crossings.rst`), `make layout` (the gain cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into `doc/crossings.rst`), `make layout` (the drawn cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
 ## 5. Files
 
@@ -86,10 +86,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
-| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and write into `build/layout/` (`make layout`) |
+| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (201.6 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
 | `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches |
-| `scripts/` | netlisting, the trim procedure, ngspice runs and RF measurements |
+| `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, and the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`) |
 | `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, notes on design failures |
+| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, notes on design failures |
