@@ -843,18 +843,20 @@ proc band {row offset} {
 # ------------------------------------------------------------------
 # Resistors of the multiplier and the feed-forward
 # ------------------------------------------------------------------
-# RSIL is seven series segments of 25 um between two dummy strips, with
-# RPPD over its last segment. RX is five segments of 22 um between two
-# dummies. Dummies have both heads on vss.
+# RSIL is three series segments of 58.333 um between two dummy strips,
+# with RPPD over its last segment, and RX three segments of 36.667 um
+# between two dummies. Every joint adds two heads of the model's contact
+# resistance (4.5 ohm each on RSIL), so the segments are kept few and
+# long. Dummies have both heads on vss.
 
 set low_rxs    [band 0 0.8]
 set low_source [band 0 1.4]
 set low_vss    [band 0 2.0]
 set rsil_x     [expr {$east_x + 2.0}]
 set rsil_y     [expr {$low_vss + 0.85}]
-lassign [resistor rsil rsil 1.0 25.0 9 $rsil_x $rsil_y] rsil_strips rsil_foot rsil_head
+lassign [resistor rsil rsil 1.0 58.333 5 $rsil_x $rsil_y] rsil_strips rsil_foot rsil_head
 set rx_x [expr {[lindex $rsil_strips end] + 3.0}]
-lassign [resistor rppd rx 0.5 22.0 7 $rx_x [expr {$rsil_foot - 0.19}]] rx_strips rx_foot rx_head
+lassign [resistor rppd rx 0.5 36.667 5 $rx_x [expr {$rsil_foot - 0.19}]] rx_strips rx_foot rx_head
 set cell_right [expr {[lindex $rx_strips end] + 1.0}]
 
 set high_vss  [expr {$rsil_head + 1.0}]
@@ -863,19 +865,19 @@ set rppd_vss  [expr {$rsil_head + 5.7}]
 
 set below [dict create vss $low_vss source $low_source rxs $low_rxs]
 set above [dict create vss $high_vss vdd $high_vdd]
-resistor_heads $rsil_strips $rsil_foot {vss source - - - - - - vss} 0.48 $below
-resistor_heads $rsil_strips $rsil_head {vss - - - - - - + vss} 0.48 $above
-resistor_heads $rx_strips $rx_foot {vss - - - - rxs vss} 0.23 $below
-resistor_heads $rx_strips $rx_head {vss vdd - - - - vss} 0.23 $above
+resistor_heads $rsil_strips $rsil_foot {vss source - - vss} 0.48 $below
+resistor_heads $rsil_strips $rsil_head {vss - - + vss} 0.48 $above
+resistor_heads $rx_strips $rx_foot {vss - - rxs vss} 0.23 $below
+resistor_heads $rx_strips $rx_head {vss vdd - - vss} 0.23 $above
 
-set split_x [lindex $rsil_strips 7]
+set split_x [lindex $rsil_strips 3]
 lassign [resistor rppd rppd 2.0 1.6 1 [expr {$split_x - 1.0}] [expr {$rsil_head + 2.4}]] \
     rppd_strips rppd_foot rppd_head
 rect m1 [expr {$split_x - 0.15}] $rsil_head [expr {$split_x + 0.15}] [expr {$rppd_foot + 0.1}]
 resistor_heads $rppd_strips $rppd_head vss 0.98 [dict create vss $rppd_vss]
 
 set rx_right [expr {[lindex $rx_strips end] + 0.5}]
-track rxs    $low_rxs    [spine_start rxs] [expr {[lindex $rx_strips 5] + 0.3}]
+track rxs    $low_rxs    [spine_start rxs] [expr {[lindex $rx_strips 3] + 0.3}]
 track source $low_source [spine_start source] [expr {[lindex $rsil_strips 1] + 0.3}]
 track vss    $low_vss    [expr {$vss_east - 0.7}] $rx_right
 track vss    $high_vss   [expr {$vss_east - 0.7}] $rx_right
@@ -884,7 +886,7 @@ track vss    $rppd_vss   [expr {$vss_east - 0.7}] [expr {$split_x + 0.3}]
 
 # RVC over RX and its tracks, from vcas in the band of row 2 up to vdd
 set rvc_vcas [band 2 5.0]
-set rvc_x    [lindex $rx_strips 3]
+set rvc_x    [lindex $rx_strips 2]
 lassign [resistor rppd rvc 0.5 9.5 1 [expr {$rvc_x - 0.25}] [expr {$rvc_vcas + 0.8}]] \
     rvc_strips rvc_foot rvc_head
 set rvc_vdd [expr {$rvc_head + 1.0}]
@@ -935,14 +937,14 @@ lappend spine_reach vcas $riser_x [expr {$island + 0.2}]
 # ------------------------------------------------------------------
 # Replicas at the east edge
 # ------------------------------------------------------------------
-# MR2 in the band of row 3 and MR1 in that of row 4, so that both their
+# MR2 in the band of row 4 and MR1 in that of row 5, so that both their
 # gate and vcas tracks reach the spine between the array's buses.
 
 set replica  [draw_replica]
 load bias_gen
 dict with replica {}
 set replica_x [expr {$east_x + 5.0}]
-set replica_y [dict create MR2 [expr {[band 3 3.6] - $g}] MR1 [expr {[band 4 0.6] - $g}]]
+set replica_y [dict create MR2 [expr {[band 4 0.6] - $g}] MR1 [expr {[band 5 0.6] - $g}]]
 
 foreach {name output} {MR1 vb1 MR2 vb2} {
     set y [dict get $replica_y $name]
