@@ -9,7 +9,7 @@ bias_gen is drawn in Magic by ``layout/bias_gen.tcl`` with the kit's device
 generators and placed by hand. The replicas are drawn with the procedures of
 the gain cells in ``layout/gain_cell.tcl``. Magic writes the rppd resistors
 without their EXTBlock, so ``make layout`` adds it in KLayout with
-``scripts/extblock.py``. The cell is 201.6 by 195.4 um (39,387 um2).
+``scripts/extblock.py``. The cell is 194.9 by 195.4 um (38,082 um2).
 
 The PMOS array fills the west side of the cell, over three rows of smaller
 devices: the MN row at the bottom, then the control row and the switch row. A
@@ -32,7 +32,7 @@ left corner.
      - y
    * - vss bus
      - 
-     - 0 to 201.6
+     - 0 to 194.9
      - 0 to 4.0
    * - MN row
      - MN1, MN2, two dummies
@@ -57,19 +57,19 @@ left corner.
      - 3.0 to 191.4
    * - Resistors
      - RSIL and RPPD, RX, RVC
-     - 181.5 to 200.8
-     - 72.3 to 127.9
+     - 181.5 to 194.1
+     - 72.3 to 136.1
    * - Replicas
      - MR2 and MR2C, then MR1 and MR1C above them
      - 183.4 to 190.7
-     - 132.2 to 163.2
+     - 150.3 to 184.3
    * - CVC
      - 2 by 2 cmim units of 28.5 um
-     - 141.1 to 201.1
+     - 134.4 to 194.4
      - 0.6 to 61.2
    * - vdd bus
      - 
-     - 0 to 201.6
+     - 0 to 194.9
      - 190.4 to 195.4
 
 2. Ports
@@ -105,15 +105,15 @@ ports, in the order of the subcircuit.
    * - vb1
      - Metal3, 1.5 um
      - east
-     - y = 162.46
+     - y = 183.56
    * - vb2
      - Metal3, 1.5 um
      - east
-     - y = 144.36
+     - y = 162.46
    * - vcas
      - Metal2, 0.5 um
      - east
-     - y = 159.49
+     - y = 180.59
 
 3. Matching
 ===========
@@ -173,10 +173,14 @@ diffusion of its own, one pitch apart, because MN1's source is vss and MN2's is
 the net source, and MN1 sits at the common centroid of the row. The dummies
 have their gate, source and drain on vss.
 
-RSIL is drawn as seven series segments of 1u x 25u between two dummy strips,
-with RPPD over its last segment, and RX as five segments of 0.5u x 22u between
-two dummies. The dummies have both heads on vss. LVS merges the segments, so
-the schematic keeps one device for each. The replicas MR1/MR1C and MR2/MR2C
+RSIL is drawn as three series segments of 1u x 58.333u between two dummy
+strips, with RPPD over its last segment, and RX as three segments of 0.5u x
+36.667u between two dummies. The dummies have both heads on vss. LVS merges
+the segments, so the schematic keeps one device for each. Each joint adds two
+heads of the model's contact resistance, 4.5 ohm each on RSIL, so the drawn
+RSIL is 18 ohm (1.5 percent) above the schematic's single device. The supply
+power of the amplifier at code 8 and tt is 24.10 mW with bias_gen extracted,
+against 24.6 mW with its schematic. The replicas MR1/MR1C and MR2/MR2C
 are drawn as the gain cells draw their CS device and cascode, eight fingers of
 2 um under eight of 2.5 um with l = 0.13 um, and stand one above the other at
 the east edge.
@@ -205,7 +209,7 @@ takes vcas to a Metal5 island and down onto the spine's vcas trunk.
 ================================
 
 ``signoff run signoff/bias_gen.toml --only drc,lvs,pex`` reports no error in
-the kit's KLayout deck and an LVS match, and a wiring capacitance of 3.86 pF
+the kit's KLayout deck and an LVS match, and a wiring capacitance of 3.87 pF
 (``bias_gen.wiring_fF``). The table gives the largest capacitances between
 nets of the extracted cell, from ``signoff extract signoff/bias_gen.toml
 bias_gen``.
@@ -253,10 +257,10 @@ capacitors of each net added.
      - 343 fF
    * - vb1
      - 20 fF
-     - 469 fF
+     - 468 fF
    * - vb2
      - 20 fF
      - 426 fF
    * - vcas
      - 30 fF
-     - 91 fF
+     - 94 fF

@@ -86,7 +86,7 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
-| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (201.6 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
+| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (194.9 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
 | `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches |
 | `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, and the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`) |

@@ -14,4 +14,4 @@ The TopMetal1 tab that takes vcas up from the top plates of CVC was placed 20 um
 
 ## 4. Fix
 
-The riser stands over the right-hand column, at the x of the spine's vcas trunk, 8 um from the column's tab. The deck reports no TopMetal1 error.
+The riser stands over the right-hand column, at the x of the spine's vcas trunk, 1.8 um from that column's tab. The deck reports no TopMetal1 error.
