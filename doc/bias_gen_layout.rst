@@ -72,6 +72,15 @@ left corner.
      - 0 to 194.9
      - 190.4 to 195.4
 
+The figure shows the cell as drawn, rendered from its GDS by
+``scripts/render_layout.py`` (``make pictures``) with the vias and implants
+left out.
+
+.. figure:: layout_bias_gen.png
+   :width: 80%
+
+   bias_gen, 194.9 by 195.4 um
+
 2. Ports
 ========
 

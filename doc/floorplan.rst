@@ -33,7 +33,7 @@ corner of tier 1's row and y upward. It is not to scale.
    335 |                           +-----+          +-----+              |
    295 | +------------------+                                            |
        | | bias_gen         |  interstage coils, Cc, Ri and feed choke   |
-       | | 240.8 x 195.4    |                                            |
+       | | 194.9 x 195.4    |                                            |
    100 | +------------------+                                            |
     75 |                         +-------+                +-------+      |
        |                         |  t1b  |                |  t1a  |      |
@@ -54,8 +54,8 @@ The table gives the place and size of each block of the core.
      - Size (um)
      - Drawn by
    * - bias_gen
-     - 0, 100
-     - 240.8 by 195.4
+     - 25, 100
+     - 194.9 by 195.4
      - ``layout/bias_gen.tcl``
    * - t1b
      - 300, 0
@@ -144,9 +144,10 @@ as one lumped capacitance.
      - TopMetal1
      - 2.29 each
    * - vcas
-     - 60 um from bias_gen to a spine at x = 280, the spine from tier 1
-       to tier 2 (330 um), branches of 20, 280, 20 and 180 um to t1b, t1a,
-       t2b and t2a
+     - 60 um from bias_gen (east edge at x = 219.9) to a spine at
+       x = 280, the spine
+       from tier 1 to tier 2 (330 um), branches of 20, 280, 20 and 180 um
+       to t1b, t1a, t2b and t2a
      - 890
      - Metal4
      - 67.7

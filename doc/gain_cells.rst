@@ -49,6 +49,20 @@ The table gives the cells as drawn.
 The gate resistance is computed in the note "TMA2X2 gate resistance of the
 cells", section 2.
 
+The figures show both cells as drawn, rendered from their GDS by
+``scripts/render_layout.py`` (``make pictures``) with the vias and implants
+left out. The devices are at the top and the vcas cmim units below them.
+
+.. figure:: layout_gain_cell_t1.png
+   :width: 60%
+
+   gain_cell_t1, 55.0 by 74.5 um
+
+.. figure:: layout_gain_cell_t2.png
+   :width: 60%
+
+   gain_cell_t2, 40.0 by 59.0 um
+
 2. Wiring
 =========
 
