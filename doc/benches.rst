@@ -108,6 +108,41 @@ operating point. Otherwise the deck says why and the start-up rows fail.
 ``float_ua`` is the mean from 19.5 to 20 us, after a bench switch has opened
 the en driver, so that only the pull-down inside ``bias_gen`` holds the pin.
 
+The cell benches below are listed in the configurations of the drawn cells
+(``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml`` and
+``signoff/bias_gen.toml``), and each simulates its cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Form
+     - Run
+     - Figures
+   * - gain_cell_t1, gain_cell_t2
+     - deck
+     - gate fed through 50 ohm and biased by a reference device at the cell's
+       current, drain through 50 ohm, AC at 4 GHz
+     - ``gm_ms``
+   * - bias_gen
+     - command
+     - code 8, vb1 and vcas decoupled as at the top level, vb2 loaded by the
+       two rhigh gate resistors and 60 fF each; a transient of 20 us from a
+       1 us supply ramp, then an AC run of the loop broken at the gates of MN2
+     - ``supply_ma``, ``loop_gain``, ``loop_peak_hz``, ``loop_gain_dc``,
+       ``loop_phase_dc``
+
+The bias_gen bench reads the supply current as the mean from 18 to 20 us.
+For the loop, ``scripts/loop.tcl`` moves the gates of every device of the
+netlist that sits between pbias and source (either way round) with its gate
+on nbias onto a test node. The test node keeps its DC path to nbias through
+1 GH and takes the AC signal through 1 F. A copy of each moved device loads
+nbias, with its drain and source at the DC voltages of the real ones and at
+AC ground, so that no test signal reaches nbias through the copies.
+``loop_gain`` is the peak of v(nbias)/v(test node) from 10 Hz to 20 GHz, and
+the operating point of the AC run must carry the transient's supply current
+within 5 percent, or the bench fails.
+
 3. Device probes
 ================
 
