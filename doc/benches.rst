@@ -271,6 +271,6 @@ temperature (-40, 85 C) and the resistor and capacitor corners (bcs, wcs each).
 Every crossing trims at its own process and passive corner at 1.2 V and 27 C.
 ``scripts/crossings.tcl`` writes the configuration into ``build/crossings/``
 with the locked limits included, runs ``signoff sim`` on it with ``--samples 0``
-and writes ``doc/crossings.rst`` from the values that signoff leaves. The
+and writes "TMA2X2 corner crossings" from the values that signoff leaves. The
 configuration is kept out of ``signoff/``, so CI does not run it. Misses and
 failed runs are kept in the table, and a failed run also fails the target.

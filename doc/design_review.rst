@@ -128,7 +128,7 @@ The table lists every finding of the review of the plan.
      - medium
      - The tone starts after the bias has settled, and the step before it
        is left to the error control.
-     - CPU time of each bench in ``doc/benches.rst``
+     - CPU time of each bench in "TMA2X2 benches"
      - function 122 to 127 s a corner with about 7,200 accepted points,
        with one extracted device a finger; ``make check`` 9 min 14 s of
        wall time on 8 cores.
@@ -173,9 +173,9 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
        resistor, start-up detector and NOR, vcas clamp. The cascodes of the
        cells widened, the lines retuned with the cells extracted, the trim
        target raised to 12.5 dB to centre the drift. Notes
-       bias_headroom_hot.md, gain_supply_slope.md, gain_cell_headroom.md,
-       startup_detector.md, vcas_clamp.md, ripple_capacitor_corners.md.
-     - ``make crossings`` (``doc/crossings.rst``); the 15 crossings and
+       "bias_gen out of saturation at ss, 85 C and 1.14 V", "Gain moving with the supply", "Gain cells in triode at ss, 85 C and 1.14 V",
+       "Start-up injector left on in operation", "vcas clamp too soft, and a replica cascode out of saturation under it", "Ripple at the capacitor corners with the gain cells extracted".
+     - ``make crossings`` ("TMA2X2 corner crossings"); the 15 crossings and
        their rows in ``signoff/tma_range.toml``; margins over the crossings
      - Every locked row met at all 48 crossings: gain at 4 GHz 11.24 to
        12.82 dB, tone gain 11.20 to 12.78 dB, ripple 1.27 dB, S11
@@ -200,7 +200,7 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
      - medium
      - Plain sg13_lv_nmos with every finger contacted at both ends and two
        gate buses fed at both ends; 1.55 to 2.05 ohm computed
-       (``doc/gate_resistance.rst``). The RF MOS is not used.
+       ("TMA2X2 gate resistance of the cells"). The RF MOS is not used.
      - ``gate_resistance`` at tt (``make review``) and at ss_114_85_rb_cb
        on the crossings configuration
      - With the resistance added S21 at 4 GHz falls 0.01 dB, the ripple
@@ -462,7 +462,7 @@ The review bench ``gate_resistance`` trims the amplifier, then runs ``.sp`` and
 ``.noise`` at that code with the cell netlists as they are and with the drawn
 gate resistance in series with every CS and cascode gate (1.62 ohm in the
 tier-1 cells and 2.05 ohm in the tier-2 cells, the higher of each cell's two
-devices, from ``doc/gate_resistance.rst``). The table gives it at tt
+devices, from "TMA2X2 gate resistance of the cells"). The table gives it at tt
 (``make review``) and at the crossing with the lowest gain,
 ``signoff sim build/crossings/crossings.toml gate_resistance --corner
 ss_114_85_rb_cb``.
@@ -581,20 +581,20 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
    * - rsil terminations Rg and Ri
      - 26 percent rsil in series with rppd, so that the gain tilt stays
        within the ripple limit over temperature and resistor corners
-     - rsil_drift_tilt.md, ripple_resistor_corners.md
+     - "Gain tilt from the rsil terminations over temperature", "Gain ripple at opposing resistor corners"
    * - open interstage end with no absorber
      - an rsil damping resistor Rd of about 350 ohm at mid1
-     - rsil_drift_tilt.md, ripple_resistor_corners.md
+     - "Gain tilt from the rsil terminations over temperature", "Gain ripple at opposing resistor corners"
    * - rppd drain shunts of about 200 ohm
      - about 250 ohm rsil at out1 and 120 ohm rppd at out2
-     - ripple_resistor_corners.md, ripple_capacitor_corners.md
+     - "Gain ripple at opposing resistor corners", "Ripple at the capacitor corners with the gain cells extracted"
    * - one interstage node for a tier-1 drain and a tier-2 gate
      - the tier-2a gate on its own node (tap), with a matching extra node
        on the input line
-     - interstage_node_overfill.md
+     - "Interstage node over its capacitance budget"
    * - 40 pF VDD decoupling
      - 44 pF plus 220 pF behind about 7 ohm of rppd, and 44 pF on vcas
-     - vdd_feed_resonance.md
+     - "Supply feed resonance inside the band"
    * - bias generator of 1 mA or less, multiplier device a cell finger
      - about 2.2 mA at tt and code 8, multiplier devices of 4 um length
        with K = 8 in moderate inversion and replicas of eight fingers, for
@@ -602,24 +602,24 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
        supply rejection; the cells follow the multiplier current, and the
        rsil share of its resistor (85 percent) sets the temperature
        behaviour
-     - bias_current_budget.md, bias_mismatch.md, bias_rsil_share.md,
-       bias_headroom_hot.md
+     - "bias_gen over its 1 mA budget with two-finger replicas", "bias_gen cell current spread under mismatch", "Gain drift at a held code with half of R in rsil",
+       "bias_gen out of saturation at ss, 85 C and 1.14 V"
    * - base leg of about 10 LSB
      - 26 LSB, for steps of 0.37 dB or less, with every leg switched at its
        gate
-     - bias_trim_step.md, bias_headroom_hot.md
+     - "bias_gen trim step at the 0.4 dB limit with a 24 LSB base", "bias_gen out of saturation at ss, 85 C and 1.14 V"
    * - vcas from a replica or from VDD through an RC filter
      - from VDD through an RC filter, with a clamp to vb1 plus one sense
        Vgs where the replica cascodes need it
-     - replica_cascode_ff_hot.md, vcas_clamp.md
+     - "Replica cascodes of bias_gen in triode at ff_hot", "vcas clamp too soft, and a replica cascode out of saturation under it"
    * - multiplier supply rejection from the devices alone
      - a 57 kohm feed-forward resistor from VDD into the multiplier
        resistor
-     - gain_supply_slope.md
+     - "Gain moving with the supply"
    * - cascode as wide as its CS
      - 1.25 times the CS in tier 1, twice in tier 2
-     - gain_cell_headroom.md
+     - "Gain cells in triode at ss, 85 C and 1.14 V"
    * - trim to the code nearest 12 dB
      - the code nearest 12.5 dB, which centres the drift over supply and
        temperature
-     - gain_supply_slope.md
+     - "Gain moving with the supply"

@@ -45,7 +45,7 @@ en and trim must be driven. A floating en leaves the amplifier off.
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from the sign-off run of this release (`make check`, configuration `signoff/tma.toml`). The crossings come from `make crossings` (`doc/crossings.rst`). All are from ngspice with the two gain cells extracted from their layouts and bias_gen simulated from its schematic, not from the model. The trim procedure chose code 8 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from the sign-off run of this release (`make check`, configuration `signoff/tma.toml`). The crossings come from `make crossings` ("TMA2X2 corner crossings"). All are from ngspice with the two gain cells extracted from their layouts and bias_gen simulated from its schematic, not from the model. The trim procedure chose code 8 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 
 Every locked row is met at the three sign-off corners and at all 48 crossings. The ten mismatch samples at tt give 12.29 to 12.73 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain (ss, 1.14 V, 85 C, res and cap bcs) give 11.16 to 11.31 dB. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each gain cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`) with DRC, LVS and a transconductance row on the extracted cell, and both end SIGNOFF PASS.
 
-The margins kept for the layout of bias_gen are thinner than aimed at. Over the crossings the gain at 4 GHz spans 11.24 to 12.82 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.27 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. `doc/design_review.rst` gives the runs behind the design choices and `doc/benches.rst` describes the benches.
+The margins kept for the layout of bias_gen are thinner than aimed at. Over the crossings the gain at 4 GHz spans 11.24 to 12.82 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.27 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches.
 
 ## 4. Set-up and use
 
@@ -77,7 +77,7 @@ Two commands do all the set-up:
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
 | `make check` | netlists, draws the cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into `doc/crossings.rst`), `make layout` (the drawn cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into "TMA2X2 corner crossings"), `make layout` (the drawn cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
 ## 5. Files
 

@@ -18,4 +18,4 @@ Each replica is one finger (CS and cascode of w=2u, l=0.13u), and the DAC unit l
 
 ## 5. Later change
 
-The one-finger replicas and the small multiplier devices then failed the mismatch rows (bias_mismatch.md). Matching took larger devices and 2.15 mA at typical, code 8, which is over the plan's 1 mA bias budget. The specification limits supply power only (40 mW), and the amplifier draws about 24 mW with the larger bias, so the 1 mA budget was given up.
+The one-finger replicas and the small multiplier devices then failed the mismatch rows ("bias_gen cell current spread under mismatch"). Matching took larger devices and 2.15 mA at typical, code 8, which is over the plan's 1 mA bias budget. The specification limits supply power only (40 mW), and the amplifier draws about 24 mW with the larger bias, so the 1 mA budget was given up.

@@ -35,7 +35,7 @@ The table lists the sizes that changed.
 | RSIL | w=0.5u l=37.1u | w=1u l=188.4u |
 | RPPD | w=1u l=1.77u | w=2u l=5.46u |
 
-The unit finger still carries 3.53 uA, so the multiplier runs at 120 uA and each replica at 960 uA at code 8, 120 uA a finger. The longer pmos channel halves the effect of the length mismatch on the MP1 to MP2 ratio, and the wider resistors cut their share from 0.8 to 0.4 percent. The replicas now have eight fingers, which reverses the one-finger replicas of bias_current_budget.md. The generator draws 2.15 mA at typical and code 8, 2.53 mA at code 15, and 2.53 mA at ff_hot with its trim code 2.
+The unit finger still carries 3.53 uA, so the multiplier runs at 120 uA and each replica at 960 uA at code 8, 120 uA a finger. The longer pmos channel halves the effect of the length mismatch on the MP1 to MP2 ratio, and the wider resistors cut their share from 0.8 to 0.4 percent. The replicas now have eight fingers, which reverses the one-finger replicas of "bias_gen over its 1 mA budget with two-finger replicas". The generator draws 2.15 mA at typical and code 8, 2.53 mA at code 15, and 2.53 mA at ff_hot with its trim code 2.
 
 The ten locked samples now give gain_4g_db from 11.68 to 12.13 dB (sigma 0.126 dB) and supply_mw from 23.49 to 24.51 mW (sigma 0.365 mW, 1.5 percent), with 24.21 mW without mismatch. Over seeds 11 to 40 the sigma is 0.13 dB and 1.5 percent.
 

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-After the multiplier devices were given a 4 um channel (bias_mismatch.md), a multiplier resistor of half rsil and half rppd let the gain at 4 GHz fall 0.77 dB at -40 C below its 27 C value at the held trim code, against a drift budget of 0.5 dB.
+After the multiplier devices were given a 4 um channel ("bias_gen cell current spread under mismatch"), a multiplier resistor of half rsil and half rppd let the gain at 4 GHz fall 0.77 dB at -40 C below its 27 C value at the held trim code, against a drift budget of 0.5 dB.
 
 ## 2. Run
 
@@ -24,8 +24,8 @@ RSIL was first set to 65 percent of R (w=1u l=188.4u, with RPPD w=2u l=5.46u, ab
 | tt_cold_rbcs | 5 | 11.37 dB | 2.60 dB | 11.93 dB | 2.61 dB |
 | tt_hot_rwcs | 10 | 12.07 dB | 2.25 dB | 11.73 dB | 2.26 dB |
 
-The gain has its maximum near 27 C at every share. 65 percent balanced the drop at both ends at 1.2 V (-0.28 dB at -40 C, -0.36 dB at 85 C), but the bias current also falls about 2 percent at 1.14 V, which left ss_cold at 11.38 dB. The share was then raised to 70 percent (RSIL w=1u l=206u, RPPD w=2u l=4.5u), which gives -0.07 and -0.46 dB at -40 and 85 C and 11.54 dB at ss_cold (code 13), 12.06 dB at ff_hot (code 2), from the same commands with `signoff/tma.toml` for the locked corners. Note that the ripple at tt_cold_rbcs and tt_hot_rwcs stays above 1.5 dB at both shares and with the first-pass bias (2.67 and 2.28 dB), so it comes from the terminations and lines (rsil_drift_tilt.md), not from the bias.
+The gain has its maximum near 27 C at every share. 65 percent balanced the drop at both ends at 1.2 V (-0.28 dB at -40 C, -0.36 dB at 85 C), but the bias current also falls about 2 percent at 1.14 V, which left ss_cold at 11.38 dB. The share was then raised to 70 percent (RSIL w=1u l=206u, RPPD w=2u l=4.5u), which gives -0.07 and -0.46 dB at -40 and 85 C and 11.54 dB at ss_cold (code 13), 12.06 dB at ff_hot (code 2), from the same commands with `signoff/tma.toml` for the locked corners. Note that the ripple at tt_cold_rbcs and tt_hot_rwcs stays above 1.5 dB at both shares and with the first-pass bias (2.67 and 2.28 dB), so it comes from the terminations and lines ("Gain tilt from the rsil terminations over temperature"), not from the bias.
 
 ## 5. Later change
 
-When Rd and the drain shunt at out1 became rsil (ripple_resistor_corners.md), they lowered the gain when cold, and the share was raised to 88 percent (RSIL w=1u l=260u, RPPD w=2u l=1.6u). The gain at 4 GHz is then 0.16 dB below tt at tt_cold and 0.35 dB below at tt_hot.
+When Rd and the drain shunt at out1 became rsil ("Gain ripple at opposing resistor corners"), they lowered the gain when cold, and the share was raised to 88 percent (RSIL w=1u l=260u, RPPD w=2u l=1.6u). The gain at 4 GHz is then 0.16 dB below tt at tt_cold and 0.35 dB below at tt_hot.

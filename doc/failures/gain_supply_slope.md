@@ -16,6 +16,6 @@ Two parts add. The bias current rose 4 percent over the supply range, from the c
 
 - A feed-forward resistor RX (57 kohm rppd) injects a supply-proportional current into the multiplier resistor. Each ampere injected takes about two from the loop, which cancels most of the rise of the bias current (tt, 27 C, code 8: the replica current rises 1.0 percent from 1.14 to 1.26 V, against 4.0 percent before).
 - The vcas clamp (bias_gen.sch, vcas filter and clamp) holds vcas below VDD where the replica cascodes would leave saturation, so at tt and ff the CS drain no longer follows the supply above about 1.15 V.
-- The cell cascodes are wider (gain_cell_headroom.md), which moves the CS further from the saturation edge.
+- The cell cascodes are wider ("Gain cells in triode at ss, 85 C and 1.14 V"), which moves the CS further from the saturation edge.
 
-Over the 48 crossings of the final design (`make crossings`, doc/crossings.rst, gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.
+Over the 48 crossings of the final design (`make crossings`, "TMA2X2 corner crossings", gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.

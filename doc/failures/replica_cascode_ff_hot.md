@@ -18,4 +18,4 @@ None in this release. The replica CS still carries its current and sets vb1 and 
 
 ## 5. Later change
 
-The vcas clamp of bias_gen (vcas_clamp.md) now holds vcas near vb1 plus one sense Vgs wherever VDD would otherwise take the replica cascodes out of saturation. Both replica cascodes stay saturated at all 48 crossings.
+The vcas clamp of bias_gen ("vcas clamp too soft, and a replica cascode out of saturation under it") now holds vcas near vb1 plus one sense Vgs wherever VDD would otherwise take the replica cascodes out of saturation. Both replica cascodes stay saturated at all 48 crossings.

@@ -10,8 +10,8 @@ Scratch runs, not kept in the repository: direct S-parameter decks built like `b
 
 ## 3. Cause
 
-The earlier tuning took the resistor corners with the capacitor corner at typical. A low cmim raises the impedance and the cut-off of every line section, which lifts the gain at 8 GHz, and the resistor corner tilts the low end (ripple_resistor_corners.md). At res wcs with cap wcs both tilts lower the top of the band. The extracted cells also moved the node capacitances, because the schematic wire loads were removed and the wider cascodes added drain capacitance.
+The earlier tuning took the resistor corners with the capacitor corner at typical. A low cmim raises the impedance and the cut-off of every line section, which lifts the gain at 8 GHz, and the resistor corner tilts the low end ("Gain ripple at opposing resistor corners"). At res wcs with cap wcs both tilts lower the top of the band. The extracted cells also moved the node capacitances, because the schematic wire loads were removed and the wider cascodes added drain capacitance.
 
 ## 4. Fix
 
-The coils, the padding cmim, Rg and the output shunts were retuned by a pattern search of about 900 evaluations over the eleven corners, against the worst ripple, with S11 and S22 held below -10.5 and -10 dB and the typical gain at 4 GHz held within 0.15 dB of its value before. The worst ripple over the eleven corners fell from 1.60 to 1.23 dB, and over the 48 crossings it is 1.27 dB (doc/crossings.rst). Below about 1.23 dB the search found no step that kept the gain, so the ripple aim of 1.2 dB over the crossings is not reached.
+The coils, the padding cmim, Rg and the output shunts were retuned by a pattern search of about 900 evaluations over the eleven corners, against the worst ripple, with S11 and S22 held below -10.5 and -10 dB and the typical gain at 4 GHz held within 0.15 dB of its value before. The worst ripple over the eleven corners fell from 1.60 to 1.23 dB, and over the 48 crossings it is 1.27 dB ("TMA2X2 corner crossings"). Below about 1.23 dB the search found no step that kept the gain, so the ripple aim of 1.2 dB over the crossings is not reached.

@@ -18,4 +18,4 @@ Rg and Ri are each a 16.7 ohm rsil in series with rppd (42 and 59 ohm in total),
 
 ## 5. Later fix
 
-With the bias generator in place and the code held from 27 C, the ripple was still 2.61 dB at tt_cold_rbcs (rsil low and cold) and 2.26 dB at tt_hot_rwcs (rsil high and hot), from `signoff run signoff/tma_drift.toml`, and shares of 50 to 72 percent rsil in the bias resistor moved it by under 0.05 dB. ripple_resistor_corners.md gives the fix, which brought the worst ripple over those corners to 1.20 dB.
+With the bias generator in place and the code held from 27 C, the ripple was still 2.61 dB at tt_cold_rbcs (rsil low and cold) and 2.26 dB at tt_hot_rwcs (rsil high and hot), from `signoff run signoff/tma_drift.toml`, and shares of 50 to 72 percent rsil in the bias resistor moved it by under 0.05 dB. "Gain ripple at opposing resistor corners" gives the fix, which brought the worst ripple over those corners to 1.20 dB.
