@@ -26,6 +26,8 @@ set rules {
     bias_gen  d  hold         always  "vcas clamp sense and load, idle below the clamp level"
     bias_gen  g  hold         always  "vcas clamp pull-down"
     bias_gen  g  lg{bit}      at_0    "DAC legs of trim bits at 0, off"
+    bias_gen  g  vdd          always  "dummy pmos fingers, start-up and en pull-downs"
+    bias_gen  g  vss          always  "dummy nmos fingers"
 }
 
 # Cells whose devices are all CS or cascode, and all counted
