@@ -205,10 +205,12 @@ and 124.9 mV on the extracted ones, on the same lines.
 
 The table gives the ngspice analysis time (``rusage``, summed over the decks of
 one bench run, the trim search included) and the accepted time points of the
-bench's transient, read from the logs of ``make check`` on this release, with
-the gain cells extracted. The sparam and noise benches run no transient, and
-the power bench runs at tt alone. With one extracted device a finger the
-function bench takes about five times longer than on the schematic cells.
+bench's transient, read from the logs of ``signoff run signoff/tma.toml`` on
+this release, with all three leaf cells extracted. The sparam and noise
+benches run no transient, and the power bench runs at tt alone. With one
+extracted device a finger the function bench takes about five times longer
+than on the schematic cells, and the drawn bias_gen, with 508 extracted devices,
+dummies included, doubles it again.
 
 .. list-table::
    :header-rows: 1
@@ -221,46 +223,47 @@ function bench takes about five times longer than on the schematic cells.
      - ff_hot (s)
      - ff_hot points
    * - function
-     - 129.4
-     - 7200
-     - 132.3
-     - 7335
-     - 132.7
-     - 7184
+     - 282.3
+     - 7227
+     - 292.6
+     - 7286
+     - 282.2
+     - 7213
    * - sparam
-     - 9.2
+     - 18.3
      - 0
-     - 5.3
+     - 18.5
      - 0
-     - 10.0
+     - 18.0
      - 0
    * - noise
-     - 10.0
+     - 19.5
      - 0
-     - 6.1
+     - 18.6
      - 0
-     - 10.4
+     - 17.5
      - 0
    * - power
-     - 28.1
-     - 2112
+     - 66.3
+     - 2119
      - not run
      - 
      - not run
      - 
    * - startup
-     - 58.5
-     - 4388
-     - 60.2
-     - 4443
-     - 57.6
-     - 4359
+     - 246.1
+     - 4683
+     - 172.8
+     - 4515
+     - 321.4
+     - 4835
 
-The runs chose trim code 8 at tt, 11 at ss_cold and 5 at ff_hot. The whole
-``make check``, with the two cell configurations, ``signoff/tma.toml`` (its
+The runs chose trim code 9 at tt, 12 at ss_cold and 6 at ff_hot. The whole
+``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its
 mismatch samples and planted fault) and ``signoff/tma_range.toml`` (22 corners
-and 10 mismatch samples at one of them), took 9 min 14 s of wall time and
-49 min of user time on 8 cores.
+and 10 mismatch samples at one of them). In the clean-clone CI run of revision
+7524a0d it took 34 min 54 s of wall time and 140 min of user time on 8 cores,
+while ``make crossings`` ran on the same machine.
 
 5. Crossings
 ============

@@ -146,8 +146,7 @@ The table lists every finding of the review of the plan.
 ============================
 
 The table lists the findings of the review of the first stage. F5 to F7 came
-from a reading of the next stages' work against signoff's documentation, and
-F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
+from a reading of the next stages' work against signoff's documentation.
 
 .. list-table::
    :header-rows: 1
@@ -177,15 +176,19 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
        "Start-up injector left on in operation", "vcas clamp too soft, and a replica cascode out of saturation under it", "Ripple at the capacitor corners with the gain cells extracted".
      - ``make crossings`` ("TMA2X2 corner crossings"); the 15 crossings and
        their rows in ``signoff/tma_range.toml``; margins over the crossings
-     - Every locked row met at all 48 crossings: gain at 4 GHz 11.24 to
-       12.82 dB, tone gain 11.20 to 12.78 dB, ripple 1.27 dB, S11
-       -11.9 dB, S22 -10.4 dB, NF 5.85 dB, headroom 7.3 mV, settling
-       3.55 us at worst. Every bias-carrying device keeps 19.6 mV or more.
-       From 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff and
-       up to 1.14 dB at ss with res bcs, so the aim of 0.3 dB is met at
-       none of the ss crossings with res bcs. The aims kept for the
-       layout of bias_gen (11.3 to 12.7 dB, ripple 1.2 dB) are missed by
-       up to 0.12 and 0.07 dB.
+     - Every locked row met at all 48 crossings with all three leaf cells
+       extracted and the wire loads of the core (revision 3097ab0):
+       gain at 4 GHz 11.27 to 12.83 dB, tone gain 11.23 to 12.79 dB, ripple
+       1.26 dB, S11 -11.9 dB, S22 -10.4 dB, NF 5.86 dB, headroom 6.2 mV,
+       settling 3.57 us at worst. The margins bench gives a least
+       Vds - Vdsat of 111.2 mV at tt and 107.5 mV at ss_cold with bias_gen
+       extracted; over the crossings it ran only with bias_gen from its
+       schematic (revision 4bb30d6), where every bias-carrying device kept
+       19.6 mV or more. From 1.14 to 1.26 V the gain moves 0.25 to 0.58 dB
+       at tt and ff and up to 1.14 dB at ss with res bcs, so the aim of 0.3
+       dB is met at none of the ss crossings with res bcs. The aims kept for
+       the layout (11.3 to 12.7 dB, ripple 1.2 dB) are missed by up to 0.13
+       and 0.06 dB.
    * - F2
      - Held-code mismatch ran at tt only; at ss_cold the ten samples reached
        11.20 dB.
@@ -193,8 +196,8 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
      - A held-code mismatch row at the crossing with the lowest gain.
      - rows ``gain_4g_mismatch_range`` and ``ripple_mismatch_range`` at
        ss_114_85_rb_cb in ``signoff/tma_range.toml``
-     - 11.16 to 11.31 dB and 1.09 to 1.16 dB of ripple over the ten
-       samples; 12.29 to 12.73 dB at tt.
+     - 11.29 to 11.37 dB and 1.07 to 1.17 dB of ripple over the ten
+       samples; 12.42 to 12.60 dB at tt, with all three cells extracted.
    * - F3
      - No simulation carried the gate resistance of the gain cells.
      - medium
@@ -212,7 +215,8 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
      - The vcas clamp, with both replica cascodes at the density of the
        tier-1 cascode.
      - margins over the crossings
-     - The replica cascodes keep 41 mV or more at every crossing.
+     - The replica cascodes keep 41 mV or more at every crossing (bias_gen
+       from its schematic, revision 4bb30d6; not rerun on the drawn cell).
    * - F5
      - Extracted devices are renumbered, so the device probes of the
        function and margins benches would vanish and the headroom rows
@@ -230,24 +234,35 @@ F7 (the wiring between the cells) belongs to the stage that draws bias_gen.
      - A planted fault that patches only a schematic moves nothing once its
        cell is drawn.
      - high
-     - The layout fault ``cs_source_strap`` patches the layout script of
-       gain_cell_t2 and its build remakes the layout. ``startup_gate``
-       patches bias_gen, which is not drawn yet, so its schematic is what
-       the benches simulate; its patch must take in the layout script when
-       bias_gen is drawn.
+     - Every planted fault in a drawn cell patches its layout script, and
+       its build remakes the layout. ``cs_source_strap`` patches the
+       drawing values of gain_cell_t2. ``startup_gate`` patches the NOR
+       gate's pmos in the bias_gen schematic and the one line of
+       ``layout/bias_gen.tcl`` that draws its gate, and is built by
+       ``make netlists layout``.
      - faults check of ``signoff/gain_cell_t2.toml`` and
        ``signoff/tma.toml`` in ``make check``
-     - ``cs_source_strap`` caught by LVS; ``startup_gate`` caught by the
-       startup row (0.13 mA after the enable cycle at tt, 0.10 mA after the
-       ramp at ss_cold, against 20.5 and 16.0 mA).
+     - ``cs_source_strap`` caught by LVS. ``startup_gate`` caught by the
+       startup_enable row with bias_gen extracted: the multiplier stays off
+       after the enable cycle at tt and ss_cold.
    * - F7
      - The wiring between the cells (vcas to four cells, vb1 and vb2, each
        cell to its line node, supply and ground) is in no simulation.
      - medium
-     - Not built in this release: it takes the floorplan of the core, which
-       comes with the layout of bias_gen.
-     - none yet
-     - Listed under ``extracted_rows`` in ``signoff/pending``.
+     - A floorplan of the core ("TMA2X2 core floorplan") gives each wire
+       between the cells its route, length and layer, and the top level
+       carries its estimated load as a cap_cpara. Each padding cmim of the
+       lines is smaller by the load on its node. bias_gen is drawn and
+       extracted, so all three leaf cells are simulated from their
+       layouts.
+     - every locked row of ``signoff/tma.toml`` and the range rows of
+       ``signoff/tma_range.toml`` in ``make check``; ``make crossings``
+     - Every locked row met at the three sign-off corners and at all 48
+       crossings (revision 3097ab0) with all three leaf cells
+       extracted and the wire loads in. With the loads in and the pads
+       reduced, and bias_gen still from its schematic, the sparam bench
+       gave 12.52 dB at 4 GHz and 0.47 dB of ripple at tt (revision
+       ab5082c), against 12.57 and 0.48 dB without them (revision 4bb30d6).
 
 4. Runs behind the serious findings
 ===================================
@@ -562,8 +577,9 @@ The table lists the four cases of the second reading and where each stands.
        the typical circuit.
      - sparam, rows ``gain_4g_mismatch`` and ``ripple_mismatch``; Tcl test
        of the header rewrite
-     - Code 8 in every sample at tt, gain at 4 GHz 12.29 to 12.73 dB; code
-       7 at ss_114_85_rb_cb, 11.16 to 11.31 dB.
+     - Code 9 in every sample at tt, gain at 4 GHz 12.42 to 12.60 dB; code
+       9 at ss_114_85_rb_cb, 11.29 to 11.37 dB (all three cells
+       extracted).
 
 6. Changes from the plan
 ========================

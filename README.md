@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. The wiring between the cells, the Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. The wires between the cells are not drawn, and the top level carries their loads as estimated from a floorplan of the core ("TMA2X2 core floorplan"). The Verilog-A model and the datasheet are not built yet. The open items are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -45,26 +45,26 @@ en and trim must be driven. A floating en leaves the amplifier off.
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from the sign-off run of this release (`make check`, configuration `signoff/tma.toml`). The crossings come from `make crossings` ("TMA2X2 corner crossings"). All are from ngspice with the two gain cells extracted from their layouts and bias_gen simulated from its schematic, not from the model. The trim procedure chose code 8 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from `signoff run signoff/tma.toml` on this release, the same run that `make check` makes. The crossings come from `make crossings` ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the estimated loads of the wires between them, not from the model. The trim procedure chose code 9 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
-| Gain at 4 GHz, S21 | 12.57 dB | 11.24 dB (ss, 1.14 V, 85 C, res and cap bcs); 12.82 dB (ss, 1.26 V, -40 C, res bcs, cap wcs) | 11 to 13 dB | sparam |
-| Gain of a 4 GHz tone after power-up | 12.52 dB | 11.20 dB (ss, 1.14 V, 85 C, res and cap bcs) | 11 to 13 dB | function |
-| Ripple, 0.5 to 8 GHz | 0.48 dB | 1.27 dB (ss, 1.26 V, -40 C, res and cap bcs) | 1.5 dB or less | sparam |
+| Gain at 4 GHz, S21 | 12.58 dB | 11.27 dB (ss, 1.14 V, 85 C, res bcs, cap wcs); 12.83 dB (ss, 1.26 V, -40 C, res and cap bcs) | 11 to 13 dB | sparam |
+| Gain of a 4 GHz tone after power-up | 12.53 dB | 11.23 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 11 to 13 dB | function |
+| Ripple, 0.5 to 8 GHz | 0.47 dB | 1.26 dB (ss, 1.26 V, -40 C, res and cap bcs) | 1.5 dB or less | sparam |
 | Highest S11, 0.5 to 8 GHz | -13.2 dB | -11.9 dB (ff, 1.14 V, 85 C, res wcs, cap bcs) | below -7 dB | sparam |
 | Highest S22, 0.5 to 8 GHz | -12.4 dB at 1.6 GHz | -10.4 dB (ss, 1.26 V, 85 C, res and cap wcs) | below -7 dB | sparam |
-| Lowest Rollett K, 0.1 to 20 GHz | 92 | 79 (ss, 1.26 V, -40 C, res wcs, cap bcs) | above 1 | sparam |
-| Highest abs(Delta), 0.1 to 20 GHz | 0.58 | 0.63 (ss, 1.14 V, -40 C, res and cap bcs) | below 1 | sparam |
-| Mean noise figure, 0.5 to 8 GHz | 4.77 dB | 5.85 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 7 dB or less | noise |
-| Supply power at code 8 | 24.6 mW | | 40 mW or less, at tt | power |
-| Bias settled after the supply ramp | 0.91 us | 3.37 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
-| Bias settled after enable | 1.83 us | 3.55 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
-| Least Vds - Vdsat in the cells | 118.6 mV | 7.3 mV (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0 mV or more | function |
+| Lowest Rollett K, 0.1 to 20 GHz | 77 | 65 (ss, 1.26 V, -40 C, res wcs, cap bcs) | above 1 | sparam |
+| Highest abs(Delta), 0.1 to 20 GHz | 0.58 | 0.63 (tt, 1.14 V, -40 C, res and cap bcs) | below 1 | sparam |
+| Mean noise figure, 0.5 to 8 GHz | 4.76 dB | 5.86 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 7 dB or less | noise |
+| Supply power at code 8 | 24.1 mW | | 40 mW or less, at tt | power |
+| Bias settled after the supply ramp | 0.53 us | 3.41 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Bias settled after enable | 1.79 us | 3.57 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Least Vds - Vdsat in the cells | 117.6 mV | 6.2 mV (ss, 1.14 V, 85 C, res and cap bcs) | 0 mV or more | function |
 
-Every locked row is met at the three sign-off corners and at all 48 crossings. The ten mismatch samples at tt give 12.29 to 12.73 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain (ss, 1.14 V, 85 C, res and cap bcs) give 11.16 to 11.31 dB. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each gain cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`) with DRC, LVS and a transconductance row on the extracted cell, and both end SIGNOFF PASS.
+Every locked row is met at the three sign-off corners and at all 48 crossings. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
 
-The margins kept for the layout of bias_gen are thinner than aimed at. Over the crossings the gain at 4 GHz spans 11.24 to 12.82 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.27 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.56 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches.
+Some aims kept for the layout are missed. Over the crossings the gain at 4 GHz spans 11.27 to 12.83 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.26 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.58 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches. The drawn cells are described in "TMA2X2 drawn gain cells" and "TMA2X2 drawn bias generator", and the floorplan of the core in "TMA2X2 core floorplan".
 
 ## 4. Set-up and use
 
@@ -77,7 +77,7 @@ Two commands do all the set-up:
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
 | `make check` | netlists, draws the cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into "TMA2X2 corner crossings"), `make layout` (the drawn cells' GDS in `build/layout/`), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into "TMA2X2 corner crossings"), `make layout` (the drawn cells' GDS in `build/layout/`), `make pictures` (the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout, outside CI), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
 
 ## 5. Files
 
@@ -88,8 +88,8 @@ The repository is laid out as follows.
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
 | `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (194.9 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
-| `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches |
-| `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, and the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`) |
+| `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches, and the benches of the drawn cells alone (gain_cell_t1, gain_cell_t2, bias_gen) |
+| `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, the loop break of the bias_gen bench, the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`), and the pictures of the drawn cells (`scripts/render_layout.py`, `make pictures`, KLayout) |
 | `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, notes on design failures |
+| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, core floorplan and wire loads, pictures of the drawn cells (generated), notes on design failures |
