@@ -1,4 +1,4 @@
-.. Written by scripts/crossings.tcl (make crossings) from source revision d9b5fc8.
+.. Written by scripts/crossings.tcl (make crossings) from source revision 3097ab0.
 .. Edit the script and rerun it, not this file.
 
 =========================
@@ -9,14 +9,14 @@ The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and
 then held over the supply range of 1.14 to 1.26 V and the temperature range of
 -40 to 85 C. This document gives the sparam, function, noise and startup benches
 at every crossing of the ends of these ranges with the process and passive
-corners, run once on the design at source revision ``d9b5fc8``. Each figure
+corners, run once on the design at source revision ``3097ab0``. Each figure
 comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``
 writes into ``build/crossings/``. It includes the locked limits, so every
 locked row of these benches is judged at every crossing. Mismatch is left out
 (``--samples 0``), and the crossings are not part of CI.
 
-In these runs bias_gen was simulated from its schematic netlist, and
-every other leaf cell from the netlist extracted from its layout.
+In these runs every leaf cell was simulated from the netlist extracted from
+its layout.
 
 1. Crossings
 ============
@@ -59,6 +59,10 @@ locked row is set in bold with the row's name. A bench that did not run, or
 printed no value of a figure, is shown as failed at that crossing. The code
 is the one chosen by the sparam bench. The codes of the function and noise
 benches are added in parentheses where their own search chose another.
+Where a bench failed at any crossing, signoff judges none of its rows and
+writes none of their values. The figures of such a bench are taken from the
+lines that signoff sim printed for it, and they are marked against the limits
+in its table.md. In this run that applies to startup.
 
 .. list-table::
    :header-rows: 1
@@ -79,677 +83,677 @@ benches are added in parentheses where their own search chose another.
      - Supply settle (us)
      - Enable settle (us)
    * - ``tt_114_m40_rb_cb``
-     - 5
-     - 11.81
-     - 1.197
-     - -12.44
-     - -12.06
-     - 85.17
-     - 0.6324
-     - 4.006
-     - 11.76
-     - 86.3
-     - 0.9815
-     - 1.18
-     - 1.608
+     - 6
+     - 11.84
+     - 1.178
+     - -12.45
+     - -12.05
+     - 72.04
+     - 0.632
+     - 4.001
+     - 11.8
+     - 84.5
+     - 0.9802
+     - 1.124
+     - 1.572
    * - ``tt_114_m40_rb_cw``
-     - 5
-     - 11.81
-     - 0.9604
-     - -14.02
-     - -12.12
-     - 103.7
-     - 0.5469
-     - 4.029
-     - 11.76
-     - 86.6
-     - 0.9815
-     - 1.227
-     - 1.833
+     - 6
+     - 11.83
+     - 0.934
+     - -14.04
+     - -12.11
+     - 87.63
+     - 0.5464
+     - 4.025
+     - 11.79
+     - 84.8
+     - 0.9802
+     - 1.131
+     - 1.798
    * - ``tt_114_m40_rw_cb``
-     - 10
-     - 11.94
-     - 0.6886
-     - -12.36
-     - -12.07
-     - 82.27
-     - 0.6207
-     - 4.02
-     - 11.89
-     - 143.4
-     - 1.013
-     - 0.7001
-     - 2.364
-   * - ``tt_114_m40_rw_cw``
      - 11
-     - 12.16
-     - 0.9709
+     - 11.99
+     - 0.7002
+     - -12.37
+     - -12.08
+     - 69.15
+     - 0.6202
+     - 4.011
+     - 11.94
+     - 141.5
+     - 1.012
+     - 0.1879
+     - 2.334
+   * - ``tt_114_m40_rw_cw``
+     - 12
+     - 12.19
+     - 0.9884
      - -13.71
      - -11.98
-     - 97.5
-     - 0.533
-     - 4.026
-     - 12.11
-     - 138.4
-     - 1.01
-     - 0.8983
-     - 2.805
-   * - ``tt_114_85_rb_cb``
-     - 5
-     - 11.72
-     - 1.138
-     - -12.54
-     - -13.57
-     - 92.16
-     - 0.6273
-     - 5.576
-     - 11.68
-     - 37.6
-     - 0.9545
-     - 0.9338
-     - 1.287
-   * - ``tt_114_85_rb_cw``
-     - 5
-     - 11.7
-     - 0.8395
-     - -14.05
-     - -13.45
-     - 112.1
-     - 0.5402
-     - 5.622
-     - 11.66
-     - 37.8
-     - 0.9545
-     - 0.9906
-     - 1.434
-   * - ``tt_114_85_rw_cb``
-     - 10
-     - 11.84
-     - 0.9028
-     - -11.92
-     - -10.52
-     - 87.61
-     - 0.6146
-     - 5.55
-     - 11.79
-     - 72
-     - 0.9947
-     - 1.094
-     - 1.826
-   * - ``tt_114_85_rw_cw``
-     - 11
-     - 12.01
-     - 1.225
-     - -13.02
-     - -10.45
-     - 103.9
-     - 0.5262
-     - 5.585
-     - 11.95
-     - 68.8
-     - 0.9907
-     - 0.9737
-     - 2.134
-   * - ``tt_126_m40_rb_cb``
-     - 5
-     - 12.37
-     - 1.225
-     - -12.44
-     - -12.07
-     - 82.91
-     - 0.6315
-     - 3.896
-     - 12.33
-     - 162.3
-     - 1.098
-     - 0.7535
-     - 1.48
-   * - ``tt_126_m40_rb_cw``
-     - 5
-     - 12.37
-     - 0.9865
-     - -14.03
-     - -12.13
-     - 101
-     - 0.5462
-     - 3.918
-     - 12.33
-     - 162.5
-     - 1.098
-     - 0.6094
-     - 1.737
-   * - ``tt_126_m40_rw_cb``
-     - 10
-     - 12.24
-     - 0.642
-     - -12.36
-     - -12.04
-     - 82.31
-     - 0.6204
-     - 3.973
-     - 12.19
-     - 186.4
-     - 1.131
-     - 1.209
-     - 2.328
-   * - ``tt_126_m40_rw_cw``
-     - 11
-     - 12.47
-     - 0.9267
-     - -13.71
-     - -11.95
-     - 97.42
-     - 0.5327
-     - 3.976
-     - 12.42
-     - 183.8
-     - 1.128
-     - 1.755
-     - 2.778
-   * - ``tt_126_85_rb_cb``
-     - 5
-     - 12.26
-     - 1.188
-     - -12.54
-     - -13.5
-     - 90.75
-     - 0.6268
-     - 5.452
-     - 12.22
-     - 77.3
-     - 1.071
-     - 0.7985
-     - 1.228
-   * - ``tt_126_85_rb_cw``
-     - 5
-     - 12.24
-     - 0.8831
-     - -14.05
-     - -13.38
-     - 110.4
-     - 0.5398
-     - 5.496
-     - 12.2
-     - 77.4
-     - 1.071
-     - 0.8429
-     - 1.395
-   * - ``tt_126_85_rw_cb``
-     - 10
-     - 12.2
-     - 0.859
-     - -11.92
-     - -10.48
-     - 87.25
-     - 0.6144
-     - 5.47
+     - 81.74
+     - 0.5325
+     - 4.019
      - 12.14
-     - 110.5
-     - 1.113
-     - 0.6527
-     - 1.784
-   * - ``tt_126_85_rw_cw``
-     - 11
-     - 12.38
-     - 1.183
-     - -13.02
-     - -10.41
-     - 103.4
-     - 0.5261
-     - 5.502
-     - 12.32
-     - 107.4
-     - 1.109
-     - 0.06452
-     - 2.101
-   * - ``ss_114_m40_rb_cb``
-     - 7
-     - 11.64
-     - 1.249
-     - -12.46
-     - -12.07
-     - 84.71
-     - 0.6326
-     - 4.128
-     - 11.59
-     - 36.6
-     - 0.9713
-     - 3.318
-     - 3.488
-   * - ``ss_114_m40_rb_cw``
-     - 8
-     - 11.81
-     - 1.018
-     - -14.05
-     - -12.13
-     - 101.2
-     - 0.5467
-     - 4.14
-     - 11.71
-     - 31.5
-     - 0.9672
-     - 3.373
-     - 3.546
-   * - ``ss_114_m40_rw_cb``
-     - 11
-     - 11.94
-     - 0.6183
-     - -12.38
-     - -12.06
-     - 80.92
-     - 0.6207
-     - 4.065
-     - 11.86
-     - 101.5
-     - 1.01
-     - 2.705
-     - 3.115
-   * - ``ss_114_m40_rw_cw``
-     - 11
-     - 11.9
-     - 0.9176
-     - -13.73
-     - -11.97
-     - 98.22
-     - 0.5332
-     - 4.106
-     - 11.81
-     - 101.7
-     - 1.01
-     - 2.739
-     - 3.426
-   * - ``ss_114_85_rb_cb``
-     - 7
-     - 11.24
-     - 1.178
-     - -12.56
+     - 136.7
+     - 1.008
+     - 1.43
+     - 2.775
+   * - ``tt_114_85_rb_cb``
+     - 6
+     - 11.72
+     - 1.107
+     - -12.55
      - -13.57
-     - 90.14
-     - 0.6275
-     - 5.797
-     - 11.2
-     - 14.9
-     - 0.9427
-     - 1.207
-     - 1.486
-   * - ``ss_114_85_rb_cw``
-     - 8
-     - 11.31
-     - 0.8838
-     - -14.08
-     - -13.46
-     - 107.4
-     - 0.5402
-     - 5.853
-     - 11.27
-     - 7.3
-     - 0.937
-     - 1.272
-     - 1.599
-   * - ``ss_114_85_rw_cb``
+     - 77.73
+     - 0.6268
+     - 5.575
+     - 11.67
+     - 36.4
+     - 0.9534
+     - 0.8677
+     - 1.227
+   * - ``tt_114_85_rb_cw``
+     - 6
+     - 11.69
+     - 0.7988
+     - -14.06
+     - -13.45
+     - 94.42
+     - 0.5398
+     - 5.622
+     - 11.64
+     - 36.6
+     - 0.9534
+     - 0.8985
+     - 1.381
+   * - ``tt_114_85_rw_cb``
      - 11
      - 11.85
-     - 0.8843
+     - 0.9195
+     - -11.93
+     - -10.52
+     - 73.16
+     - 0.614
+     - 5.544
+     - 11.79
+     - 70.9
+     - 0.9935
+     - 0.8827
+     - 1.763
+   * - ``tt_114_85_rw_cw``
+     - 12
+     - 11.99
+     - 1.247
+     - -13.02
+     - -10.45
+     - 86.54
+     - 0.5257
+     - 5.581
+     - 11.93
+     - 67.7
+     - 0.9896
+     - 0.3985
+     - 2.078
+   * - ``tt_126_m40_rb_cb``
+     - 6
+     - 12.41
+     - 1.205
+     - -12.46
+     - -12.07
+     - 69.51
+     - 0.631
+     - 3.889
+     - 12.37
+     - 161.1
+     - 1.097
+     - failed
+     - failed
+   * - ``tt_126_m40_rb_cw``
+     - 6
+     - 12.4
+     - 0.9599
+     - -14.04
+     - -12.13
+     - 84.57
+     - 0.5457
+     - 3.912
+     - 12.36
+     - 161.4
+     - 1.097
+     - 0.2347
+     - 1.702
+   * - ``tt_126_m40_rw_cb``
+     - 11
+     - 12.29
+     - 0.6546
+     - -12.37
+     - -12.05
+     - 68.55
+     - 0.6198
+     - 3.964
+     - 12.24
+     - 185.3
+     - 1.13
+     - 1.371
+     - 2.292
+   * - ``tt_126_m40_rw_cw``
+     - 12
+     - 12.5
+     - 0.9454
+     - -13.72
+     - -11.95
+     - 80.93
+     - 0.5322
+     - 3.969
+     - 12.45
+     - 182.8
+     - 1.126
+     - 1.893
+     - 2.744
+   * - ``tt_126_85_rb_cb``
+     - 6
+     - 12.26
+     - 1.157
+     - -12.55
+     - -13.51
+     - 75.71
+     - 0.6263
+     - 5.45
+     - 12.22
+     - 76.4
+     - 1.07
+     - 0.7124
+     - 1.167
+   * - ``tt_126_85_rb_cw``
+     - 6
+     - 12.23
+     - 0.8422
+     - -14.06
+     - -13.39
+     - 92
+     - 0.5393
+     - 5.495
+     - 12.19
+     - 76.5
+     - 1.07
+     - 0.7034
+     - 1.335
+   * - ``tt_126_85_rw_cb``
+     - 11
+     - 12.21
+     - 0.8766
+     - -11.93
+     - -10.48
+     - 72.15
+     - 0.6137
+     - 5.465
+     - 12.15
+     - 109.5
+     - 1.112
+     - 0.2928
+     - 1.722
+   * - ``tt_126_85_rw_cw``
+     - 12
+     - 12.37
+     - 1.206
+     - -13.02
+     - -10.41
+     - 85.27
+     - 0.5255
+     - 5.498
+     - 12.31
+     - 106.5
+     - 1.108
+     - 1.039
+     - 2.044
+   * - ``ss_114_m40_rb_cb``
+     - 9
+     - 11.81
+     - 1.237
+     - -12.47
+     - -12.06
+     - 70.84
+     - 0.6319
+     - 4.117
+     - 11.71
+     - 30.1
+     - 0.9664
+     - 3.354
+     - 3.513
+   * - ``ss_114_m40_rb_cw``
+     - 9
+     - 11.8
+     - 0.9913
+     - -14.06
+     - -12.12
+     - 86.17
+     - 0.5463
+     - 4.142
+     - 11.7
+     - 30.3
+     - 0.9664
+     - 3.405
+     - 3.571
+   * - ``ss_114_m40_rw_cb``
+     - 12
+     - 11.97
+     - 0.6307
+     - -12.39
+     - -12.06
+     - 67.91
+     - 0.6202
+     - 4.059
+     - 11.88
+     - 99.8
+     - 1.009
+     - 2.682
+     - 3.101
+   * - ``ss_114_m40_rw_cw``
+     - 12
+     - 11.92
+     - 0.9352
+     - -13.74
+     - -11.97
+     - 82.34
+     - 0.5327
+     - 4.101
+     - 11.83
+     - 100
+     - 1.009
+     - 2.676
+     - 3.408
+   * - ``ss_114_85_rb_cb``
+     - 9
+     - 11.3
+     - 1.151
+     - -12.58
+     - -13.59
+     - 75.73
+     - 0.6269
+     - 5.81
+     - 11.25
+     - 6.2
+     - 0.9363
+     - 1.165
+     - 1.437
+   * - ``ss_114_85_rb_cw``
+     - 9
+     - 11.27
+     - 0.8431
+     - -14.09
+     - -13.46
+     - 91.96
+     - 0.5397
+     - 5.86
+     - 11.23
+     - 6.4
+     - 0.9363
+     - 1.218
+     - 1.55
+   * - ``ss_114_85_rw_cb``
+     - 12
+     - 11.85
+     - 0.9005
      - -11.94
      - -10.5
-     - 84.94
-     - 0.6144
-     - 5.579
+     - 71.03
+     - 0.6138
+     - 5.577
      - 11.79
-     - 91.1
-     - 0.9901
-     - 1.388
-     - 1.921
+     - 89.7
+     - 0.989
+     - 1.265
+     - 1.868
    * - ``ss_114_85_rw_cw``
-     - 11
-     - 11.79
-     - 1.221
+     - 12
+     - 11.77
+     - 1.242
      - -13.04
      - -10.43
-     - 102.9
-     - 0.5263
-     - 5.649
-     - 11.73
-     - 91.4
-     - 0.9901
-     - 1.404
-     - 2.211
+     - 85.94
+     - 0.5257
+     - 5.647
+     - 11.71
+     - 90
+     - 0.989
+     - 1.19
+     - 2.162
    * - ``ss_126_m40_rb_cb``
-     - 7
-     - 12.6
-     - 1.27
-     - -12.46
+     - 9
+     - 12.83
+     - 1.259
+     - -12.47
      - -12.09
-     - 79.6
-     - 0.631
-     - 3.905
-     - 12.55
-     - 144.5
-     - 1.087
-     - 1.164
-     - 1.618
+     - 65.65
+     - 0.6302
+     - 3.879
+     - 12.79
+     - 136.7
+     - 1.081
+     - failed
+     - failed
    * - ``ss_126_m40_rb_cw``
-     - 8
+     - 9
      - 12.82
-     - 1.041
-     - -14.04
+     - 1.013
+     - -14.06
      - -12.15
-     - 94.71
-     - 0.5454
-     - 3.902
+     - 79.88
+     - 0.545
+     - 3.901
      - 12.78
-     - 138.2
-     - 1.082
-     - 1.201
-     - 1.845
+     - 137
+     - 1.081
+     - 1.098
+     - 1.82
    * - ``ss_126_m40_rw_cb``
-     - 11
-     - 12.5
-     - 0.6022
-     - -12.38
+     - 12
+     - 12.53
+     - 0.6148
+     - -12.39
      - -12.03
-     - 78.63
-     - 0.6199
-     - 3.947
-     - 12.45
-     - 210.6
-     - 1.127
-     - 0.116
-     - 2.387
+     - 65.46
+     - 0.6194
+     - 3.94
+     - 12.48
+     - 208.9
+     - 1.126
+     - 0.9332
+     - 2.355
    * - ``ss_126_m40_rw_cw``
-     - 11
-     - 12.46
-     - 0.9029
-     - -13.73
+     - 12
+     - 12.48
+     - 0.9208
+     - -13.74
      - -11.94
-     - 95.45
-     - 0.5327
-     - 3.987
-     - 12.41
-     - 210.9
-     - 1.127
-     - 1.453
-     - 2.832
+     - 79.38
+     - 0.5321
+     - 3.98
+     - 12.43
+     - 209.2
+     - 1.126
+     - 1.675
+     - 2.804
    * - ``ss_126_85_rb_cb``
-     - 7
-     - 12.28
-     - 1.206
-     - -12.55
+     - 9
+     - 12.44
+     - 1.177
+     - -12.56
      - -13.49
-     - 87.87
-     - 0.6264
-     - 5.498
-     - 12.24
-     - 101.2
-     - 1.058
-     - 0.9483
-     - 1.298
-   * - ``ss_126_85_rb_cw``
-     - 8
-     - 12.45
-     - 0.9074
-     - -14.07
-     - -13.37
-     - 104.8
-     - 0.5393
-     - 5.522
-     - 12.41
-     - 97
+     - 72.5
+     - 0.6256
+     - 5.479
+     - 12.4
+     - 96.1
      - 1.052
-     - 1.007
-     - 1.446
+     - 0.8835
+     - 1.243
+   * - ``ss_126_85_rb_cw``
+     - 9
+     - 12.41
+     - 0.8659
+     - -14.08
+     - -13.37
+     - 88.1
+     - 0.5388
+     - 5.525
+     - 12.37
+     - 96.2
+     - 1.052
+     - 0.913
+     - 1.393
    * - ``ss_126_85_rw_cb``
-     - 11
+     - 12
      - 12.24
-     - 0.8395
+     - 0.8568
      - -11.94
      - -10.46
-     - 84.62
-     - 0.6141
-     - 5.488
-     - 12.19
-     - 139.9
-     - 1.108
-     - 1.064
-     - 1.839
-   * - ``ss_126_85_rw_cw``
-     - 11
+     - 70.07
+     - 0.6135
+     - 5.484
      - 12.18
-     - 1.179
+     - 138.9
+     - 1.107
+     - 0.7976
+     - 1.784
+   * - ``ss_126_85_rw_cw``
+     - 12
+     - 12.17
+     - 1.201
      - -13.04
      - -10.4
-     - 102.5
-     - 0.5261
-     - 5.557
-     - 12.12
-     - 140.3
-     - 1.108
-     - 0.8602
-     - 2.154
+     - 84.81
+     - 0.5255
+     - 5.553
+     - 12.11
+     - 139.3
+     - 1.107
+     - 0.2333
+     - 2.102
    * - ``ff_114_m40_rb_cb``
-     - 5
-     - 12.16
-     - 1.176
-     - -12.42
-     - -12.05
-     - 84.11
-     - 0.6319
-     - 3.934
-     - 12.11
-     - 103.7
-     - 0.9818
-     - 0.7941
-     - 1.472
-   * - ``ff_114_m40_rb_cw``
-     - 5
-     - 12.16
-     - 0.9388
-     - -14
-     - -12.11
+     - 6
+     - 12.2
+     - 1.157
+     - -12.44
+     - -12.04
+     - 71.12
+     - 0.6315
+     - 3.927
+     - 12.15
      - 102.4
-     - 0.5465
-     - 3.956
-     - 12.11
-     - 104
-     - 0.9818
-     - 0.6898
-     - 1.724
+     - 0.9805
+     - 0.633
+     - 1.43
+   * - ``ff_114_m40_rb_cw``
+     - 6
+     - 12.19
+     - 0.9119
+     - -14.01
+     - -12.11
+     - 86.52
+     - 0.546
+     - 3.95
+     - 12.15
+     - 102.7
+     - 0.9805
+     - 0.3755
+     - 1.689
    * - ``ff_114_m40_rw_cb``
-     - 10
-     - 12.08
-     - 0.6909
-     - -12.34
+     - 11
+     - 12.13
+     - 0.7038
+     - -12.35
      - -12.07
-     - 83.06
-     - 0.6206
-     - 4.001
-     - 12.03
-     - 128.4
-     - 1.013
-     - 1.009
-     - 2.305
+     - 69.74
+     - 0.6201
+     - 3.991
+     - 12.08
+     - 127.2
+     - 1.012
+     - 1.238
+     - 2.267
    * - ``ff_114_m40_rw_cw``
-     - 10
-     - 12.04
-     - 0.9864
+     - 11
+     - 12.08
+     - 1.005
      - -13.69
      - -11.98
-     - 100.8
-     - 0.5332
-     - 4.041
-     - 11.99
-     - 128.7
-     - 1.013
-     - 1.615
-     - 2.748
+     - 84.58
+     - 0.5327
+     - 4.033
+     - 12.03
+     - 127.5
+     - 1.012
+     - 1.779
+     - 2.712
    * - ``ff_114_85_rb_cb``
-     - 5
-     - 11.77
-     - 1.133
-     - -12.52
-     - -13.57
-     - 95.1
-     - 0.6276
-     - 5.581
+     - 6
+     - 11.76
+     - 1.103
+     - -12.54
+     - -13.58
+     - 79.98
+     - 0.6272
+     - 5.58
      - 11.72
-     - 17.2
-     - 0.9552
-     - 0.7641
-     - 1.222
+     - 16.2
+     - 0.9541
+     - 0.6831
+     - 1.158
    * - ``ff_114_85_rb_cw``
-     - 5
-     - 11.75
-     - 0.8303
-     - -14.03
-     - -13.45
-     - 115.7
-     - 0.5405
+     - 6
+     - 11.74
+     - 0.79
+     - -14.04
+     - -13.46
+     - 97.17
+     - 0.54
      - 5.627
-     - 11.7
-     - 17.3
-     - 0.9552
-     - 0.7949
-     - 1.383
+     - 11.69
+     - 16.3
+     - 0.9541
+     - 0.6489
+     - 1.325
    * - ``ff_114_85_rw_cb``
-     - 10
+     - 11
      - 11.89
-     - 0.8873
+     - 0.9055
      - -11.91
      - -10.52
-     - 89.87
-     - 0.6148
-     - 5.555
-     - 11.82
-     - 50.5
-     - 0.9954
-     - 0.6395
-     - 1.77
+     - 74.88
+     - 0.6142
+     - 5.55
+     - 11.83
+     - 49.4
+     - 0.9942
+     - 0
+     - 1.702
    * - ``ff_114_85_rw_cw``
-     - 10
+     - 11
      - 11.82
-     - 1.219
-     - -13
+     - 1.243
+     - -13.01
      - -10.45
-     - 108.9
-     - 0.5266
-     - 5.624
-     - 11.76
-     - 50.7
-     - 0.9953
-     - 0.4001
-     - 2.076
+     - 90.61
+     - 0.5261
+     - 5.62
+     - 11.75
+     - 49.7
+     - 0.9942
+     - 1.019
+     - 2.019
    * - ``ff_126_m40_rb_cb``
-     - 5
-     - 12.49
-     - 1.215
-     - -12.43
-     - -12.06
-     - 84.01
-     - 0.6315
-     - 3.883
-     - 12.44
-     - 132.9
-     - 1.099
-     - 0.1805
-     - 1.44
+     - 6
+     - 12.52
+     - 1.195
+     - -12.44
+     - -12.05
+     - 70.33
+     - 0.6311
+     - 3.877
+     - 12.48
+     - 131.8
+     - 1.098
+     - 0.3544
+     - 1.399
    * - ``ff_126_m40_rb_cw``
-     - 5
-     - 12.49
-     - 0.9734
-     - -14.01
+     - 6
+     - 12.52
+     - 0.9465
+     - -14.02
      - -12.12
-     - 102.3
-     - 0.5462
-     - 3.905
-     - 12.44
-     - 133.1
-     - 1.099
-     - 0.4797
-     - 1.703
+     - 85.58
+     - 0.5457
+     - 3.899
+     - 12.48
+     - 132.1
+     - 1.098
+     - 0.7936
+     - 1.663
    * - ``ff_126_m40_rw_cb``
-     - 10
+     - 11
+     - 12.38
+     - 0.656
+     - -12.35
+     - -12.04
+     - 69.51
+     - 0.6199
+     - 3.954
      - 12.33
-     - 0.6422
-     - -12.34
-     - -12.03
-     - 83.65
-     - 0.6205
-     - 3.963
-     - 12.28
-     - 159.3
-     - 1.132
-     - 1.454
-     - 2.281
+     - 158.3
+     - 1.131
+     - 1.558
+     - 2.237
    * - ``ff_126_m40_rw_cw``
-     - 10
-     - 12.29
-     - 0.9397
-     - -13.69
+     - 11
+     - 12.33
+     - 0.9591
+     - -13.7
      - -11.95
-     - 101.6
-     - 0.5331
-     - 4.003
-     - 12.24
-     - 159.6
-     - 1.132
-     - 1.95
-     - 2.724
+     - 84.31
+     - 0.5326
+     - 3.994
+     - 12.28
+     - 158.6
+     - 1.131
+     - 2.049
+     - 2.688
    * - ``ff_126_85_rb_cb``
-     - 5
+     - 6
      - 12.34
-     - 1.183
-     - -12.52
-     - -13.5
-     - 92.78
-     - 0.627
-     - 5.449
+     - 1.153
+     - -12.54
+     - -13.51
+     - 77.21
+     - 0.6266
+     - 5.447
      - 12.29
-     - 52.5
-     - 1.073
-     - 0.6238
-     - 1.185
+     - 51.7
+     - 1.072
+     - 0.4877
+     - 1.121
    * - ``ff_126_85_rb_cw``
-     - 5
-     - 12.32
-     - 0.8741
-     - -14.03
+     - 6
+     - 12.31
+     - 0.8337
+     - -14.04
      - -13.38
-     - 112.9
-     - 0.5401
-     - 5.493
-     - 12.27
-     - 52.7
-     - 1.073
-     - 0.5897
-     - 1.356
+     - 93.83
+     - 0.5396
+     - 5.492
+     - 12.26
+     - 51.8
+     - 1.072
+     - 0.05863
+     - 1.291
    * - ``ff_126_85_rw_cb``
-     - 10
-     - 12.25
-     - 0.8468
-     - -11.91
+     - 11
+     - 12.26
+     - 0.866
+     - -11.92
      - -10.48
-     - 89.36
-     - 0.6146
-     - 5.471
-     - 12.19
-     - 84.4
-     - 1.114
-     - 0.5693
-     - 1.738
+     - 73.67
+     - 0.614
+     - 5.466
+     - 12.2
+     - 83.5
+     - 1.113
+     - 0.8731
+     - 1.668
    * - ``ff_126_85_rw_cw``
-     - 10
+     - 11
      - 12.19
-     - 1.182
-     - -13
+     - 1.206
+     - -13.01
      - -10.41
-     - 108.3
-     - 0.5264
-     - 5.539
+     - 89.17
+     - 0.5259
+     - 5.534
      - 12.13
-     - 84.7
-     - 1.114
-     - 1.137
-     - 2.052
+     - 83.8
+     - 1.113
+     - 1.314
+     - 1.991
 
 3. Missed rows
 ==============
@@ -764,7 +768,21 @@ row's corners, so it is judged at each crossing and listed with function.
 4. Failed runs
 ==============
 
-Every bench ran and printed its figures at every crossing.
+The following runs failed, with the reason that signoff printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Crossing
+     - Bench
+     - Reason
+   * - ``tt_126_m40_rb_cb``
+     - startup
+     - ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sim/startup/spec/startup/tt_126_m40_rb_cb/run.log
+   * - ``ss_126_m40_rb_cb``
+     - startup
+     - ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sim/startup/spec/startup/ss_126_m40_rb_cb/run.log
 
 5. Worst values
 ===============
@@ -790,98 +808,98 @@ range is given.
      - none
      -
      -
-     - 5 to 11
+     - 6 to 12
      - recorded
    * - S21 4 GHz (dB)
      - gain_4g
      - at least 11, at most 13
-     - 12.82
-     - ``ss_126_m40_rb_cw``
-     - 11.24 to 12.82
+     - 12.83
+     - ``ss_126_m40_rb_cb``
+     - 11.27 to 12.83
      - met
    * - Ripple (dB)
      - ripple
      - at most 1.5
-     - 1.27
+     - 1.259
      - ``ss_126_m40_rb_cb``
-     - 0.6022 to 1.27
+     - 0.6148 to 1.259
      - met
    * - S11 max (dB)
      - s11
      - at most -7
      - -11.91
      - ``ff_114_85_rw_cb``
-     - -14.08 to -11.91
+     - -14.09 to -11.91
      - met
    * - S22 max (dB)
      - s22
      - at most -7
      - -10.4
      - ``ss_126_85_rw_cw``
-     - -13.57 to -10.4
+     - -13.59 to -10.4
      - met
    * - K min
      - rollett_k
      - at least 1
-     - 78.63
+     - 65.46
      - ``ss_126_m40_rw_cb``
-     - 78.63 to 115.7
+     - 65.46 to 97.17
      - met
    * - \|Delta\| max
      - delta
      - at most 1
-     - 0.6326
-     - ``ss_114_m40_rb_cb``
-     - 0.5261 to 0.6326
+     - 0.632
+     - ``tt_114_m40_rb_cb``
+     - 0.5255 to 0.632
      - met
    * - NF mean (dB)
      - noise_figure
      - at most 7
-     - 5.853
+     - 5.86
      - ``ss_114_85_rb_cw``
-     - 3.883 to 5.853
+     - 3.877 to 5.86
      - met
    * - Tone gain (dB)
      - function
      - at least 11, at most 13
-     - 11.2
-     - ``ss_114_85_rb_cb``
-     - 11.2 to 12.78
+     - 12.79
+     - ``ss_126_m40_rb_cb``
+     - 11.23 to 12.79
      - met
    * - Headroom (mV)
      - headroom
      - at least 0
-     - 7.3
-     - ``ss_114_85_rb_cw``
-     - 7.3 to 210.9
+     - 6.2
+     - ``ss_114_85_rb_cb``
+     - 6.2 to 209.2
      - met
    * - Interstage (V)
      - none
      - none
      -
      -
-     - 0.937 to 1.132
+     - 0.9363 to 1.131
      - recorded
    * - Supply settle (us)
      - startup_supply
      - at most 5
-     - 3.37298
-     - ``ss_114_m40_rb_cw``
-     - 0.064519 to 3.373
-     - met
+     - not judged
+     -
+     - 0 to 3.405
+     - failed at 2 of 48
    * - Enable settle (us)
      - startup_enable
      - at most 5
-     - 3.54555
-     - ``ss_114_m40_rb_cw``
-     - 1.1849 to 3.5455
-     - met
+     - not judged
+     -
+     - 1.121 to 3.571
+     - failed at 2 of 48
 
 6. Run time
 ===========
 
 The table gives the time of each bench over the 48 crossings, from one
-``signoff sim`` with ``-j 6`` on a machine of 8 cores. CPU
+``signoff sim`` with ``-j 5`` on a machine of 8 cores. CPU
 time is the user and system time of signoff and every simulation that it
 started.
 
@@ -894,18 +912,18 @@ started.
      - CPU (s)
      - CPU per crossing (s)
    * - sparam
-     - 104
-     - 525
-     - 10.9
+     - 281
+     - 1269
+     - 26.4
    * - function
-     - 1324
-     - 7576
-     - 157.8
+     - 3149
+     - 14982
+     - 312.1
    * - noise
-     - 196
-     - 1093
-     - 22.8
+     - 621
+     - 2365
+     - 49.3
    * - startup
-     - 459
-     - 2621
-     - 54.6
+     - 4531
+     - 17104
+     - 356.3

@@ -283,9 +283,11 @@ proc crossings::read_printout {text bench corners} {
     return [dict create runs $runs rows $rows]
 }
 
+# signoff names the netlist ("met on the schematic") only where some cell
+# is not simulated from its layout, so the netlist is empty without it
 proc crossings::read_row {said} {
     set figure {(-?[0-9.]+(?:e[-+]?[0-9]+)?)}
-    if {[regexp "^(met|missed|measured) on (\[^:\]+): ${figure}(?: (\\S+))? \\((\[^)\]*)\\) at (\\S+); (\\d+) values from $figure to ${figure}(?:, (\\d+) outside)?\$" \
+    if {[regexp "^(met|missed|measured)(?: on (\[^:\]+))?: ${figure}(?: (\\S+))? \\((\[^)\]*)\\) at (\\S+); (\\d+) values from $figure to ${figure}(?:, (\\d+) outside)?\$" \
             $said -> status netlist worst unit limit where count least greatest outside]} {
         if {$outside eq ""} {
             set outside 0

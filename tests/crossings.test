@@ -91,4 +91,12 @@ test cells-2 {with no schematic cell every cell is extracted} {
     join [crossings::cells_sentence {}] " "
 } {In these runs every leaf cell was simulated from the netlist extracted from its layout.}
 
+test rows-1 {row lines with and without the netlist named, and a garbled one} {
+    set named [crossings::read_row {met on the schematic: 12.58 dB (at least 11, at most 13) at tt; 48 values from 11.27 to 12.83}]
+    set plain [crossings::read_row {met: 5.86 dB (at most 7) at ss_114_85_rb_cw; 48 values from 3.877 to 5.86}]
+    list [dict get $named netlist] [dict get $named worst] [dict get $plain netlist] \
+        [dict get $plain where] [dict get $plain least] [dict get $plain outside] \
+        [catch {crossings::read_row {met 5.86 dB at ss}}]
+} {{the schematic} 12.58 {} ss_114_85_rb_cw 3.877 0 1}
+
 cleanupTests
