@@ -62,7 +62,7 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Bias settled after enable | 1.79 us | 3.57 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
 | Least Vds - Vdsat in the cells | 117.6 mV | 6.2 mV (ss, 1.14 V, 85 C, res and cap bcs) | 0 mV or more | function |
 
-Every locked row is met at the three sign-off corners and at all 48 crossings. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
+Every locked row is met at the three sign-off corners and at all 48 crossings, except that the startup bench gave no figure at two crossings (tt and ss, 1.26 V, -40 C, res and cap bcs): both runs passed signoff's 30-minute limit while CI ran on the same machine, so the start-up rows are unchecked there. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
 
 Some aims kept for the layout are missed. Over the crossings the gain at 4 GHz spans 11.27 to 12.83 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.26 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.58 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches. The drawn cells are described in "TMA2X2 drawn gain cells" and "TMA2X2 drawn bias generator", and the floorplan of the core in "TMA2X2 core floorplan".
 
