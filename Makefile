@@ -9,6 +9,8 @@ CELLS    := gain_cell_t1 gain_cell_t2 bias_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN    := gain_cell_t1 gain_cell_t2 bias_gen
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MODELS   := tma_gain_cell tma_bias
+OSDI     := $(MODELS:%=build/model/%.osdi)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
@@ -16,9 +18,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # Parallel runs of the review and crossings targets, kept low on a shared machine
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test tt review sweep crossings signoff pending check clean
+.PHONY: all netlists layout model cards pictures test tt review sweep crossings signoff pending check clean
 
-all: netlists
+all: netlists model
 
 # Leaf cells, one xschem run at a time
 netlists: $(NETLISTS)
@@ -42,6 +44,23 @@ build/layout/bias_gen.gds: layout/bias_gen.tcl layout/gain_cell.tcl scripts/extb
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 	klayout -b -r scripts/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
+
+# Behavioural model, compiled for ngspice's OSDI loader
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Model parameter sets at the sign-off corners, committed in model/
+CARDS    := tt ss_cold ff_hot
+
+cards: netlists layout model
+	signoff sim signoff/tma.toml model -j $(JOBS) --corner tt,ss_cold,ff_hot \
+	    --out build/model/cards
+	for corner in $(CARDS); do \
+	    cp build/model/cards/spec/model/$$corner/model_cells.spice model/cells_$$corner.spice || exit 1; \
+	done
 
 # Pictures of the drawn cells for the documents, outside CI
 LYP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
@@ -77,7 +96,7 @@ crossings: netlists
 	tclsh scripts/crossings.tcl -jobs $(JOBS)
 
 # Whole sign-off on each configuration
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -87,7 +106,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: netlists layout test signoff pending
+check: netlists layout model test signoff pending
 
 clean:
 	rm -rf build

@@ -61,6 +61,14 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - code 8, supply ramp of 1 us with en high, en low from 8 to 10 us, en
        released by its driver at 17 us, run to 20 us
      - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``, ``float_ua``
+   * - model
+     - command
+     - trim, ``.sp`` of the transistors, block runs of each gain cell and of
+       bias_gen at the amplifier's bias, ``.sp`` of the behavioural model and
+       eight two-tone transients of the model at 4.00 and 4.02 GHz
+     - ``gain_error_db``, ``s21_4g_db``, ``transistor_s21_4g_db``,
+       ``ripple_db``, ``s11_max_db``, ``s22_max_db``, ``iip3_dbm``,
+       ``oip3_dbm``, ``im3_slope_1db``, ``im3_slope_3db``, ``trim_code``
 
 The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
 and ``vdss``) of the CS and cascode devices in ``xt1a``, ``xt1b``, ``xt2a`` and
@@ -142,6 +150,32 @@ AC ground, so that no test signal reaches nbias through the copies.
 ``loop_gain`` is the peak of v(nbias)/v(test node) from 10 Hz to 20 GHz, and
 the operating point of the AC run must carry the transient's supply current
 within 5 percent, or the bench fails.
+
+The model bench takes the operating point of the whole amplifier at the code
+and the corner, then simulates each gain cell type alone with ideal sources at
+the mean gate, drain and cascode voltages of its two instances. A DC sweep of
+the gate over 60 mV each side of the bias, in 2 mV steps, gives the cubic
+drain current fit. AC runs at 0.1 GHz and 8 GHz, with the gate and then the
+drain driven, give the Y-parameters. Cgd, gm and gds come from the 0.1 GHz
+point. The input and output branches (a capacitance with its series
+resistance) and the lag of the transconductance (a pole and a first-order
+all-pass) come from the 8 GHz point, where they are largest. bias_gen is run
+alone at the amplifier's supply for its supply current and the resistance of
+each output at 1 kHz. The parameters are written to ``model_cells.spice`` in
+the run folder, under the names of the transistor cells, so the model runs in
+the same top level, lines and coil models as the transistors.
+
+The two-tone runs drive the model from two series sine sources and 50 ohm into
+50 ohm. They start from the operating point, settle for 30 ns and are read over
+the next 50 ns, which holds whole periods of the 20 MHz spacing. The steps are
+held at 1 ps with reltol 1e-6, and the amplitudes at 4.00, 4.02, 3.98 and
+4.04 GHz are read by a Fourier integral over that window
+(``scripts/twotone.tcl``). The intercept is taken at -25 dBm a tone, from the
+mean of the two tones and the stronger product. The runs at 1 dB and 3 dB
+below it must show the tones falling 1 dB/dB and the products 3 dB/dB, each
+within 10 percent, or the bench fails. The runs at -40 to -15 dBm are written to
+``twotone.txt`` for the datasheet curve. ``tests/model.test`` and
+``tests/twotone.test`` check the fits and the two-tone code on known answers.
 
 3. Device probes
 ================

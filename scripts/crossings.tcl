@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # crossings.tcl   benches at the crossings of supply, temperature, corners
 # ------------------------------------------------------------------
-# usage: tclsh scripts/crossings.tcl ?-jobs N? ?-doc-only?
+# usage: tclsh scripts/crossings.tcl ?-jobs N? ?-doc-only? ?-config-only?
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
@@ -10,7 +10,7 @@ namespace eval crossings {
     variable supplies     {1.14 1.26}
     variable temperatures {-40 85}
     variable passives     {bcs wcs}
-    variable benches      {sparam function noise startup}
+    variable benches      {sparam function noise startup model}
     variable folder       build/crossings
     variable document     doc/crossings.rst
 
@@ -31,6 +31,8 @@ namespace eval crossings {
         {"Interstage"    V     function interstage_v     {interstage_v}              %.4g}
         {"Supply settle" us    startup  supply_settle_us {startup_supply}            %.4g}
         {"Enable settle" us    startup  enable_settle_us {startup_enable}            %.4g}
+        {"Model error"   dB    model    gain_error_db    {model_gain}                %.4g}
+        {"Model IIP3"    dBm   model    iip3_dbm         {iip3}                      %.4g}
     }
 
     # Figures with no locked row, recorded as stretch rows so that
@@ -40,6 +42,7 @@ namespace eval crossings {
         {trim_code_sparam   sparam.trim_code     ""  "trim code chosen by the sparam bench"}
         {trim_code_function function.trim_code   ""  "trim code chosen by the function bench"}
         {trim_code_noise    noise.trim_code      ""  "trim code chosen by the noise bench"}
+        {trim_code_model    model.trim_code      ""  "trim code chosen by the model bench"}
         {interstage_v       function.interstage_v V  "mean of mid2 over the measured cycles"}
     }
 }
@@ -517,7 +520,7 @@ proc crossings::document_text {results corners run} {
         "" \
         "The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and" \
         "then held over the supply range of 1.14 to 1.26 V and the temperature range of" \
-        "-40 to 85 C. This document gives the sparam, function, noise and startup benches" \
+        "-40 to 85 C. This document gives the sparam, function, noise, startup and model benches" \
         "at every crossing of the ends of these ranges with the process and passive" \
         "corners, run once on the design at source revision ``$revision``. Each figure" \
         "comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``" \
@@ -591,8 +594,8 @@ proc crossings::document_text {results corners run} {
         "The table gives the main figures at each crossing. A figure that misses a" \
         "locked row is set in bold with the row's name. A bench that did not run, or" \
         "printed no value of a figure, is shown as failed at that crossing. The code" \
-        "is the one chosen by the sparam bench. The codes of the function and noise" \
-        "benches are added in parentheses where their own search chose another."
+        "is the one chosen by the sparam bench. The codes of the function, noise and" \
+        "model benches are added in parentheses where their own search chose another."
     if {[llength $unjudged]} {
         lappend text \
             "Where a bench failed at any crossing, signoff judges none of its rows and" \
@@ -721,10 +724,10 @@ proc crossings::range {results column names} {
     return "[lindex $values 0] to [lindex $values end]"
 }
 
-# Codes of the function and noise benches where they differ from sparam's
+# Codes of the other command benches where they differ from sparam's
 proc crossings::other_codes {results corner code} {
     set notes {}
-    foreach {bench row} {function trim_code_function noise trim_code_noise} {
+    foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model} {
         set result [dict get $results $bench]
         if {[dict exists $result broken] || [dict exists $result printout runs $corner failed]} {
             continue
@@ -756,6 +759,7 @@ proc crossings::main {arguments} {
     variable benches
     set jobs 2
     set doc_only 0
+    set config_only 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -768,8 +772,11 @@ proc crossings::main {arguments} {
             -doc-only {
                 set doc_only 1
             }
+            -config-only {
+                set config_only 1
+            }
             default {
-                error "usage: crossings.tcl ?-jobs N? ?-doc-only?"
+                error "usage: crossings.tcl ?-jobs N? ?-doc-only? ?-config-only?"
             }
         }
     }
@@ -781,6 +788,10 @@ proc crossings::main {arguments} {
         file mkdir $folder
         ngspice::write_file $config [config_text $corners]
         exec signoff validate $config
+        if {$config_only} {
+            puts "crossings: wrote $config"
+            return
+        }
 
         # The revision is taken before the runs, so that the document
         # written after them does not mark the tree dirty

@@ -64,12 +64,16 @@ proc ngspice::write_file {path text} {
     close $handle
 }
 
-# Header, cells and top in front of the bench's own lines
+# Header, cells and top in front of the bench's own lines. -cells puts
+# another cell netlist, such as the model's, in place of signoff's.
 proc ngspice::deck {title body args} {
-    set options [dict merge {-plain 0 -temp "" -vdd ""} $args]
+    set options [dict merge {-plain 0 -temp "" -vdd "" -cells ""} $args]
     set header [rewrite_header [read_file [environment SIGNOFF_HEADER]] \
         [dict get $options -plain] [dict get $options -temp] [dict get $options -vdd]]
-    set cells [environment SIGNOFF_NETLIST]
+    set cells [dict get $options -cells]
+    if {$cells eq ""} {
+        set cells [environment SIGNOFF_NETLIST]
+    }
     if {![file readable $cells]} {
         error "cannot read the cell netlist $cells"
     }
@@ -258,9 +262,10 @@ proc ngspice::read_raw {path} {
 # Supply through 1 nH and 0.2 ohm, en and trim through 100 ohm with 1 ns
 # edges. Every source carries its DC level, so .op, .sp and .noise see the
 # code while a transient sees the ramp and the edges. -noiseless keeps the
-# bench resistors out of a .noise run.
+# bench resistors out of a .noise run, and -steady leaves out the ramp and
+# edges, so that a transient starts from the operating point.
 proc bench::sources {code args} {
-    set options [dict merge {-ramp 1e-6 -edge 1e-6 -noiseless 0} $args]
+    set options [dict merge {-ramp 1e-6 -edge 1e-6 -noiseless 0 -steady 0} $args]
     set ramp [dict get $options -ramp]
     set edge [dict get $options -edge]
     set quiet [expr {[dict get $options -noiseless] ? " noisy=0" : ""}]
@@ -268,16 +273,23 @@ proc bench::sources {code args} {
     if {![string is integer -strict $code] || $code < 0 || $code > 15} {
         error "trim code '$code' is outside 0 to 15"
     }
+    set supply "pwl(0 0 $ramp {vdd})"
+    set enable "pwl(0 0 $edge 0 $top {vdd})"
+    if {[dict get $options -steady]} {
+        set supply ""
+        set enable ""
+    }
     set lines [list \
-        "vsupply supply 0 dc {vdd} pwl(0 0 $ramp {vdd})" \
+        [string trimright "vsupply supply 0 dc {vdd} $supply"] \
         "lsupply supply supply_l 1n" \
         "rsupply supply_l vdd 0.2$quiet" \
-        "venable enable_source 0 dc {vdd} pwl(0 0 $edge 0 $top {vdd})" \
+        [string trimright "venable enable_source 0 dc {vdd} $enable"] \
         "renable enable_source en 100$quiet"]
     foreach bit {3 2 1 0} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        set edges [expr {[dict get $options -steady] ? "" : " pwl(0 0 $edge 0 $top $level)"}]
         lappend lines \
-            "vtrim$bit trim${bit}_source 0 dc $level pwl(0 0 $edge 0 $top $level)" \
+            "vtrim$bit trim${bit}_source 0 dc $level$edges" \
             "rtrim$bit trim${bit}_source trim$bit 100$quiet"
     }
     lappend lines "xdut rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 tma2x2"
@@ -287,7 +299,7 @@ proc bench::sources {code args} {
 # S-parameters from 0.1 to 20 GHz at a code; 50 MHz steps put 0.5, 4 and
 # 8 GHz on the grid. Returns the columns of NAME.raw, which must hold the
 # frequency and every vector asked for.
-proc bench::sparam {name code vectors} {
+proc bench::sparam {name code vectors args} {
     set body [join [list [sources $code] \
         "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
@@ -297,7 +309,7 @@ proc bench::sparam {name code vectors} {
         "write $name.raw $vectors" \
         "rusage all" \
         ".endc"] \n]
-    return [run_deck $name $code $body [list frequency {*}$vectors]]
+    return [run_deck $name $code $body [list frequency {*}$vectors] {*}$args]
 }
 
 # Output noise from 0.5 to 8 GHz at a code, with the source at 290 K
@@ -320,8 +332,8 @@ proc bench::noise {name code vectors} {
 }
 
 # Runs one deck and returns the columns of its raw file
-proc bench::run_deck {name code body needed} {
-    ngspice::run $name [ngspice::deck "$name at code $code" $body]
+proc bench::run_deck {name code body needed args} {
+    ngspice::run $name [ngspice::deck "$name at code $code" $body {*}$args]
     set columns [ngspice::read_raw [file join [ngspice::environment SIGNOFF_DIR] $name.raw]]
     foreach vector $needed {
         if {![dict exists $columns $vector]} {
