@@ -8,25 +8,6 @@ source [file join $root scripts rf.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts twotone.tcl]
 
-# ------------------------------------------------------------------
-# Two-tone plan
-# ------------------------------------------------------------------
-
-# Tones 20 MHz apart, so every tone and product is a multiple of 20 MHz
-# and a 50 ns window holds whole periods of all of them. The steps are
-# fixed at 1 ps so that no interpolation falls between the samples.
-set tone_low   4.00e9
-set tone_high  4.02e9
-set settle     30e-9
-set window     50e-9
-set time_step  1e-12
-
-# Input per tone, dBm: the reference, the 1 dB and 3 dB steps below it,
-# and the sweep for the datasheet curve
-set reference  -25.0
-set steps      {1.0 3.0}
-set sweep      {-40.0 -35.0 -30.0 -20.0 -15.0}
-
 set cells {t1 {gain_cell_t1 g1a g1b mid1 mid2} t2 {gain_cell_t2 g2a g2b out1 out2}}
 
 # ------------------------------------------------------------------
@@ -157,39 +138,6 @@ proc bias_block {code supply} {
 }
 
 # ------------------------------------------------------------------
-# Model runs
-# ------------------------------------------------------------------
-
-# Output of the model amplifier for two tones of a level each from a
-# 50 ohm source into 50 ohm: {fund im3} in dBm, and the products
-proc two_tone {name code cells level} {
-    global tone_low tone_high settle window time_step
-    set amplitude [twotone::source_amplitude $level 50.0]
-    set stop [expr {$settle + $window}]
-    set body [join [list [bench::sources $code -steady 1] \
-        "vtone_low tone_mid 0 dc 0 sin(0 $amplitude $tone_low)" \
-        "vtone_high tone tone_mid dc 0 sin(0 $amplitude $tone_high)" \
-        "rsource tone rf_in 50" \
-        "rload rf_out 0 50" \
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
-        ".control" \
-        "save v(rf_out)" \
-        "tran $time_step $stop [expr {$settle - 2e-9}] $time_step" \
-        "set filetype=ascii" \
-        "write $name.raw v(rf_out)" \
-        "rusage all" \
-        ".endc"] \n]
-    ngspice::run $name [ngspice::deck "$name two tones at $level dBm" $body -cells $cells]
-    set columns [ngspice::read_raw [file join [ngspice::environment SIGNOFF_DIR] $name.raw]]
-    if {![dict exists $columns v(rf_out)]} {
-        error "$name.raw holds no v(rf_out)"
-    }
-    set products [twotone::products [dict get $columns time] [dict get $columns v(rf_out)] \
-        $tone_low $tone_high $settle $stop]
-    return [twotone::levels $products 50.0]
-}
-
-# ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
 
@@ -235,20 +183,10 @@ bench::main {
     set reference_4g [rf::at $frequency $transistor_gain 4e9]
 
     # Two tones: the reference with its steps, then the sweep
-    set runs {}
-    foreach level [list $reference {*}[lmap step $steps {expr {$reference - $step}}]] {
-        lappend runs [list $level {*}[two_tone [format "twotone_%03d" [expr {round(-10 * $level)}]] \
-            $code $cells $level]]
-    }
-    set slopes [twotone::slopes $runs]
-    lassign [lindex $runs 0] input fund im3
-    set iip3 [twotone::intercept $input $fund $im3]
-    set oip3 [expr {$iip3 + $fund - $input}]
-
+    lassign [twotone::measure $code -cells $cells] runs slopes iip3 oip3
     set curve $runs
-    foreach level $sweep {
-        lappend curve [list $level {*}[two_tone [format "twotone_%03d" [expr {round(-10 * $level)}]] \
-            $code $cells $level]]
+    foreach level $twotone::sweep {
+        lappend curve [list $level {*}[twotone::run $code $level -cells $cells]]
     }
     set lines [list "# pin_dbm fund_dbm im3_dbm, per tone, model at code $code" \
         "# iip3_dbm [format %.3f $iip3]" "# oip3_dbm [format %.3f $oip3]"]

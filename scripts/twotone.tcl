@@ -2,9 +2,26 @@
 # twotone.tcl   two-tone intercept from a sampled output
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] rf.tcl]
 
 namespace eval twotone {
+    # Tones 20 MHz apart, so every tone and product is a multiple of
+    # 20 MHz and a 50 ns window holds whole periods of all of them. The
+    # steps are held at 1 ps so that no interpolation falls between the
+    # samples.
+    variable tone_low   4.00e9
+    variable tone_high  4.02e9
+    variable settle     30e-9
+    variable window     50e-9
+    variable time_step  1e-12
+
+    # Input per tone, dBm: the reference, the steps below it and the
+    # sweep of the datasheet curve
+    variable reference  -25.0
+    variable steps      {1.0 3.0}
+    variable sweep      {-40.0 -35.0 -30.0 -20.0 -15.0}
+
     # Slopes that the steps below the reference level must show, dB/dB
     variable im3_slope   3.0
     variable fund_slope  1.0
@@ -123,4 +140,57 @@ proc twotone::slopes {runs} {
         lappend result $fund_step $im3_step
     }
     return $result
+}
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+# Output of the amplifier for two tones of a level each from a 50 ohm
+# source into 50 ohm, from the operating point at the code: {fund im3},
+# dBm. The deck takes the options of ngspice::deck (-cells for the model).
+proc twotone::run {code level args} {
+    variable tone_low
+    variable tone_high
+    variable settle
+    variable window
+    variable time_step
+    set name [format "twotone_%03d" [expr {round(-10 * $level)}]]
+    set amplitude [source_amplitude $level 50.0]
+    set stop [expr {$settle + $window}]
+    set body [join [list [bench::sources $code -steady 1] \
+        "vtone_low tone_mid 0 dc 0 sin(0 $amplitude $tone_low)" \
+        "vtone_high tone tone_mid dc 0 sin(0 $amplitude $tone_high)" \
+        "rsource tone rf_in 50" \
+        "rload rf_out 0 50" \
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
+        ".control" \
+        "save v(rf_out)" \
+        "tran $time_step $stop [expr {$settle - 2e-9}] $time_step" \
+        "set filetype=ascii" \
+        "write $name.raw v(rf_out)" \
+        "rusage all" \
+        ".endc"] \n]
+    ngspice::run $name [ngspice::deck "$name two tones at $level dBm" $body {*}$args]
+    set columns [ngspice::read_raw [file join [ngspice::environment SIGNOFF_DIR] $name.raw]]
+    if {![dict exists $columns v(rf_out)]} {
+        error "$name.raw holds no v(rf_out)"
+    }
+    return [levels [products [dict get $columns time] [dict get $columns v(rf_out)] \
+        $tone_low $tone_high $settle $stop] 50.0]
+}
+
+# The reference run and its steps: the runs as {input fund im3}, the
+# slopes, and the input and output intercepts
+proc twotone::measure {code args} {
+    variable reference
+    variable steps
+    set runs {}
+    foreach level [list $reference {*}[lmap step $steps {expr {$reference - $step}}]] {
+        lappend runs [list $level {*}[run $code $level {*}$args]]
+    }
+    set found [slopes $runs]
+    lassign [lindex $runs 0] input fund im3
+    set iip3 [intercept $input $fund $im3]
+    return [list $runs $found $iip3 [expr {$iip3 + $fund - $input}]]
 }
