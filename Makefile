@@ -16,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # Parallel runs of the review and crossings targets, kept low on a shared machine
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test tt review sweep crossings signoff pending check clean
+.PHONY: all netlists layout pictures test tt review sweep crossings datasheet signoff pending check clean
 
 all: netlists
 
@@ -75,6 +75,31 @@ sweep: netlists
 # Benches at the 48 supply, temperature and corner crossings, outside CI
 crossings: netlists
 	tclsh scripts/crossings.tcl -jobs $(JOBS)
+
+# Datasheet curves in doc/, outside CI. Each signoff sim keeps its
+# printout beside its runs, where scripts/datasheet.tcl reads the places
+# and netlists. The model bench comes last, so that its absence stops
+# the target after the transistor-level curves are written.
+SHEET    := build/datasheet
+SIM      := signoff sim signoff/tma.toml
+CORNERS  := tt,ss_cold,ff_hot
+TEMPS    := -40,0,27,55,85
+SUPPLIES := 1.14,1.17,1.2,1.23,1.26
+SHEET_SIM = set -o pipefail; $(SIM) $(2) --samples 0 -j $(JOBS) \
+            --out $(SHEET)/sim/$(1) 2>&1 | tee $(SHEET)/$(1).log
+
+datasheet: netlists layout
+	command -v gnuplot >/dev/null || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	mkdir -p $(SHEET)
+	$(call SHEET_SIM,sparam,sparam --corner $(CORNERS))
+	$(call SHEET_SIM,noise,noise --corner $(CORNERS))
+	$(call SHEET_SIM,codes,codes --corner $(CORNERS))
+	$(call SHEET_SIM,temperature,sparam --corner tt --at temp=$(TEMPS))
+	$(call SHEET_SIM,supply,sparam --corner tt --at vdd=$(SUPPLIES))
+	tclsh scripts/datasheet.tcl sparam group_delay nf codes temperature supply
+	$(call SHEET_SIM,model,model --corner tt)
+	tclsh scripts/datasheet.tcl twotone
 
 # Whole sign-off on each configuration
 signoff: netlists layout

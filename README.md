@@ -77,7 +77,7 @@ Two commands do all the set-up:
 | `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
 | `make check` | netlists, draws the cells, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
-`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into "TMA2X2 corner crossings"), `make layout` (the drawn cells' GDS in `build/layout/`), `make pictures` (the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout, outside CI), `make review` (trim table, line phases and gain equation, device margins, gate resistance) and `make sweep` (S-parameters from -40 to 85 C at a held code).
+`.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets are `make crossings` (sparam, function, noise and startup once at each of the 48 crossings of process, supply, temperature and passive corners, outside CI, written into "TMA2X2 corner crossings"), `make layout` (the drawn cells' GDS in `build/layout/`), `make pictures` (the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout, outside CI), `make review` (trim table, line phases and gain equation, device margins, gate resistance), `make sweep` (S-parameters from -40 to 85 C at a held code) and `make datasheet` (the datasheet curves in `doc/`, outside CI). `make datasheet` runs `signoff sim` on the sparam, noise and codes benches at tt, ss_cold and ff_hot and on the sparam bench over temperature and supply at tt, and draws the curves with gnuplot, which it installs from the Debian package gnuplot-nox where it is missing. Its last step runs the model bench for the two-tone curve, so it fails until that bench exists.
 
 ## 5. Files
 
@@ -89,7 +89,7 @@ The repository is laid out as follows.
 | `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (194.9 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
 | `spice/` | coil and choke models, the three lines and the top level tma2x2 |
 | `benches/` | function, sparam and noise (Tcl command benches), power and startup (ngspice decks), review benches, and the benches of the drawn cells alone (gain_cell_t1, gain_cell_t2, bias_gen) |
-| `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, the loop break of the bias_gen bench, the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`), and the pictures of the drawn cells (`scripts/render_layout.py`, `make pictures`, KLayout) |
+| `scripts/` | netlisting, the trim procedure, ngspice runs, RF measurements, the loop break of the bias_gen bench, the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`), the pictures of the drawn cells (`scripts/render_layout.py`, `make pictures`, KLayout), and the datasheet curves (`scripts/datasheet.tcl` with the gnuplot scripts in `doc/plots/`, `make datasheet`) |
 | `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, core floorplan and wire loads, pictures of the drawn cells (generated), notes on design failures |
+| `doc/` | design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, core floorplan and wire loads, pictures of the drawn cells (generated), datasheet curves (generated), notes on design failures |
