@@ -260,7 +260,7 @@ dummies included, doubles it again.
 
 The runs chose trim code 9 at tt, 12 at ss_cold and 6 at ff_hot. The whole
 ``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its
-mismatch samples and planted fault) and ``signoff/tma_range.toml`` (22 corners
+mismatch samples and planted faults) and ``signoff/tma_range.toml`` (22 corners
 and 10 mismatch samples at one of them). In the clean-clone CI run of revision
 7524a0d it took 34 min 54 s of wall time and 140 min of user time on 8 cores,
 while ``make crossings`` ran on the same machine.

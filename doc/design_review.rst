@@ -238,7 +238,9 @@ from a reading of the next stages' work against signoff's documentation.
      - high
      - Every planted fault in a drawn cell patches its layout script, and
        its build remakes the layout. ``cs_source_strap`` patches the
-       drawing values of gain_cell_t2. ``startup_gate`` patches the NOR
+       drawing values of gain_cell_t2. ``t2_cs_fingers`` gives the CS
+       device of gain_cell_t2 19 fingers in place of 25, in its schematic
+       and in the layout scripts. ``startup_gate`` patches the NOR
        gate's pmos in the bias_gen schematic and the one line of
        ``layout/bias_gen.tcl`` that draws its gate, and is built by
        ``make netlists layout``.
@@ -246,7 +248,9 @@ from a reading of the next stages' work against signoff's documentation.
        ``signoff/tma.toml`` in ``make check``
      - ``cs_source_strap`` caught by LVS. ``startup_gate`` caught by the
        startup_enable row with bias_gen extracted: the multiplier stays off
-       after the enable cycle at tt and ss_cold.
+       after the enable cycle at tt and ss_cold. ``t2_cs_fingers`` caught
+       by the gain_4g row: the trim code runs out at 15 and S21 at 4 GHz
+       reads 10.50 dB at ss_cold.
    * - F7
      - The wiring between the cells (vcas to four cells, vb1 and vb2, each
        cell to its line node, supply and ground) is in no simulation.
