@@ -6,6 +6,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts twotone.tcl]
 
+# The drawn bias generator stops the transient at the model's
+# tolerances, so the transistors run at reltol 1e-5
+set twotone::tolerances "reltol=1e-5"
+
 bench::main {
     lassign [trim::search] code table
     lassign [twotone::measure $code] runs slopes iip3 oip3

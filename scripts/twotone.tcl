@@ -15,6 +15,7 @@ namespace eval twotone {
     variable settle     30e-9
     variable window     50e-9
     variable time_step  1e-12
+    variable tolerances "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
     # Input per tone, dBm: the reference, the steps below it and the
     # sweep of the datasheet curve
@@ -155,6 +156,7 @@ proc twotone::run {code level args} {
     variable settle
     variable window
     variable time_step
+    variable tolerances
     set name [format "twotone_%03d" [expr {round(-10 * $level)}]]
     set amplitude [source_amplitude $level 50.0]
     set stop [expr {$settle + $window}]
@@ -163,7 +165,7 @@ proc twotone::run {code level args} {
         "vtone_high tone tone_mid dc 0 sin(0 $amplitude $tone_high)" \
         "rsource tone rf_in 50" \
         "rload rf_out 0 50" \
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
+        ".options $tolerances" \
         ".control" \
         "save v(rf_out)" \
         "tran $time_step $stop [expr {$settle - 2e-9}] $time_step" \
