@@ -97,8 +97,7 @@ crossings: netlists
 
 # Datasheet curves in doc/, outside CI. Each signoff sim keeps its
 # printout beside its runs, where scripts/datasheet.tcl reads the places
-# and netlists. The model bench comes last, so that its absence stops
-# the target after the transistor-level curves are written.
+# and netlists. The model bench runs last, for the two-tone curve.
 SHEET    := build/datasheet
 SIM      := signoff sim signoff/tma.toml
 CORNERS  := tt,ss_cold,ff_hot
