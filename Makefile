@@ -119,11 +119,12 @@ datasheet: netlists layout model
 	$(call SHEET_SIM,model,model --corner tt)
 	tclsh scripts/datasheet.tcl twotone
 
-# Whole sign-off on each configuration
+# Whole sign-off on each configuration, held to the release bars, which
+# leave no item open
 signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    echo "== signoff run $$config --release"; \
+	    signoff run $$config --release || status=1; \
 	done; exit $$status
 
 pending:

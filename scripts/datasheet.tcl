@@ -546,12 +546,15 @@ proc datasheet::figure_twotone {revision} {
     set twotone [read_twotone $path]
     set points [dict get $twotone points]
 
-    # The stated intercept must follow from the data, or the lines drawn
-    # would not meet where the bench says
-    lassign [intercept $points] iip3 oip3
-    if {abs($iip3 - [dict get $twotone iip3]) > 0.5 || abs($oip3 - [dict get $twotone oip3]) > 0.5} {
+    # The lines are drawn through the intercept that the bench states from
+    # its reference level. The lowest level must give the same within
+    # 0.5 dB, or the points would not lie on them.
+    lassign [intercept $points] low_iip3 low_oip3
+    set iip3 [dict get $twotone iip3]
+    set oip3 [dict get $twotone oip3]
+    if {abs($low_iip3 - $iip3) > 0.5 || abs($low_oip3 - $oip3) > 0.5} {
         error [format "%s states IIP3 %.2f dBm and OIP3 %.2f dBm, its lowest level gives %.2f and %.2f" \
-            $path [dict get $twotone iip3] [dict get $twotone oip3] $iip3 $oip3]
+            $path $iip3 $oip3 $low_iip3 $low_oip3]
     }
 
     write_table twotone {pin_dbm fund_dbm im3_dbm} $points

@@ -16,7 +16,7 @@ set bmargin 4
 fundamental(x) = oip3 + (x - iip3)
 third(x) = oip3 + 3 * (x - iip3)
 
-set label 1 sprintf("IIP3 %.1f dBm\nOIP3 %.1f dBm", iip3, oip3) at iip3, oip3 offset -1, 1.5 right
+set label 1 sprintf("IIP3 %.2f dBm\nOIP3 %.2f dBm", iip3, oip3) at iip3, oip3 offset -1, 1.5 right
 set arrow 1 from iip3, graph 0 to iip3, oip3 nohead dt 3 lc rgb "#606060"
 
 plot 'build/datasheet/twotone.dat' using 1:2 with points lt 1 title "fundamental", \
