@@ -144,15 +144,7 @@ bench::main {
             lappend names [devices::probe $path [dict get $device model] $parameter]
         }
     }
-    set body [join [list [bench::sources $code] \
-        "vport1 rf_in 0 dc 0 portnum 1 z0 50" \
-        "vport2 rf_out 0 dc 0 portnum 2 z0 50" \
-        ".control" \
-        "op" \
-        {*}[ngspice::print_lines $names] \
-        "rusage all" \
-        ".endc"] \n]
-    set log [ngspice::run margins [ngspice::deck "margins at code $code" $body]]
+    set log [bench::operating_point margins $code $names]
 
     # ------------------------------------------------------------------
     # Figures

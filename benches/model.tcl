@@ -21,15 +21,7 @@ proc amplifier_bias {code} {
     foreach node $nodes {
         lappend probes [expr {$node eq "vdd" ? "v(vdd)" : "v(xdut.$node)"}]
     }
-    set body [join [list [bench::sources $code] \
-        "vport1 rf_in 0 dc 0" \
-        "vport2 rf_out 0 dc 0" \
-        ".control" \
-        "op" \
-        {*}[ngspice::print_lines $probes] \
-        "print i(vsupply)" \
-        ".endc"] \n]
-    set log [ngspice::run bias [ngspice::deck "bias at code $code" $body]]
+    set log [bench::operating_point bias $code [list {*}$probes i(vsupply)]]
     set result [dict create]
     foreach node $nodes probe $probes {
         dict set result $node [ngspice::printed $log $probe]

@@ -18,7 +18,7 @@ run that covers it, with the figures that this release measured.
 Every figure below comes from ngspice with the two gain cells simulated from
 the netlists extracted from their Magic layouts and bias_gen simulated from its
 xschem netlist with cap_cpara wire loads, unless the text says otherwise. None
-comes from the model, which does not exist yet. ``make check`` is the sign-off
+comes from the behavioural model. ``make check`` is the sign-off
 run of this release, ``BENCH at CORNER`` is ``signoff sim signoff/tma.toml
 BENCH --corner CORNER``, and ``make crossings``, ``make review`` and ``make
 sweep`` are the targets of the same names, all on this release. The crossings

@@ -411,15 +411,20 @@ proc datasheet::figure_group_delay {revision} {
         lappend curves $delays
         lappend legends [legend [header sparam sparam $place]]
 
-        set report {}
-        foreach frequency {0.5e9 2e9 4e9 8e9} {
-            lappend report [format "%.0f ps at %g GHz" [rf::at $band $delays $frequency] \
-                [expr {$frequency / 1e9}]]
-        }
-        puts "datasheet: group delay at $place: [join $report {, }]"
+        report "group delay" $place $band $delays {0.5e9 2e9 4e9 8e9} "%.0f ps"
     }
     write_table group_delay [list frequency_ghz {*}$places] [frequency_rows $grid $curves]
     write_labels group_delay [caption [netlists sparam] sparam [join $places {, }] $revision] $legends
+}
+
+# Prints a curve's values at a few frequencies
+proc datasheet::report {what place freqs values frequencies format} {
+    set report {}
+    foreach frequency $frequencies {
+        lappend report [format "$format at %g GHz" [rf::at $freqs $values $frequency] \
+            [expr {$frequency / 1e9}]]
+    }
+    puts "datasheet: $what at $place: [join $report {, }]"
 }
 
 proc datasheet::figure_nf {revision} {
@@ -438,12 +443,7 @@ proc datasheet::figure_nf {revision} {
         lappend curves $figures
         lappend legends [legend [header noise noise $place]]
 
-        set report {}
-        foreach frequency {0.5e9 4e9 8e9} {
-            lappend report [format "%.2f dB at %g GHz" [rf::at $freqs $figures $frequency] \
-                [expr {$frequency / 1e9}]]
-        }
-        puts "datasheet: NF at $place: [join $report {, }]"
+        report NF $place $freqs $figures {0.5e9 4e9 8e9} "%.2f dB"
     }
     write_table nf [list frequency_ghz {*}$places] [frequency_rows $grid $curves]
     write_labels nf [caption [netlists noise] noise [join $places {, }] $revision] $legends

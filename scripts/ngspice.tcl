@@ -331,6 +331,20 @@ proc bench::noise {name code vectors} {
     return [run_deck $name $code $body {frequency onoise_spectrum onoise_rsource}]
 }
 
+# Operating point at a code, with the ports shorted; returns the log,
+# which holds the probes as 'name = value' lines
+proc bench::operating_point {name code probes} {
+    set body [join [list [sources $code] \
+        "vport1 rf_in 0 dc 0 portnum 1 z0 50" \
+        "vport2 rf_out 0 dc 0 portnum 2 z0 50" \
+        ".control" \
+        "op" \
+        {*}[ngspice::print_lines $probes] \
+        "rusage all" \
+        ".endc"] \n]
+    return [ngspice::run $name [ngspice::deck "$name at code $code" $body]]
+}
+
 # Runs one deck and returns the columns of its raw file
 proc bench::run_deck {name code body needed args} {
     ngspice::run $name [ngspice::deck "$name at code $code" $body {*}$args]
