@@ -59,7 +59,9 @@ cards: netlists layout model
 	signoff sim signoff/tma.toml model -j $(JOBS) --corner tt,ss_cold,ff_hot \
 	    --out build/model/cards
 	for corner in $(CARDS); do \
-	    cp build/model/cards/spec/model/$$corner/model_cells.spice model/cells_$$corner.spice || exit 1; \
+	    card=build/model/cards/spec/model/$$corner/model_cells.spice; \
+	    test -s $$card || exit 1; \
+	    { cat $$card; echo "* Copied into model/ by make cards"; } > model/cells_$$corner.spice; \
 	done
 
 # Pictures of the drawn cells for the documents, outside CI
@@ -76,23 +78,24 @@ test:
 	tclsh tests/all.tcl
 
 # Main bench at typical
-tt: netlists
+tt: netlists layout model
 	signoff sim signoff/tma.toml function --corner tt
 
 # Review benches, which no row reads
-review: netlists
+review: netlists layout model
 	signoff sim signoff/tma.toml codes   -j $(JOBS) --corner tt,ss_cold,ff_hot
 	signoff sim signoff/tma.toml lines   -j $(JOBS) --corner tt
 	signoff sim signoff/tma.toml margins -j $(JOBS) --corner tt,ss_cold
 	signoff sim signoff/tma.toml gate_resistance -j $(JOBS) --corner tt
+	signoff sim signoff/tma.toml twotone -j $(JOBS) --corner tt --samples 0
 
 # S-parameters from -40 to 85 C at typical, each trimmed at 27 C
-sweep: netlists
+sweep: netlists layout model
 	signoff sim signoff/tma.toml sparam -j $(JOBS) --corner tt --samples 0 \
 	    --at temp=-40,0,27,55,85
 
 # Benches at the 48 supply, temperature and corner crossings, outside CI
-crossings: netlists
+crossings: netlists layout model
 	tclsh scripts/crossings.tcl -jobs $(JOBS)
 
 # Datasheet curves in doc/, outside CI. Each signoff sim keeps its
@@ -129,7 +132,7 @@ signoff: netlists layout model
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if test -s signoff/pending; then cat signoff/pending; else echo "no open item"; fi
 
 check: netlists layout model test signoff pending
 

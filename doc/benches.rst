@@ -239,8 +239,10 @@ and 124.9 mV on the extracted ones, on the same lines.
 
 The table gives the ngspice analysis time (``rusage``, summed over the decks of
 one bench run, the trim search included) and the accepted time points of the
-bench's transient, read from the logs of ``signoff run signoff/tma.toml`` on
-this release, with all three leaf cells extracted. The sparam and noise
+bench's transients, read from the logs of ``signoff run signoff/tma.toml``
+with all three leaf cells extracted. The model row is from the run of revision
+21d9026, the others from an earlier run of the same circuits. The model's
+points are those of its eight two-tone runs on the model, at 1 ps steps. The sparam and noise
 benches run no transient, and the power bench runs at tt alone. With one
 extracted device a finger the function bench takes about five times longer
 than on the schematic cells, and the drawn bias_gen, with 508 extracted devices,
@@ -291,6 +293,13 @@ dummies included, doubles it again.
      - 4515
      - 321.4
      - 4835
+   * - model
+     - 78.4
+     - 656035
+     - 73.7
+     - 656049
+     - 68.9
+     - 656046
 
 The runs chose trim code 9 at tt, 12 at ss_cold and 6 at ff_hot. The whole
 ``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its

@@ -177,10 +177,11 @@ from a reading of the next stages' work against signoff's documentation.
      - ``make crossings`` ("TMA2X2 corner crossings"); the 15 crossings and
        their rows in ``signoff/tma_range.toml``; margins over the crossings
      - Every locked row met at all 48 crossings with all three leaf cells
-       extracted and the wire loads of the core (revision 3097ab0), except
-       the startup bench at tt_126_m40_rb_cb and ss_126_m40_rb_cb, whose
-       runs passed the 30-minute limit while CI ran on the same machine:
-       gain at 4 GHz 11.27 to 12.83 dB, tone gain 11.23 to 12.79 dB, ripple
+       extracted and the wire loads of the core (revision 3097ab0). The
+       startup runs at tt_126_m40_rb_cb and ss_126_m40_rb_cb passed the
+       30-minute limit while CI ran on the same machine there, and met both
+       start-up rows when rerun alone (revision 21d9026, 1.44 and 1.59 us
+       after enable). Over the crossings: gain at 4 GHz 11.27 to 12.83 dB, tone gain 11.23 to 12.79 dB, ripple
        1.26 dB, S11 -11.9 dB, S22 -10.4 dB, NF 5.86 dB, headroom 6.2 mV,
        settling 3.57 us at worst. The margins bench gives a least Vds -
        Vdsat of 111.2 mV at tt and 107.5 mV at ss_cold with bias_gen

@@ -61,10 +61,10 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Bias settled after the supply ramp | 0.53 us | 3.41 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
 | Bias settled after enable | 1.79 us | 3.57 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
 | Least Vds - Vdsat in the cells | 117.6 mV | 6.2 mV (ss, 1.14 V, 85 C, res and cap bcs) | 0 mV or more | function |
-| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.0068 dB | @MODELWORST@ | 0.5 dB or less | model |
-| IIP3 of the model at 4 GHz, stretch row | -3.66 dBm | @IIP3WORST@ | -12 dBm or better | model |
+| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.0068 dB | 0.016 dB (ff, 1.14 V, 85 C, res and cap wcs) | 0.5 dB or less | model |
+| IIP3 of the model at 4 GHz, stretch row | -3.66 dBm | -4.57 dBm (ff, 1.14 V, 85 C, res wcs, cap bcs) | -12 dBm or better | model |
 
-Every locked row is met at the three sign-off corners and at all 48 crossings, the model rows included, except that the startup bench gave no figure at two crossings (tt and ss, 1.26 V, -40 C, res and cap bcs): both runs passed signoff's 30-minute limit while CI ran on the same machine, so the start-up rows are unchecked there. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. The planted faults are caught: startup_gate (the start-up NOR gate of bias_gen takes en for en_b) by the startup_enable row, t2_cs_fingers (the tier-2 CS device drawn with 19 of its 25 fingers) by the gain_4g row at ss_cold, where the trim runs out of code and S21 reads 10.50 dB, and cs_source_strap (a layout slip in gain_cell_t2) by LVS. The model follows t2_cs_fingers: its S21 at 4 GHz falls 0.69 dB at tt, as the transistors' does. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
+Every locked row is met at the three sign-off corners and at all 48 crossings, the model rows included. At two crossings (tt and ss, 1.26 V, -40 C, res and cap bcs) the startup runs of `make crossings` passed signoff's 30-minute limit while CI ran on the same machine. Both were rerun alone on revision 21d9026 and meet the start-up rows (1.44 and 1.59 us after enable), and the startup bench is now allowed 60 minutes. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. The planted faults are caught: startup_gate (the start-up NOR gate of bias_gen takes en for en_b) by the startup_enable row, t2_cs_fingers (the tier-2 CS device drawn with 19 of its 25 fingers) by the gain_4g row at ss_cold, where the trim runs out of code and S21 reads 10.50 dB, and cs_source_strap (a layout slip in gain_cell_t2) by LVS. The model follows t2_cs_fingers: its S21 at 4 GHz falls 0.69 dB at tt, as the transistors' does. The same two-tone runs on the transistors at tt (review bench twotone, revision 21d9026) give IIP3 of -4.07 dBm, 0.41 dB below the model's. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
 
 Some aims kept for the layout are missed. Over the crossings the gain at 4 GHz spans 11.27 to 12.83 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.26 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.58 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches. The drawn cells are described in "TMA2X2 drawn gain cells" and "TMA2X2 drawn bias generator", and the floorplan of the core in "TMA2X2 core floorplan".
 
@@ -76,7 +76,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make tt` | netlists the leaf cells from xschem and runs the main bench (function) at typical |
+| `make tt` | netlists the leaf cells from xschem, draws them, compiles the model and runs the main bench (function) at typical on the extracted cells |
 | `make check` | netlists, draws the cells, compiles the model, runs the Tcl tests (last line 'N passed, N failed'), runs `signoff run --release` on each configuration in `signoff/` and prints `signoff/pending`; this is the test command that CI calls |
 
 `.ci/run` installs the Debian packages that it uses and then calls `make check`. Other targets, all outside CI, are:
@@ -89,7 +89,7 @@ Two commands do all the set-up:
 | `make crossings` | sparam, function, noise, startup and model once at each of the 48 crossings of process, supply, temperature and passive corners, written into "TMA2X2 corner crossings" |
 | `make layout` | the drawn cells' GDS in `build/layout/` |
 | `make pictures` | the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout |
-| `make review` | trim table, line phases and gain equation, device margins, gate resistance |
+| `make review` | trim table, line phases and gain equation, device margins, gate resistance, and the two-tone intercept of the transistors at tt (about an hour) |
 | `make sweep` | S-parameters from -40 to 85 C at a held code |
 
 ## 5. Files

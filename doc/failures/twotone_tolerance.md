@@ -14,4 +14,4 @@ The tolerances were set for the model, whose few nodes meet them easily. On the 
 
 ## 4. Fix
 
-The transistor bench runs at reltol 1e-5 with ngspice's default abstol and vntol (`benches/twotone.tcl`), and the time step stays at 1 ps, so no interpolation enters the Fourier window. At -25 dBm a tone the third-order products are about 43 dB below the tones, well above the numerical floor at these tolerances.
+The transistor bench runs at reltol 1e-5 with ngspice's default abstol and vntol (`benches/twotone.tcl`), and the time step stays at 1 ps, so no interpolation enters the Fourier window. At -25 dBm a tone the third-order products are about 42 dB below the tones, and the run at tt then gave IIP3 of -4.07 dBm, with the products falling 2.94 and 2.95 dB/dB over the 1 dB and 3 dB steps.
