@@ -242,8 +242,8 @@ one bench run, the trim search included) and the accepted time points of the
 bench's transients, read from the logs of ``signoff run signoff/tma.toml``
 with all three leaf cells extracted. The model row is from the run of revision
 21d9026, the others from an earlier run of the same circuits. The model's
-points are those of its eight two-tone runs on the model, at 1 ps steps. The sparam and noise
-benches run no transient, and the power bench runs at tt alone. With one
+points are those of its eight two-tone runs on the model, at 1 ps steps. The
+sparam and noise benches run no transient, and the power bench runs at tt alone. With one
 extracted device a finger the function bench takes about five times longer
 than on the schematic cells, and the drawn bias_gen, with 508 extracted devices,
 dummies included, doubles it again.
@@ -304,19 +304,22 @@ dummies included, doubles it again.
 The runs chose trim code 9 at tt, 12 at ss_cold and 6 at ff_hot. The whole
 ``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its
 mismatch samples and planted faults) and ``signoff/tma_range.toml`` (22 corners
-and 10 mismatch samples at one of them). In the clean-clone CI run of revision
-7524a0d it took 34 min 54 s of wall time and 140 min of user time on 8 cores,
-while ``make crossings`` ran on the same machine.
+and 10 mismatch samples at one of them), each held to the release bars. In the
+clean-clone CI run of revision f5b48d3, alone on the machine, it took 11 min
+36 s of wall time and 66 min of user time on 8 cores. An earlier run of
+revision 7524a0d took 34 min 54 s while ``make crossings`` ran beside it.
 
 5. Crossings
 ============
 
-``make crossings`` runs the sparam, function, noise and startup benches once at
-each of the 48 crossings of process (tt, ss, ff), VDD (1.14, 1.26 V),
+``make crossings`` runs the sparam, function, noise, startup and model benches
+once at each of the 48 crossings of process (tt, ss, ff), VDD (1.14, 1.26 V),
 temperature (-40, 85 C) and the resistor and capacitor corners (bcs, wcs each).
 Every crossing trims at its own process and passive corner at 1.2 V and 27 C.
 ``scripts/crossings.tcl`` writes the configuration into ``build/crossings/``
 with the locked limits included, runs ``signoff sim`` on it with ``--samples 0``
 and writes "TMA2X2 corner crossings" from the values that signoff leaves. The
 configuration is kept out of ``signoff/``, so CI does not run it. Misses and
-failed runs are kept in the table, and a failed run also fails the target.
+failed runs are kept in the table, and a failed run also fails the target. On
+revision f5b48d3 the whole target took 68 min 44 s of wall time at
+``JOBS=7``.

@@ -1,4 +1,4 @@
-.. Written by scripts/crossings.tcl (make crossings) from source revision 3097ab0.
+.. Written by scripts/crossings.tcl (make crossings) from source revision f5b48d3.
 .. Edit the script and rerun it, not this file.
 
 =========================
@@ -7,9 +7,9 @@ TMA2X2 corner crossings
 
 The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and
 then held over the supply range of 1.14 to 1.26 V and the temperature range of
--40 to 85 C. This document gives the sparam, function, noise and startup benches
+-40 to 85 C. This document gives the sparam, function, noise, startup and model benches
 at every crossing of the ends of these ranges with the process and passive
-corners, run once on the design at source revision ``3097ab0``. Each figure
+corners, run once on the design at source revision ``f5b48d3``. Each figure
 comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``
 writes into ``build/crossings/``. It includes the locked limits, so every
 locked row of these benches is judged at every crossing. Mismatch is left out
@@ -57,16 +57,12 @@ crossing is named by its fields in the order of the table, for example
 The table gives the main figures at each crossing. A figure that misses a
 locked row is set in bold with the row's name. A bench that did not run, or
 printed no value of a figure, is shown as failed at that crossing. The code
-is the one chosen by the sparam bench. The codes of the function and noise
-benches are added in parentheses where their own search chose another.
-Where a bench failed at any crossing, signoff judges none of its rows and
-writes none of their values. The figures of such a bench are taken from the
-lines that signoff sim printed for it, and they are marked against the limits
-in its table.md. In this run that applies to startup.
+is the one chosen by the sparam bench. The codes of the function, noise and
+model benches are added in parentheses where their own search chose another.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 7 7 7 7 7 7 7 7 7 7 7 7 7
+   :widths: 18 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7
 
    * - Crossing
      - Code
@@ -82,6 +78,8 @@ in its table.md. In this run that applies to startup.
      - Interstage (V)
      - Supply settle (us)
      - Enable settle (us)
+     - Model error (dB)
+     - Model IIP3 (dBm)
    * - ``tt_114_m40_rb_cb``
      - 6
      - 11.84
@@ -96,6 +94,8 @@ in its table.md. In this run that applies to startup.
      - 0.9802
      - 1.124
      - 1.572
+     - 0.0009967
+     - -3.45
    * - ``tt_114_m40_rb_cw``
      - 6
      - 11.83
@@ -110,6 +110,8 @@ in its table.md. In this run that applies to startup.
      - 0.9802
      - 1.131
      - 1.798
+     - 0.003193
+     - -3.426
    * - ``tt_114_m40_rw_cb``
      - 11
      - 11.99
@@ -124,6 +126,8 @@ in its table.md. In this run that applies to startup.
      - 1.012
      - 0.1879
      - 2.334
+     - 0.008002
+     - -2.964
    * - ``tt_114_m40_rw_cw``
      - 12
      - 12.19
@@ -138,6 +142,8 @@ in its table.md. In this run that applies to startup.
      - 1.008
      - 1.43
      - 2.775
+     - 0.00954
+     - -3.067
    * - ``tt_114_85_rb_cb``
      - 6
      - 11.72
@@ -152,6 +158,8 @@ in its table.md. In this run that applies to startup.
      - 0.9534
      - 0.8677
      - 1.227
+     - 0.007326
+     - -3.67
    * - ``tt_114_85_rb_cw``
      - 6
      - 11.69
@@ -166,6 +174,8 @@ in its table.md. In this run that applies to startup.
      - 0.9534
      - 0.8985
      - 1.381
+     - 0.009685
+     - -3.627
    * - ``tt_114_85_rw_cb``
      - 11
      - 11.85
@@ -178,8 +188,10 @@ in its table.md. In this run that applies to startup.
      - 11.79
      - 70.9
      - 0.9935
-     - 0.8827
+     - 0.8826
      - 1.763
+     - 0.01419
+     - -4.061
    * - ``tt_114_85_rw_cw``
      - 12
      - 11.99
@@ -194,6 +206,8 @@ in its table.md. In this run that applies to startup.
      - 0.9896
      - 0.3985
      - 2.078
+     - 0.0155
+     - -4.087
    * - ``tt_126_m40_rb_cb``
      - 6
      - 12.41
@@ -206,8 +220,10 @@ in its table.md. In this run that applies to startup.
      - 12.37
      - 161.1
      - 1.097
-     - failed
-     - failed
+     - 0.5624
+     - 1.443
+     - 0.000101
+     - -2.695
    * - ``tt_126_m40_rb_cw``
      - 6
      - 12.4
@@ -222,6 +238,8 @@ in its table.md. In this run that applies to startup.
      - 1.097
      - 0.2347
      - 1.702
+     - 0.002051
+     - -2.668
    * - ``tt_126_m40_rw_cb``
      - 11
      - 12.29
@@ -236,6 +254,8 @@ in its table.md. In this run that applies to startup.
      - 1.13
      - 1.371
      - 2.292
+     - 0.006959
+     - -2.551
    * - ``tt_126_m40_rw_cw``
      - 12
      - 12.5
@@ -250,6 +270,8 @@ in its table.md. In this run that applies to startup.
      - 1.126
      - 1.893
      - 2.744
+     - 0.008408
+     - -2.616
    * - ``tt_126_85_rb_cb``
      - 6
      - 12.26
@@ -264,6 +286,8 @@ in its table.md. In this run that applies to startup.
      - 1.07
      - 0.7124
      - 1.167
+     - 0.004633
+     - -3.435
    * - ``tt_126_85_rb_cw``
      - 6
      - 12.23
@@ -276,8 +300,10 @@ in its table.md. In this run that applies to startup.
      - 12.19
      - 76.5
      - 1.07
-     - 0.7034
+     - 0.7033
      - 1.335
+     - 0.006961
+     - -3.391
    * - ``tt_126_85_rw_cb``
      - 11
      - 12.21
@@ -292,6 +318,8 @@ in its table.md. In this run that applies to startup.
      - 1.112
      - 0.2928
      - 1.722
+     - 0.01301
+     - -3.702
    * - ``tt_126_85_rw_cw``
      - 12
      - 12.37
@@ -306,6 +334,8 @@ in its table.md. In this run that applies to startup.
      - 1.108
      - 1.039
      - 2.044
+     - 0.01437
+     - -3.732
    * - ``ss_114_m40_rb_cb``
      - 9
      - 11.81
@@ -319,7 +349,9 @@ in its table.md. In this run that applies to startup.
      - 30.1
      - 0.9664
      - 3.354
-     - 3.513
+     - 3.512
+     - 0.0003429
+     - -4.328
    * - ``ss_114_m40_rb_cw``
      - 9
      - 11.8
@@ -334,6 +366,8 @@ in its table.md. In this run that applies to startup.
      - 0.9664
      - 3.405
      - 3.571
+     - 0.001911
+     - -4.31
    * - ``ss_114_m40_rw_cb``
      - 12
      - 11.97
@@ -348,6 +382,8 @@ in its table.md. In this run that applies to startup.
      - 1.009
      - 2.682
      - 3.101
+     - 0.005993
+     - -4.168
    * - ``ss_114_m40_rw_cw``
      - 12
      - 11.92
@@ -362,6 +398,8 @@ in its table.md. In this run that applies to startup.
      - 1.009
      - 2.676
      - 3.408
+     - 0.00811
+     - -4.105
    * - ``ss_114_85_rb_cb``
      - 9
      - 11.3
@@ -376,6 +414,8 @@ in its table.md. In this run that applies to startup.
      - 0.9363
      - 1.165
      - 1.437
+     - 0.007888
+     - -3.383
    * - ``ss_114_85_rb_cw``
      - 9
      - 11.27
@@ -390,6 +430,8 @@ in its table.md. In this run that applies to startup.
      - 0.9363
      - 1.218
      - 1.55
+     - 0.01039
+     - -3.341
    * - ``ss_114_85_rw_cb``
      - 12
      - 11.85
@@ -404,6 +446,8 @@ in its table.md. In this run that applies to startup.
      - 0.989
      - 1.265
      - 1.868
+     - 0.01293
+     - -3.966
    * - ``ss_114_85_rw_cw``
      - 12
      - 11.77
@@ -418,6 +462,8 @@ in its table.md. In this run that applies to startup.
      - 0.989
      - 1.19
      - 2.162
+     - 0.01495
+     - -3.877
    * - ``ss_126_m40_rb_cb``
      - 9
      - 12.83
@@ -430,8 +476,10 @@ in its table.md. In this run that applies to startup.
      - 12.79
      - 136.7
      - 1.081
-     - failed
-     - failed
+     - 1.107
+     - 1.585
+     - 0.001728
+     - -3.483
    * - ``ss_126_m40_rb_cw``
      - 9
      - 12.82
@@ -446,6 +494,8 @@ in its table.md. In this run that applies to startup.
      - 1.081
      - 1.098
      - 1.82
+     - 0.000468
+     - -3.463
    * - ``ss_126_m40_rw_cb``
      - 12
      - 12.53
@@ -460,6 +510,8 @@ in its table.md. In this run that applies to startup.
      - 1.126
      - 0.9332
      - 2.355
+     - 0.005302
+     - -3.253
    * - ``ss_126_m40_rw_cw``
      - 12
      - 12.48
@@ -474,6 +526,8 @@ in its table.md. In this run that applies to startup.
      - 1.126
      - 1.675
      - 2.804
+     - 0.007393
+     - -3.187
    * - ``ss_126_85_rb_cb``
      - 9
      - 12.44
@@ -488,6 +542,8 @@ in its table.md. In this run that applies to startup.
      - 1.052
      - 0.8835
      - 1.243
+     - 0.003845
+     - -3.004
    * - ``ss_126_85_rb_cw``
      - 9
      - 12.41
@@ -502,6 +558,8 @@ in its table.md. In this run that applies to startup.
      - 1.052
      - 0.913
      - 1.393
+     - 0.006262
+     - -2.961
    * - ``ss_126_85_rw_cb``
      - 12
      - 12.24
@@ -516,6 +574,8 @@ in its table.md. In this run that applies to startup.
      - 1.107
      - 0.7976
      - 1.784
+     - 0.01172
+     - -3.657
    * - ``ss_126_85_rw_cw``
      - 12
      - 12.17
@@ -529,7 +589,9 @@ in its table.md. In this run that applies to startup.
      - 139.3
      - 1.107
      - 0.2333
-     - 2.102
+     - 2.101
+     - 0.01375
+     - -3.567
    * - ``ff_114_m40_rb_cb``
      - 6
      - 12.2
@@ -544,6 +606,8 @@ in its table.md. In this run that applies to startup.
      - 0.9805
      - 0.633
      - 1.43
+     - 0.001426
+     - -3.36
    * - ``ff_114_m40_rb_cw``
      - 6
      - 12.19
@@ -558,6 +622,8 @@ in its table.md. In this run that applies to startup.
      - 0.9805
      - 0.3755
      - 1.689
+     - 0.003584
+     - -3.335
    * - ``ff_114_m40_rw_cb``
      - 11
      - 12.13
@@ -572,6 +638,8 @@ in its table.md. In this run that applies to startup.
      - 1.012
      - 1.238
      - 2.267
+     - 0.008763
+     - -3.195
    * - ``ff_114_m40_rw_cw``
      - 11
      - 12.08
@@ -586,6 +654,8 @@ in its table.md. In this run that applies to startup.
      - 1.012
      - 1.779
      - 2.712
+     - 0.01079
+     - -3.127
    * - ``ff_114_85_rb_cb``
      - 6
      - 11.76
@@ -600,6 +670,8 @@ in its table.md. In this run that applies to startup.
      - 0.9541
      - 0.6831
      - 1.158
+     - 0.007574
+     - -4.209
    * - ``ff_114_85_rb_cw``
      - 6
      - 11.74
@@ -614,6 +686,8 @@ in its table.md. In this run that applies to startup.
      - 0.9541
      - 0.6489
      - 1.325
+     - 0.009889
+     - -4.167
    * - ``ff_114_85_rw_cb``
      - 11
      - 11.89
@@ -626,8 +700,10 @@ in its table.md. In this run that applies to startup.
      - 11.83
      - 49.4
      - 0.9942
-     - 0
+     - -0
      - 1.702
+     - 0.01408
+     - -4.567
    * - ``ff_114_85_rw_cw``
      - 11
      - 11.82
@@ -642,6 +718,8 @@ in its table.md. In this run that applies to startup.
      - 0.9942
      - 1.019
      - 2.019
+     - 0.016
+     - -4.478
    * - ``ff_126_m40_rb_cb``
      - 6
      - 12.52
@@ -656,6 +734,8 @@ in its table.md. In this run that applies to startup.
      - 1.098
      - 0.3544
      - 1.399
+     - 0.0002076
+     - -3.067
    * - ``ff_126_m40_rb_cw``
      - 6
      - 12.52
@@ -670,6 +750,8 @@ in its table.md. In this run that applies to startup.
      - 1.098
      - 0.7936
      - 1.663
+     - 0.002346
+     - -3.041
    * - ``ff_126_m40_rw_cb``
      - 11
      - 12.38
@@ -684,6 +766,8 @@ in its table.md. In this run that applies to startup.
      - 1.131
      - 1.558
      - 2.237
+     - 0.007722
+     - -2.807
    * - ``ff_126_m40_rw_cw``
      - 11
      - 12.33
@@ -698,6 +782,8 @@ in its table.md. In this run that applies to startup.
      - 1.131
      - 2.049
      - 2.688
+     - 0.009758
+     - -2.738
    * - ``ff_126_85_rb_cb``
      - 6
      - 12.34
@@ -712,6 +798,8 @@ in its table.md. In this run that applies to startup.
      - 1.072
      - 0.4877
      - 1.121
+     - 0.004772
+     - -4.005
    * - ``ff_126_85_rb_cw``
      - 6
      - 12.31
@@ -726,6 +814,8 @@ in its table.md. In this run that applies to startup.
      - 1.072
      - 0.05863
      - 1.291
+     - 0.00708
+     - -3.962
    * - ``ff_126_85_rw_cb``
      - 11
      - 12.26
@@ -740,6 +830,8 @@ in its table.md. In this run that applies to startup.
      - 1.113
      - 0.8731
      - 1.668
+     - 0.01305
+     - -4.184
    * - ``ff_126_85_rw_cw``
      - 11
      - 12.19
@@ -754,6 +846,8 @@ in its table.md. In this run that applies to startup.
      - 1.113
      - 1.314
      - 1.991
+     - 0.015
+     - -4.094
 
 3. Missed rows
 ==============
@@ -768,21 +862,7 @@ row's corners, so it is judged at each crossing and listed with function.
 4. Failed runs
 ==============
 
-The following runs failed, with the reason that signoff printed.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 12 68
-
-   * - Crossing
-     - Bench
-     - Reason
-   * - ``tt_126_m40_rb_cb``
-     - startup
-     - ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sim/startup/spec/startup/tt_126_m40_rb_cb/run.log
-   * - ``ss_126_m40_rb_cb``
-     - startup
-     - ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sim/startup/spec/startup/ss_126_m40_rb_cb/run.log
+Every bench ran and printed its figures at every crossing.
 
 5. Worst values
 ===============
@@ -883,23 +963,37 @@ range is given.
    * - Supply settle (us)
      - startup_supply
      - at most 5
-     - not judged
-     -
-     - 0 to 3.405
-     - failed at 2 of 48
+     - 3.40523
+     - ``ss_114_m40_rb_cw``
+     - -0 to 3.4052
+     - met
    * - Enable settle (us)
      - startup_enable
      - at most 5
-     - not judged
-     -
-     - 1.121 to 3.571
-     - failed at 2 of 48
+     - 3.57052
+     - ``ss_114_m40_rb_cw``
+     - 1.1209 to 3.5705
+     - met
+   * - Model error (dB)
+     - model_gain
+     - at most 0.5
+     - 0.016
+     - ``ff_114_85_rw_cw``
+     - 0.000101 to 0.016
+     - met
+   * - Model IIP3 (dBm)
+     - iip3
+     - at least -12
+     - -4.567
+     - ``ff_114_85_rw_cb``
+     - -4.567 to -2.551
+     - met
 
 6. Run time
 ===========
 
 The table gives the time of each bench over the 48 crossings, from one
-``signoff sim`` with ``-j 5`` on a machine of 8 cores. CPU
+``signoff sim`` with ``-j 7`` on a machine of 8 cores. CPU
 time is the user and system time of signoff and every simulation that it
 started.
 
@@ -912,18 +1006,22 @@ started.
      - CPU (s)
      - CPU per crossing (s)
    * - sparam
-     - 281
-     - 1269
-     - 26.4
+     - 103
+     - 645
+     - 13.4
    * - function
-     - 3149
-     - 14982
-     - 312.1
+     - 1141
+     - 7548
+     - 157.3
    * - noise
-     - 621
-     - 2365
-     - 49.3
+     - 246
+     - 1582
+     - 33.0
    * - startup
-     - 4531
-     - 17104
-     - 356.3
+     - 1907
+     - 11455
+     - 238.6
+   * - model
+     - 726
+     - 4841
+     - 100.9

@@ -115,10 +115,8 @@ are named in the last column:
 - *sign-off* is ``signoff run signoff/tma.toml`` on revision 21d9026, whose
   circuits and benches are those of this release, at tt, ss_cold (ss, 1.14 V,
   -40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs);
-- *crossings* is ``make crossings`` on revision 3097ab0, whose circuits are
-  those of this release ("TMA2X2 corner crossings"), and for the model
-  ``signoff sim`` of the model bench at the same 48 crossings on revision
-  7cfc329;
+- *crossings* is ``make crossings`` on revision f5b48d3 ("TMA2X2 corner
+  crossings"), the model bench included;
 - *curves* is ``make datasheet`` on revision 4ae5932, and its two-tone curve
   on revision 6aee206.
 
@@ -401,13 +399,9 @@ edge, to the bias current within 2 percent of its final value.
      - uA
      - sign-off, three corners only
 
-At two of the 48 crossings (tt and ss, 1.26 V, -40 C, passives bcs) the
-startup runs of ``make crossings`` passed signoff's 30-minute limit while CI
-ran on the same machine. Both were rerun alone on revision 21d9026 with
-``signoff sim`` of the startup bench on the crossings configuration, and took
-about 23 and 15 minutes of analysis time. They settle in 0.56 us after the ramp and
-1.44 us after enable at tt, and in 1.11 us and 1.59 us at ss, so the start-up
-rows are met at all 48 crossings.
+The start-up rows are met at all 48 crossings. The slowest runs, at 1.26 V
+and -40 C with bcs passives, take about 23 minutes of analysis time, so the
+startup bench is allowed 60 minutes.
 
 7. Supply power
 ===============

@@ -177,13 +177,11 @@ from a reading of the next stages' work against signoff's documentation.
      - ``make crossings`` ("TMA2X2 corner crossings"); the 15 crossings and
        their rows in ``signoff/tma_range.toml``; margins over the crossings
      - Every locked row met at all 48 crossings with all three leaf cells
-       extracted and the wire loads of the core (revision 3097ab0). The
-       startup runs at tt_126_m40_rb_cb and ss_126_m40_rb_cb passed the
-       30-minute limit while CI ran on the same machine there, and met both
-       start-up rows when rerun alone (revision 21d9026, 1.44 and 1.59 us
-       after enable). Over the crossings: gain at 4 GHz 11.27 to 12.83 dB, tone gain 11.23 to 12.79 dB, ripple
-       1.26 dB, S11 -11.9 dB, S22 -10.4 dB, NF 5.86 dB, headroom 6.2 mV,
-       settling 3.57 us at worst. The margins bench gives a least Vds -
+       extracted and the wire loads of the core (revision f5b48d3), the
+       model rows included. Over the crossings: gain at 4 GHz 11.27 to
+       12.83 dB, tone gain 11.23 to 12.79 dB, ripple 1.26 dB, S11
+       -11.9 dB, S22 -10.4 dB, NF 5.86 dB, headroom 6.2 mV, settling
+       3.57 us, model error 0.016 dB at worst. The margins bench gives a least Vds -
        Vdsat of 111.2 mV at tt and 107.5 mV at ss_cold with bias_gen
        extracted; over the crossings it ran only with bias_gen from its
        schematic (revision 4bb30d6), where every bias-carrying device kept
@@ -265,7 +263,7 @@ from a reading of the next stages' work against signoff's documentation.
      - every locked row of ``signoff/tma.toml`` and the range rows of
        ``signoff/tma_range.toml`` in ``make check``; ``make crossings``
      - Every locked row met at the three sign-off corners and at all 48
-       crossings (revision 3097ab0) with all three leaf cells
+       crossings (revision f5b48d3) with all three leaf cells
        extracted and the wire loads in. With the loads in and the pads
        reduced, and bias_gen still from its schematic, the sparam bench
        gave 12.52 dB at 4 GHz and 0.47 dB of ripple at tt (revision

@@ -45,7 +45,7 @@ en and trim must be driven. A floating en leaves the amplifier off.
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from `signoff run signoff/tma.toml` on revision 21d9026, the same run that `make check` makes, whose circuits and benches are those of this release. The crossings come from `make crossings` on revision 3097ab0, whose circuits are those of this release ("TMA2X2 corner crossings"), and for the model from `signoff sim` of the model bench at the same 48 crossings on revision 4ae5932. Every figure is from ngspice on the extracted layouts of all three leaf cells, with the estimated loads of the wires between them, except the last two rows, which come from the model. The trim procedure chose code 9 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the 48 crossings of process, supply, temperature and passive corners. The tt figures and the sign-off corners come from `signoff run signoff/tma.toml` on revision 21d9026, the same run that `make check` makes, whose circuits and benches are those of this release. The crossings come from `make crossings` on revision f5b48d3, whose circuits, benches and model are those of this release ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the estimated loads of the wires between them, except the last two rows, which come from the model. The trim procedure chose code 9 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Model S21 minus transistor S21 at 4 GHz, magnitude | 0.0068 dB | 0.016 dB (ff, 1.14 V, 85 C, res and cap wcs) | 0.5 dB or less | model |
 | IIP3 of the model at 4 GHz, stretch row | -3.66 dBm | -4.57 dBm (ff, 1.14 V, 85 C, res wcs, cap bcs) | -12 dBm or better | model |
 
-Every locked row is met at the three sign-off corners and at all 48 crossings, the model rows included. At two crossings (tt and ss, 1.26 V, -40 C, res and cap bcs) the startup runs of `make crossings` passed signoff's 30-minute limit while CI ran on the same machine. Both were rerun alone on revision 21d9026 and meet the start-up rows (1.44 and 1.59 us after enable), and the startup bench is now allowed 60 minutes. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. The planted faults are caught: startup_gate (the start-up NOR gate of bias_gen takes en for en_b) by the startup_enable row, t2_cs_fingers (the tier-2 CS device drawn with 19 of its 25 fingers) by the gain_4g row at ss_cold, where the trim runs out of code and S21 reads 10.50 dB, and cs_source_strap (a layout slip in gain_cell_t2) by LVS. The model follows t2_cs_fingers: its S21 at 4 GHz falls 0.69 dB at tt, as the transistors' does. The same two-tone runs on the transistors at tt (review bench twotone, revision 21d9026) give IIP3 of -4.07 dBm, 0.41 dB below the model's. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
+Every locked row is met at the three sign-off corners and at all 48 crossings, the model rows included. The ten mismatch samples at tt give 12.42 to 12.60 dB at 4 GHz with the typical code held, and the ten at the crossing with the lowest gain in the first range run (ss, 1.14 V, 85 C, res and cap bcs) give 11.29 to 11.37 dB. The spread at tt is about half of what the schematic cells gave (12.29 to 12.73 dB). The extracted netlists hold one device for every finger, and the cause of the difference was not examined. The project's own configuration `signoff/tma_range.toml` keeps the 15 crossings that missed a row before the range closure, and seven corners at 1.2 V that pair temperature with the resistor corners, as rows of its own, and ends SIGNOFF PASS. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone, and each ends SIGNOFF PASS. The planted faults are caught: startup_gate (the start-up NOR gate of bias_gen takes en for en_b) by the startup_enable row, t2_cs_fingers (the tier-2 CS device drawn with 19 of its 25 fingers) by the gain_4g row at ss_cold, where the trim runs out of code and S21 reads 10.50 dB, and cs_source_strap (a layout slip in gain_cell_t2) by LVS. The model follows t2_cs_fingers: its S21 at 4 GHz falls 0.69 dB at tt, as the transistors' does. The same two-tone runs on the transistors at tt (review bench twotone, revision 21d9026) give IIP3 of -4.07 dBm, 0.41 dB below the model's. bias_gen draws 1.67 to 2.88 mA at code 8 over its corners, and the return ratio of its multiplier loop peaks at 0.54 to 0.56, at DC, over 1.14 to 1.26 V and -40 to 85 C at each of them.
 
 Some aims kept for the layout are missed. Over the crossings the gain at 4 GHz spans 11.27 to 12.83 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.26 dB against an aim of 1.2 dB, and from 1.14 to 1.26 V the gain moves 0.25 to 0.58 dB at tt and ff but up to 1.14 dB at ss with low resistors, against an aim of 0.3 dB. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches. The drawn cells are described in "TMA2X2 drawn gain cells" and "TMA2X2 drawn bias generator", and the floorplan of the core in "TMA2X2 core floorplan".
 
