@@ -14,19 +14,18 @@ set cells {t1 {gain_cell_t1 g1a g1b mid1 mid2} t2 {gain_cell_t2 g2a g2b out1 out
 # Block simulations
 # ------------------------------------------------------------------
 
-# Node voltages and supply current of the amplifier at the code
+# Node voltages of the amplifier at the code
 proc amplifier_bias {code} {
     set nodes {vdd g1a g1b mid1 mid2 g2a g2b out1 out2 vb1 vb2 vcas}
     set probes {}
     foreach node $nodes {
         lappend probes [expr {$node eq "vdd" ? "v(vdd)" : "v(xdut.$node)"}]
     }
-    set log [bench::operating_point bias $code [list {*}$probes i(vsupply)]]
+    set log [bench::operating_point bias $code $probes]
     set result [dict create]
     foreach node $nodes probe $probes {
         dict set result $node [ngspice::printed $log $probe]
     }
-    dict set result supply [expr {-[ngspice::printed $log i(vsupply)]}]
     return $result
 }
 

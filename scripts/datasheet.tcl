@@ -7,6 +7,7 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] crossings.tcl]
+source [file join [file dirname [info script]] twotone.tcl]
 
 namespace eval datasheet {
     variable folder  build/datasheet
@@ -144,7 +145,7 @@ proc datasheet::read_twotone {path} {
 # products are furthest from compression: {iip3 oip3}
 proc datasheet::intercept {points} {
     lassign [lindex $points 0] pin fund im3
-    set iip3 [expr {$pin + ($fund - $im3) / 2.0}]
+    set iip3 [twotone::intercept $pin $fund $im3]
     return [list $iip3 [expr {$iip3 + $fund - $pin}]]
 }
 

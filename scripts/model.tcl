@@ -106,7 +106,7 @@ proc model::series_rc {admittance omega} {
 }
 
 # Pole and all-pass time constants of a transconductance ratio g(w)/g(0),
-# modelled as exp-like lag 1/(1 + jw.tp) * (1 - jw.ta/2)/(1 + jw.ta/2)
+# taken as 1/(1 + jw.tp) * (1 - jw.ta/2)/(1 + jw.ta/2)
 proc model::lag {ratio omega} {
     set magnitude [rf::cabs $ratio]
     lassign $ratio real imaginary
