@@ -478,7 +478,8 @@ corners into ``model/cells_tt.spice``, ``model/cells_ss_cold.spice`` and
 ``model/cells_ff_hot.spice``.
 
 The table gives the parameters of the two gain cells at tt and code 9
-(``model/cells_tt.spice``). At the same point bias_gen holds vb1 at 0.742 V,
+(``model/cells_tt.spice``, from ``make cards`` on revision 7cfc329, fitted to
+the extracted cells; they equal those of the sign-off run). At the same point bias_gen holds vb1 at 0.742 V,
 vb2 at 0.741 V and vcas at 1.132 V through 156, 163 and 1274 ohm, and draws
 2.19 mA.
 
