@@ -6,13 +6,14 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval crossings {
-    variable processes    {tt ss ff}
-    variable supplies     {1.14 1.26}
-    variable temperatures {-40 85}
-    variable passives     {bcs wcs}
-    variable benches      {sparam function noise startup model}
-    variable folder       build/crossings
-    variable document     doc/crossings.rst
+    variable processes     {tt ss ff}
+    variable supplies      {1.14 1.26}
+    variable temperatures  {-40 0 27 55 85}
+    variable passives      {bcs wcs}
+    variable benches       {sparam function noise startup model}
+    variable inner_benches {sparam}
+    variable folder        build/crossings
+    variable document      doc/crossings.rst
 
     # heading, unit, bench, figure, rows, format. Figures keep the four
     # significant digits that signoff writes, so that none is rounded onto
@@ -82,6 +83,23 @@ proc crossings::corners {} {
         }
     }
     return $corners
+}
+
+# The slower benches run at the ends of the temperature range alone
+proc crossings::bench_corners {bench corners} {
+    variable temperatures
+    variable inner_benches
+    if {$bench in $inner_benches} {
+        return $corners
+    }
+    set ends [list [lindex $temperatures 0] [lindex $temperatures end]]
+    set chosen {}
+    foreach corner $corners {
+        if {[dict get $corner temp] in $ends} {
+            lappend chosen $corner
+        }
+    }
+    return $chosen
 }
 
 proc crossings::names {corners} {
@@ -338,7 +356,7 @@ proc crossings::collect {bench corners} {
     set log [file join $folder $bench.log]
     set out [file join $folder sim $bench spec]
     set names [names $corners]
-    set result [dict create]
+    set result [dict create corners $names]
     if {[catch {
         set text [ngspice::read_file $log]
         if {![regexp -line {^Not a sign-off\.} $text]} {
@@ -381,10 +399,13 @@ proc crossings::collect {bench corners} {
 # Table
 # ------------------------------------------------------------------
 
-# A cell is {value text rows-missed} or {failed reason}
+# A cell is {value text rows-missed}, {failed reason} or {"not run"}
 proc crossings::cell {results column corner} {
     lassign $column heading unit bench figure rows format
     set result [dict get $results $bench]
+    if {$corner ni [dict get $result corners]} {
+        return [list "not run"]
+    }
     if {[dict exists $result broken]} {
         return [list failed [dict get $result broken]]
     }
@@ -507,8 +528,21 @@ proc crossings::schematic_cells {} {
 proc crossings::document_text {results corners run} {
     variable columns
     variable benches
+    variable inner_benches
+    variable temperatures
     set names [names $corners]
     set revision [dict get $run revision]
+
+    # benches at the range ends alone
+    set outer_benches {}
+    foreach bench $benches {
+        if {$bench ni $inner_benches} {
+            lappend outer_benches $bench
+        }
+    }
+    set ends [list [lindex $temperatures 0] [lindex $temperatures end]]
+    set outer_count [llength [bench_corners [lindex $outer_benches 0] $corners]]
+    set inner_temperatures [lrange $temperatures 1 end-1]
 
     set text [list \
         ".. Written by scripts/crossings.tcl (make crossings) from source revision $revision." \
@@ -520,32 +554,41 @@ proc crossings::document_text {results corners run} {
         "" \
         "The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and" \
         "then held over the supply range of 1.14 to 1.26 V and the temperature range of" \
-        "-40 to 85 C. This document gives the sparam, function, noise, startup and model benches" \
-        "at every crossing of the ends of these ranges with the process and passive" \
-        "corners, run once on the design at source revision ``$revision``. Each figure" \
-        "comes from ``signoff sim`` on the configuration that ``scripts/crossings.tcl``" \
-        "writes into ``build/crossings/``. It includes the locked limits, so every" \
-        "locked row of these benches is judged at every crossing. Mismatch is left out" \
-        "(``--samples 0``), and the crossings are not part of CI." \
+        "-40 to 85 C. This document gives the [words $benches]" \
+        "benches at the crossings of these ranges with the process and passive corners," \
+        "run once on the design at source revision ``$revision``. The [words $inner_benches] bench runs at" \
+        "both ends of the supply range and at [words $temperatures] C, [llength $names] crossings in" \
+        "all. The [words $outer_benches] benches take several times as long" \
+        "per crossing, so they run at the ends of both ranges alone, at $outer_count crossings." \
+        "Each figure comes from ``signoff sim`` on the configuration that" \
+        "``scripts/crossings.tcl`` writes into ``build/crossings/``. It includes the" \
+        "locked limits, so every locked row of these benches is judged at every" \
+        "crossing where its bench runs. Mismatch is left out (``--samples 0``), and the" \
+        "crossings are not part of CI." \
         "" \
         {*}[cells_sentence [schematic_cells]] \
         "" \
         {*}[title "1. Crossings" =] \
-        "The crossings are every combination of the values below, [llength $names] in all. Each" \
-        "crossing trims at its own process, resistor and capacitor corner at 1.2 V and" \
-        "27 C (``trim_vdd`` and ``trim_temp``), then runs the bench at its supply and" \
-        "temperature with that code. The HBT corner follows the resistor corner. A" \
-        "crossing is named by its fields in the order of the table, for example" \
-        "``ss_114_m40_rb_cw``." \
+        "The crossings are every combination of the values below, [llength $names] in all. The" \
+        "[words $inner_benches] bench runs at all of them, and the [words $outer_benches]" \
+        "benches at the $outer_count crossings at [words $ends] C. Each crossing trims at its own" \
+        "process, resistor and capacitor corner at 1.2 V and 27 C (``trim_vdd`` and" \
+        "``trim_temp``), then runs the bench at its supply and temperature with that" \
+        "code. The HBT corner follows the resistor corner. A crossing is named by its" \
+        "fields in the order of the table, for example ``ss_114_m40_rb_cw`` or" \
+        "``tt_126_55_rw_cb``." \
         ""]
-    lappend text {*}[list_table {20 30 30} {
-        {Field Values "In the name"}
-        {Process "tt, ss, ff" "tt, ss, ff"}
-        {VDD "1.14, 1.26 V" "114, 126"}
-        {Temperature "-40, 85 C" "m40, 85"}
-        {"Resistors" "bcs, wcs" "rb, rw"}
-        {"Capacitors" "bcs, wcs" "cb, cw"}
-    }]
+    lappend text {*}[list_table {30 30 30} [list \
+        {Field Values "In the name"} \
+        {Process "tt, ss, ff" "tt, ss, ff"} \
+        {VDD "1.14, 1.26 V" "114, 126"} \
+        [list "Temperature, [words $inner_benches]" "[join $temperatures {, }] C" \
+            [join [string map {- m} $temperatures] {, }]] \
+        [list "Temperature, other benches" "[join $ends {, }] C" \
+            [join [string map {- m} $ends] {, }]] \
+        {"Resistors" "bcs, wcs" "rb, rw"} \
+        {"Capacitors" "bcs, wcs" "cb, cw"} \
+    ]]
 
     # results table
     set header [list Crossing]
@@ -560,6 +603,10 @@ proc crossings::document_text {results corners run} {
         foreach column $columns {
             set bench [lindex $column 2]
             set cell [cell $results $column $corner]
+            if {[lindex $cell 0] eq "not run"} {
+                lappend row "not run"
+                continue
+            }
             if {[lindex $cell 0] eq "failed"} {
                 lappend row failed
                 dict set failures [list $corner $bench [lindex $cell 1]] 1
@@ -592,10 +639,13 @@ proc crossings::document_text {results corners run} {
 
     lappend text {*}[title "2. Results" =] \
         "The table gives the main figures at each crossing. A figure that misses a" \
-        "locked row is set in bold with the row's name. A bench that did not run, or" \
-        "printed no value of a figure, is shown as failed at that crossing. The code" \
-        "is the one chosen by the sparam bench. The codes of the function, noise and" \
-        "model benches are added in parentheses where their own search chose another."
+        "locked row is set in bold with the row's name. A bench that did not run at one" \
+        "of its crossings, or printed no value of a figure, is shown as failed there." \
+        "At [words $inner_temperatures] C the figures of the [words $outer_benches]" \
+        "benches are shown as not run, since these benches are not simulated there." \
+        "The code is the one chosen by the sparam bench. The codes of the function," \
+        "noise and model benches are added in parentheses where their own search chose" \
+        "another."
     if {[llength $unjudged]} {
         lappend text \
             "Where a bench failed at any crossing, signoff judges none of its rows and" \
@@ -620,12 +670,13 @@ proc crossings::document_text {results corners run} {
     }
     lappend text "The row function_tt has the same figure and limits as the row function. The" \
         "specification binds it at tt alone, but ``--corner`` takes the place of every" \
-        "row's corners, so it is judged at each crossing and listed with function." ""
+        "row's corners, so it is judged at each crossing of the function bench and" \
+        "listed with function." ""
 
     # failed runs
     lappend text {*}[title "4. Failed runs" =]
     if {![dict size $failures]} {
-        lappend text "Every bench ran and printed its figures at every crossing." ""
+        lappend text "Every bench ran and printed its figures at each of its crossings." ""
     } else {
         lappend text "The following runs failed, with the reason that signoff printed." ""
         set rows [list {Crossing Bench Reason}]
@@ -638,10 +689,10 @@ proc crossings::document_text {results corners run} {
 
     # worst values
     lappend text {*}[title "5. Worst values" =] \
-        "The table gives the worst value of each figure over the crossings, as signoff" \
-        "printed it for the figure's row, with the row's limit and the range of the" \
-        "figure. The codes and the interstage voltage have no limit, so only their" \
-        "range is given." ""
+        "The table gives the worst value of each figure over the crossings where its" \
+        "bench ran, as signoff printed it for the figure's row, with the row's limit" \
+        "and the range of the figure. The codes and the interstage voltage have no" \
+        "limit, so only their range is given." ""
     set rows [list {Figure Row Limit Worst Crossing Range Status}]
     foreach column $columns {
         lassign $column heading unit bench figure column_rows
@@ -678,22 +729,23 @@ proc crossings::document_text {results corners run} {
 
     # run time
     lappend text {*}[title "6. Run time" =] \
-        "The table gives the time of each bench over the [llength $names] crossings, from one" \
+        "The table gives the time of each bench over its own crossings, from one" \
         "``signoff sim`` with ``-j [dict get $run jobs]`` on a machine of 8 cores. CPU" \
         "time is the user and system time of signoff and every simulation that it" \
         "started." ""
-    set rows [list {Bench "Wall (s)" "CPU (s)" "CPU per crossing (s)"}]
+    set rows [list {Bench Crossings "Wall (s)" "CPU (s)" "CPU per crossing (s)"}]
     foreach bench $benches {
+        set count [llength [dict get $results $bench corners]]
         set wall [dict get $results $bench wall]
         set cpu [dict get $results $bench cpu]
         if {$wall eq ""} {
-            lappend rows [list $bench "not recorded" "not recorded" "not recorded"]
+            lappend rows [list $bench $count "not recorded" "not recorded" "not recorded"]
             continue
         }
-        lappend rows [list $bench [format %.0f $wall] [format %.0f $cpu] \
-            [format %.1f [expr {$cpu / [llength $names]}]]]
+        lappend rows [list $bench $count [format %.0f $wall] [format %.0f $cpu] \
+            [format %.1f [expr {$cpu / $count}]]]
     }
-    lappend text {*}[list_table {25 25 25 25} $rows]
+    lappend text {*}[list_table {20 20 20 20 20} $rows]
     return "[string trimright [join $text \n] \n]\n"
 }
 
@@ -729,7 +781,8 @@ proc crossings::other_codes {results corner code} {
     set notes {}
     foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model} {
         set result [dict get $results $bench]
-        if {[dict exists $result broken] || [dict exists $result printout runs $corner failed]} {
+        if {$corner ni [dict get $result corners] || [dict exists $result broken]
+                || [dict exists $result printout runs $corner failed]} {
             continue
         }
         if {[dict exists $result values $row $corner]} {
@@ -797,14 +850,14 @@ proc crossings::main {arguments} {
         # written after them does not mark the tree dirty
         ngspice::write_file $run_file "revision [exec git describe --always --dirty]\njobs $jobs\n"
         foreach bench $benches {
-            simulate $config $bench $corners $jobs
+            simulate $config $bench [bench_corners $bench $corners] $jobs
         }
     }
     set run [string trim [ngspice::read_file $run_file]]
 
     set results [dict create]
     foreach bench $benches {
-        dict set results $bench [collect $bench $corners]
+        dict set results $bench [collect $bench [bench_corners $bench $corners]]
     }
     set problems [complete $results]
     if {[llength $problems]} {
@@ -819,10 +872,10 @@ proc crossings::main {arguments} {
         set result [dict get $results $bench]
         if {[dict exists $result broken]} {
             puts stderr "crossings: $bench: [dict get $result broken]"
-            incr failed [llength $corners]
+            incr failed [llength [dict get $result corners]]
             continue
         }
-        foreach corner [names $corners] {
+        foreach corner [dict get $result corners] {
             if {[dict exists $result printout runs $corner failed]} {
                 incr failed
             }

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# crossings.test   corner list and values.csv reading
+# crossings.test   corner lists, printout and values.csv reading
 # ------------------------------------------------------------------
 
 package require tcltest 2
@@ -15,10 +15,10 @@ proc case {name} {
 # Corner list
 # ------------------------------------------------------------------
 
-test corners-1 {48 crossings with distinct names} {
+test corners-1 {120 crossings with distinct names} {
     set names [crossings::names [crossings::corners]]
     list [llength $names] [llength [lsort -unique $names]]
-} {48 48}
+} {120 120}
 
 test corners-2 {every combination exactly once, hbt with res, trim at 1.2 V and 27 C} {
     set seen [dict create]
@@ -34,7 +34,7 @@ test corners-2 {every combination exactly once, hbt with res, trim at 1.2 V and 
     set missing 0
     foreach process {tt ss ff} {
         foreach vdd {1.14 1.26} {
-            foreach temp {-40 85} {
+            foreach temp {-40 0 27 55 85} {
                 foreach res {bcs wcs} {
                     foreach cap {bcs wcs} {
                         if {![dict exists $seen "$process $vdd $temp $res $cap"]
@@ -47,18 +47,97 @@ test corners-2 {every combination exactly once, hbt with res, trim at 1.2 V and 
         }
     }
     list [dict size $seen] $missing $wrong
-} {48 0 0}
+} {120 0 0}
 
 test corners-3 {names read as the corner} {
     list [crossings::corner_name ss 1.14 -40 bcs wcs] [crossings::corner_name ff 1.26 85 wcs bcs]
 } {ss_114_m40_rb_cw ff_126_85_rw_cb}
+
+test corners-5 {names at the inner temperatures} {
+    list [crossings::corner_name ss 1.26 0 bcs bcs] [crossings::corner_name ff 1.26 55 bcs wcs] \
+        [crossings::corner_name tt 1.14 27 wcs wcs]
+} {ss_126_0_rb_cb ff_126_55_rb_cw tt_114_27_rw_cw}
 
 test corners-4 {every corner of the configuration carries the trim parameters} {
     set text [crossings::config_text [crossings::corners]]
     list [regexp -all {\[\[corner\]\]} $text] \
         [regexp -all {params  = \{trim_vdd = 1.2, trim_temp = 27\}} $text] \
         [regexp -all {hbt     = } $text]
-} {48 48 48}
+} {120 120 120}
+
+test corners-6 {sparam runs at every crossing, the slower benches at -40 and 85 C} {
+    set corners [crossings::corners]
+    set counts {}
+    set inner 0
+    foreach bench {sparam function noise startup model} {
+        set chosen [crossings::bench_corners $bench $corners]
+        lappend counts [llength $chosen]
+        if {$bench eq "sparam"} {
+            continue
+        }
+        foreach corner $chosen {
+            if {[dict get $corner temp] ni {-40 85}} {
+                incr inner
+            }
+        }
+    }
+    list $counts $inner
+} {{120 48 48 48 48} 0}
+
+# ------------------------------------------------------------------
+# Printout
+# ------------------------------------------------------------------
+
+proc printout {bench names} {
+    set lines {}
+    foreach name $names {
+        lappend lines "$bench $name: gain_db=12.1, headroom_mv=210"
+    }
+    join $lines \n
+}
+
+test printout-1 {a bench needs no line at crossings outside its own} {
+    set names [crossings::names [crossings::bench_corners function [crossings::corners]]]
+    set runs [dict get [crossings::read_printout [printout function $names] function $names] runs]
+    list [dict size $runs] [dict exists $runs tt_114_0_rb_cb] \
+        [dict get $runs ss_126_85_rw_cb figures gain_db]
+} {48 0 12.1}
+
+test printout-2 {a missing line at one of the bench's own crossings fails} -body {
+    set names [crossings::names [crossings::bench_corners function [crossings::corners]]]
+    set text [printout function [lsearch -all -inline -exact -not $names ss_126_85_rw_cb]]
+    crossings::read_printout $text function $names
+} -returnCodes error -result {signoff printed no line of bench function at ss_126_85_rw_cb}
+
+# ------------------------------------------------------------------
+# Table cells
+# ------------------------------------------------------------------
+
+set tone_gain {"Tone gain" dB function gain_db {function function_tt} %.4g}
+set noise_figure {"NF mean" dB noise nf_avg_db {noise_figure} %.4g}
+set results [dict create \
+    function [dict create \
+        corners {tt_114_m40_rb_cb tt_114_85_rb_cb} \
+        values {function {tt_114_m40_rb_cb 12.1 tt_114_85_rb_cb 12.5}} \
+        printout {
+            runs {tt_114_m40_rb_cb {figures {gain_db 12.1}} tt_114_85_rb_cb {figures {gain_db 12.5}}}
+            rows {function {status met limit {at least 11, at most 13}}
+                  function_tt {status met limit {at least 11, at most 13}}}
+        }] \
+    noise [dict create \
+        corners {tt_114_m40_rb_cb tt_114_85_rb_cb} \
+        broken "signoff sim noise did not finish"]]
+
+test cells-3 {a bench outside its crossings reads as not run, even when broken} {
+    list [crossings::cell $results $tone_gain tt_114_0_rb_cb] \
+        [crossings::cell $results $tone_gain tt_114_85_rb_cb] \
+        [crossings::cell $results $noise_figure tt_114_0_rb_cb] \
+        [lindex [crossings::cell $results $noise_figure tt_114_85_rb_cb] 0]
+} {{{not run}} {value 12.5 {}} {{not run}} failed}
+
+test cells-4 {crossings not run stay out of the range} {
+    crossings::range $results $tone_gain {tt_114_m40_rb_cb tt_114_0_rb_cb tt_114_27_rb_cb tt_114_85_rb_cb}
+} {12.1 to 12.5}
 
 # ------------------------------------------------------------------
 # values.csv
