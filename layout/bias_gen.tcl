@@ -655,20 +655,20 @@ set control_devices {
 }
 
 # ------------------------------------------------------------------
-# Replica, a subcell drawn as the gain cells draw theirs
+# Replicas, subcells drawn as the gain cells draw theirs
 # ------------------------------------------------------------------
 # An eight-finger CS device under an eight-finger cascode, with the
 # gain cells' strips, straps, gate buses and vss bus. The drain bus and
 # the gate are both the output, joined by a Metal3 riser on the left.
+# Each replica's cascode fingers are as wide as those of its tier.
 # Returns the edges and rows the top cell connects to.
 
-proc draw_replica {} {
+proc draw_replica {cell cascode_width} {
     global pitch contact strap
-    load replica
+    load $cell
 
     set fingers       8
     set cs_width      2.0
-    set cascode_width 2.5
     set d_width       1.5
     set vss_width     1.5
 
@@ -940,26 +940,29 @@ lappend spine_reach vcas $riser_x [expr {$island + 0.2}]
 # MR2 in the band of row 4 and MR1 in that of row 5, so that both their
 # gate and vcas tracks reach the spine between the array's buses.
 
-set replica  [draw_replica]
-load bias_gen
-dict with replica {}
 set replica_x [expr {$east_x + 5.0}]
-set replica_y [dict create MR2 [expr {[band 4 0.6] - $g}] MR1 [expr {[band 5 0.6] - $g}]]
 
-foreach {name output} {MR1 vb1 MR2 vb2} {
-    set y [dict get $replica_y $name]
+foreach {name cell cascode_width output row} {
+    MR1 replica_t1 2.5 vb1 5
+    MR2 replica_t2 4.0 vb2 4
+} {
+    set replica [draw_replica $cell $cascode_width]
+    load bias_gen
+    dict with replica {}
+    set y [expr {[band $row 0.6] - $g}]
     box values [format %.3fum $replica_x] [format %.3fum $y] [format %.3fum $replica_x] [format %.3fum $y]
-    getcell replica child 0 0
+    getcell $cell child 0 0
     set x_left [expr {$replica_x + $left}]
 
+    set vcas_y($name) [expr {$y + ($vcas_low + $vcas_high) / 2.0}]
     track $output [expr {$y + $g}] [spine_start $output] [expr {$x_left + 0.3}] 1.0
-    track vcas [expr {$y + ($vcas_low + $vcas_high) / 2.0}] [spine_start vcas] [expr {$x_left + 0.3}]
+    track vcas $vcas_y($name) [spine_start vcas] [expr {$x_left + 0.3}]
     rect m3 [expr {$vss_east - 0.5}] [expr {$y + $vss_bottom}] [expr {$x_left + 0.5}] [expr {$y + $vss_top}]
     lappend spine_reach vss $vss_east [expr {$y + $vss_top}]
     rect m3 [expr {$replica_x + $right - 1.0}] [expr {$y + $d_bottom}] $cell_right [expr {$y + $d_top}]
     set out_y($name) [expr {$y + ($d_bottom + $d_top) / 2.0}]
 }
-set vcas_port [expr {[dict get $replica_y MR1] + ($vcas_low + $vcas_high) / 2.0}]
+set vcas_port $vcas_y(MR1)
 rect m2 [expr {$replica_x + $feed - 0.3}] [expr {$vcas_port - 0.25}] $cell_right [expr {$vcas_port + 0.25}]
 
 # ------------------------------------------------------------------

@@ -123,9 +123,7 @@ proc draw_gain_cell {cell values} {
     set d_bottom [expr {$vcas_high + 0.145 + 0.6}]
     set d_top    [expr {$d_bottom + $d_width}]
 
-    # The CS strip count comes from the cell's script instead of being
-    # worked out as fingers + 1, so that the planted strap fault can cut
-    # the loop of gain_cell_t2 alone.
+    set cs_strips [expr {$fingers + 1}]
     for {set k 0} {$k < $cs_strips} {incr k} {
         set x [strip_x $k]
         if {$k % 2} {

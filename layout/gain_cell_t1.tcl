@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] gain_cell.tcl]
 
 draw_gain_cell gain_cell_t1 {
     fingers        50
-    cs_strips      51
     cs_width       2.0
     cascode_width  2.5
     unit           26.0

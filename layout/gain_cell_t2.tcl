@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] gain_cell.tcl]
 
 draw_gain_cell gain_cell_t2 {
     fingers        25
-    cs_strips      26
     cs_width       2.0
     cascode_width  4.0
     unit           18.5

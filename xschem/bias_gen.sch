@@ -346,12 +346,12 @@ C {lab_pin.sym} 4080 -500 0 0 {name=l210 lab=lg0}
 C {lab_pin.sym} 4120 -470 0 1 {name=l211 lab=vb2}
 C {lab_pin.sym} 4120 -500 0 1 {name=l212 lab=vdd}
 T {bit 0, 1 LSB} 4190 -520 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -350 0 0 {name=MR2C l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -350 0 0 {name=MR2C l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 -380 0 1 {name=l213 lab=vb2}
 C {lab_pin.sym} 4080 -350 0 0 {name=l214 lab=vcas}
 C {lab_pin.sym} 4120 -320 0 1 {name=l215 lab=rep2}
 C {lab_pin.sym} 4120 -350 0 1 {name=l216 lab=vss}
-T {as MR1C, so it stays saturated under the clamp} 4190 -370 0 0 0.2 0.2 {layer=4}
+T {8 fingers of 4u, the density of the tier-2 cascode} 4190 -370 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -200 0 0 {name=MR2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 -230 0 1 {name=l217 lab=rep2}
 C {lab_pin.sym} 4080 -200 0 0 {name=l218 lab=vb2}
