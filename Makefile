@@ -94,7 +94,8 @@ sweep: netlists layout model
 	signoff sim signoff/tma.toml sparam -j $(JOBS) --corner tt --samples 0 \
 	    --at temp=-40,0,27,55,85
 
-# Benches at the 48 supply, temperature and corner crossings, outside CI
+# sparam at the 120 supply, temperature and corner crossings and the
+# slower benches at the 48 of the range ends, outside CI
 crossings: netlists layout model
 	tclsh scripts/crossings.tcl -jobs $(JOBS)
 

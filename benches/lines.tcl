@@ -14,7 +14,7 @@ source [file join $root scripts rf.tcl]
 # probed by its name at the top level.
 set lines {
     in  {xdut.input xdut.g1a xdut.xin.tap xdut.g1b xdut.xin.end}
-    mid {xdut.mid1 xdut.xmid.tap xdut.mid2 xdut.feed}
+    mid {xdut.mid1 xdut.xmid.tap xdut.mid2 xdut.feed_mid}
     out {xdut.out1 xdut.out2 xdut.output}
 }
 

@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------
 
 .include spice/tma2x2.spice
+.include spice/external.spice
 
 * ------------------------------------------------------------------
 * Supply, enable and trim
@@ -27,7 +28,9 @@ rtrim0  trim0_source  trim0 100
 * Amplifier between 50 ohm ports
 * ------------------------------------------------------------------
 
-xdut    rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 tma2x2
+xdut    rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 feed_mid feed_out tma2x2
+xchoke_mid feed_mid supply 0 external_choke
+xchoke_out feed_out supply 0 external_choke
 rsource rf_in  0 50
 rload   rf_out 0 50
 

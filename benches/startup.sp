@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------
 
 .include spice/tma2x2.spice
+.include spice/external.spice
 
 * ------------------------------------------------------------------
 * Supply and enable ramp together, en falls at 8 us and rises at 10 us,
@@ -29,7 +30,9 @@ rtrim1  trim1_source  trim1 100
 vtrim0  trim0_source  0 dc 0
 rtrim0  trim0_source  trim0 100
 
-xdut    rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 tma2x2
+xdut    rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 feed_mid feed_out tma2x2
+xchoke_mid feed_mid supply 0 external_choke
+xchoke_out feed_out supply 0 external_choke
 rsource rf_in  0 50
 rload   rf_out 0 50
 

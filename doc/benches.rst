@@ -7,7 +7,11 @@ TMA2X2 benches
 
 Every bench instantiates the top level as ``xdut`` between a 50 ohm source and a
 50 ohm load. The supply reaches ``vdd`` from the bench source ``{vdd}`` through
-1 nH and 0.2 ohm. The ``en`` and ``trim[3:0]`` pins are driven through 100 ohm by
+1 nH and 0.2 ohm. Each feed pin (``feed_mid``, ``feed_out``) reaches the same
+source through the application circuit ``external_choke`` of
+``spice/external.spice``: 100 um of TopMetal2 to a pad of 100 fF, a bond wire of
+1 nH and 0.1 ohm, a land of 60 fF, and a 1 uH choke with 3 ohm of DC resistance
+and Q = 10 at 4 GHz. The ``en`` and ``trim[3:0]`` pins are driven through 100 ohm by
 PWL sources with 1 ns edges. Each of these sources also carries its final level
 as its DC value, so an operating point, ``.sp`` or ``.noise`` sees the applied
 code, while a transient sees the supply ramp and the edges. The cells are biased
@@ -18,7 +22,7 @@ The gain, match, stability and noise benches first run the trim procedure
 ``trim_temp``, always on the circuit without mismatch, so each mismatch sample
 holds the code of the typical circuit. One ngspice run steps all 16 codes by
 altering the trim sources and takes a one-point ``.sp`` at 4 GHz for each. The
-code whose S21 lies nearest 12 dB is held for the measurement at the corner. The
+code whose S21 lies nearest 12.5 dB is held for the measurement at the corner. The
 search fails when ngspice fails or reports an error, and when any code lacks a
 valid gain. A gain that does not rise with the code is reported on stderr.
 
@@ -43,10 +47,12 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``trim_code``
    * - sparam
      - command
-     - trim, then ``.sp`` from 0.1 to 20 GHz in 50 MHz steps
+     - trim, then ``.sp`` from 0.1 to 20 GHz in 50 MHz steps, and S21 from
+       1 MHz to 0.5 GHz at 40 points a decade
      - ``gain_4g_db``, ``ripple_db``, ``s11_max_db``, ``s22_max_db``,
        ``s22_peak_ghz``, ``k_min``, ``delta_max``, ``trim_code``,
-       ``gain_05g_db``, ``gain_8g_db``
+       ``gain_05g_db``, ``gain_8g_db``, ``gain_min_db``, ``gain_max_db``,
+       ``delay_spread_ps``, ``low_corner_mhz``
    * - noise
      - command
      - trim, then ``.noise`` from 0.5 to 8 GHz at 151 evenly spaced points
@@ -69,6 +75,14 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``gain_error_db``, ``s21_4g_db``, ``transistor_s21_4g_db``,
        ``ripple_db``, ``s11_max_db``, ``s22_max_db``, ``iip3_dbm``,
        ``oip3_dbm``, ``im3_slope_1db``, ``im3_slope_3db``, ``trim_code``
+
+The sparam bench gives ``gain_min_db`` and ``gain_max_db`` as the lowest and
+highest S21 from 0.5 to 8 GHz. ``delay_spread_ps`` is the greatest less the
+least group delay of S21 from 0.5 to 8 GHz, each point taken as the central
+difference of the unwrapped phase over its two neighbours. ``low_corner_mhz``
+is the highest frequency under 0.5 GHz at which S21 lies 3 dB under its value
+at 4 GHz, interpolated between the points of the low sweep. The bench fails
+when the low sweep never falls that far.
 
 The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
 and ``vdss``) of the CS and cascode devices in ``xt1a``, ``xt1b``, ``xt2a`` and

@@ -33,60 +33,6 @@ proc datasheet::vectors {columns names path} {
     return $result
 }
 
-# Phase of each complex value in radians, with the 2 pi steps removed
-proc datasheet::unwrap {values} {
-    set pi [expr {acos(-1.0)}]
-    set result {}
-    set turns 0.0
-    set previous ""
-    foreach value $values {
-        rf::cabs $value
-        lassign $value re im
-        set phase [expr {atan2($im, $re)}]
-        if {$previous ne ""} {
-            set step [expr {$phase - $previous}]
-            set turns [expr {$turns - 2.0 * $pi * round($step / (2.0 * $pi))}]
-        }
-        set previous $phase
-        lappend result [expr {$phase + $turns}]
-    }
-    return $result
-}
-
-# Group delay -d(phase)/d(omega) by central differences at the points
-# in [low, high], as a flat list of frequency and delay. Each point
-# needs a neighbour on both sides, so a band edge may not be the first
-# or last point of the curve.
-proc datasheet::group_delay {freqs values low high} {
-    if {[llength $values] != [llength $freqs]} {
-        error "curve has [llength $freqs] frequencies and [llength $values] values"
-    }
-    set phases [unwrap $values]
-    rf::curve $freqs $phases
-    set slack [expr {1e-9 * max(abs($low), abs($high))}]
-    set pi [expr {acos(-1.0)}]
-    set result {}
-    set last [expr {[llength $freqs] - 1}]
-    for {set i 0} {$i <= $last} {incr i} {
-        set frequency [lindex $freqs $i]
-        if {$frequency < $low - $slack || $frequency > $high + $slack} {
-            continue
-        }
-        if {$i == 0 || $i == $last} {
-            error "group delay at $frequency Hz needs a point on each side"
-        }
-        set below [expr {$i - 1}]
-        set above [expr {$i + 1}]
-        set span [expr {2.0 * $pi * ([lindex $freqs $above] - [lindex $freqs $below])}]
-        lappend result $frequency \
-            [expr {-([lindex $phases $above] - [lindex $phases $below]) / $span}]
-    }
-    if {![llength $result]} {
-        error "no point between $low and $high"
-    }
-    return $result
-}
-
 # ------------------------------------------------------------------
 # Two-tone file of the model bench
 # ------------------------------------------------------------------
@@ -404,7 +350,7 @@ proc datasheet::figure_group_delay {revision} {
         lassign [vectors $columns {frequency s_2_1} $path] freqs s21
         set band {}
         set delays {}
-        foreach {frequency delay} [group_delay $freqs $s21 0.5e9 8e9] {
+        foreach {frequency delay} [rf::group_delay $freqs $s21 0.5e9 8e9] {
             lappend band $frequency
             lappend delays [expr {$delay * 1e12}]
         }

@@ -77,12 +77,15 @@ proc ngspice::deck {title body args} {
     if {![file readable $cells]} {
         error "cannot read the cell netlist $cells"
     }
-    set top [file normalize spice/tma2x2.spice]
-    if {![file readable $top]} {
-        error "cannot read $top"
+    set includes [list ".include $cells"]
+    foreach name {tma2x2 external} {
+        set path [file normalize spice/$name.spice]
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        lappend includes ".include $path"
     }
-    return [join [list "* $title" $header ".include $cells" ".include $top" \
-        $body ".end" ""] \n]
+    return [join [list "* $title" $header {*}$includes $body ".end" ""] \n]
 }
 
 # ------------------------------------------------------------------
@@ -259,7 +262,8 @@ proc ngspice::read_raw {path} {
 # Bench sources
 # ------------------------------------------------------------------
 
-# Supply through 1 nH and 0.2 ohm, en and trim through 100 ohm with 1 ns
+# Supply through 1 nH and 0.2 ohm, the feed pins through their external
+# chokes from the same supply, en and trim through 100 ohm with 1 ns
 # edges. Every source carries its DC level, so .op, .sp and .noise see the
 # code while a transient sees the ramp and the edges. -noiseless keeps the
 # bench resistors out of a .noise run, and -steady leaves out the ramp and
@@ -292,24 +296,33 @@ proc bench::sources {code args} {
             "vtrim$bit trim${bit}_source 0 dc $level$edges" \
             "rtrim$bit trim${bit}_source trim$bit 100$quiet"
     }
-    lappend lines "xdut rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 tma2x2"
+    lappend lines \
+        "xdut rf_in rf_out en trim3 trim2 trim1 trim0 vdd 0 feed_mid feed_out tma2x2" \
+        "xchoke_mid feed_mid supply 0 external_choke" \
+        "xchoke_out feed_out supply 0 external_choke"
     return [join $lines \n]
 }
 
 # S-parameters from 0.1 to 20 GHz at a code; 50 MHz steps put 0.5, 4 and
 # 8 GHz on the grid. Returns the columns of NAME.raw, which must hold the
 # frequency and every vector asked for.
+# -low adds a sweep from 1 MHz to 0.5 GHz, written to NAME_low.raw.
 proc bench::sparam {name code vectors args} {
-    set body [join [list [sources $code] \
+    set options [dict merge {-low 0} $args]
+    set low [dict get $options -low]
+    dict unset options -low
+    set lines [list [sources $code] \
         "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
         "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
         ".control" \
-        "sp lin 399 0.1e9 20e9" \
         "set filetype=ascii" \
-        "write $name.raw $vectors" \
-        "rusage all" \
-        ".endc"] \n]
-    return [run_deck $name $code $body [list frequency {*}$vectors] {*}$args]
+        "sp lin 399 0.1e9 20e9" \
+        "write $name.raw $vectors"]
+    if {$low} {
+        lappend lines "sp dec 40 1e6 0.5e9" "write ${name}_low.raw s_2_1"
+    }
+    lappend lines "rusage all" ".endc"
+    return [run_deck $name $code [join $lines \n] [list frequency {*}$vectors] {*}$options]
 }
 
 # Output noise from 0.5 to 8 GHz at a code, with the source at 290 K

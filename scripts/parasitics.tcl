@@ -82,22 +82,42 @@ proc parasitics::solve_outer {inductance turns width spacing} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# TopMetal2 spiral with the least track for the inductance (H)
+# TopMetal2 spiral with the least track for the inductance (H). With
+# -quality the track is widened in 0.5 um steps from -width until the
+# Q of its DC resistance at 4 GHz reaches that value.
 proc parasitics::coil {inductance args} {
-    variable coil_largest
     set inductance [positive $inductance inductance]
-    set options [dict create -width 3 -spacing 2]
+    set options [dict create -width 3 -spacing 2 -quality ""]
     if {[llength $args] % 2} {
         error "options come in pairs: $args"
     }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
-            error "unknown option '$option', expected -width or -spacing"
+            error "unknown option '$option', expected -width, -spacing or -quality"
         }
         dict set options $option [positive $value "coil $option"]
     }
     set width [dict get $options -width]
     set spacing [dict get $options -spacing]
+    set quality [dict get $options -quality]
+    if {$quality eq ""} {
+        return [spiral $inductance $width $spacing]
+    }
+
+    set omega [expr {2.0 * acos(-1.0) * 4e9}]
+    for {} {$width <= 20.0} {set width [expr {$width + 0.5}]} {
+        if {[catch {spiral $inductance $width $spacing} result]} {
+            break
+        }
+        if {$omega * $inductance / [dict get $result resistance] >= $quality} {
+            return $result
+        }
+    }
+    error "no track up to 20 um wide gives $inductance H a Q of $quality at 4 GHz"
+}
+
+proc parasitics::spiral {inductance width spacing} {
+    variable coil_largest
 
     # Winding with the least track
     set best ""
@@ -132,6 +152,7 @@ proc parasitics::coil {inductance args} {
     # Self-resonance of L with C/2, half of C standing at each end
     set resonance [expr {1.0 / (2.0 * acos(-1.0) * sqrt($inductance * $capacitance / 2.0))}]
 
+    dict set best width_um $width
     dict set best capacitance $capacitance
     dict set best resistance $resistance
     dict set best resonance $resonance

@@ -170,6 +170,95 @@ proc rf::at {xs ys x} {
 }
 
 # ------------------------------------------------------------------
+# Phase, group delay and low corner
+# ------------------------------------------------------------------
+
+# Phase of each complex value in radians, with the 2 pi steps removed
+proc rf::unwrap {values} {
+    set pi [expr {acos(-1.0)}]
+    set result {}
+    set turns 0.0
+    set previous ""
+    foreach value $values {
+        cabs $value
+        lassign $value re im
+        set phase [expr {atan2($im, $re)}]
+        if {$previous ne ""} {
+            set step [expr {$phase - $previous}]
+            set turns [expr {$turns - 2.0 * $pi * round($step / (2.0 * $pi))}]
+        }
+        set previous $phase
+        lappend result [expr {$phase + $turns}]
+    }
+    return $result
+}
+
+# Group delay -d(phase)/d(omega) by central differences at the points
+# in [low, high], as a flat list of frequency and delay. Each point
+# needs a neighbour on both sides, so a band edge may not be the first
+# or last point of the curve.
+proc rf::group_delay {freqs values low high} {
+    if {[llength $values] != [llength $freqs]} {
+        error "curve has [llength $freqs] frequencies and [llength $values] values"
+    }
+    set phases [unwrap $values]
+    curve $freqs $phases
+    set slack [expr {1e-9 * max(abs($low), abs($high))}]
+    set pi [expr {acos(-1.0)}]
+    set result {}
+    set last [expr {[llength $freqs] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        set frequency [lindex $freqs $i]
+        if {$frequency < $low - $slack || $frequency > $high + $slack} {
+            continue
+        }
+        if {$i == 0 || $i == $last} {
+            error "group delay at $frequency Hz needs a point on each side"
+        }
+        set below [expr {$i - 1}]
+        set above [expr {$i + 1}]
+        set span [expr {2.0 * $pi * ([lindex $freqs $above] - [lindex $freqs $below])}]
+        lappend result $frequency \
+            [expr {-([lindex $phases $above] - [lindex $phases $below]) / $span}]
+    }
+    if {![llength $result]} {
+        error "no point between $low and $high"
+    }
+    return $result
+}
+
+# Highest frequency below the band where the gain has fallen 3 dB under
+# the reference, interpolated between grid points. The curve must start
+# below the corner, or there is no corner to give.
+proc rf::low_corner {freqs gains reference band} {
+    curve $freqs $gains
+    finite $reference reference
+    set level [expr {$reference - 3.0}]
+    set corner ""
+    set last [expr {[llength $freqs] - 1}]
+    for {set i $last} {$i > 0} {incr i -1} {
+        set f1 [lindex $freqs $i]
+        if {$f1 > $band} {
+            continue
+        }
+        set g1 [lindex $gains $i]
+        set f0 [lindex $freqs [expr {$i - 1}]]
+        set g0 [lindex $gains [expr {$i - 1}]]
+        if {$g1 <= $level} {
+            error "the gain at $f1 Hz is already 3 dB under the reference"
+        }
+        if {$g0 <= $level} {
+            set corner [expr {$f0 + ($f1 - $f0) * ($level - $g0) / ($g1 - $g0)}]
+            break
+        }
+    }
+    if {$corner eq ""} {
+        error "the gain stays within 3 dB of the reference down to [lindex $freqs 0] Hz"
+    }
+    return $corner
+}
+
+# ------------------------------------------------------------------
 # Two-port stability
 # ------------------------------------------------------------------
 

@@ -10,23 +10,21 @@
 * all three lines are tuned together in simulation over the process,
 * temperature and resistor corners.
 
-.subckt line_in input g1a g1b vb1 vss
+.subckt line_in input g1a g1b rg_return vss
 
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  input  g1a    coil  l=317p
-xl2  g1a    tap    coil  l=691p
-xl3  tap    g1b    coil  l=546p
-xl4  g1b    end    coil  l=305p
+xl1  input  g1a    vss  coil  l=1139p  c=44.1f      $ parasitics.tcl coil 1139e-12 -quality 15: 3.5 turns, 89 um, 5.5 um track
+xl2  g1a    tap    vss  wire  r=0.0902  l=50.4p  c=7.76f  $ 82 um TopMetal2, 10 um, parasitics.tcl wire
+xl3  tap    g1b    vss  coil  l=540p  c=32.8f       $ parasitics.tcl coil 540e-12 -quality 15: 2.5 turns, 81 um, 7.5 um track
+xl4  g1b    end    vss  coil  l=646p  c=35.2f       $ parasitics.tcl coil 646e-12 -quality 15: 2.5 turns, 86 um, 7.0 um track
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
 * A node with a cell wire in the top level is padded that much less.
-xc1  g1a    vss    cap_cmim  w=6.03e-6  l=6.03e-6  m=1
-xc2  tap    vss    cap_cmim  w=10.80e-6  l=10.80e-6  m=1
-xc3  g1b    vss    cap_cmim  w=4.46e-6  l=4.46e-6  m=1
+xc1  g1a    vss    cap_cmim  w=3.77e-6  l=3.77e-6  m=1
 
 * ------------------------------------------------------------------
 * Termination Rg
@@ -35,7 +33,8 @@ xc3  g1b    vss    cap_cmim  w=4.46e-6  l=4.46e-6  m=1
 * rsil moves -30 and +32 percent between the cold low-resistance and
 * the hot high-resistance corners. The gain at 0.5 GHz follows Rg and
 * the gain at 8 GHz does not, so the rsil share is kept at its floor.
-xrgs end    join   vss  rsil  w=4e-6  l=6.37e-6  m=1  b=0
-xrgp join   vb1    vss  rppd  w=10e-6  l=1.17e-6  m=1  b=0
+xrgs end    join   vss  rsil  w=4e-6  l=6.01e-6  m=1  b=0
+xrgp join   rg_return  vss  rppd  w=10e-6  l=1.38e-6  m=1  b=0
 
+xc2  tap   vss    cap_cmim  w=1.30e-6  l=1.30e-6  m=1
 .ends line_in

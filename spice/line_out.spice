@@ -4,20 +4,19 @@
 * Sections of 100 ohm then 50 ohm for the 50 ohm port, so the tier-2
 * drain currents cancel in the reverse direction. The far end is open.
 
-.subckt line_out out1 out2 output vdd vss
+.subckt line_out out1 out2 output sh1_return sh2_return vss
 
 * ------------------------------------------------------------------
 * Coils
 * ------------------------------------------------------------------
-xl1  out1   out2   coil  l=1971p
-xl2  out2   output coil  l=757p
+xl1  out1   out2   vss  coil  l=1879p  c=54.9f      $ parasitics.tcl coil 1879e-12 -quality 15: 4 turns, 99 um, 4.5 um track
+xl2  out2   output vss  coil  l=437p  c=29.8f       $ parasitics.tcl coil 437e-12 -quality 15: 2 turns, 83 um, 8.0 um track
 
 * ------------------------------------------------------------------
 * Node padding
 * ------------------------------------------------------------------
 * A node with a cell wire in the top level is padded that much less.
-xc1  out1   vss    cap_cmim  w=1.26e-6  l=1.26e-6  m=1
-xc2  out2   vss    cap_cmim  w=3.65e-6  l=3.65e-6  m=1
+xc1  out1   vss    cap_cmim  w=5.19e-6  l=5.19e-6  m=1
 
 * ------------------------------------------------------------------
 * Drain shunts
@@ -27,7 +26,7 @@ xc2  out2   vss    cap_cmim  w=3.65e-6  l=3.65e-6  m=1
 * at 0.5 GHz. xr1 is rsil for the same reason as Rd on the interstage
 * line. xr2 stays rppd because its loss is flat over the band, so in
 * rsil it would move the gain with temperature and not the tilt.
-xr1  out1   vdd    vss  rsil  w=2e-6  l=71.47e-6  m=1  b=0
-xr2  out2   vdd    vss  rppd  w=4e-6  l=1.60e-6  m=1  b=0
+xr1  out1   sh1_return  vss  rsil  w=2e-6  l=64.61e-6  m=1  b=0
+xr2  out2   sh2_return  vss  rppd  w=4e-6  l=0.96e-6  m=1  b=0
 
 .ends line_out

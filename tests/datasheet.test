@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# datasheet.test   group delay, raw vectors, two-tone file, run header
+# datasheet.test   raw vectors, two-tone file, run header
 # ------------------------------------------------------------------
 
 package require tcltest 2
@@ -14,44 +14,6 @@ proc case {name} {
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
 }
-
-# ------------------------------------------------------------------
-# Phase and group delay
-# ------------------------------------------------------------------
-
-test unwrap-1 {a phase that passes -pi keeps falling} {
-    set phases [datasheet::unwrap {{0.0 1.0} {-1.0 0.1} {-1.0 -0.1} {0.0 -1.0}}]
-    list [near [lindex $phases 0] [expr {acos(-1.0) / 2}]] \
-        [expr {[lindex $phases 2] > [lindex $phases 1]}] \
-        [near [lindex $phases 3] [expr {3 * acos(-1.0) / 2}]]
-} {1 1 1}
-
-test delay-1 {100 ps of linear phase over two wraps, read from a raw file} {
-    set path [case sp_delay.ascii]
-    lassign [datasheet::vectors [ngspice::read_raw $path] {frequency s_2_1} $path] freqs s21
-    set wrong 0
-    set count 0
-    foreach {frequency delay} [datasheet::group_delay $freqs $s21 2e9 19e9] {
-        incr count
-        if {![near $delay 100e-12 1e-9]} {
-            incr wrong
-        }
-    }
-    list $count $wrong
-} {18 0}
-
-test delay-2 {band edges on grid points count, the curve's ends have no neighbour} {
-    set path [case sp_delay.ascii]
-    lassign [datasheet::vectors [ngspice::read_raw $path] {frequency s_2_1} $path] freqs s21
-    list [llength [datasheet::group_delay $freqs $s21 4e9 6e9]] \
-        [catch {datasheet::group_delay $freqs $s21 1e9 4e9}] \
-        [catch {datasheet::group_delay $freqs $s21 5e9 20e9}] \
-        [catch {datasheet::group_delay $freqs $s21 4.2e9 4.8e9}]
-} {6 1 1 1}
-
-test delay-3 {unequal lengths fail} {
-    catch {datasheet::group_delay {1e9 2e9 3e9} {{1.0 0.0} {1.0 0.0}} 1e9 3e9}
-} 1
 
 # ------------------------------------------------------------------
 # Raw vectors

@@ -85,6 +85,20 @@ test coil-7 {bad options fail} {
         [catch {parasitics::coil 2e-9 -width wide}]
 } {1 1 1 1 1}
 
+test coil-8 {a Q floor widens the track until the DC Q at 4 GHz reaches it} {
+    set coil [parasitics::coil 0.3e-9 -quality 15]
+    set omega [expr {2.0 * acos(-1.0) * 4e9}]
+    set quality [expr {$omega * 0.3e-9 / [dict get $coil resistance]}]
+    set narrower [parasitics::coil 0.3e-9 -width [expr {[dict get $coil width_um] - 0.5}]]
+    set quality_narrower [expr {$omega * 0.3e-9 / [dict get $narrower resistance]}]
+    list [expr {$quality >= 15}] [expr {$quality_narrower < 15}] \
+        [expr {[dict get $coil capacitance] > [dict get [parasitics::coil 0.3e-9] capacitance]}]
+} {1 1 1}
+
+test coil-9 {a Q floor that no track can reach fails} {
+    list [catch {parasitics::coil 0.3e-9 -quality 500}] [catch {parasitics::coil 0.3e-9 -quality -2}]
+} {1 1}
+
 # ------------------------------------------------------------------
 # Straight wire
 # ------------------------------------------------------------------

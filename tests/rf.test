@@ -4,7 +4,12 @@
 
 package require tcltest 2
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] .. scripts rf.tcl]
+
+proc case {name} {
+    file join [file dirname [file dirname [file normalize [info script]]]] tests cases $name
+}
 
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
@@ -208,6 +213,91 @@ test phase-2 {lags beyond a half turn wrap into (-180, 180]} {
 test phase-3 {zero or garbled phasor fails} {
     list [catch {rf::phase_lag {0 0} {1 0}}] [catch {rf::phase_lag {1 0} {1}}] \
         [catch {rf::phase_lag {1 x} {1 0}}]
+} {1 1 1}
+
+# ------------------------------------------------------------------
+# Phase and group delay
+# ------------------------------------------------------------------
+
+test unwrap-1 {a phase that passes -pi keeps falling} {
+    set phases [rf::unwrap {{0.0 1.0} {-1.0 0.1} {-1.0 -0.1} {0.0 -1.0}}]
+    list [near [lindex $phases 0] [expr {acos(-1.0) / 2}]] \
+        [expr {[lindex $phases 2] > [lindex $phases 1]}] \
+        [near [lindex $phases 3] [expr {3 * acos(-1.0) / 2}]]
+} {1 1 1}
+
+test delay-1 {100 ps of linear phase over two wraps, read from a raw file} {
+    set path [case sp_delay.ascii]
+    set columns [ngspice::read_raw $path]
+    set freqs [dict get $columns frequency]
+    set s21 [dict get $columns s_2_1]
+    set wrong 0
+    set count 0
+    foreach {frequency delay} [rf::group_delay $freqs $s21 2e9 19e9] {
+        incr count
+        if {![near $delay 100e-12 1e-9]} {
+            incr wrong
+        }
+    }
+    list $count $wrong
+} {18 0}
+
+test delay-2 {band edges on grid points count, the curve's ends have no neighbour} {
+    set path [case sp_delay.ascii]
+    set columns [ngspice::read_raw $path]
+    set freqs [dict get $columns frequency]
+    set s21 [dict get $columns s_2_1]
+    list [llength [rf::group_delay $freqs $s21 4e9 6e9]] \
+        [catch {rf::group_delay $freqs $s21 1e9 4e9}] \
+        [catch {rf::group_delay $freqs $s21 5e9 20e9}] \
+        [catch {rf::group_delay $freqs $s21 4.2e9 4.8e9}]
+} {6 1 1 1}
+
+test delay-3 {unequal lengths fail} {
+    catch {rf::group_delay {1e9 2e9 3e9} {{1.0 0.0} {1.0 0.0}} 1e9 3e9}
+} 1
+
+# One high-pass pole at 20 MHz, gain 12 dB far above it, on a grid
+# from 1 MHz to 1 GHz: 3 dB down at 20 MHz exactly
+proc pole_curve {corner {gain 12.0}} {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set frequency [expr {1e6 * pow(10.0, $i / 100.0)}]
+        set ratio [expr {$frequency / $corner}]
+        lappend freqs $frequency
+        lappend gains [expr {$gain + 20.0 * log10($ratio / sqrt(1.0 + $ratio * $ratio))}]
+    }
+    return [list $freqs $gains]
+}
+
+test corner-1 {single pole, known corner} {
+    lassign [pole_curve 20e6] freqs gains
+    near [rf::low_corner $freqs $gains 12.0 0.5e9] 20e6 0.01
+} 1
+
+test corner-2 {a corner twice as high is found twice as high} {
+    lassign [pole_curve 40e6] freqs gains
+    near [rf::low_corner $freqs $gains 12.0 0.5e9] 40e6 0.01
+} 1
+
+test corner-3 {the reference sets the level, not the curve's own top} {
+    lassign [pole_curve 20e6] freqs gains
+    set lower [rf::low_corner $freqs $gains 11.0 0.5e9]
+    near $lower 16.27e6 0.01
+} 1
+
+test corner-4 {a curve that never falls 3 dB, or starts under the level at the band, fails} {
+    lassign [pole_curve 0.5e6] freqs gains
+    lassign [pole_curve 2e9] high_freqs high_gains
+    list [catch {rf::low_corner $freqs $gains 12.0 0.5e9}] \
+        [catch {rf::low_corner $high_freqs $high_gains 12.0 0.5e9}]
+} {1 1}
+
+test corner-5 {garbled or uneven input fails} {
+    list [catch {rf::low_corner {1e6 2e6} {3.0} 12.0 0.5e9}] \
+        [catch {rf::low_corner {1e6 2e6} {3.0 x} 12.0 0.5e9}] \
+        [catch {rf::low_corner {1e6 2e6} {3.0 4.0} nan 0.5e9}]
 } {1 1 1}
 
 cleanupTests

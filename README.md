@@ -7,26 +7,26 @@ This release is the whole amplifier at transistor level, closed over the specifi
 ## 1. Block diagram
 
 ```
- rf_in -||-- Lg/2 --+-- Lg --+-- Lg ---+-- Lg/2 -- Rg -- vb1        input line, 50 ohm
-       20 pF        |                  |
-                   T1a                T1b                           tier 1, DC-coupled gates
-                    |                  |
- vdd -- Rd ---------+- Li1 ---+- Li2 --+- Li2/2 -+- Ri ------ vdd   interstage, 100 then 50 ohm
-                  mid1       tap     mid2        +- 80 nH --- vdd
-                              |        |
-                             Cc       Cc
-                              |        |
-                             T2a      T2b                           tier 2, AC-coupled gates
-                              |        |
-                 (open) ------+- Lo1 --+- Lo2 -+-||-- rf_out        output line, 100 then 50 ohm
-                             Rsh      Rsh      |  20 pF
-                            out1     out2    40 nH -- vdd
+ rf_in -- Lp -||-- Lg -+- Lg --+-- Lg --+-- Lg/2 -- Rg -- rg_bank -- vb1    input line, 50 ohm
+            60 pF      |                |
+                      T1a              T1b                                   tier 1, DC-coupled gates
+                       |                |
+ rd_bank -- Rd --------+- Li1 ---+- Li2 -+- Li2/2 -+- Ri -- ri_bank -- vdd    interstage, 100 then 50 ohm
+                     mid1       tap    mid2        +----------------- feed_mid (external choke)
+                                 |      |
+                                Cc     Cc
+                                 |      |
+                                T2a    T2b                                   tier 2, AC-coupled gates
+                                 |      |
+                    (open) ------+- Lo1 -+- Lo2 -+- Lo3 -+-||-- Lp -- rf_out  output line, 100 then 50 ohm
+                                Rsh     Rsh      |         60 pF
+                               out1    out2      +----------------- feed_out (external choke)
  bias_gen: en, trim[3:0] -> vb1, vb2 (rhigh to the tier-2 gates), vcas
 ```
 
-The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd. Rd (rsil, about 350 ohm) damps reverse waves at the open end of the interstage line, and the shunts Rsh (rsil at out1, rppd at out2) damp the open-ended output line.
+The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd, Rd damps reverse waves at the open end of the interstage line, and the shunts Rsh damp the open-ended output line. Every termination and shunt returns to a cmim bank of its own beside it (rg_bank, ri_bank and the others), which a damped strap ties to vb1 or to the supply ring. The two feed pins take external chokes to the supply: feed_mid brings the tier-1 drain current to the interstage line, and feed_out the tier-2 drain current to the output line. The bottom plates of the port capacitors load nodes of their own, which the lead coils Lp and Lo3 make part of the lines. Every coil is a TopMetal2 spiral outside the drawn core, and its capacitance to substrate is part of its line node.
 
-bias_gen is a beta multiplier in moderate inversion (K = 8, its resistor 85 percent rsil and the rest rppd) whose pbias drives a base leg of 26 LSB and four binary legs switched at their gates, into one replica (CS and cascode) for vb1 and one for vb2. A 57 kohm feed-forward resistor cancels the rise of the bias current with VDD. vcas comes from VDD through an RC filter, and a clamp holds it near vb1 plus one sense Vgs where VDD would otherwise take the replica cascodes out of saturation. The cascodes of the cells are wider than their CS devices (1.25 times in tier 1, twice in tier 2) to leave the CS drain headroom at ss, 85 C and 1.14 V.
+bias_gen is a beta multiplier in moderate inversion (K = 8, its resistor 85 percent rsil and the rest rppd) whose pbias drives a base leg of 26 LSB and four binary legs switched at their gates, into one replica (CS and cascode) for vb1 and one for vb2. A 57 kohm feed-forward resistor cancels the rise of the bias current with VDD. vcas comes from VDD through an RC filter, and a clamp holds it near vb1 plus one sense Vgs where VDD would otherwise take the replica cascodes out of saturation. The cascodes of the cells and of their replicas are wider than their CS devices (1.25 times in tier 1, twice in tier 2) to leave the CS drain headroom at ss, 85 C and 1.14 V.
 
 ## 2. Pins
 
@@ -36,12 +36,14 @@ The IP has the following pins.
 |---|---|---|
 | rf_in | in | 50 ohm input, AC-coupled |
 | rf_out | out | 50 ohm output, AC-coupled |
+| feed_mid | supply | interstage feed, an external 1 uH choke to the supply |
+| feed_out | supply | output drain feed, an external 1 uH choke to the supply |
 | en | in | CMOS level, 1 = on, weak pull-down inside |
 | trim[3:0] | in | CMOS level, binary code of the bias current, trim[3] the MSB, held static |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
-en and trim must be driven. A floating en leaves the amplifier off.
+en and trim must be driven. A floating en leaves the amplifier off. Each feed pin reaches its choke through a pad and a bond wire, and the datasheet gives what the benches assume of them.
 
 ## 3. Results
 
