@@ -11,9 +11,13 @@ ten faults, R1 to R10, each with a failing case, and the plan was fixed before
 the circuits were drawn. A second reading of the plan added four cases, S1 to
 S4. The first stage of the design was then read again as at a design review
 and run at points of the specified range beyond the three sign-off corners,
-which added six findings, F1 to F6. This document keeps the result: the
-failing case, its severity, the fix or the reason for none, and the test or
-run that covers it, with the figures that this release measured.
+which added six findings, F1 to F6. The first release was then reviewed whole (G1 to G9), the plan
+for the second release was reviewed (H1 to H6), and the proposal for buildable
+feeds and returns was reviewed before it was designed (P1 to P7). This
+document keeps the result: the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it, with the figures that
+were measured. Sections 2 to 6 give figures of the first release, from the
+revisions that they name; sections 7 to 9 give those of this release.
 
 Every figure below comes from ngspice with the two gain cells simulated from
 the netlists extracted from their Magic layouts and bias_gen simulated from its
@@ -644,3 +648,227 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
      - the code nearest 12.5 dB, which centres the drift over supply and
        temperature
      - "Gain moving with the supply"
+
+7. Review of the first release
+==============================
+
+The first release was read as at a design review, with scratch runs that
+changed one thing at a time on the extracted cells, and with held-out sparam
+runs at 104 points of the range. This release answers G1, G2, G3, G8 (the
+strap switch) and G9 (the replica ratio). G4 to G7, the rest of G8 and H1 are
+the next step and stay open in ``signoff/pending``. Figures marked c7cb0c4
+come from ``signoff sim`` of the named bench on revision c7cb0c4, with all
+three leaf cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - This release
+   * - G1
+     - An 80 nH feed choke and a 40 nH output choke drawn as TopMetal2
+       spirals are about 300 um across with 0.5 pF to substrate, which
+       resonates near 0.8 GHz. With that capacitance at the feed and output
+       nodes S21 at 4 GHz fell to 8.60 dB and the ripple rose to 5.7 dB.
+     - high
+     - Both feeds are external 1 uH chokes behind pins of their own
+       (feed_mid, feed_out), with a pad of 100 fF, a bond wire of 1 nH and a
+       land of 60 fF in every bench (``spice/external.spice``). Every line
+       coil carries the capacitance to substrate of its TopMetal2 spiral,
+       from ``scripts/parasitics.tcl coil L -quality 15``, half at each end,
+       and the lines were retuned with it.
+     - every bench; sparam at the sign-off corners and crossings
+     - sparam at tt (c7cb0c4): 12.50 dB at code 10, ripple 0.76 dB, S11
+       -14.1 dB, S22 -14.1 dB.
+   * - G2
+     - Every RF return between the blocks was an ideal node. 9.2 ohm in the
+       vb1 return of Rg moved S21 at 4 GHz from 12.58 to 12.95 dB, and
+       0.21 nH more to 13.21 dB. 0.8 ohm and 0.75 nH between the vdd
+       decoupling and the returns of Ri, Rd and the shunts moved S22 from
+       -12.4 to -8.5 dB.
+     - high
+     - Each termination and shunt returns to its own cmim bank beside it,
+       tied to vb1 or to the supply ring by a damped strap, and every RF wire
+       carries its resistance and inductance (TMA2X2 core floorplan,
+       section 3). An undamped bank rang with its strap near 2.5 GHz (note
+       "Local decoupling ringing with its strap").
+     - sparam at every corner and crossing
+     - S22 at tt -14.1 dB (c7cb0c4). The drawn core, with extracted wire
+       resistance, follows in the next step.
+   * - G3
+     - At ss, 1.26 V, 0 C with res and cap bcs the first release gave
+       13.02 dB at 4 GHz, above the 13 dB limit, while the crossings looked
+       only at -40 and 85 C.
+     - high
+     - ``make crossings`` runs sparam at -40, 0, 27, 55 and 85 C, and that
+       point is the corner ss_126_0_rb_cb of ``signoff/tma_range.toml``.
+     - ``signoff/tma_range.toml`` in CI; ``make crossings``
+     - 12.80 dB, ripple 1.42 dB at ss_126_0_rb_cb (sparam on
+       ``signoff/tma_range.toml``, c7cb0c4).
+   * - G8
+     - ``cs_strips`` in the tier-2 cell script existed only so that the
+       planted strap fault could cut the strap loop.
+     - medium
+     - The drawing procedure works the strip count out from the fingers,
+       and ``tests/faults/cs_source_strap.patch`` cuts that loop in the copy
+       for gain_cell_t2 alone. The GDS of all three cells is unchanged
+       (strmcmp).
+     - LVS in ``signoff/gain_cell_t2.toml``
+     - cs_source_strap caught by LVS.
+   * - G9
+     - The tier-2 replica's cascode was 1.25 times its CS device, against 2.0
+       in the cell, so the tier-2 current ratio was 3.255 against 3.125.
+     - low
+     - MR2C is 32 um in eight fingers, twice MR2, inside the same bias_gen
+       outline. The margins bench then gives MR2C 11.8 mV at its worst
+       crossing (ff, 1.26 V, 85 C, res wcs), against 42.2 mV before.
+     - ``signoff/bias_gen.toml``; margins bench
+     - ``signoff run signoff/bias_gen.toml`` SIGNOFF PASS.
+
+8. Review of the plan for the second release
+============================================
+
+The plan's own review (H1 to H6) worked the feeds, the ports and the cascade
+by hand. H3 to H6 belong to this step, H1 and H2 to the margins and the
+cascade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - This release
+   * - H3
+     - An on-chip choke that stays a choke to 16 GHz is about 3 nH, a
+       resistive interstage feed above 16 ohm leaves tier 1 in triode at
+       ss, 1.14 V, 85 C, and an active PMOS feed takes the noise figure to
+       6.6 to 8.3 dB.
+     - high
+     - Both feeds are external chokes behind pins, as G1. The external
+       choke's 3 ohm of DC resistance drops about 50 mV at the largest
+       tier-1 current, where the first release's choke model dropped 0.27 V.
+     - every locked row with the pins' parasitics
+     - see the function bench at the crossings ("TMA2X2 corner
+       crossings").
+   * - H4
+     - 20 pF port capacitors alone give 64 ps of group delay variation from
+       0.5 to 8 GHz.
+     - medium
+     - 60.2 pF port capacitors (45 units each) with 1 uH chokes. The bottom
+       plates (463 fF, ``parasitics.tcl plate``) load nodes of their own,
+       which the lead coils Lp and Lo3 make part of the lines.
+     - sparam ``delay_spread_ps`` and ``low_corner_mhz``
+     - 57.8 ps and 21.8 MHz at tt (c7cb0c4).
+   * - H5
+     - Magic extracts no inductance, so a drawn core would lose the wire
+       inductance.
+     - medium
+     - Every RF wire carries its inductance in the top level. The drawn core
+       is the next step, where each return keeps its inductance beside the
+       extracted resistance.
+     - sparam on the extracted core, next step
+     - open for the drawn core.
+   * - H6
+     - The coils overfill their nodes (23 to 42 fF of Lo1 on out1, where
+       2.4 fF of padding was left).
+     - low
+     - Every node counts its coils' capacitance, and the lines were retuned
+       with the coils, wires, pads and plates in, over process, temperature
+       and the resistor and capacitor corners (section 9, P4).
+     - sparam at every corner and crossing
+     - ripple 1.44 dB at ff_hot, 0.98 dB at ss_cold (c7cb0c4).
+
+9. Review of the feeds and returns
+==================================
+
+The proposal for this step (external feed chokes, port capacitors with their
+plates, coils with their capacitance, local decoupling of every return) was
+reviewed before design by one reviewer who had no part in it and read only the
+specification, the plan and the proposal. The reviewer worked it by hand and
+with a nodal model of the three lines with ideal gain cells, and reported seven
+faults. Each is answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - This release
+   * - P1
+     - A local bank of 10 pF with a tie of 0.34 nH reaches 23 ohm at 3 GHz,
+       and ripple rises by 3.3 dB with such nodes behind Ri and both shunts.
+     - high
+     - Each strap carries an rsil of about sqrt(L/C), and the bank sizes
+       (5 to 18 pF) were tuned with the lines. The same ringing was seen in
+       simulation before the damping was added (note "Local decoupling
+       ringing with its strap").
+     - sparam at every corner and crossing
+     - no peak left in S21 or S22 at tt (c7cb0c4).
+   * - P2
+     - The output node with the C_out plate and the feed_out pad holds 310
+       to 380 fF, and a 0.3 nH half coil matches only 240 fF; S22 at 8 GHz
+       reaches -7.4 to -6.4 dB.
+     - high
+     - The plate (463 fF at 7.7 fF/pF) loads a node of its own between Lo3
+       (983 pH) and the lead coil (772 pH), and the feed_out pad stays on
+       the output node.
+     - sparam S22 at every corner and crossing
+     - S22 -14.1 dB at tt, -11.7 dB at ss_cold (c7cb0c4).
+   * - P3
+     - A bond wire that ends in an ideal choke carries no current, so any
+       land capacitance makes a series LC across the pin node; 100 fF at
+       feed_mid costs 0.9 dB at 4 GHz.
+     - high
+     - Every bench carries a land of 60 fF at the choke end, which rings
+       with the bond wire at 20 GHz, and the datasheet states that limit for
+       each nH of bond wire. A sweep of the land is not run.
+     - every bench
+     - in every figure of this release.
+   * - P4
+     - Five nodes are overfilled, and moving every line to a lower cut-off
+       costs 0.5 to 0.9 dB at 8 GHz, which takes the worst ripple to 1.8 to
+       2.2 dB.
+     - high
+     - The lines were retuned by least squares over seven corners with the
+       coil, pad, termination and bank values free. The worst ripple of the
+       range configuration is 1.44 dB, against 1.26 dB in the first release.
+     - sparam at the crossings
+     - see "TMA2X2 corner crossings".
+   * - P5
+     - With the returns counted, 45 and 35 pF and a 220 nH choke give 75 ps
+       of group delay variation.
+     - medium
+     - 1 uH chokes and 60.2 pF port capacitors.
+     - sparam ``delay_spread_ps``
+     - 57.8 ps at tt (c7cb0c4).
+   * - P6
+     - The coil from the input plate node to g1a stays a half coil, so S11
+       at 8 GHz reaches -13.6 to -10.4 dB.
+     - medium
+     - The input lead coil is 577 pH and the coil to g1a 1139 pH, a full
+       section for the plate node.
+     - sparam S11 at every corner and crossing
+     - S11 -14.1 dB at tt (c7cb0c4).
+   * - P7
+     - A 3 um TopMetal2 track gives a DC-resistance Q at 4 GHz of 5.9 to 9.9,
+       under the Q of 10 that the coil model assumes.
+     - low
+     - Each coil's track is widened in 0.5 um steps until the Q of its DC
+       resistance at 4 GHz reaches 15, which leaves room for a skin-effect
+       rise of 1.5 times. Its capacitance is taken at that width, and the
+       datasheet lists every coil.
+     - ``tests/parasitics.test``; the datasheet's coil table
+     - 3.0 to 8.0 um tracks.

@@ -5,12 +5,14 @@ TMA2X2 core floorplan
 1. Floorplan
 ============
 
-The core holds the four gain cells and bias_gen. The coils and chokes of the
-three lines are not drawn and lie outside the core, in three bands: the input
+The core holds the four gain cells and bias_gen. The coils of the three lines
+are not drawn and lie outside the core, and the feed chokes are external
+parts. The coils stand in three bands: the input
 line below tier 1, the interstage line between the tiers and the output line
 above tier 2. The signal enters at the right and travels left on every line,
-so the input termination Rg, the interstage termination Ri with its feed
-choke, and the output port all sit at the left end, beside bias_gen.
+so the input termination Rg, the interstage termination Ri with the feed_mid
+pin, and the output port with the feed_out pin all sit at the left end,
+beside bias_gen.
 
 Each gain cell is placed with its vcas cmim toward the line that feeds its
 gate. The drain bus then faces the line that collects the drain current, so
@@ -32,7 +34,7 @@ corner of tier 1's row and y upward. It is not to scale.
        |                           | t2b |          | t2a |   tier 2     |
    335 |                           +-----+          +-----+              |
    295 | +------------------+                                            |
-       | | bias_gen         |  interstage coils, Cc, Ri and feed choke   |
+       | | bias_gen         |  interstage coils, Cc, Ri and feed_mid     |
        | | 194.9 x 195.4    |                                            |
    100 | +------------------+                                            |
     75 |                         +-------+                +-------+      |
@@ -162,17 +164,102 @@ as one lumped capacitance.
      - Metal4
      - 22.8
    * - vdd
-     - bus around the core to the chokes, Ri, Rd, the drain shunts and
-       bias_gen
+     - ring around the core to the local banks and bias_gen
      - 1500
      - TopMetal2
      - 142
 
 vss is the substrate's own net, so its wires carry no load in this estimate.
-The resistance and inductance of the wires are not estimated. Each RF wire
-is 25 to 75 um long, against line sections of 0.2 to 3 nH whose coils lie
-outside the core.
 
-Each padding cmim of the lines is smaller than its node's budget by the load
-of the wire on that node, so the node capacitance that the lines were tuned
-for is kept. The out1 pad falls to 1.26 um square.
+3. Returns, decoupling and feeds
+================================
+
+Every wire that carries RF current is a ``wire`` instance in the top level
+with its series resistance, its inductance and its capacitance to substrate
+(half at each end), each written by ``scripts/parasitics.tcl wire LENGTH WIDTH
+LAYER``. The resistance comes from the kit's typical sheet values (Metal4
+88, TopMetal1 18 and TopMetal2 11 mohm per square), and the inductance from the
+partial self-inductance of a straight bar of rectangular section (E. B. Rosa,
+"The Self and Mutual Inductances of Linear Conductors"). The cell-to-line wires
+of section 2 carry their resistance and inductance as well as the load given
+there.
+
+Each termination and drain shunt returns to a cmim bank of its own, placed
+beside it. A bank and the inductance of its strap from the supply ring would
+ring inside the band, so each strap carries an rsil of about sqrt(L/C) in
+series (note "Local decoupling ringing with its strap"). Rg's bank reaches
+bias_gen's vb1 over the 210 um Metal4 route of section 2, whose 9.24 ohm damps
+it. The table gives each bank, its route and its area. Units are square cmim of
+at most 30 um, and the area counts a pitch of the unit plus 2 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 34 16 16
+
+   * - Bank
+     - Value
+     - Route
+     - Units
+     - Area (mm2)
+   * - rg_bank
+     - 8.9 pF
+     - 20 um TopMetal1 from Rg, 210 um Metal4 to vb1
+     - 7 of 29 um
+     - 0.0068
+   * - ri_bank
+     - 17.7 pF
+     - 20 um TopMetal1 from Ri, 100 um TopMetal2 and 2 ohm rsil to the ring
+     - 14 of 29 um
+     - 0.0135
+   * - rd_bank
+     - 12.7 pF
+     - 20 um TopMetal1 from Rd, 600 um TopMetal2 and 8 ohm rsil to the ring
+     - 10 of 29 um
+     - 0.0096
+   * - sh1_bank
+     - 10.1 pF
+     - 20 um TopMetal1 from Rsh at out1, 800 um TopMetal2 and 9 ohm rsil
+     - 8 of 29 um
+     - 0.0077
+   * - sh2_bank
+     - 5.1 pF
+     - 20 um TopMetal1 from Rsh at out2, 650 um TopMetal2 and 8 ohm rsil
+     - 4 of 29 um
+     - 0.0038
+   * - vb1
+     - 44.6 pF
+     - at bias_gen's vb1 port
+     - 33 of 30 um
+     - 0.0341
+   * - vdd
+     - 44.6 pF
+     - at the vdd pin
+     - 33 of 30 um
+     - 0.0341
+   * - vdd, damped
+     - 220 pF behind 7 ohm rppd
+     - at the vdd pin
+     - 163 of 30 um
+     - 0.168
+   * - vcas
+     - 44.6 pF
+     - at bias_gen's vcas port, 890 um Metal4 (39 ohm, 1.26 nH) to the cells
+     - 33 of 30 um
+     - 0.0341
+   * - C_in, C_out
+     - 60.2 pF each
+     - in series with the ports, bottom plate on the line side
+     - 45 of 29.8 um each
+     - 0.0455 each
+
+The banks and port capacitors take about 0.40 mm2, which is more than the core
+of section 1, so they are placed in the bands around it: the port
+capacitors at the left end with rf_in and rf_out, the vdd banks along the
+supply ring, and each local bank beside its resistor. Their exact places are
+drawn with the core.
+
+The feed pins sit at the left end. feed_mid leaves the interstage line at the
+feed node, where Ri ends it, and feed_out leaves the output node, each over
+100 um of TopMetal2 10 um wide to the core's edge. The pads, bond wires and
+external chokes beyond the edge are the application's (``spice/external.spice``
+in every bench).
