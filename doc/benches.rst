@@ -22,7 +22,7 @@ The gain, match, stability and noise benches first run the trim procedure
 ``trim_temp``, always on the circuit without mismatch, so each mismatch sample
 holds the code of the typical circuit. One ngspice run steps all 16 codes by
 altering the trim sources and takes a one-point ``.sp`` at 4 GHz for each. The
-code whose S21 lies nearest 12.5 dB is held for the measurement at the corner. The
+code whose S21 lies nearest 12.45 dB is held for the measurement at the corner. The
 search fails when ngspice fails or reports an error, and when any code lacks a
 valid gain. A gain that does not rise with the code is reported on stderr.
 

@@ -118,7 +118,7 @@ ports, in the order of the subcircuit.
    * - vb2
      - Metal3, 1.5 um
      - east
-     - y = 162.46
+     - y = 163.96
    * - vcas
      - Metal2, 0.5 um
      - east
@@ -191,8 +191,9 @@ RSIL is 18 ohm (1.5 percent) above the schematic's single device. The supply
 power of the amplifier at code 8 and tt is 24.10 mW with bias_gen extracted,
 against 24.6 mW with its schematic. The replicas MR1/MR1C and MR2/MR2C
 are drawn as the gain cells draw their CS device and cascode, eight fingers of
-2 um under eight of 2.5 um with l = 0.13 um, and stand one above the other at
-the east edge.
+2 um under eight cascode fingers of 2.5 um (MR1C) or 4 um (MR2C), the density
+of each tier's cascode, with l = 0.13 um, and stand one above the other at the
+east edge.
 
 4. Wiring
 =========

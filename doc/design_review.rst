@@ -812,7 +812,7 @@ faults. Each is answered below.
        and ripple rises by 3.3 dB with such nodes behind Ri and both shunts.
      - high
      - Each strap carries an rsil of about sqrt(L/C), and the bank sizes
-       (5 to 18 pF) were tuned with the lines. The same ringing was seen in
+       (5.1 to 22.8 pF) were tuned with the lines. The same ringing was seen in
        simulation before the damping was added (note "Local decoupling
        ringing with its strap").
      - sparam at every corner and crossing

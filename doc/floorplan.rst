@@ -187,7 +187,7 @@ there.
 Each termination and drain shunt returns to a cmim bank of its own, placed
 beside it. A bank and the inductance of its strap from the supply ring would
 ring inside the band, so each strap carries an rsil of about sqrt(L/C) in
-series (note "Local decoupling ringing with its strap"). Rg's bank reaches
+series (the values at tt are in the table) (note "Local decoupling ringing with its strap"). Rg's bank reaches
 bias_gen's vb1 over the 210 um Metal4 route of section 2, whose 9.24 ohm damps
 it. The table gives each bank, its route and its area. Units are square cmim of
 at most 30 um, and the area counts a pitch of the unit plus 2 um.
@@ -202,28 +202,28 @@ at most 30 um, and the area counts a pitch of the unit plus 2 um.
      - Units
      - Area (mm2)
    * - rg_bank
-     - 8.9 pF
+     - 7.6 pF
      - 20 um TopMetal1 from Rg, 210 um Metal4 to vb1
-     - 7 of 29 um
-     - 0.0068
+     - 6 of 29 um
+     - 0.0058
    * - ri_bank
+     - 22.8 pF
+     - 20 um TopMetal1 from Ri, 100 um TopMetal2 and 2.9 ohm rsil to the ring
+     - 18 of 29 um
+     - 0.0173
+   * - rd_bank
      - 17.7 pF
-     - 20 um TopMetal1 from Ri, 100 um TopMetal2 and 2 ohm rsil to the ring
+     - 20 um TopMetal1 from Rd, 600 um TopMetal2 and 10.1 ohm rsil to the ring
      - 14 of 29 um
      - 0.0135
-   * - rd_bank
-     - 12.7 pF
-     - 20 um TopMetal1 from Rd, 600 um TopMetal2 and 8 ohm rsil to the ring
-     - 10 of 29 um
-     - 0.0096
    * - sh1_bank
-     - 10.1 pF
-     - 20 um TopMetal1 from Rsh at out1, 800 um TopMetal2 and 9 ohm rsil
-     - 8 of 29 um
-     - 0.0077
+     - 7.6 pF
+     - 20 um TopMetal1 from Rsh at out1, 800 um TopMetal2 and 11.5 ohm rsil
+     - 6 of 29 um
+     - 0.0058
    * - sh2_bank
      - 5.1 pF
-     - 20 um TopMetal1 from Rsh at out2, 650 um TopMetal2 and 8 ohm rsil
+     - 20 um TopMetal1 from Rsh at out2, 650 um TopMetal2 and 10.3 ohm rsil
      - 4 of 29 um
      - 0.0038
    * - vb1
@@ -252,7 +252,7 @@ at most 30 um, and the area counts a pitch of the unit plus 2 um.
      - 45 of 29.8 um each
      - 0.0455 each
 
-The banks and port capacitors take about 0.40 mm2, which is more than the core
+The banks and port capacitors take about 0.41 mm2, which is more than the core
 of section 1, so they are placed in the bands around it: the port
 capacitors at the left end with rf_in and rf_out, the vdd banks along the
 supply ring, and each local bank beside its resistor. Their exact places are

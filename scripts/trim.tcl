@@ -4,8 +4,12 @@
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
+# 12.45 dB rather than 12.5: at ss with low resistors and high
+# capacitors the code nearest 12.5 dB takes the gain over 13 dB at
+# 1.26 V and 0 C, and the next code down still holds 11 dB at 1.14 V
+# and 85 C.
 namespace eval trim {
-    variable target_db 12.5
+    variable target_db 12.45
     variable frequency 4e9
 }
 

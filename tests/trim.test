@@ -54,9 +54,9 @@ test pick-7 {a monotonic table says nothing} -body {
     trim::pick [table {10.0 11.0 12.0}]
 } -result 2 -errorOutput {}
 
-test pick-9 {the default target is 12.5 dB, where the drift over supply and temperature is centred} {
-    list [trim::pick [table {12.0 12.3 12.45 12.6}]] [trim::pick [table {12.3 12.58 12.9}]]
-} {2 1}
+test pick-9 {the default target is 12.45 dB, neither 12.5 nor 12.4} {
+    list [trim::pick [table {12.2 12.44 12.53}]] [trim::pick [table {12.38 12.47}]]
+} {1 1}
 
 test pick-8 {empty table fails} {
     catch {trim::pick {}}

@@ -14,4 +14,4 @@ At res bcs the terminations and shunts are low, so the trim asks for more gm, an
 
 ## 4. Fix
 
-The cascodes are wider than their CS: 125 um (50 fingers of 2.5 um) in the tier-1 cell and 100 um (25 fingers of 4 um) in the tier-2 cell. The ceiling at the same crossing rose to 11.6 dB. The tier-1 cascode stops at 1.25 times because its drain sits on the interstage line, whose nodes mid1 and mid2 had only 39 and 27 fF of padding left. The extra drain capacitance came off the padding of mid1, mid2, out1 and out2. The bias replicas keep the density of the tier-1 cascode (bias_gen.sch).
+The cascodes are wider than their CS: 125 um (50 fingers of 2.5 um) in the tier-1 cell and 100 um (25 fingers of 4 um) in the tier-2 cell. The ceiling at the same crossing rose to 11.6 dB. The tier-1 cascode stops at 1.25 times because its drain sits on the interstage line, whose nodes mid1 and mid2 had only 39 and 27 fF of padding left. The extra drain capacitance came off the padding of mid1, mid2, out1 and out2. Each bias replica keeps the cascode density of its tier (bias_gen.sch).

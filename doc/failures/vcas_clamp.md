@@ -14,4 +14,4 @@ A clamp fed from VDD through a resistor or a triode pmos sees its current change
 
 ## 4. Fix
 
-The clamp is a sense nmos XMCS from vcas to vb1 with a 1 uA load from pbias, and a pmos pull-down XMCP of w=24u. Both replica cascodes are drawn at the tier-1 cascode density (20 um, eight fingers), so the tier-2 cells run a fixed few percent above their replica, which the trim takes up. The replica cascodes now keep 41 mV or more at every crossing (least at ff, 1.26 V, 85 C, res wcs), and no bias-carrying device keeps less than 19.6 mV (the margins bench over the 48 crossings on the final design, gain cells extracted).
+The clamp is a sense nmos XMCS from vcas to vb1 with a 1 uA load from pbias, and a pmos pull-down XMCP of w=24u. Both replica cascodes were first drawn at the tier-1 cascode density (20 um, eight fingers), so the tier-2 cells ran a fixed few percent above their replica, which the trim took up. The replica cascodes then kept 41 mV or more at every crossing (least at ff, 1.26 V, 85 C, res wcs), and no bias-carrying device kept less than 19.6 mV (the margins bench over the 48 crossings, gain cells extracted, first release). The tier-2 replica cascode MR2C now has the tier-2 cell's density (32 um, eight fingers of 4 um), and the margins bench over the 48 crossings gives it 11.8 mV at its worst, at the same crossing.
