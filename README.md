@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. The wires between the cells are not drawn, and the top level carries their loads as estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds no item of the specification.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds no item of the specification.
 
 ## 1. Block diagram
 
