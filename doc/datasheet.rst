@@ -129,8 +129,8 @@ The figures of sections 4 and 5 hold over the ranges below.
      - chosen at 1.2 V and 27 C for the process corner, then held
    * - Input level
      - -25 dBm a tone or less
-     - in the first release the model's two tones stayed within 0.2 dB of
-       their small-signal gain (model bench, revision 6aee206)
+     - the model's two tones stay within 0.3 dB of its small-signal gain
+       (model bench at tt, revision 1c83adc)
 
 4. Application
 ==============
@@ -204,9 +204,9 @@ The port capacitors and the feed chokes set the low corner of the gain and
 raise the group delay toward the low end of the band. The table gives the
 spread of the group delay of S21 from 0.5 to 8 GHz (the greatest less the
 least) and the low -3 dB corner, the highest frequency under 0.5 GHz at which
-S21 lies 3 dB under its value at 4 GHz. They come from the sparam bench on
-revision c7cb0c4, extracted cells, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
--40 C, passives wcs) and ff_hot (ff, 1.26 V, 85 C, passives bcs).
+S21 lies 3 dB under its value at 4 GHz. They come from the sparam bench at
+tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
+1.26 V, 85 C, passives bcs), revision 1c83adc, extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -225,31 +225,34 @@ revision c7cb0c4, extracted cells, at tt (1.2 V, 27 C), ss_cold (ss, 1.14 V,
      - 18.5
      - 26.8
 
+Over the 120 crossings of section 5 the spread ran from 44.0 to 73.7 ps and
+the low corner from 17.5 to 27.7 MHz (``make crossings``, revision 1c83adc).
+
 5. Electrical characteristics
 =============================
 
-Every figure of this section, in its tables, text and curves, is from the
-first release, on the revisions named below, whose circuits had lumped
-on-chip feed chokes, 20 pF port capacitors, coils without capacitance and
-ideal returns. The first figures of this release are those of section 4 and
-of "TMA2X2 design review", sections 7 to 9.
+Every figure of this section is from revision 1c83adc, the design of this
+release with its buildable feeds. Each comes from ngspice on the netlists
+extracted from the layouts of the gain cells and bias_gen, with the estimated
+loads of the wires between them (section 9), except those marked model. The
+crossings combine process (tt, ss, ff), supply (1.14, 1.26 V), temperature and
+the resistor and capacitor corners. The sparam bench runs at 120 crossings,
+with -40, 0, 27, 55 and 85 C, and the function, noise, startup and model
+benches at the 48 of them at -40 and 85 C. ss_cold and ff_hot are among the
+crossings. The trim code is chosen at each corner and held.
 
 The table gives each figure at tt (1.2 V, 27 C), with its least and greatest
-value over the three sign-off corners and the 48 crossings of process (tt, ss,
-ff), supply (1.14, 1.26 V), temperature (-40, 85 C) and the resistor and
-capacitor corners. The trim code is chosen at each corner and held. The runs
-are named in the last column:
+value over the three sign-off corners and the crossings. The runs are named
+in the last column:
 
-- *sign-off* is ``signoff run signoff/tma.toml`` on revision 21d9026, at tt,
-  ss_cold and ff_hot (section 4);
-- *crossings* is ``make crossings`` on revision f5b48d3 ("TMA2X2 corner
+- *corners* is the sparam bench at tt, ss_cold and ff_hot, revision 1c83adc
+  (``signoff sim signoff/tma.toml sparam --corner tt,ss_cold,ff_hot``), with
+  ten mismatch samples at each corner;
+- *tt* is the function, noise, power, startup or model bench at tt, revision
+  1c83adc (``signoff sim signoff/tma.toml <bench> --corner tt --samples 0``);
+- *crossings* is ``make crossings``, revision 1c83adc ("TMA2X2 corner
   crossings"), the model bench included;
-- *curves* is ``make datasheet`` on revision 4ae5932, and its two-tone curve
-  on revision 6aee206.
-
-Every figure comes from ngspice on the netlists extracted from the layouts of
-the gain cells and bias_gen, with the estimated capacitance of the wires
-between them, except those marked model.
+- *curves* is ``make datasheet``, revision 1c83adc.
 
 .. list-table::
    :header-rows: 1
@@ -262,153 +265,172 @@ between them, except those marked model.
      - Unit
      - Run, source
    * - S21 at 4 GHz
-     - 11.27
-     - 12.58
-     - 12.83
+     - 11.08
+     - 12.50
+     - 12.87
      - dB
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Gain of a 4 GHz tone after power-up, -30 dBm in
-     - 11.23
-     - 12.53
-     - 12.79
-     - dB
-     - sign-off function, crossings
-   * - S21 at 0.5 GHz
-     - 11.64
-     - 12.20
-     - 12.20
-     - dB
-     - sign-off sparam, three corners only
-   * - S21 at 8 GHz
-     - 11.33
+     - not run
      - 12.44
-     - 12.67
+     - not run
      - dB
-     - sign-off sparam, three corners only
+     - tt function; not run at the crossings
+   * - S21 at 0.5 GHz
+     - 10.39
+     - 12.27
+     - 13.24
+     - dB
+     - corners sparam, crossings
+   * - S21 at 8 GHz
+     - 11.50
+     - 12.78
+     - 13.28
+     - dB
+     - corners sparam, crossings
+   * - Least S21, 0.5 to 8 GHz
+     - 10.35
+     - 12.02
+     - 12.28
+     - dB
+     - corners sparam, crossings
+   * - Greatest S21, 0.5 to 8 GHz
+     - 11.65
+     - 12.78
+     - 13.28
+     - dB
+     - corners sparam, crossings
    * - Ripple of S21, 0.5 to 8 GHz
-     - 0.47
-     - 0.47
-     - 1.26
+     - 0.76
+     - 0.76
+     - 1.48
      - dB
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Highest S11, 0.5 to 8 GHz
-     - -14.09
-     - -13.22
-     - -11.91
+     - -16.12
+     - -14.13
+     - -11.05
      - dB
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Highest S22, 0.5 to 8 GHz
-     - -13.59
-     - -12.42
-     - -10.40
+     - -17.12
+     - -14.12
+     - -10.61
      - dB
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Lowest Rollett K, 0.1 to 20 GHz
-     - 65.5
-     - 76.9
-     - 97.2
+     - 76.2
+     - 93.3
+     - 139.5
      -
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Highest abs(Delta), 0.1 to 20 GHz
-     - 0.526
-     - 0.577
-     - 0.632
+     - 0.9225
+     - 0.9305
+     - 0.9362
      -
-     - sign-off sparam, crossings
+     - corners sparam, crossings
    * - Mean noise figure, 0.5 to 8 GHz
-     - 3.88
-     - 4.76
-     - 5.86
+     - 4.08
+     - 4.97
+     - 6.08
      - dB
-     - sign-off noise, crossings
+     - tt noise, crossings (48)
    * - Group delay of S21 at 0.5 GHz
-     - 264
-     - 267
-     - 269
+     - 149
+     - 156
+     - 163
      - ps
      - curves, three corners only
    * - Group delay of S21 at 4 GHz
-     - 66
-     - 69
-     - 70
+     - 143
+     - 147
+     - 149
      - ps
      - curves, three corners only
    * - Least Vds - Vdsat in the cells
-     - 6.2
-     - 117.6
-     - 209.2
+     - not run
+     - 116.3
+     - not run
      - mV
-     - sign-off function, crossings
+     - tt function; not run at the crossings
    * - Interstage DC, mid2
-     - 0.936
-     - 1.045
-     - 1.131
+     - not run
+     - 1.137
+     - not run
      - V
-     - sign-off function, crossings
+     - tt function; not run at the crossings
    * - Supply power at code 8
      -
-     - 24.1
+     - 23.93
      -
      - mW
-     - sign-off power, tt only
+     - tt power, tt only
 
-The ten mismatch samples at tt, with the tt code held, gave S21 of
-12.42 to 12.60 dB at 4 GHz (sign-off). In the first release the project's own
-configuration ``signoff/tma_range.toml`` held 22 corners of the range and ten
-mismatch samples at its weakest crossing (ss, 1.14 V, 85 C, passives bcs),
-where S21 was 11.29 to 11.37 dB, and ended SIGNOFF PASS.
+S21 at 4 GHz was least, 11.08 dB, at ss, 1.14 V, 85 C with res bcs and cap
+wcs, and greatest, 12.87 dB, at ss, 1.26 V, 0 C with the same passive
+corners (crossings). The ten mismatch samples at each corner, with the
+corner's code held, gave S21 at 4 GHz of 12.30 to 12.51 dB at tt, 11.60 to
+11.82 dB at ss_cold and 12.05 to 12.22 dB at ff_hot, and a ripple of
+1.48 dB at most, at ff_hot (corners). The sign-off in CI holds the mismatch
+rows at tt only. The project's range configuration
+``signoff/tma_range.toml`` was not rerun on this release.
 
 The figures show S21, S11 and S22 from 0.1 to 20 GHz and the group delay of
-S21 at the three sign-off corners. The group delay was 267 ps at 0.5 GHz,
-69 ps at 4 GHz and 78 ps at 8 GHz at tt (curves).
+S21 at the three sign-off corners. At tt the group delay was 156 ps at
+0.5 GHz, 137 ps at 2 GHz, 147 ps at 4 GHz and 194 ps at 8 GHz (curves). The
+plots of ``make datasheet`` are stamped revision 81537d7, which holds the
+same circuit as 1c83adc with two netlist lines moved and their comments
+rewritten.
 
 .. figure:: datasheet_sparam.png
 
    S-parameters after trim at tt, ss_cold and ff_hot (curves, revision
-   4ae5932, first release, extracted cells)
+   1c83adc, extracted cells)
 
 .. figure:: datasheet_group_delay.png
 
-   Group delay of S21 at tt, ss_cold and ff_hot (curves, revision 4ae5932,
-   first release, extracted cells)
+   Group delay of S21 at tt, ss_cold and ff_hot (curves, revision 1c83adc,
+   extracted cells)
 
-The noise figure fell from 5.3 dB at 0.5 GHz to 3.9 dB at 8 GHz at tt
-(curves).
+At tt the noise figure was 4.90 dB at 0.5 GHz, 4.96 dB at 4 GHz and 5.14 dB
+at 8 GHz. Its mean over 0.5 to 8 GHz was 4.24 dB at ss_cold and 5.74 dB at
+ff_hot (curves).
 
 .. figure:: datasheet_nf.png
 
-   Noise figure at tt, ss_cold and ff_hot (curves, revision 4ae5932, first
-   release, extracted cells)
+   Noise figure at tt, ss_cold and ff_hot (curves, revision 1c83adc,
+   extracted cells)
 
-With the code held, S21 at 4 GHz moved with temperature and supply as the
-figures show (curves, tt, code 9).
+With code 10 held at tt, S21 at 4 GHz was 12.35 dB at -40 C, peaked at
+12.54 dB at 0 C and fell to 11.96 dB at 85 C. Over the supply it rose from
+12.30 dB at 1.14 V to 12.67 dB at 1.26 V (curves).
 
 .. figure:: datasheet_temperature.png
 
    S21 at 4 GHz against temperature at tt, code held (curves, revision
-   4ae5932, first release, extracted cells)
+   1c83adc, extracted cells)
 
 .. figure:: datasheet_supply.png
 
-   S21 at 4 GHz against supply at tt, code held (curves, revision 4ae5932,
-   first release, extracted cells)
+   S21 at 4 GHz against supply at tt, code held (curves, revision 1c83adc,
+   extracted cells)
 
 6. Trim
 =======
 
-The procedure below is that of this release, and every figure of the section
-is from the first release (codes bench of ``make datasheet`` on revision
-4ae5932 and ``make crossings`` on revision f5b48d3, extracted cells).
-
 The trim procedure (``scripts/trim.tcl``) runs S21 at 4 GHz for all 16 codes
 at the corner's process and passive corner, 1.2 V and 27 C, and picks the code
-nearest 12.5 dB, the lower code on a tie. The code is then applied through the
-trim pins and held over supply and temperature. Each code step added 0.17 to
-0.37 dB, and the range from code 0 to 15 was 4.09 dB at tt, 4.11 dB at ss and
-3.64 dB at ff.
+nearest 12.45 dB, the lower code on a tie. The code is then applied through the
+trim pins and held over supply and temperature. The target lies under the
+middle of the 11 to 13 dB window because at ss with res bcs and cap wcs the
+code nearest 12.5 dB took S21 over 13 dB at 1.26 V and 0 C (note "Gain over
+13 dB at ss, 1.26 V and 0 C"). Each code step added 0.17 to 0.37 dB, and the
+range from code 0 to 15 was 4.099 dB at tt, 4.129 dB at ss and 3.655 dB at ff
+(curves, codes bench).
 
 The table gives S21 at 4 GHz at every code (curves, codes bench, each at 1.2 V
-and 27 C).
+and 27 C, revision 1c83adc, extracted cells).
 
 .. list-table::
    :header-rows: 1
@@ -419,91 +441,122 @@ and 27 C).
      - ss, passives wcs (dB)
      - ff, passives bcs (dB)
    * - 0
-     - 9.82
-     - 8.96
-     - 10.82
+     - 9.49
+     - 8.11
+     - 10.98
    * - 1
-     - 10.19
-     - 9.32
-     - 11.16
+     - 9.86
+     - 8.48
+     - 11.32
    * - 2
-     - 10.54
-     - 9.68
-     - 11.49
+     - 10.21
+     - 8.83
+     - 11.65
    * - 3
-     - 10.87
-     - 10.01
-     - 11.79
+     - 10.54
+     - 9.17
+     - 11.95
    * - 4
-     - 11.19
-     - 10.33
-     - 12.08
+     - 10.86
+     - 9.49
+     - 12.24
    * - 5
-     - 11.49
-     - 10.64
-     - 12.36
+     - 11.17
+     - 9.79
+     - 12.52
    * - 6
-     - 11.79
-     - 10.93
-     - 12.62
+     - 11.46
+     - 10.09
+     - 12.78
    * - 7
-     - 12.06
-     - 11.21
-     - 12.87
-   * - 8
-     - 12.33
-     - 11.48
-     - 13.11
-   * - 9
-     - 12.58
      - 11.74
-     - 13.33
-   * - 10
-     - 12.83
-     - 11.98
-     - 13.55
-   * - 11
-     - 13.06
-     - 12.22
-     - 13.75
-   * - 12
-     - 13.29
-     - 12.45
-     - 13.94
-   * - 13
+     - 10.37
+     - 13.03
+   * - 8
+     - 12.00
+     - 10.64
+     - 13.27
+   * - 9
+     - 12.26
+     - 10.90
      - 13.50
-     - 12.66
-     - 14.13
-   * - 14
+   * - 10
+     - 12.50
+     - 11.15
      - 13.71
-     - 12.87
-     - 14.30
-   * - 15
+   * - 11
+     - 12.74
+     - 11.39
      - 13.91
-     - 13.07
+   * - 12
+     - 12.96
+     - 11.62
+     - 14.11
+   * - 13
+     - 13.18
+     - 11.83
+     - 14.29
+   * - 14
+     - 13.39
+     - 12.04
      - 14.47
+   * - 15
+     - 13.59
+     - 12.24
+     - 14.64
 
-The code chosen was 9 at tt, 12 at ss with wcs passives and 6 at ff with bcs
-passives. Over the 48 crossings it ran from 6 to 12.
+The code chosen was 10 at tt, 15 at ss with wcs passives and 5 at ff with bcs
+passives. At ss with wcs passives even code 15 stays under the target, at
+12.24 dB.
 
 .. figure:: datasheet_codes.png
 
    S21 at 4 GHz against trim code at each process corner (curves, revision
-   4ae5932, first release, extracted cells)
+   1c83adc, extracted cells)
+
+Over the 120 crossings the code ran from 5 to 15. The table gives the code
+that each process and passive corner chose (crossings, revision 1c83adc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Process
+     - res bcs, cap bcs
+     - res bcs, cap wcs
+     - res wcs, cap bcs
+     - res wcs, cap wcs
+   * - tt
+     - 5
+     - 7
+     - 13
+     - 15
+   * - ss
+     - 7
+     - 9
+     - 14
+     - 15
+   * - ff
+     - 5
+     - 6
+     - 12
+     - 15
 
 7. Start-up and enable
 ======================
-
-The bench below is that of this release, and every figure of the section is
-from the first release (sign-off on revision 21d9026 and crossings on revision
-f5b48d3, extracted cells).
 
 bias_gen starts from its own start-up circuit when the supply comes up with en
 high, and again when en rises. With en low the multiplier is held off and the
 cells draw no current. The startup bench ramps the supply in 1 us with en high
 and code 8, pulls en low from 8 to 10 us and lets the driver release it at
 17 us. The settling time runs from the end of the ramp, or from the enable
-edge, to the bias current within 2 percent of its final value.
+edge, to the bias current within 2 percent of its final value. The supply
+current counts the currents of both feed chokes with that of vdd.
+
+The table gives the start-up figures. The tt column is from the startup bench
+at tt, revision 1c83adc, extracted cells. The least and greatest currents with
+en low and floating are still those of the first release, over its three
+sign-off corners (sign-off on revision 21d9026, extracted cells).
 
 .. list-table::
    :header-rows: 1
@@ -516,45 +569,47 @@ edge, to the bias current within 2 percent of its final value.
      - Unit
      - Run
    * - Bias settled after the supply ramp
-     - 0.00
-     - 0.53
-     - 3.41
+     - not run
+     - 0.56
+     - not run
      - us
-     - sign-off, crossings
+     - tt; not run at the crossings
    * - Bias settled after enable
-     - 1.12
-     - 1.79
-     - 3.57
+     - not run
+     - 1.73
+     - not run
      - us
-     - sign-off, crossings
+     - tt; not run at the crossings
    * - Supply current with en low
      - 0.36
      - 0.36
      - 4.07
      - uA
-     - sign-off, three corners only
+     - tt, Min and Max first release
    * - Supply current with en floating
      - 0.088
      - 0.21
      - 4.01
      - uA
-     - sign-off, three corners only
+     - tt, Min and Max first release
 
-The start-up rows were met at all 48 crossings. The slowest runs, at 1.26 V
-and -40 C with bcs passives, took about 23 minutes of analysis time, so the
-startup bench is allowed 60 minutes.
+At tt the startup bench took 395 s of analysis time. It is allowed 60
+minutes, because in the first release its slowest runs, at 1.26 V and -40 C
+with bcs passives, took about 23 minutes.
 
 8. Supply power
 ===============
 
-Every figure of this section is from the first release (revision 21d9026,
-extracted cells). The amplifier drew 24.1 mW at tt, 1.2 V, 27 C and code 8,
-bias_gen included (sign-off, power bench, the mean over 3.5 to 4 us of a
-transient). The limit of the specification is 40 mW. bias_gen alone drew
-2.14 mA at code 8 at tt, 1.67 mA at ss_cold and 2.88 mA at ff_hot
-(``signoff run signoff/bias_gen.toml``). In this release both feed chokes
-hang on the power bench's supply source, so its figure counts the currents of
-feed_mid and feed_out with that of vdd.
+The amplifier drew 23.93 mW at tt, 1.2 V, 27 C and code 8, bias_gen included
+(power bench at tt, revision 1c83adc, extracted cells, the mean over 3.5 to
+4 us of a transient). Both feed chokes hang on the bench's supply source, so
+the figure counts the currents of feed_mid and feed_out with that of vdd. The
+limit of the specification is 40 mW.
+
+bias_gen alone drew 2.25 mA at code 10 at tt (model bench at tt, revision
+1c83adc). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at
+ss_cold and 2.88 mA at ff_hot (``signoff run signoff/bias_gen.toml`` on
+revision 21d9026). That configuration was not rerun on this release.
 
 9. Layout
 =========
@@ -757,10 +812,6 @@ capacitance at each end.
 11. Behavioural model
 =====================
 
-The form and use of the model below are those of this release, and every
-figure of the section is from the first release, on the revisions named with
-each table and curve.
-
 The model is the amplifier's own top level, lines, coil and wire models and
 kit passives, with each gain cell and bias_gen replaced by a Verilog-A module
 (``model/``), compiled by OpenVAF (``make model``, into ``build/model/``).
@@ -780,12 +831,10 @@ corners into ``model/cells_tt.spice``, ``model/cells_ss_cold.spice`` and
 ``model/cells_ff_hot.spice``. The sets in ``model/`` are still those of the
 first release.
 
-The table gives the parameters of the two gain cells at tt and code 9
-(``model/cells_tt.spice``, from ``make cards`` on revision 7cfc329, first
-release, fitted to the extracted cells). They equal those of the first
-release's sign-off run. At the same point bias_gen held vb1 at 0.742 V, vb2
-at 0.741 V and vcas at 1.132 V through 156, 163 and 1274 ohm, and drew
-2.19 mA.
+The table gives the parameters of the two gain cells at tt and code 10
+(``model_cells.spice`` of the model bench at tt, revision 1c83adc, fitted to
+the extracted cells). At the same point bias_gen held vb1 at 0.746 V, vb2 at
+0.741 V and vcas at 1.136 V through 153, 156 and 1271 ohm, and drew 2.25 mA.
 
 .. list-table::
    :header-rows: 1
@@ -798,77 +847,77 @@ at 0.741 V and vcas at 1.132 V through 156, 163 and 1274 ohm, and drew
      - Unit
    * - ``vgs0``
      - Gate bias
-     - 0.742
+     - 0.746
      - 0.741
      - V
    * - ``vds0``
      - Drain bias
-     - 1.017
-     - 1.134
+     - 1.087
+     - 1.167
      - V
    * - ``id0``
      - Drain current
-     - 6.10
-     - 3.15
+     - 6.28
+     - 3.14
      - mA
    * - ``gm1``
      - gm
-     - 38.0
+     - 38.6
      - 19.9
      - mS
    * - ``gm2``
      - Second-order coefficient
-     - 54.9
-     - 31.9
+     - 54.4
+     - 32.1
      - mA/V^2
    * - ``gm3``
      - Third-order coefficient
-     - -99.8
-     - -31.2
+     - -101.8
+     - -30.3
      - mA/V^3
    * - ``tau_pole``
      - Pole of the lag
-     - 3.34
-     - 3.77
+     - 3.29
+     - 3.79
      - ps
    * - ``tau_pass``
      - All-pass of the lag
-     - 2.11
+     - 2.09
      - 2.03
      - ps
    * - ``cin``
      - Gate capacitance
-     - 184.3
-     - 89.4
+     - 184.7
+     - 89.5
      - fF
    * - ``rin``
      - Its series resistance
-     - 6.67
-     - 12.80
+     - 6.57
+     - 12.84
      - ohm
    * - ``cgd``
      - Gate to drain capacitance
-     - 2.59
-     - 1.26
+     - 2.44
+     - 1.24
      - fF
    * - ``gds``
      - Output conductance
-     - 0.159
-     - 0.070
+     - 0.153
+     - 0.068
      - mS
    * - ``cout``
      - Output capacitance
-     - 96.6
-     - 74.0
+     - 95.6
+     - 73.7
      - fF
    * - ``rout``
      - Its series resistance
-     - 1.75
-     - 2.03
+     - 1.54
+     - 1.96
      - ohm
 
-The table gives the model's figures from the first release (sign-off model
-bench on revision 21d9026 and crossings on revision f5b48d3, model).
+The table gives the model's figures (model bench at tt and crossings,
+revision 1c83adc, model).
 
 .. list-table::
    :header-rows: 1
@@ -881,74 +930,82 @@ bench on revision 21d9026 and crossings on revision f5b48d3, model).
      - Unit
      - Run, source
    * - abs(model S21 - transistor S21) at 4 GHz
-     - 0.0001
-     - 0.0068
-     - 0.016
+     - 0.014
+     - 0.024
+     - 0.062
      - dB
-     - sign-off model, crossings
+     - tt model, six crossings
    * - Model S21 at 4 GHz
-     - 11.28
-     - 12.59
-     - 12.83
+     - 11.14
+     - 12.53
+     - 12.70
      - dB
-     - sign-off model, crossings
+     - tt model, six crossings
    * - Model ripple, 0.5 to 8 GHz
-     - 0.49
-     - 0.49
-     - 1.27
+     - 0.75
+     - 0.75
+     - 1.50
      - dB
-     - sign-off model, crossings
+     - tt model, six crossings
    * - Model highest S11, 0.5 to 8 GHz
-     - -14.05
-     - -13.19
-     - -11.89
+     - -14.83
+     - -14.10
+     - -10.86
      - dB
-     - sign-off model, crossings
+     - tt model, six crossings
    * - Model highest S22, 0.5 to 8 GHz
-     - -13.54
-     - -12.37
-     - -10.37
+     - -15.34
+     - -14.16
+     - -10.67
      - dB
-     - sign-off model, crossings
+     - tt model, six crossings
    * - IIP3 at 4 GHz, model
-     - -4.57
-     - -3.66
-     - -2.55
+     - -6.35
+     - -5.82
+     - -5.33
      - dBm
-     - sign-off model, crossings
+     - tt model, six crossings
    * - OIP3 at 4 GHz, model
-     - 7.11
-     - 8.75
-     - 9.75
+     - 5.02
+     - 6.44
+     - 6.84
      - dBm
-     - sign-off model, crossings
+     - tt model, six crossings
    * - Fall of the products over the 3 dB step
-     - 2.979
-     - 2.991
-     - 2.998
+     - 2.982
+     - 2.993
+     - 2.994
      - dB/dB
-     - sign-off model, crossings
+     - tt model, six crossings
 
-The model's S21 matched the transistors' at 4 GHz within 0.016 dB at every
-sign-off corner and crossing, against the limit of 0.5 dB. Its ripple, S11 and
-S22 followed the transistors' within 0.06 dB at the sign-off corners. IIP3 is
-a stretch row of the specification (-12 dBm or better) and gates nothing. The
+The model's S21 at 4 GHz lay 0.024 dB from the transistors' at tt, against
+the limit of 0.5 dB. At six crossings at the ends of the range (ss, 1.14 V,
+85 C with res bcs and either cap corner; ss, 1.14 V, -40 C with res and cap
+wcs; ff, 1.26 V, 85 C with res and cap bcs; ff, 1.14 V, 85 C with res and cap
+wcs; ss, 1.26 V, -40 C with res bcs and cap wcs) the difference is 0.014 to
+0.062 dB (model bench on revision 81537d7, whose circuits are those of
+1c83adc). The model bench was not run at the other crossings in this release.
+At tt the model's ripple,
+S11 and S22 lay within 0.04 dB of the transistors' (corners). IIP3 is a
+stretch row of the specification (-12 dBm or better) and gates nothing. The
 two-tone runs drive tones of equal level at 4.00 and 4.02 GHz from a 50 ohm
 source into 50 ohm and read the products at 3.98 and 4.04 GHz. The intercept
 is taken at -25 dBm a tone, and the runs at 1 dB and 3 dB below it must show
-the products falling 3 dB/dB.
+the products falling 3 dB/dB. At tt they fell 2.992 and 2.993 dB/dB over the
+two steps.
 
-The same two-tone runs on the transistors at tt (review bench twotone,
-``signoff sim signoff/tma.toml twotone --corner tt`` on revision 21d9026,
-extracted cells, reltol 1e-5) gave IIP3 of -4.07 dBm and OIP3 of 8.31 dBm,
-with the products falling 2.94 and 2.95 dB/dB over the two steps. The model's
-IIP3 was 0.41 dB higher at the same point. Each transistor run takes about
-20 minutes, so the bench is left out of CI.
+The same two-tone runs on the transistors (review bench twotone, ``signoff
+sim signoff/tma.toml twotone --corner tt``, extracted cells, reltol 1e-5)
+were not rerun on this release, so the model's intercept has not been
+compared with the transistors' on this design. In the first release, on
+revision 21d9026, the model's IIP3 at tt lay 0.41 dB above the transistors'.
+Each transistor run took about 20 minutes there, so the bench is left out of
+CI.
 
 .. figure:: datasheet_twotone.png
 
-   Two-tone output of the model at tt and the IIP3 construction (model
-   bench, revision 6aee206, first release, model)
+   Two-tone output of the model at tt and the IIP3 construction (curves,
+   model bench, revision 1c83adc, model)
 
 To use the model in a system simulation, load both compiled modules into
 ngspice (``osdi build/model/tma_gain_cell.osdi`` and ``osdi
@@ -982,9 +1039,12 @@ The following is not verified in this release.
 - The extraction of the cells is capacitance only, with no resistance of the
   wiring inside the cells, and the gate resistance is computed ("TMA2X2 gate
   resistance of the cells") and simulated in a review bench only.
-- Mismatch is run only at tt and at the weakest crossing.
-- The model's IIP3 is compared with the transistors' at tt only, and the
-  model's large-signal behaviour beyond -25 dBm a tone is not compared.
+- Mismatch is run only at tt, ss_cold and ff_hot, ten samples each
+  (section 5), and not at the crossing of least gain (ss, 1.14 V, 85 C, res
+  bcs, cap wcs).
+- The model's IIP3 was compared with the transistors' only in the first
+  release, at tt, and the model's large-signal behaviour beyond -25 dBm a
+  tone is not compared.
 - Electrostatic discharge is not simulated at any pin, the feed pins
   included, and latch-up beyond the kit's DRC rules and ageing are not
   verified.

@@ -707,9 +707,14 @@ three leaf cells extracted.
      - high
      - ``make crossings`` runs sparam at -40, 0, 27, 55 and 85 C, and that
        point is the corner ss_126_0_rb_cb of ``signoff/tma_range.toml``.
+       The inner temperatures then found the same peak with cap wcs
+       (13.06 dB at ss, 1.26 V, 0 C, revision 579f4a4), which the trim
+       target of 12.45 dB cures (note "Gain over 13 dB at ss, 1.26 V and
+       0 C"); that point is the corner ss_126_0_rb_cw.
      - ``signoff/tma_range.toml`` in CI; ``make crossings``
-     - 12.80 dB, ripple 1.42 dB at ss_126_0_rb_cb (sparam on
-       ``signoff/tma_range.toml``, c7cb0c4).
+     - 12.80 dB at ss_126_0_rb_cb and 12.87 dB at ss_126_0_rb_cw; over
+       the 120 sparam crossings 11.08 to 12.87 dB (``make crossings``,
+       revision 1c83adc).
    * - G8
      - ``cs_strips`` in the tier-2 cell script existed only so that the
        planted strap fault could cut the strap loop.
@@ -757,8 +762,11 @@ cascade.
        choke's 3 ohm of DC resistance drops about 50 mV at the largest
        tier-1 current, where the first release's choke model dropped 0.27 V.
      - every locked row with the pins' parasitics
-     - see the function bench at the crossings ("TMA2X2 corner
-       crossings").
+     - function at tt (revision 1c83adc): mid2 at 1.137 V, least
+       Vds - Vdsat 116.3 mV. The function bench was not run over the
+       crossings in this release. The headroom row is held in
+       ``make check`` at the sign-off corners and at four corners of
+       the range configuration at ss and 1.14 V.
    * - H4
      - 20 pF port capacitors alone give 64 ps of group delay variation from
        0.5 to 8 GHz.
@@ -846,7 +854,8 @@ faults. Each is answered below.
        coil, pad, termination and bank values free. The worst ripple of the
        range configuration is 1.44 dB, against 1.26 dB in the first release.
      - sparam at the crossings
-     - see "TMA2X2 corner crossings".
+     - ripple 1.48 dB at worst over the 120 sparam crossings (ff, 1.26 V,
+       27 C, res and cap bcs; ``make crossings``, revision 1c83adc).
    * - P5
      - With the returns counted, 45 and 35 pF and a 220 nH choke give 75 ps
        of group delay variation.

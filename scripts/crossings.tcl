@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # crossings.tcl   benches at the crossings of supply, temperature, corners
 # ------------------------------------------------------------------
-# usage: tclsh scripts/crossings.tcl ?-jobs N? ?-doc-only? ?-config-only?
+# usage: tclsh scripts/crossings.tcl ?-jobs N? ?-benches a,b? ?-doc-only? ?-config-only?
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
@@ -11,6 +11,7 @@ namespace eval crossings {
     variable temperatures  {-40 0 27 55 85}
     variable passives      {bcs wcs}
     variable benches       {sparam function noise startup model}
+    variable all_benches   $benches
     variable inner_benches {sparam}
     variable folder        build/crossings
     variable document      doc/crossings.rst
@@ -505,6 +506,22 @@ proc crossings::cells_sentence {schematic} {
         "every other leaf cell from the netlist extracted from its layout."]
 }
 
+# Benches that -benches left out, as a line and a blank, or nothing
+proc crossings::left_out_sentence {} {
+    variable benches
+    variable all_benches
+    set skipped {}
+    foreach bench $all_benches {
+        if {$bench ni $benches} {
+            lappend skipped $bench
+        }
+    }
+    if {![llength $skipped]} {
+        return {}
+    }
+    return [list "" "The [words $skipped] [expr {[llength $skipped] > 1 ? "benches were" : "bench was"}] not run at the crossings in this run, so this document holds no figure of [expr {[llength $skipped] > 1 ? "theirs" : "its"}]."]
+}
+
 # Leaf cells that signoff simulated from their schematics, as its runs
 # printed them ("Schematic of A, B; runs in ...")
 proc crossings::schematic_cells {} {
@@ -558,8 +575,9 @@ proc crossings::document_text {results corners run} {
         "benches at the crossings of these ranges with the process and passive corners," \
         "run once on the design at source revision ``$revision``. The [words $inner_benches] bench runs at" \
         "both ends of the supply range and at [words $temperatures] C, [llength $names] crossings in" \
-        "all. The [words $outer_benches] benches take several times as long" \
-        "per crossing, so they run at the ends of both ranges alone, at $outer_count crossings." \
+        "all. The [words $outer_benches] [plural $outer_benches bench benches] [plural $outer_benches runs run]" \
+        "at the ends of both ranges alone, at $outer_count crossings, because the transient" \
+        "benches take several times as long per crossing." \
         "Each figure comes from ``signoff sim`` on the configuration that" \
         "``scripts/crossings.tcl`` writes into ``build/crossings/``. It includes the" \
         "locked limits, so every locked row of these benches is judged at every" \
@@ -567,11 +585,12 @@ proc crossings::document_text {results corners run} {
         "crossings are not part of CI." \
         "" \
         {*}[cells_sentence [schematic_cells]] \
+        {*}[left_out_sentence] \
         "" \
         {*}[title "1. Crossings" =] \
         "The crossings are every combination of the values below, [llength $names] in all. The" \
         "[words $inner_benches] bench runs at all of them, and the [words $outer_benches]" \
-        "benches at the $outer_count crossings at [words $ends] C. Each crossing trims at its own" \
+        "[plural $outer_benches bench benches] at the $outer_count crossings at [words $ends] C. Each crossing trims at its own" \
         "process, resistor and capacitor corner at 1.2 V and 27 C (``trim_vdd`` and" \
         "``trim_temp``), then runs the bench at its supply and temperature with that" \
         "code. The HBT corner follows the resistor corner. A crossing is named by its" \
@@ -749,6 +768,10 @@ proc crossings::document_text {results corners run} {
     return "[string trimright [join $text \n] \n]\n"
 }
 
+proc crossings::plural {items one many} {
+    expr {[llength $items] == 1 ? $one : $many}
+}
+
 proc crossings::words {items} {
     if {[llength $items] < 2} {
         return [join $items]
@@ -780,6 +803,9 @@ proc crossings::range {results column names} {
 proc crossings::other_codes {results corner code} {
     set notes {}
     foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model} {
+        if {![dict exists $results $bench]} {
+            continue
+        }
         set result [dict get $results $bench]
         if {$corner ni [dict get $result corners] || [dict exists $result broken]
                 || [dict exists $result printout runs $corner failed]} {
@@ -802,6 +828,35 @@ proc crossings::other_codes {results corner code} {
     return " ([join $notes {, }])"
 }
 
+# Runs and documents only some of the benches, with the columns of the
+# others left out of the table
+proc crossings::select {chosen} {
+    variable benches
+    variable all_benches
+    variable columns
+    if {![llength $chosen]} {
+        error "-benches takes a comma-separated list of benches"
+    }
+    foreach bench $chosen {
+        if {$bench ni $all_benches} {
+            error "unknown bench '$bench', expected one of [join $all_benches {, }]"
+        }
+    }
+    set benches {}
+    foreach bench $all_benches {
+        if {$bench in $chosen} {
+            lappend benches $bench
+        }
+    }
+    set kept {}
+    foreach column $columns {
+        if {[lindex $column 2] in $benches} {
+            lappend kept $column
+        }
+    }
+    set columns $kept
+}
+
 # ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
@@ -822,6 +877,10 @@ proc crossings::main {arguments} {
                     error "-jobs takes a positive count of parallel runs"
                 }
             }
+            -benches {
+                set arguments [lassign $arguments chosen]
+                select [split $chosen ,]
+            }
             -doc-only {
                 set doc_only 1
             }
@@ -829,7 +888,7 @@ proc crossings::main {arguments} {
                 set config_only 1
             }
             default {
-                error "usage: crossings.tcl ?-jobs N? ?-doc-only? ?-config-only?"
+                error "usage: crossings.tcl ?-jobs N? ?-benches a,b? ?-doc-only? ?-config-only?"
             }
         }
     }

@@ -178,4 +178,18 @@ test rows-1 {row lines with and without the netlist named, and a garbled one} {
         [catch {crossings::read_row {met 5.86 dB at ss}}]
 } {{the schematic} 12.58 {} ss_114_85_rb_cw 3.877 0 1}
 
+test select-1 {a bench list keeps the order of the script and drops the other columns} {
+    set saved [list $crossings::benches $crossings::columns]
+    crossings::select {noise sparam}
+    set result [list $crossings::benches [lsort -unique [lmap column $crossings::columns {lindex $column 2}]] \
+        [llength [crossings::left_out_sentence]]]
+    lassign $saved crossings::benches crossings::columns
+    set result
+} {{sparam noise} {noise sparam} 2}
+
+test select-2 {an unknown or empty bench list fails, the full list leaves no sentence} {
+    list [catch {crossings::select {sparam nokit}}] [catch {crossings::select {}}] \
+        [llength [crossings::left_out_sentence]]
+} {1 1 0}
+
 cleanupTests
