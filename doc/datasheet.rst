@@ -1039,9 +1039,17 @@ The following is not verified in this release.
 - The extraction of the cells is capacitance only, with no resistance of the
   wiring inside the cells, and the gate resistance is computed ("TMA2X2 gate
   resistance of the cells") and simulated in a review bench only.
-- Mismatch is run only at tt, ss_cold and ff_hot, ten samples each
-  (section 5), and not at the crossing of least gain (ss, 1.14 V, 85 C, res
-  bcs, cap wcs).
+- Mismatch is run only at tt, ss_cold and ff_hot and at the crossing of
+  least gain (ss, 1.14 V, 85 C, res bcs, cap wcs), ten samples each. At that
+  crossing S21 at 4 GHz is 11.01 to 11.11 dB (sparam bench, revision
+  81537d7, whose circuits are those of 1c83adc).
+- The function and startup benches were not run over the crossings in this
+  release, and the model bench only at six of them (section 11). Their rows
+  are held at the sign-off corners, and the function rows also at the
+  corners of the project's range configuration.
+- The margins bench (every bias device) was run over the crossings only on
+  bias_gen as it stands with the first release's lines, not with the
+  external chokes.
 - The model's IIP3 was compared with the transistors' only in the first
   release, at tt, and the model's large-signal behaviour beyond -25 dBm a
   tone is not compared.
