@@ -46,9 +46,9 @@ The block diagram shows the signal path.
 
 The port capacitors C_in and C_out are 60.2 pF, with their bottom plates
 (463 fF each) on the line side. Each plate loads a node of its own, which the
-lead coils make part of the line. At the input the plate node lies between
-the lead coil Lp and the first coil of the input line, and at the output
-between Lo3 and the lead coil Lp. The tier-1 drains sit on separate nodes
+port coils make part of the line. At the input the plate node lies between
+the port coil Lp and the first coil of the input line, and at the output
+between Lo3 and the port coil Lp. The tier-1 drains sit on separate nodes
 from the tier-2a gate, because a drain and a gate together overfill one
 100 ohm node. Rd damps reverse waves at the open end of the interstage line,
 and the shunts Rsh damp the open-ended output line. Every termination and

@@ -773,7 +773,7 @@ cascade.
      - medium
      - 60.2 pF port capacitors (45 units each) with 1 uH chokes. The bottom
        plates (463 fF, ``parasitics.tcl plate``) load nodes of their own,
-       which the lead coils Lp and Lo3 make part of the lines.
+       which the port coils Lp and Lo3 make part of the lines.
      - sparam ``delay_spread_ps`` and ``low_corner_mhz``
      - 57.8 ps and 21.8 MHz at tt (c7cb0c4).
    * - H5
@@ -831,7 +831,7 @@ faults. Each is answered below.
        reaches -7.4 to -6.4 dB.
      - high
      - The plate (463 fF at 7.7 fF/pF) loads a node of its own between Lo3
-       (983 pH) and the lead coil (772 pH), and the feed_out pad stays on
+       (983 pH) and the port coil (772 pH), and the feed_out pad stays on
        the output node.
      - sparam S22 at every corner and crossing
      - S22 -14.1 dB at tt, -11.7 dB at ss_cold (c7cb0c4).
@@ -867,7 +867,7 @@ faults. Each is answered below.
      - The coil from the input plate node to g1a stays a half coil, so S11
        at 8 GHz reaches -13.6 to -10.4 dB.
      - medium
-     - The input lead coil is 577 pH and the coil to g1a 1139 pH, a full
+     - The input port coil is 577 pH and the coil to g1a 1139 pH, a full
        section for the plate node.
      - sparam S11 at every corner and crossing
      - S11 -14.1 dB at tt (c7cb0c4).

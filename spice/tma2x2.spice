@@ -24,7 +24,7 @@ xbias  vdd vss en trim[3] trim[2] trim[1] trim[0] vb1 vb2 vcas_bias bias_gen
 * Input port
 * ------------------------------------------------------------------
 * The bottom plate of C_in sits on the line side, about one node of the
-* 50 ohm line, so the lead coil ahead of the capacitor makes it the
+* 50 ohm line, so the port coil ahead of the capacitor makes it the
 * line's first node.
 xwin   rf_in  lead_in  vss  wire  r=0.055  l=26.0p  c=4.73f    $ 50 um TopMetal2, 10 um
 xlin   lead_in cin_top vss  coil  l=577p  c=32.6f   $ parasitics.tcl coil 577e-12 -quality 15: 2.5 turns, 81 um, 7.0 um track

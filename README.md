@@ -24,7 +24,7 @@ This release is the whole amplifier at transistor level, closed over the specifi
  bias_gen: en, trim[3:0] -> vb1, vb2 (rhigh to the tier-2 gates), vcas
 ```
 
-The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd, Rd damps reverse waves at the open end of the interstage line, and the shunts Rsh damp the open-ended output line. Every termination and shunt returns to a cmim bank of its own beside it (rg_bank, ri_bank and the others), which a damped strap ties to vb1 or to the supply ring. The two feed pins take external chokes to the supply: feed_mid brings the tier-1 drain current to the interstage line, and feed_out the tier-2 drain current to the output line. The bottom plates of the port capacitors load nodes of their own, which the lead coils Lp and Lo3 make part of the lines. Every coil is a TopMetal2 spiral outside the drawn core, and its capacitance to substrate is part of its line node.
+The tier-1 drains sit on separate nodes from the tier-2a gate because a drain and a gate together overfill one 100 ohm node. Rg and Ri are rsil in series with rppd, Rd damps reverse waves at the open end of the interstage line, and the shunts Rsh damp the open-ended output line. Every termination and shunt returns to a cmim bank of its own beside it (rg_bank, ri_bank and the others), which a damped strap ties to vb1 or to the supply ring. The two feed pins take external chokes to the supply: feed_mid brings the tier-1 drain current to the interstage line, and feed_out the tier-2 drain current to the output line. The bottom plates of the port capacitors load nodes of their own, which the port coils Lp and Lo3 make part of the lines. Every coil is a TopMetal2 spiral outside the drawn core, and its capacitance to substrate is part of its line node.
 
 bias_gen is a beta multiplier in moderate inversion (K = 8, its resistor 85 percent rsil and the rest rppd) whose pbias drives a base leg of 26 LSB and four binary legs switched at their gates, into one replica (CS and cascode) for vb1 and one for vb2. A 57 kohm feed-forward resistor cancels the rise of the bias current with VDD. vcas comes from VDD through an RC filter, and a clamp holds it near vb1 plus one sense Vgs where VDD would otherwise take the replica cascodes out of saturation. The cascodes of the cells and of their replicas are wider than their CS devices (1.25 times in tier 1, twice in tier 2) to leave the CS drain headroom at ss, 85 C and 1.14 V.
 
