@@ -254,8 +254,12 @@ and 124.9 mV on the extracted ones, on the same lines.
 The table gives the ngspice analysis time (``rusage``, summed over the decks of
 one bench run, the trim search included) and the accepted time points of the
 bench's transients, read from the logs of ``signoff run signoff/tma.toml``
-with all three leaf cells extracted. The model row is from the run of revision
-21d9026, the others from an earlier run of the same circuits. The model's
+with all three leaf cells extracted, on the first release. The model row is
+from the run of revision 21d9026, the others from an earlier run of the same
+circuits. With the external chokes and the wire parasitics of this release the
+transients are slower: at tt on revision 1c83adc the function deck took 517 s
+of analysis and the startup deck 395 s, against 282 and 246 s in the table
+(``signoff sim signoff/tma.toml BENCH --corner tt``, run beside other jobs). The model's
 points are those of its eight two-tone runs on the model, at 1 ps steps. The
 sparam and noise benches run no transient, and the power bench runs at tt alone. With one
 extracted device a finger the function bench takes about five times longer
@@ -326,14 +330,18 @@ revision 7524a0d took 34 min 54 s while ``make crossings`` ran beside it.
 5. Crossings
 ============
 
-``make crossings`` runs the sparam, function, noise, startup and model benches
-once at each of the 48 crossings of process (tt, ss, ff), VDD (1.14, 1.26 V),
-temperature (-40, 85 C) and the resistor and capacitor corners (bcs, wcs each).
+``make crossings`` runs the sparam bench once at each of the 120 crossings of
+process (tt, ss, ff), VDD (1.14, 1.26 V), temperature (-40, 0, 27, 55, 85 C) and
+the resistor and capacitor corners (bcs, wcs each), and the function, noise,
+startup and model benches at the 48 of them at -40 and 85 C. ``-benches`` takes
+a comma-separated subset, and the table then leaves the other benches out.
 Every crossing trims at its own process and passive corner at 1.2 V and 27 C.
 ``scripts/crossings.tcl`` writes the configuration into ``build/crossings/``
 with the locked limits included, runs ``signoff sim`` on it with ``--samples 0``
 and writes "TMA2X2 corner crossings" from the values that signoff leaves. The
 configuration is kept out of ``signoff/``, so CI does not run it. Misses and
 failed runs are kept in the table, and a failed run also fails the target. On
-revision f5b48d3 the whole target took 68 min 44 s of wall time at
-``JOBS=7``.
+revision f5b48d3 (first release, 48 crossings) the whole target took
+68 min 44 s of wall time at ``JOBS=7``. On revision 1c83adc the sparam bench at
+the 120 crossings and the noise bench at the 48 were run, and the table was
+written with ``-benches sparam,noise``.
