@@ -258,8 +258,9 @@ capacitors at the left end with rf_in and rf_out, the vdd banks along the
 supply ring, and each local bank beside its resistor. Their exact places are
 drawn with the core.
 
-The feed pins sit at the left end. feed_mid leaves the interstage line at the
-feed node, where Ri ends it, and feed_out leaves the output node, each over
-100 um of TopMetal2 10 um wide to the core's edge. The pads, bond wires and
+The feed pins sit at the left end. The feed node, where Ri ends the
+interstage line, lies at the core's edge and is the feed_mid pin itself.
+feed_out leaves the output node over 100 um of TopMetal2 10 um wide to the
+core's edge. Beyond the edge each pin has 100 um of TopMetal2 to its pad. The pads, bond wires and
 external chokes beyond the edge are the application's (``spice/external.spice``
 in every bench).
