@@ -88,6 +88,7 @@ review: netlists layout model
 	signoff sim signoff/tma.toml margins -j $(JOBS) --corner tt,ss_cold
 	signoff sim signoff/tma.toml gate_resistance -j $(JOBS) --corner tt
 	signoff sim signoff/tma.toml twotone -j $(JOBS) --corner tt --samples 0
+	signoff sim signoff/tma.toml eye     -j $(JOBS) --corner tt --samples 0
 
 # S-parameters from -40 to 85 C at typical, each trimmed at 27 C
 sweep: netlists layout model
@@ -101,7 +102,8 @@ crossings: netlists layout model
 
 # Datasheet curves in doc/, outside CI. Each signoff sim keeps its
 # printout beside its runs, where scripts/datasheet.tcl reads the places
-# and netlists. The model bench runs last, for the two-tone curve.
+# and netlists. The model bench gives the two-tone curve and the eye
+# bench the eye.
 SHEET    := build/datasheet
 SIM      := signoff sim signoff/tma.toml
 CORNERS  := tt,ss_cold,ff_hot
@@ -122,6 +124,8 @@ datasheet: netlists layout model
 	tclsh scripts/datasheet.tcl sparam group_delay nf codes temperature supply
 	$(call SHEET_SIM,model,model --corner tt)
 	tclsh scripts/datasheet.tcl twotone
+	$(call SHEET_SIM,eye,eye --corner tt)
+	tclsh scripts/datasheet.tcl eye
 
 # Whole sign-off on each configuration, held to the release bars, which
 # leave no item open

@@ -82,6 +82,10 @@ bench::main {
     }
     set amplitude [rf::tone_amplitude $times [dict get $columns v(rf_out)] $frequency $start $stop]
 
+    # Second harmonic at 8 GHz against the tone, both over the window's
+    # 80 whole cycles of 4 GHz
+    set second [rf::tone_amplitude $times [dict get $columns v(rf_out)] [expr {2 * $frequency}] $start $stop]
+
     set least ""
     set groups [dict create]
     foreach entry $devices {
@@ -114,5 +118,6 @@ bench::main {
     bench::figure gain_db      [rf::db20 [expr {$amplitude / $available}]]
     bench::figure headroom_mv  $least %.1f
     bench::figure interstage_v [rf::average $times [dict get $columns v(xdut.mid2)] $start $stop]
+    bench::figure hd2_dbc      [rf::db20 [expr {$second / $amplitude}]] %.1f
     bench::figure trim_code    $code %d
 }

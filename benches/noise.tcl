@@ -6,12 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts rf.tcl]
 
-set groups  {source rg ri t1a t1b t2a t2b coils bias shunts other}
+set groups  {source rg ri t1a t1b t2a t2b coils bias shunts damping other}
 set reports {1e9 4e9 8e9}
 
 # Group of one noise source from its chain of owning instances. Rg and
-# Ri are each rsil and rppd in series (xrg*, xri*). The other rsil and
-# rppd in the lines are drain shunts and damping.
+# Ri are each rsil and rppd in series (xrg*, xri*). The straps of the
+# decoupling banks are damped by rsil (xdm*) and the vdd bank by rppd
+# (xdvdd*). The other rsil and rppd are Rd and the drain shunts; the
+# rhigh tier-2 gate resistors fall under other.
 proc group_of {device hierarchy} {
     set path [split $device .]
     if {[lindex $path 1] ne "xdut"} {
@@ -26,7 +28,7 @@ proc group_of {device hierarchy} {
             bias_gen {
                 return bias
             }
-            coil - choke {
+            coil {
                 return coils
             }
             rsil - rppd - rhigh {
@@ -35,6 +37,9 @@ proc group_of {device hierarchy} {
                 }
                 if {[string match xri* $instance]} {
                     return ri
+                }
+                if {[string match xdm* $instance] || [string match xdvdd* $instance]} {
+                    return damping
                 }
                 if {$model ne "rhigh"} {
                     return shunts

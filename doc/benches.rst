@@ -44,7 +44,8 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - trim, then a transient from a 1 us supply ramp with en and the code
        applied at its end, and a 4 GHz tone of -30 dBm available from 6 us to
        6.03 us, measured over its last 20 ns
-     - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``trim_code``
+     - ``gain_db``, ``headroom_mv``, ``interstage_v``, ``hd2_dbc``,
+       ``trim_code``
    * - sparam
      - command
      - trim, then ``.sp`` from 0.1 to 20 GHz in 50 MHz steps, and S21 from
@@ -59,9 +60,12 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``nf_avg_db``, ``trim_code``, ``share_GROUP_1g_pct`` and the same at
        4 and 8 GHz
    * - power
-     - deck
-     - code 8, transient of 4 us, supply power averaged from 3.5 to 4 us
-     - ``supply_mw``
+     - command
+     - code 8, transient of 4 us from a 1 us supply ramp, supply power averaged
+       from 3.5 to 4 us; then operating points at code 8, at the trimmed code
+       and at code 15
+     - ``supply_mw``, ``supply_ma``, ``supply_trim_mw``, ``supply_trim_ma``,
+       ``supply_code15_mw``, ``supply_code15_ma``, ``trim_code``
    * - startup
      - deck
      - code 8, supply ramp of 1 us with en high, en low from 8 to 10 us, en
@@ -91,7 +95,15 @@ as described in section 3. Its transient step is left to the error control,
 because a fixed 10 ps step over the whole start-up takes about 310,000 points
 and 6 minutes. ``gain_db`` is the 4 GHz component of ``rf_out`` against the
 10 mV available input amplitude, and ``interstage_v`` is the mean of
-``xdut.mid2`` over the measured cycles.
+``xdut.mid2`` over the measured cycles. ``hd2_dbc`` is the 8 GHz component of
+``rf_out`` against the 4 GHz one over the same 80 cycles of the tone.
+
+The power bench gives ``supply_mw``, the row of the specification, from the
+transient at code 8, and the other figures from operating points, which the
+transient reaches in its last 0.5 us: ``supply_ma`` at code 8, and the supply
+power and current at the code that the trim chose and at code 15, the most
+that any trim draws. Every figure counts the current of the supply source,
+which feeds vdd and both external chokes.
 
 The noise bench holds the source resistor at 290 K (instance temperature
 16.85 C). The load and the bench resistors are made noiseless with ngspice's
@@ -115,7 +127,10 @@ the whole output noise within 1 percent, or the bench fails.
    * - bias
      - ``bias_gen``
    * - shunts
-     - the other rsil and rppd in the lines (drain shunts, interstage damping)
+     - Rd and the drain shunts (the other rsil and rppd)
+   * - damping
+     - the rsil in the straps of the decoupling banks (``xdm*``) and the rppd
+       of the vdd bank (``xdvdd*``)
    * - other
      - everything else, such as the tier-2 gate resistors
 
@@ -190,6 +205,26 @@ below it must show the tones falling 1 dB/dB and the products 3 dB/dB, each
 within 10 percent, or the bench fails. The runs at -40 to -15 dBm are written to
 ``twotone.txt`` for the datasheet curve. ``tests/model.test`` and
 ``tests/twotone.test`` check the fits and the two-tone code on known answers.
+
+The eye bench, a review bench of ``make review`` with no row, trims and then
+drives rf_in from 50 ohm with a 10 Gb/s PRBS7 pattern (polynomial x^7 + x^6 +
+1, three periods), 50 mV open circuit on each side of 0 V, with straight edges
+of 30 ps centred on the bit boundaries, and loads rf_out with 50 ohm. The
+source idles at 0 V for 1 ns, so the transient starts from the operating point
+with the port capacitors at the pattern's mean. Steps are held at 2 ps or
+less. ``scripts/eye.tcl`` judges the second pattern period against the bits
+that were sent: for each whole-bit delay up to 8 bits and each of 64 sampling
+phases in a bit it takes the sampled ones and zeros, and keeps the delay and
+phase with the widest opening (least one less greatest zero). ``eye_fraction``
+is that opening over the level, the mean of the ones less the mean of the
+zeros there, ``eye_level_mv`` the level and ``eye_spread_ps`` the peak-to-peak
+spread, folded onto one bit, of the times at which rf_out crosses the middle
+of the two means. An inverted waveform reads as ``polarity`` -1 with the same
+eye. ``input_fraction`` and ``input_spread_ps`` are the same figures at rf_in.
+``tests/eye.test`` checks the pattern, the source and the measurement on a
+single pole with a closed-form eye, on edges of unequal speed either way
+round, on factors of 2 in amplitude and time, and on short, garbled and
+missing waveforms.
 
 3. Device probes
 ================

@@ -228,6 +228,44 @@ tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
 Over the 120 crossings of section 5 the spread ran from 44.0 to 73.7 ps and
 the low corner from 17.5 to 27.7 MHz (``make crossings``, revision 1c83adc).
 
+Data through the amplifier
+--------------------------
+
+The eye review bench (``make review``) drives a 10 Gb/s PRBS7 pattern into
+rf_in from 50 ohm, 50 mV open circuit on each side of the idle level, with
+straight edges of 30 ps from 0 to 100 percent (18 ps from 20 to 80 percent),
+and loads rf_out with 50 ohm. The transient starts from the operating point
+with the source idle at the pattern's middle, and the second of three
+pattern periods is judged against the bits that were sent: the opening is
+the least sampled one less the greatest sampled zero at the best whole-bit
+delay and sampling phase, as a fraction of the level (the mean of the ones
+less the mean of the zeros there), and the crossing spread is the
+peak-to-peak spread of the times at which rf_out crosses the middle of the
+two means, folded onto one bit.
+
+At tt (code 10) the eye at rf_out opens 0.78 of a level of 212 mV, with a
+crossing spread of 14.9 ps, 0.15 of a bit (``signoff sim signoff/tma.toml eye
+--corner tt`` on the circuits of revision 1c83adc, extracted cells). The
+source's own eye at rf_in, after the 50 ohm and the input's reflection,
+opens 0.86 with 8.2 ps. The eye was not run at any other corner.
+
+.. image:: datasheet_eye.png
+   :alt: eye of a 10 Gb/s PRBS7 at rf_out at tt
+
+The low corner of about 20 MHz droops a run of equal bits toward the middle
+level. As a single pole at 21.8 MHz (a time constant of 7.3 ns), a run of n
+bits at 10 Gb/s loses about 1.4 percent of its level a bit: about 9 percent
+over PRBS7's seven ones, which the eye above includes. This is an estimate
+from the low corner, not a run. A data link through the amplifier therefore
+needs a DC-balanced line code with a bounded run length, such as 8b/10b
+(runs of five bits at most), and a receiver that tolerates the remaining
+droop; a pattern with runs of many tens of bits closes the eye.
+
+A 4 GHz tone of -30 dBm available from 50 ohm gives a second harmonic at
+8 GHz 28.5 dB under the fundamental at rf_out, and the output carries
+-17.6 dBm of fundamental (function bench at tt, code 10, on the circuits of
+revision 1c83adc, extracted cells, 80 cycles of the tone after start-up).
+
 5. Electrical characteristics
 =============================
 
@@ -601,10 +639,17 @@ with bcs passives, took about 23 minutes.
 ===============
 
 The amplifier drew 23.93 mW at tt, 1.2 V, 27 C and code 8, bias_gen included
-(power bench at tt, revision 1c83adc, extracted cells, the mean over 3.5 to
-4 us of a transient). Both feed chokes hang on the bench's supply source, so
-the figure counts the currents of feed_mid and feed_out with that of vdd. The
-limit of the specification is 40 mW.
+(power bench at tt, the mean over 3.5 to 4 us of a transient from the supply
+ramp). Both feed chokes hang on the bench's supply source, so the figure
+counts the currents of feed_mid and feed_out with that of vdd. The limit of
+the specification is 40 mW, at code 8.
+
+The power bench also gives the supply power and current at the operating
+point of the code that the trim chose and of code 15, the most that any trim
+draws. At tt the trim chose code 10: 25.31 mW and 21.09 mA. Code 15 draws
+28.71 mW and 23.93 mA, and code 8 19.96 mA. Every figure of this paragraph is
+from ``signoff sim signoff/tma.toml power --corner tt`` on the circuits of
+revision 1c83adc, extracted cells.
 
 bias_gen alone drew 2.25 mA at code 10 at tt (model bench at tt, revision
 1c83adc). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at

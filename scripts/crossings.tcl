@@ -10,7 +10,7 @@ namespace eval crossings {
     variable supplies      {1.14 1.26}
     variable temperatures  {-40 0 27 55 85}
     variable passives      {bcs wcs}
-    variable benches       {sparam function noise startup model}
+    variable benches       {sparam function noise startup model power}
     variable all_benches   $benches
     variable inner_benches {sparam}
     variable folder        build/crossings
@@ -35,6 +35,11 @@ namespace eval crossings {
         {"Enable settle" us    startup  enable_settle_us {startup_enable}            %.4g}
         {"Model error"   dB    model    gain_error_db    {model_gain}                %.4g}
         {"Model IIP3"    dBm   model    iip3_dbm         {iip3}                      %.4g}
+        {"Power code 8"  mW    power    supply_mw        {power}                     %.4g}
+        {"Power trimmed" mW    power    supply_trim_mw   {power_trim_mw}             %.4g}
+        {"Current trimmed" mA  power    supply_trim_ma   {power_trim_ma}             %.4g}
+        {"Power code 15" mW    power    supply_code15_mw {power_code15_mw}           %.4g}
+        {"Current code 15" mA  power    supply_code15_ma {power_code15_ma}           %.4g}
     }
 
     # Figures with no locked row, recorded as stretch rows so that
@@ -45,8 +50,21 @@ namespace eval crossings {
         {trim_code_function function.trim_code   ""  "trim code chosen by the function bench"}
         {trim_code_noise    noise.trim_code      ""  "trim code chosen by the noise bench"}
         {trim_code_model    model.trim_code      ""  "trim code chosen by the model bench"}
+        {trim_code_power    power.trim_code      ""  "trim code chosen by the power bench"}
+        {power_trim_mw      power.supply_trim_mw mW "supply power at the trimmed code, operating point"}
+        {power_trim_ma      power.supply_trim_ma mA "supply current at the trimmed code, operating point"}
+        {power_code15_mw    power.supply_code15_mw mW "supply power at code 15, operating point"}
+        {power_code15_ma    power.supply_code15_ma mA "supply current at code 15, operating point"}
         {interstage_v       function.interstage_v V  "mean of mid2 over the measured cycles"}
+        {gain_min           sparam.gain_min_db   dB "least S21 from 0.5 to 8 GHz"}
+        {gain_max           sparam.gain_max_db   dB "greatest S21 from 0.5 to 8 GHz"}
     }
+
+    # Aims of a single matrix at a held code, for a cascade of two
+    # (TMA2X2 design review, H1): the gain at 4 GHz inside 11.3 to
+    # 12.7 dB and spread by 1.2 dB or less, moved by 0.3 dB or less from
+    # 1.14 to 1.26 V, and a ripple of 1.0 dB or less
+    variable aims {gain_low 11.3 gain_high 12.7 spread 1.2 supply 0.3 ripple 1.0}
 }
 
 # ------------------------------------------------------------------
@@ -548,7 +566,7 @@ proc crossings::document_text {results corners run} {
     variable inner_benches
     variable temperatures
     set names [names $corners]
-    set revision [dict get $run revision]
+    set revision [revisions_text $results]
 
     # benches at the range ends alone
     set outer_benches {}
@@ -562,7 +580,7 @@ proc crossings::document_text {results corners run} {
     set inner_temperatures [lrange $temperatures 1 end-1]
 
     set text [list \
-        ".. Written by scripts/crossings.tcl (make crossings) from source revision $revision." \
+        ".. Written by scripts/crossings.tcl (make crossings) from source [string map {`` ""} $revision]." \
         ".. Edit the script and rerun it, not this file." \
         "" \
         "=========================" \
@@ -573,7 +591,7 @@ proc crossings::document_text {results corners run} {
         "then held over the supply range of 1.14 to 1.26 V and the temperature range of" \
         "-40 to 85 C. This document gives the [words $benches]" \
         "benches at the crossings of these ranges with the process and passive corners," \
-        "run once on the design at source revision ``$revision``. The [words $inner_benches] bench runs at" \
+        "run once on the design at source $revision. The [words $inner_benches] bench runs at" \
         "both ends of the supply range and at [words $temperatures] C, [llength $names] crossings in" \
         "all. The [words $outer_benches] [plural $outer_benches bench benches] [plural $outer_benches runs run]" \
         "at the ends of both ranges alone, at $outer_count crossings, because the transient" \
@@ -663,8 +681,8 @@ proc crossings::document_text {results corners run} {
         "At [words $inner_temperatures] C the figures of the [words $outer_benches]" \
         "benches are shown as not run, since these benches are not simulated there." \
         "The code is the one chosen by the sparam bench. The codes of the function," \
-        "noise and model benches are added in parentheses where their own search chose" \
-        "another."
+        "noise, model and power benches are added in parentheses where their own search" \
+        "chose another."
     if {[llength $unjudged]} {
         lappend text \
             "Where a bench failed at any crossing, signoff judges none of its rows and" \
@@ -690,7 +708,8 @@ proc crossings::document_text {results corners run} {
     lappend text "The row function_tt has the same figure and limits as the row function. The" \
         "specification binds it at tt alone, but ``--corner`` takes the place of every" \
         "row's corners, so it is judged at each crossing of the function bench and" \
-        "listed with function." ""
+        "listed with function. The row power, supply power at code 8, is bound at tt" \
+        "alone in the same way and judged here at every crossing of the power bench." ""
 
     # failed runs
     lappend text {*}[title "4. Failed runs" =]
@@ -746,8 +765,12 @@ proc crossings::document_text {results corners run} {
     }
     lappend text {*}[list_table {16 14 20 10 18 14 10} $rows]
 
+    if {"sparam" in $benches} {
+        lappend text {*}[drift_text $results $corners]
+    }
+
     # run time
-    lappend text {*}[title "6. Run time" =] \
+    lappend text {*}[title "7. Run time" =] \
         "The table gives the time of each bench over its own crossings, from one" \
         "``signoff sim`` with ``-j [dict get $run jobs]`` on a machine of 8 cores. CPU" \
         "time is the user and system time of signoff and every simulation that it" \
@@ -766,6 +789,201 @@ proc crossings::document_text {results corners run} {
     }
     lappend text {*}[list_table {20 20 20 20 20} $rows]
     return "[string trimright [join $text \n] \n]\n"
+}
+
+# ------------------------------------------------------------------
+# Drift at a held code
+# ------------------------------------------------------------------
+
+# A sparam figure at a crossing: from values.csv, else from the printed
+# line, else ""
+proc crossings::sparam_figure {results row figure corner} {
+    set result [dict get $results sparam]
+    if {[dict exists $result broken] || $corner ni [dict get $result corners]
+            || [dict exists $result printout runs $corner failed]} {
+        return ""
+    }
+    if {[dict exists $result values $row $corner]} {
+        return [dict get $result values $row $corner]
+    }
+    if {[dict exists $result printout runs $corner figures $figure]} {
+        return [ngspice::number [dict get $result printout runs $corner figures $figure] \
+            "sparam $figure at $corner"]
+    }
+    return ""
+}
+
+# One dict a process and passive corner, from the sparam crossings: the
+# code, least and greatest gain at 4 GHz and their spread, the greatest
+# supply change at one temperature (signed, with its temperature), the
+# worst ripple and the least in-band gain. A figure that no crossing of
+# the group gave is "".
+proc crossings::drift {results corners} {
+    variable processes
+    variable passives
+    variable temperatures
+    set groups {}
+    foreach process $processes {
+        foreach res $passives {
+            foreach cap $passives {
+                set gains {}
+                set ripples {}
+                set lows {}
+                set codes {}
+                set by_point [dict create]
+                foreach corner $corners {
+                    if {[dict get $corner process] ne $process || [dict get $corner res] ne $res
+                            || [dict get $corner cap] ne $cap} {
+                        continue
+                    }
+                    set name [dict get $corner name]
+                    set gain [sparam_figure $results gain_4g gain_4g_db $name]
+                    if {$gain ne ""} {
+                        lappend gains $gain
+                        dict set by_point [dict get $corner temp] [dict get $corner vdd] $gain
+                    }
+                    foreach {list row figure} {ripples ripple ripple_db lows gain_min gain_min_db
+                            codes trim_code_sparam trim_code} {
+                        set value [sparam_figure $results $row $figure $name]
+                        if {$value ne ""} {
+                            lappend $list [expr {$list eq "codes" ? [format %.0f $value] : $value}]
+                        }
+                    }
+                }
+                set change ""
+                set change_temp ""
+                foreach temp $temperatures {
+                    if {[dict exists $by_point $temp 1.14] && [dict exists $by_point $temp 1.26]} {
+                        set moved [expr {[dict get $by_point $temp 1.26] - [dict get $by_point $temp 1.14]}]
+                        if {$change eq "" || abs($moved) > abs($change)} {
+                            set change $moved
+                            set change_temp $temp
+                        }
+                    }
+                }
+                set group [dict create process $process res $res cap $cap \
+                    codes [lsort -unique -integer $codes] count [llength $gains] \
+                    least "" greatest "" spread "" change $change change_temp $change_temp \
+                    ripple "" in_band ""]
+                if {[llength $gains]} {
+                    set least [tcl::mathfunc::min {*}$gains]
+                    set greatest [tcl::mathfunc::max {*}$gains]
+                    dict set group least $least
+                    dict set group greatest $greatest
+                    dict set group spread [expr {$greatest - $least}]
+                }
+                if {[llength $ripples]} {
+                    dict set group ripple [tcl::mathfunc::max {*}$ripples]
+                }
+                if {[llength $lows]} {
+                    dict set group in_band [tcl::mathfunc::min {*}$lows]
+                }
+                lappend groups $group
+            }
+        }
+    }
+    return $groups
+}
+
+# Which aims a group misses, as words
+proc crossings::aims_missed {group} {
+    variable aims
+    set missed {}
+    foreach key {least greatest spread change ripple} {
+        if {[dict get $group $key] eq ""} {
+            return [list "not run"]
+        }
+    }
+    if {[dict get $group least] < [dict get $aims gain_low]
+            || [dict get $group greatest] > [dict get $aims gain_high]} {
+        lappend missed window
+    }
+    if {[dict get $group spread] > [dict get $aims spread]} {
+        lappend missed spread
+    }
+    if {abs([dict get $group change]) > [dict get $aims supply]} {
+        lappend missed supply
+    }
+    if {[dict get $group ripple] > [dict get $aims ripple]} {
+        lappend missed ripple
+    }
+    return $missed
+}
+
+proc crossings::shown {value format} {
+    if {$value eq ""} {
+        return "not run"
+    }
+    return [format $format $value]
+}
+
+proc crossings::drift_text {results corners} {
+    variable aims
+    variable temperatures
+    set text [title "6. Drift at a held code" =]
+    lappend text {*}[wrap "A cascade of two matrices on one code doubles each matrix's drift in dB.\
+        The table gives, for each process and passive corner, the sparam bench's figures\
+        over its crossings at both supplies and at [words $temperatures] C, all at the\
+        code trimmed there: the least and greatest gain at 4 GHz and their spread, the\
+        greatest change of the gain at 4 GHz from 1.14 to 1.26 V at one temperature\
+        (1.26 V less 1.14 V, with the temperature), the worst ripple and the least S21\
+        from 0.5 to 8 GHz. The aims of a single matrix for a cascade of two (TMA2X2\
+        design review, H1) are not locked rows: the gain at 4 GHz inside\
+        [dict get $aims gain_low] to [dict get $aims gain_high] dB (window) with a spread of\
+        [dict get $aims spread] dB or less (spread), a supply change of [dict get $aims supply] dB\
+        or less (supply) and a ripple of [dict get $aims ripple] dB or less (ripple). The last\
+        column names the aims that a corner misses."] ""
+    set rows [list [list Process Resistors Capacitors Code "S21 4 GHz (dB)" "Spread (dB)" \
+        "Supply change (dB)" "Ripple (dB)" "In-band least (dB)" "Aims missed"]]
+    foreach group [drift $results $corners] {
+        dict with group {
+            set gain_range [expr {$least eq "" ? "not run" : [format "%.2f to %.2f" $least $greatest]}]
+            set supply_change [expr {$change eq "" ? "not run" : [format "%+.2f at %s C" $change $change_temp]}]
+            set missed [aims_missed $group]
+            lappend rows [list $process $res $cap [join $codes {, }] $gain_range \
+                [shown $spread %.2f] $supply_change [shown $ripple %.2f] [shown $in_band %.2f] \
+                [expr {[llength $missed] ? [join $missed {, }] : "none"}]]
+        }
+    }
+    lappend text {*}[list_table {8 9 10 6 14 8 14 8 9 14} $rows]
+    return $text
+}
+
+# "revision ``A``", or "revisions ``A`` (sparam, noise) and ``B``
+# (power)" where the benches ran at different revisions
+proc crossings::revisions_text {results} {
+    set by [dict create]
+    dict for {bench result} $results {
+        dict lappend by [dict get $result revision] $bench
+    }
+    if {[dict size $by] == 1} {
+        return "revision ``[lindex [dict keys $by] 0]``"
+    }
+    set parts {}
+    dict for {revision list} $by {
+        lappend parts "``$revision`` ([join $list {, }])"
+    }
+    return "revisions [words $parts]"
+}
+
+# Words of a paragraph as lines of at most 80 characters
+proc crossings::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 80} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
 }
 
 proc crossings::plural {items one many} {
@@ -802,7 +1020,8 @@ proc crossings::range {results column names} {
 # Codes of the other command benches where they differ from sparam's
 proc crossings::other_codes {results corner code} {
     set notes {}
-    foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model} {
+    foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model
+            power trim_code_power} {
         if {![dict exists $results $bench]} {
             continue
         }
@@ -906,9 +1125,12 @@ proc crossings::main {arguments} {
         }
 
         # The revision is taken before the runs, so that the document
-        # written after them does not mark the tree dirty
-        ngspice::write_file $run_file "revision [exec git describe --always --dirty]\njobs $jobs\n"
+        # written after them does not mark the tree dirty. Each bench
+        # keeps its own, since -benches can run some benches again later.
+        set revision [exec git describe --always --dirty]
+        ngspice::write_file $run_file "revision $revision\njobs $jobs\n"
         foreach bench $benches {
+            ngspice::write_file [file join $folder $bench.revision] "$revision\n"
             simulate $config $bench [bench_corners $bench $corners] $jobs
         }
     }
@@ -917,6 +1139,9 @@ proc crossings::main {arguments} {
     set results [dict create]
     foreach bench $benches {
         dict set results $bench [collect $bench [bench_corners $bench $corners]]
+        set own [file join $folder $bench.revision]
+        dict set results $bench revision [expr {[file exists $own]
+            ? [string trim [ngspice::read_file $own]] : [dict get $run revision]}]
     }
     set problems [complete $results]
     if {[llength $problems]} {
@@ -924,6 +1149,16 @@ proc crossings::main {arguments} {
     }
     ngspice::write_file $document [document_text $results $corners $run]
     puts "crossings: wrote $document"
+    if {"sparam" in $benches} {
+        foreach group [drift $results $corners] {
+            dict with group {
+                puts [format "crossings: %s, res %s, cap %s, code %s: S21 at 4 GHz %s, spread %s dB, supply change %s dB, ripple %s dB" \
+                    $process $res $cap [join $codes {, }] \
+                    [expr {$least eq "" ? "not run" : [format "%.2f to %.2f dB" $least $greatest]}] \
+                    [shown $spread %.2f] [shown $change %+.2f] [shown $ripple %.2f]]
+            }
+        }
+    }
 
     # Failed runs are recorded in the table and still fail the target
     set failed 0

@@ -8,13 +8,14 @@ source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] rf.tcl]
 source [file join [file dirname [info script]] crossings.tcl]
 source [file join [file dirname [info script]] twotone.tcl]
+source [file join [file dirname [info script]] eye.tcl]
 
 namespace eval datasheet {
     variable folder  build/datasheet
     variable plots   doc/plots
     variable largest 61440
     variable cells   {gain_cell_t1 gain_cell_t2 bias_gen}
-    variable figures {sparam group_delay nf codes temperature supply twotone}
+    variable figures {sparam group_delay nf codes temperature supply twotone eye}
 }
 
 # ------------------------------------------------------------------
@@ -509,6 +510,56 @@ proc datasheet::figure_twotone {revision} {
         [list [legend [header model model $place]]] \
         [dict create iip3 $iip3 oip3 $oip3 pin_low [lindex $points 0 0]]
     puts [format "datasheet: two-tone at %s: IIP3 %.2f dBm, OIP3 %.2f dBm" $place $iip3 $oip3]
+}
+
+
+# The eye bench's output over its judged pattern period, folded onto two
+# bits that start half a bit before the sampling phase that the bench
+# found, one trace a two-bit span, with the bench's figures
+proc datasheet::figure_eye {revision} {
+    variable folder
+    set places [places eye eye]
+    if {[llength $places] != 1} {
+        error "eye ran at [llength $places] places, expected one"
+    }
+    set place [lindex $places 0]
+    set run [place_folder eye eye $place]
+    lassign [eye::waveform [file join $run eye.raw] v(rf_out)] times values
+
+    # The measurement is repeated here to place the fold, and must give
+    # what the bench printed
+    set period $eye::period
+    set judged [eye::judged]
+    set eye [eye::measure $times $values $period $judged [eye::prbs7]]
+    foreach name {eye_fraction eye_spread_ps} {
+        set said [printed eye eye $place $name]
+        set found [expr {$name eq "eye_fraction" ? [dict get $eye fraction] : 1e12 * [dict get $eye spread]}]
+        if {abs($said - $found) > 0.01 * max(abs($said), 0.1)} {
+            error "eye at $place printed $name $said, the waveform gives $found"
+        }
+    }
+    set fold [expr {$judged + [dict get $eye delay] * $period + [dict get $eye phase] - 0.5 * $period}]
+    set last [expr {$fold + 127 * $period}]
+    set lines [list "# time_ps output_mv, one block a two-bit trace"]
+    set trace ""
+    foreach t $times v $values {
+        if {$t < $fold || $t >= $last} {
+            continue
+        }
+        set index [expr {int(floor(($t - $fold) / (2 * $period)))}]
+        if {$trace ne "" && $index != $trace} {
+            lappend lines ""
+        }
+        set trace $index
+        lappend lines [format "%.6g  %.6g" [expr {1e12 * ($t - $fold - 2 * $period * $index)}] [expr {1e3 * $v}]]
+    }
+    ngspice::write_file [file join $folder eye.dat] "[join $lines \n]\n"
+    write_labels eye [caption [netlists eye] eye $place $revision] \
+        [list [legend [header eye eye $place]]] \
+        [dict create fraction [dict get $eye fraction] spread_ps [expr {1e12 * [dict get $eye spread]}] \
+            level_mv [expr {1e3 * [dict get $eye level]}]]
+    puts [format "datasheet: eye at %s: opening %.2f of the level, crossing spread %.1f ps" \
+        $place [dict get $eye fraction] [expr {1e12 * [dict get $eye spread]}]]
 }
 
 # ------------------------------------------------------------------

@@ -192,4 +192,79 @@ test select-2 {an unknown or empty bench list fails, the full list leaves no sen
         [llength [crossings::left_out_sentence]]
 } {1 1 0}
 
+# ------------------------------------------------------------------
+# Drift at a held code
+# ------------------------------------------------------------------
+
+# The ss, res bcs, cap wcs group: gain at 4 GHz from values.csv at every
+# crossing but one, which gives it on its printed line alone, and one
+# that failed. The other groups have no run.
+proc drift_results {} {
+    set names {}
+    set values [dict create]
+    set runs [dict create]
+    foreach corner [crossings::corners] {
+        dict with corner {
+            if {$process ne "ss" || $res ne "bcs" || $cap ne "wcs"} {
+                continue
+            }
+            lappend names $name
+            if {$name eq "ss_126_m40_rb_cw"} {
+                dict set runs $name [dict create failed "ngspice stopped"]
+                continue
+            }
+            # 11.5 dB at 1.14 V and 27 C, 0.01 dB/C down, 0.4 dB up at
+            # 1.26 V, 0.9 dB more at 1.26 V and 0 C
+            set gain [expr {11.5 - 0.01 * ($temp - 27) + ($vdd > 1.2 ? 0.4 : 0.0)}]
+            if {$name eq "ss_126_0_rb_cw"} {
+                set gain [expr {$gain + 0.9}]
+            }
+            set figures [dict create gain_4g_db $gain ripple_db [expr {0.5 + $temp / 100.0}] \
+                gain_min_db [expr {$gain - 0.5}] trim_code 14]
+            dict set runs $name [dict create figures $figures]
+            if {$name ne "ss_114_55_rb_cw"} {
+                dict set values gain_4g $name $gain
+            }
+        }
+    }
+    dict create sparam [dict create corners $names values $values \
+        printout [dict create runs $runs rows {}]]
+}
+
+test drift-1 {spread, signed supply change with its temperature, ripple, in-band least, code} {
+    set groups [crossings::drift [drift_results] [crossings::corners]]
+    foreach g $groups {
+        if {[dict get $g process] eq "ss" && [dict get $g res] eq "bcs" && [dict get $g cap] eq "wcs"} {
+            set group $g
+        }
+    }
+    list [llength $groups] [dict get $group count] [format %.2f [dict get $group least]] \
+        [format %.2f [dict get $group greatest]] [format %.2f [dict get $group spread]] \
+        [format %.2f [dict get $group change]] [dict get $group change_temp] \
+        [format %.2f [dict get $group ripple]] [format %.2f [dict get $group in_band]] \
+        [dict get $group codes]
+} {12 9 10.92 13.07 2.15 1.30 0 1.35 10.42 14}
+
+test drift-2 {aims missed, and a group with no run} {
+    set groups [crossings::drift [drift_results] [crossings::corners]]
+    set missed {}
+    foreach g $groups {
+        if {[dict get $g process] eq "ss" && [dict get $g res] eq "bcs"} {
+            lappend missed [dict get $g cap] [crossings::aims_missed $g]
+        }
+    }
+    set missed
+} {bcs {{not run}} wcs {window spread supply ripple}}
+
+test drift-3 {the section has a row a group} {
+    set text [crossings::drift_text [drift_results] [crossings::corners]]
+    list [llength [lsearch -all $text "   \\* - *"]] \
+        [expr {[lsearch -exact $text "     - +1.30 at 0 C"] >= 0}]
+} {13 1}
+
+test revisions-1 {one revision, or each with its benches} {
+    list [crossings::revisions_text {sparam {revision abc} noise {revision abc}}] \
+        [crossings::revisions_text {sparam {revision abc} noise {revision abc} power {revision def}}]
+} {{revision ``abc``} {revisions ``abc`` (sparam, noise) and ``def`` (power)}}
+
 cleanupTests

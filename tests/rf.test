@@ -173,6 +173,11 @@ test tone-2 {half the amplitude reads half} {
     near [rf::tone_amplitude $times $values 4e9 1e-9 9e-9] 0.02 2e-3
 } 1
 
+test tone-4 {the second harmonic reads 0.3 of the fundamental, the fundamental rejected} {
+    lassign [tone 0.04 0.6 0.7 1600] times values
+    near [rf::tone_amplitude $times $values 8e9 1e-9 9e-9] 0.012 2e-5
+} 1
+
 test tone-3 {window outside the waveform or too sparse fails} {
     lassign [tone 0.02 0.0 0.0 1600] times values
     list [catch {rf::tone_amplitude $times $values 4e9 5e-9 11e-9}] \
