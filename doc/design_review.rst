@@ -656,7 +656,9 @@ The first release was read as at a design review, with scratch runs that
 changed one thing at a time on the extracted cells, and with held-out sparam
 runs at 104 points of the range. This release answers G1, G2, G3, G8 (the
 strap switch) and G9 (the replica ratio). G4 to G7, the rest of G8 and H1 are
-the next step and stay open in ``signoff/pending``. Figures marked c7cb0c4
+the next steps of the plan ("TMA2X2 architecture", section 8) and are not
+answered in this release. They are findings of the review, not rows of the
+specification, so ``signoff/pending`` does not list them. Figures marked c7cb0c4
 come from ``signoff sim`` of the named bench on revision c7cb0c4, with all
 three leaf cells extracted.
 
