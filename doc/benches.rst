@@ -368,8 +368,14 @@ revision 7524a0d took 34 min 54 s while ``make crossings`` ran beside it.
 ``make crossings`` runs the sparam bench once at each of the 120 crossings of
 process (tt, ss, ff), VDD (1.14, 1.26 V), temperature (-40, 0, 27, 55, 85 C) and
 the resistor and capacitor corners (bcs, wcs each), and the function, noise,
-startup and model benches at the 48 of them at -40 and 85 C. ``-benches`` takes
-a comma-separated subset, and the table then leaves the other benches out.
+startup, model and power benches at the 48 of them at -40 and 85 C.
+``-benches`` takes a comma-separated subset, and the table then leaves the
+other benches out. Each bench keeps the source revision it ran on, and the
+table names each where they differ. A section of the table gives, for each
+process and passive corner, the spread of the gain at 4 GHz at the held code,
+its greatest change from 1.14 to 1.26 V at one temperature, the worst ripple
+and the least in-band S21, against the aims of a single matrix for a cascade
+of two, and the target prints the same lines at its end.
 Every crossing trims at its own process and passive corner at 1.2 V and 27 C.
 ``scripts/crossings.tcl`` writes the configuration into ``build/crossings/``
 with the locked limits included, runs ``signoff sim`` on it with ``--samples 0``
@@ -377,6 +383,9 @@ and writes "TMA2X2 corner crossings" from the values that signoff leaves. The
 configuration is kept out of ``signoff/``, so CI does not run it. Misses and
 failed runs are kept in the table, and a failed run also fails the target. On
 revision f5b48d3 (first release, 48 crossings) the whole target took
-68 min 44 s of wall time at ``JOBS=7``. On revision 1c83adc the sparam bench at
-the 120 crossings and the noise bench at the 48 were run, and the table was
-written with ``-benches sparam,noise``.
+68 min 44 s of wall time at ``JOBS=7``. On revision 001bdc7 the sparam,
+function, noise, startup and model benches took 2 h 46 min of wall time at
+``JOBS=7`` with one or two other runs beside them, 16.7 CPU hours in all, the
+startup bench the longest (72 min of wall time). The power bench was added
+after them and run alone at ``-jobs 1`` on revision 1c857f1 (99 min of wall
+time), and the table was then written with ``-doc-only`` from both runs.

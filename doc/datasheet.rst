@@ -226,7 +226,8 @@ tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
      - 26.8
 
 Over the 120 crossings of section 5 the spread ran from 44.0 to 73.7 ps and
-the low corner from 17.5 to 27.7 MHz (``make crossings``, revision 1c83adc).
+the low corner from 17.5 to 27.7 MHz (``make crossings``, revision 001bdc7,
+whose circuits are those of 1c83adc).
 
 Data through the amplifier
 --------------------------
@@ -288,8 +289,9 @@ in the last column:
   ten mismatch samples at each corner;
 - *tt* is the function, noise, power, startup or model bench at tt, revision
   1c83adc (``signoff sim signoff/tma.toml <bench> --corner tt --samples 0``);
-- *crossings* is ``make crossings``, revision 1c83adc ("TMA2X2 corner
-  crossings"), the model bench included;
+- *crossings* is ``make crossings``, revision 001bdc7, whose circuits are
+  those of 1c83adc ("TMA2X2 corner crossings"), every bench included, the
+  power bench on revision 1c857f1;
 - *curves* is ``make datasheet``, revision 1c83adc.
 
 .. list-table::
@@ -309,11 +311,11 @@ in the last column:
      - dB
      - corners sparam, crossings
    * - Gain of a 4 GHz tone after power-up, -30 dBm in
-     - not run
+     - 11.01
      - 12.44
-     - not run
+     - 12.64
      - dB
-     - tt function; not run at the crossings
+     - tt function, crossings
    * - S21 at 0.5 GHz
      - 10.39
      - 12.27
@@ -387,17 +389,17 @@ in the last column:
      - ps
      - curves, three corners only
    * - Least Vds - Vdsat in the cells
-     - not run
+     - 12.7
      - 116.3
-     - not run
+     - 202.2
      - mV
-     - tt function; not run at the crossings
+     - tt function, crossings
    * - Interstage DC, mid2
-     - not run
+     - 1.059
      - 1.137
-     - not run
+     - 1.208
      - V
-     - tt function; not run at the crossings
+     - tt function, crossings
    * - Supply power at code 8
      -
      - 23.93
@@ -553,7 +555,7 @@ passives. At ss with wcs passives even code 15 stays under the target, at
    1c83adc, extracted cells)
 
 Over the 120 crossings the code ran from 5 to 15. The table gives the code
-that each process and passive corner chose (crossings, revision 1c83adc).
+that each process and passive corner chose (crossings, revision 001bdc7).
 
 .. list-table::
    :header-rows: 1
@@ -592,9 +594,11 @@ edge, to the bias current within 2 percent of its final value. The supply
 current counts the currents of both feed chokes with that of vdd.
 
 The table gives the start-up figures. The tt column is from the startup bench
-at tt, revision 1c83adc, extracted cells. The least and greatest currents with
-en low and floating are still those of the first release, over its three
-sign-off corners (sign-off on revision 21d9026, extracted cells).
+at tt, revision 1c83adc, and the least and greatest values from the same bench
+at the 48 crossings at -40 and 85 C (``make crossings``, revision 001bdc7,
+whose circuits are those of 1c83adc), extracted cells. Both settling times are
+longest at ss, 1.14 V, -40 C with res bcs and cap wcs, and the current with
+en low is largest at ff, 1.26 V, 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -607,33 +611,33 @@ sign-off corners (sign-off on revision 21d9026, extracted cells).
      - Unit
      - Run
    * - Bias settled after the supply ramp
-     - not run
+     - 0.039
      - 0.56
-     - not run
+     - 3.32
      - us
-     - tt; not run at the crossings
+     - tt, crossings
    * - Bias settled after enable
-     - not run
+     - 1.06
      - 1.73
-     - not run
+     - 3.50
      - us
-     - tt; not run at the crossings
+     - tt, crossings
    * - Supply current with en low
+     - 0.050
      - 0.36
-     - 0.36
-     - 4.07
+     - 4.67
      - uA
-     - tt, Min and Max first release
+     - tt, crossings
    * - Supply current with en floating
-     - 0.088
+     - 0.0075
      - 0.21
-     - 4.01
+     - 4.02
      - uA
-     - tt, Min and Max first release
+     - tt, crossings
 
 At tt the startup bench took 395 s of analysis time. It is allowed 60
-minutes, because in the first release its slowest runs, at 1.26 V and -40 C
-with bcs passives, took about 23 minutes.
+minutes: over the crossings its slowest run, at ff, 1.14 V, -40 C with bcs
+passives, took 2263 s (38 minutes) of analysis time.
 
 8. Supply power
 ===============
@@ -650,6 +654,41 @@ draws. At tt the trim chose code 10: 25.31 mW and 21.09 mA. Code 15 draws
 28.71 mW and 23.93 mA, and code 8 19.96 mA. Every figure of this paragraph is
 from ``signoff sim signoff/tma.toml power --corner tt`` on the circuits of
 revision 1c83adc, extracted cells.
+
+The table gives the largest supply power and current over the 48 crossings
+at the ends of the supply and temperature ranges, each at its own trimmed
+code (power bench in ``make crossings``, revision 1c857f1, extracted cells).
+The largest of each comes at ss, 1.26 V, 85 C with res bcs and cap wcs,
+where the trim chose code 9. The least are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Least
+     - Largest
+     - Unit
+   * - Supply power at code 8
+     - 17.27
+     - 34.13
+     - mW
+   * - Supply power at the trimmed code
+     - 19.73
+     - 35.10
+     - mW
+   * - Supply current at the trimmed code
+     - 17.30
+     - 27.86
+     - mA
+   * - Supply power at code 15
+     - 21.24
+     - 40.89
+     - mW
+   * - Supply current at code 15
+     - 18.63
+     - 32.45
+     - mA
 
 bias_gen alone drew 2.25 mA at code 10 at tt (model bench at tt, revision
 1c83adc). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at
@@ -961,8 +1000,8 @@ the extracted cells). At the same point bias_gen held vb1 at 0.746 V, vb2 at
      - 1.96
      - ohm
 
-The table gives the model's figures (model bench at tt and crossings,
-revision 1c83adc, model).
+The table gives the model's figures (model bench at tt, revision 1c83adc, and
+at the 48 crossings of ``make crossings``, revision 001bdc7, model).
 
 .. list-table::
    :header-rows: 1
@@ -975,62 +1014,61 @@ revision 1c83adc, model).
      - Unit
      - Run, source
    * - abs(model S21 - transistor S21) at 4 GHz
-     - 0.014
+     - 0.006
      - 0.024
      - 0.062
      - dB
-     - tt model, six crossings
+     - tt model, crossings
    * - Model S21 at 4 GHz
      - 11.14
      - 12.53
-     - 12.70
+     - 12.71
      - dB
-     - tt model, six crossings
+     - tt model, crossings
    * - Model ripple, 0.5 to 8 GHz
      - 0.75
      - 0.75
      - 1.50
      - dB
-     - tt model, six crossings
+     - tt model, crossings
    * - Model highest S11, 0.5 to 8 GHz
-     - -14.83
+     - -16.05
      - -14.10
      - -10.86
      - dB
-     - tt model, six crossings
+     - tt model, crossings
    * - Model highest S22, 0.5 to 8 GHz
-     - -15.34
+     - -17.14
      - -14.16
-     - -10.67
+     - -10.64
      - dB
-     - tt model, six crossings
+     - tt model, crossings
    * - IIP3 at 4 GHz, model
      - -6.35
      - -5.82
-     - -5.33
+     - -4.94
      - dBm
-     - tt model, six crossings
+     - tt model, crossings
    * - OIP3 at 4 GHz, model
-     - 5.02
+     - 4.99
      - 6.44
-     - 6.84
+     - 7.23
      - dBm
-     - tt model, six crossings
+     - tt model, crossings
    * - Fall of the products over the 3 dB step
      - 2.982
      - 2.993
-     - 2.994
+     - 3.000
      - dB/dB
-     - tt model, six crossings
+     - tt model, crossings
 
 The model's S21 at 4 GHz lay 0.024 dB from the transistors' at tt, against
-the limit of 0.5 dB. At six crossings at the ends of the range (ss, 1.14 V,
-85 C with res bcs and either cap corner; ss, 1.14 V, -40 C with res and cap
-wcs; ff, 1.26 V, 85 C with res and cap bcs; ff, 1.14 V, 85 C with res and cap
-wcs; ss, 1.26 V, -40 C with res bcs and cap wcs) the difference is 0.014 to
-0.062 dB (model bench on revision 81537d7, whose circuits are those of
-1c83adc). The model bench was not run at the other crossings in this release.
-At tt the model's ripple,
+the limit of 0.5 dB. Over the 48 crossings at the ends of the supply and
+temperature ranges the difference is 0.006 to 0.062 dB, largest at ss,
+1.14 V, 85 C with res bcs and cap wcs (model bench in ``make crossings``,
+revision 001bdc7, whose circuits are those of 1c83adc). The model refits its
+parameters at each crossing, so this shows the fit, not the model's reach
+away from the point where it was fitted. At tt the model's ripple,
 S11 and S22 lay within 0.04 dB of the transistors' (corners). IIP3 is a
 stretch row of the specification (-12 dBm or better) and gates nothing. The
 two-tone runs drive tones of equal level at 4.00 and 4.02 GHz from a 50 ohm
@@ -1064,7 +1102,47 @@ comes from runs at -25 dBm a tone and below, and the model's compression at
 higher levels was not compared with the transistors. The model has no noise
 and no start-up.
 
-12. Not verified
+12. Sign-off
+============
+
+``make check`` runs ``signoff run --release`` on every configuration in
+``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/tma.toml``
+holds the locked rows of the specification at tt, ss_cold and ff_hot, ten
+mismatch samples at each with the code of the circuit without mismatch held,
+and the planted faults. The project's own configuration
+``signoff/tma_range.toml`` keeps the crossings that once missed a row, seven
+corners at 1.2 V that pair temperature with the resistor corners, and two
+points at 0 C inside the temperature span, as rows of its own, with its
+held-code mismatch rows at the crossing of least gain (ss, 1.14 V, 85 C, res
+bcs, cap wcs). Each drawn cell has its own configuration
+(``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml``,
+``signoff/bias_gen.toml``) with DRC, LVS and rows on the extracted cell
+alone. ``make crossings`` ("TMA2X2 corner crossings") runs the benches at the
+crossings outside CI.
+
+The ten mismatch samples at tt give 12.30 to 12.51 dB at 4 GHz with the
+typical code held (sparam bench at tt, revision 1c83adc). The ten samples at
+the crossing of least gain give 11.01 to 11.11 dB (revision 81537d7, whose
+circuits are those of 1c83adc).
+
+The planted faults are patches that the tests apply to a copy of the
+project. startup_gate (the start-up NOR gate of bias_gen takes en for en_b)
+is caught by the startup_enable row, t2_cs_fingers (the tier-2 CS device
+drawn with 19 of its 25 fingers) by the gain_4g row, and cs_source_strap (a
+layout slip in gain_cell_t2) by LVS.
+
+Some figures have aims beyond the rows of the specification, set for a
+cascade of two matrices on one code, and these are not reached ("TMA2X2
+corner crossings", section 6). Over the crossings the gain at 4 GHz spans
+11.08 to 12.87 dB against an aim of 11.3 to 12.7 dB with a spread of 1.2 dB
+or less for each process and passive corner (up to 1.79 dB at ss with res
+bcs and cap wcs). The worst ripple of each process and passive corner is 1.08
+to 1.48 dB against 1.0 dB. From 1.14 to 1.26 V the gain moves 0.39 to
+0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB,
+because at ss vcas follows the supply and the CS drains sit near the edge of
+saturation. The least S21 from 0.5 to 8 GHz is 10.35 dB against 11 dB.
+
+13. Not verified
 ================
 
 The following is not verified in this release.
@@ -1088,10 +1166,8 @@ The following is not verified in this release.
   least gain (ss, 1.14 V, 85 C, res bcs, cap wcs), ten samples each. At that
   crossing S21 at 4 GHz is 11.01 to 11.11 dB (sparam bench, revision
   81537d7, whose circuits are those of 1c83adc).
-- The function and startup benches were not run over the crossings in this
-  release, and the model bench only at six of them (section 11). Their rows
-  are held at the sign-off corners, and the function rows also at the
-  corners of the project's range configuration.
+- The function, startup, model and power benches ran at the 48 crossings at
+  -40 and 85 C only, not at 0, 27 and 55 C, where only the sparam bench ran.
 - The margins bench (every bias device) was run over the crossings only on
   bias_gen as it stands with the first release's lines, not with the
   external chokes.

@@ -655,10 +655,12 @@ or to cost more than it gave. Each change has a note in ``doc/failures/``.
 The first release was read as at a design review, with scratch runs that
 changed one thing at a time on the extracted cells, and with held-out sparam
 runs at 104 points of the range. This release answers G1, G2, G3, G8 (the
-strap switch) and G9 (the replica ratio). G4 to G7, the rest of G8 and H1 are
-the next steps of the plan ("TMA2X2 architecture", section 8) and are not
-answered in this release. They are findings of the review, not rows of the
-specification, so ``signoff/pending`` does not list them. Figures marked c7cb0c4
+strap switch) and G9 (the replica ratio). G5 to G7 have their figures, benches and
+datasheet entries, and the in-band aim of G5 is not reached. G4, the rest of
+G8 and the aims of H1 are the next steps of the plan ("TMA2X2 architecture",
+section 8) and are not answered in this release. They are findings of the
+review, not rows of the specification, so ``signoff/pending`` does not list
+them. Figures marked c7cb0c4
 come from ``signoff sim`` of the named bench on revision c7cb0c4, with all
 three leaf cells extracted.
 
@@ -716,7 +718,49 @@ three leaf cells extracted.
      - ``signoff/tma_range.toml`` in CI; ``make crossings``
      - 12.80 dB at ss_126_0_rb_cb and 12.87 dB at ss_126_0_rb_cw; over
        the 120 sparam crossings 11.08 to 12.87 dB (``make crossings``,
-       revision 1c83adc).
+       revision 001bdc7, the same circuits as 1c83adc).
+   * - G4
+     - The model takes vb1, vb2 and vcas from the transistors' operating
+       point and linearises the cells there, so it does not follow trim,
+       supply or temperature away from it.
+     - medium
+     - Not answered in this release: the bias generator and the cells are
+       to be modelled from runs of each alone (plan, section 8.2).
+     - model bench at the sign-off corners and crossings
+     - open. The model bench meets its row at every corner that it runs,
+       because it refits at each.
+   * - G5
+     - In-band gain was bounded only at 4 GHz: ss, 1.14 V, 85 C with res and
+       cap bcs gave 10.58 dB at 0.5 GHz in the first release.
+     - medium
+     - The sparam bench prints ``gain_min_db`` and ``gain_max_db`` from 0.5
+       to 8 GHz, and the datasheet gives their range over the crossings. The
+       aim of 11 dB or more is not reached.
+     - sparam at the crossings; "TMA2X2 corner crossings", section 6
+     - least 10.35 dB (ss, 1.14 V, 85 C, res and cap bcs, at 0.5 GHz),
+       ``make crossings`` on revision 001bdc7.
+   * - G6
+     - Supply power was stated at one code and one corner.
+     - medium
+     - The power bench also gives the supply power and current at the
+       trimmed code and at code 15, from the operating point, and runs at
+       the 48 crossings; the locked row stays at code 8.
+     - power at the crossings
+     - largest at the trimmed code 35.1 mW and 27.86 mA, at code 15
+       40.89 mW and 32.45 mA, both at ss, 1.26 V, 85 C, res bcs, cap wcs;
+       at code 8 at most 34.13 mW (power at the 48 crossings, revision
+       1c857f1).
+   * - G7
+     - The low-frequency end closed a data eye: 10 Gb/s PRBS7 gave an
+       opening of 0.20 of the level and 53 ps of crossing spread.
+     - medium
+     - The feeds and port capacitors of this release take the low corner to
+       about 20 MHz and the group delay spread to under 60 ps at tt. The eye
+       review bench measures the eye, and the datasheet's application
+       section gives it with the line coding that a link needs.
+     - eye at tt (``make review``), ``tests/eye.test``
+     - opening 0.78 of a 212 mV level, crossing spread 14.9 ps at tt (eye
+       bench on the circuits of revision 1c83adc).
    * - G8
      - ``cs_strips`` in the tier-2 cell script existed only so that the
        planted strap fault could cut the strap loop.
@@ -754,6 +798,28 @@ cascade.
      - Fix, or reason for none
      - Test or run
      - This release
+   * - H1
+     - One code drives both matrices of a cascade, so each matrix's drift at
+       a held code counts twice in dB. The first release spanned 11.27 to
+       12.82 dB at ss with res bcs, and its worst ripple was 1.26 dB.
+     - high
+     - Aims for the single matrix at a held code over the whole range: a
+       spread of 1.2 dB or less inside 11.3 to 12.7 dB, a supply change of
+       0.3 dB or less, a ripple of 1.0 dB or less. ``make crossings`` gives
+       them for each process and passive corner ("TMA2X2 corner crossings",
+       section 6). Not reached. At ss the vcas clamp is open and vcas
+       follows the supply, so the CS drain moves with it near the edge of
+       saturation (CS Vds - Vdsat 60 mV at ss, 1.14 V, 27 C, res and cap
+       bcs, against 106 mV at tt). Two scratch changes of bias_gen were run
+       at 27 C on the circuits of revision 1c83adc at a held code: RX at
+       half its length cut the supply change to 0.58 dB at ss with res and
+       cap bcs, 0.17 dB at tt and -0.05 dB at ff; a second RX from vcas
+       left 0.68 dB at ss. Neither reaches 0.3 dB at ss, and neither is in
+       this release.
+     - crossings, section 6
+     - spread up to 1.79 dB, supply change up to +1.09 dB (ss, res bcs, cap
+       wcs, 85 C), ripple 1.08 to 1.48 dB, gain at 4 GHz 11.08 to 12.87 dB
+       (``make crossings`` on revision 001bdc7).
    * - H3
      - An on-chip choke that stays a choke to 16 GHz is about 3 nH, a
        resistive interstage feed above 16 ohm leaves tier 1 in triode at
@@ -765,10 +831,9 @@ cascade.
        tier-1 current, where the first release's choke model dropped 0.27 V.
      - every locked row with the pins' parasitics
      - function at tt (revision 1c83adc): mid2 at 1.137 V, least
-       Vds - Vdsat 116.3 mV. The function bench was not run over the
-       crossings in this release. The headroom row is held in
-       ``make check`` at the sign-off corners and at four corners of
-       the range configuration at ss and 1.14 V.
+       Vds - Vdsat 116.3 mV. Over the 48 crossings mid2 lies at 1.059 to
+       1.208 V and the least Vds - Vdsat is 12.7 mV, at ss, 1.14 V, 85 C,
+       res bcs, cap wcs (``make crossings``, revision 001bdc7).
    * - H4
      - 20 pF port capacitors alone give 64 ps of group delay variation from
        0.5 to 8 GHz.
@@ -857,7 +922,7 @@ faults. Each is answered below.
        range configuration is 1.44 dB, against 1.26 dB in the first release.
      - sparam at the crossings
      - ripple 1.48 dB at worst over the 120 sparam crossings (ff, 1.26 V,
-       27 C, res and cap bcs; ``make crossings``, revision 1c83adc).
+       27 C, res and cap bcs; ``make crossings``, revision 001bdc7).
    * - P5
      - With the returns counted, 45 and 35 pF and a 220 nH choke give 75 ps
        of group delay variation.

@@ -47,31 +47,31 @@ en and trim must be driven. A floating en leaves the amplifier off. Each feed pi
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision 1c83adc, the sign-off corners from the same command at tt, ss_cold and ff_hot, and the crossings from `make crossings` on revision 1c83adc ("TMA2X2 corner crossings"), of which the sparam and noise benches ran over every crossing. Revision 1c83adc holds the circuits, benches and model of this release. Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on the circuits of revision 1c83adc, and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
 | Gain at 4 GHz, S21 | 12.50 dB | 11.08 dB (ss, 1.14 V, 85 C, res bcs, cap wcs); 12.87 dB (ss, 1.26 V, 0 C, res bcs, cap wcs) | 11 to 13 dB | sparam |
-| Gain of a 4 GHz tone after power-up | 12.44 dB | not run at the crossings | 11 to 13 dB | function |
+| Gain of a 4 GHz tone after power-up | 12.44 dB | 11.01 dB (ss, 1.14 V, 85 C, res bcs, cap wcs); 12.64 dB | 11 to 13 dB | function |
 | Ripple, 0.5 to 8 GHz | 0.76 dB | 1.48 dB (ff, 1.26 V, 27 C, res and cap bcs) | 1.5 dB or less | sparam |
 | Highest S11, 0.5 to 8 GHz | -14.1 dB | -11.1 dB (ss, 1.26 V, -40 C, res bcs, cap wcs) | below -7 dB | sparam |
 | Highest S22, 0.5 to 8 GHz | -14.1 dB at 1 GHz | -10.6 dB (tt, 1.14 V, -40 C, res bcs, cap wcs) | below -7 dB | sparam |
 | Lowest Rollett K, 0.1 to 20 GHz | 93 | 76 (ff, 1.26 V, 85 C, res wcs, cap bcs) | above 1 | sparam |
 | Highest abs(Delta), 0.1 to 20 GHz | 0.931 | 0.936 (ff, 1.26 V, -40 C, res bcs, cap wcs) | below 1 | sparam |
 | Mean noise figure, 0.5 to 8 GHz | 4.97 dB | 6.08 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 7 dB or less | noise |
-| Supply power at code 8 | 23.9 mW | | 40 mW or less, at tt | power |
-| Bias settled after the supply ramp | 0.56 us | not run at the crossings | 5 us or less | startup |
-| Bias settled after enable | 1.73 us | not run at the crossings | 5 us or less | startup |
-| Least Vds - Vdsat in the cells | 116.3 mV | not run at the crossings | 0 mV or more | function |
-| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.024 dB | 0.062 dB (ss, 1.14 V, 85 C, res bcs, cap wcs), six crossings | 0.5 dB or less | model |
-| IIP3 of the model at 4 GHz, stretch row | -5.82 dBm | -6.35 dBm (ff, 1.14 V, 85 C, res and cap wcs), six crossings | -12 dBm or better | model |
+| Supply power at code 8 | 23.9 mW | 34.1 mW (ss, 1.26 V, 85 C, res bcs), where no limit applies | 40 mW or less, at tt | power |
+| Supply power at the trimmed code | 25.3 mW at code 10 | 35.1 mW (ss, 1.26 V, 85 C, res bcs, cap wcs, code 9) | | power |
+| Bias settled after the supply ramp | 0.56 us | 3.32 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Bias settled after enable | 1.73 us | 3.50 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
+| Least Vds - Vdsat in the cells | 116.3 mV | 12.7 mV (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0 mV or more | function |
+| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.024 dB | 0.062 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0.5 dB or less | model |
+| IIP3 of the model at 4 GHz, stretch row | -5.82 dBm | -6.35 dBm (ff, 1.14 V, 85 C, res and cap wcs) | -12 dBm or better | model |
 | Group delay spread, 0.5 to 8 GHz | 57.8 ps | 73.7 ps (ff, 1.14 V, -40 C, res bcs, cap wcs) | aim 60 ps at tt | sparam |
 | Low -3 dB corner, from S21 at 4 GHz | 21.8 MHz | 27.7 MHz (ss, 1.26 V, 0 C, res and cap bcs) | | sparam |
 | Lowest S21, 0.5 to 8 GHz | 12.02 dB | 10.35 dB (ss, 1.14 V, 85 C, res and cap bcs) | aim 11 dB | sparam |
+| Eye of a 10 Gb/s PRBS7, opening over level | 0.78 | tt only | | eye (review) |
 
-Every locked row of the sparam and noise benches is met at the three sign-off corners and at every crossing. The function, startup and model benches were not run over the crossings in this release: with the external chokes a function run takes about ten minutes of CPU, and the run was stopped after 7 of its 48 crossings for time. Their rows are held by `make check` at the three sign-off corners, and the function rows also at the twelve corners of the range configuration where the tone gain once missed (four for the headroom). The model bench was run at six crossings at the ends of the range (ss and ff at 1.14 V and 85 C, ss at 1.14 V and -40 C with res and cap wcs, ff at 1.26 V and 85 C with res and cap bcs, ss at 1.26 V and -40 C with res bcs and cap wcs), where its gain error is 0.014 to 0.062 dB. The ten mismatch samples at tt give 12.30 to 12.51 dB at 4 GHz with the typical code held (sparam bench at tt, revision 1c83adc). The ten samples at the crossing with the lowest gain (ss, 1.14 V, 85 C, res bcs, cap wcs) give 11.01 to 11.11 dB. The project's own configuration `signoff/tma_range.toml` keeps the crossings that once missed a row, seven corners at 1.2 V that pair temperature with the resistor corners, and two points at 0 C inside the temperature span, as rows of its own, with its held-code mismatch rows at that crossing. Each drawn cell has its own configuration (`signoff/gain_cell_t1.toml`, `signoff/gain_cell_t2.toml`, `signoff/bias_gen.toml`) with DRC, LVS and rows on the extracted cell alone. The planted faults are startup_gate (the start-up NOR gate of bias_gen takes en for en_b), caught by the startup_enable row, t2_cs_fingers (the tier-2 CS device drawn with 19 of its 25 fingers), caught by the gain_4g row, and cs_source_strap (a layout slip in gain_cell_t2), caught by LVS.
-
-Some aims are missed and are carried by the next step, which widens the margins for a cascade of two matrices. Over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against an aim of 11.3 to 12.7 dB, the ripple reaches 1.48 dB against an aim of 1.0 dB, the lowest in-band S21 is 10.35 dB against 11 dB, and from 1.14 to 1.26 V the gain moves about 0.4 dB at tt but up to 1.1 dB at ss with low resistors, against an aim of 0.3 dB. The ripple stands 0.02 dB inside its limit at ff, 1.26 V, 27 C with low resistors and capacitors, and abs(Delta) reaches 0.936 because S11 and S22 approach 1 above the lines' cut-off. "TMA2X2 design review" gives the runs behind the design choices and "TMA2X2 benches" describes the benches. The drawn cells are described in "TMA2X2 drawn gain cells" and "TMA2X2 drawn bias generator", and the floorplan of the core, with its returns, decoupling banks and feed pins, in "TMA2X2 core floorplan".
+Every locked row is met at the three sign-off corners and at every crossing where its bench ran, and `make check` ends SIGNOFF PASS on every configuration. The tone gain stands 0.01 dB above its floor at ss, 1.14 V, 85 C with res bcs and cap wcs, and the ripple 0.02 dB inside its limit at ff, 1.26 V, 27 C with res and cap bcs. The aims that a cascade of two matrices sets for the single matrix are not reached: over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against 11.3 to 12.7 dB, the worst ripple of each process and passive corner is 1.08 to 1.48 dB against 1.0 dB, and from 1.14 to 1.26 V the gain moves 0.39 to 0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB. "TMA2X2 datasheet" gives the rest: mismatch, the configurations and planted faults (section 12), and what is not verified (section 13). "TMA2X2 design review" gives the runs behind the design choices, "TMA2X2 benches" describes the benches, and the drawn cells and the floorplan of the core have documents of their own ("TMA2X2 drawn gain cells", "TMA2X2 drawn bias generator", "TMA2X2 core floorplan").
 
 ## 4. Set-up and use
 
