@@ -1,4 +1,4 @@
-.. Written by scripts/crossings.tcl (make crossings) from source revision 1c83adc.
+.. Written by scripts/crossings.tcl (make crossings) from source revisions 001bdc7 (sparam, function, noise, startup, model) and 1c857f1 (power).
 .. Edit the script and rerun it, not this file.
 
 =========================
@@ -7,11 +7,11 @@ TMA2X2 corner crossings
 
 The trim code of TMA2X2 is chosen once per process corner at 1.2 V and 27 C and
 then held over the supply range of 1.14 to 1.26 V and the temperature range of
--40 to 85 C. This document gives the sparam and noise
+-40 to 85 C. This document gives the sparam, function, noise, startup, model and power
 benches at the crossings of these ranges with the process and passive corners,
-run once on the design at source revision ``1c83adc``. The sparam bench runs at
+run once on the design at source revisions ``001bdc7`` (sparam, function, noise, startup, model) and ``1c857f1`` (power). The sparam bench runs at
 both ends of the supply range and at -40, 0, 27, 55 and 85 C, 120 crossings in
-all. The noise bench runs
+all. The function, noise, startup, model and power benches run
 at the ends of both ranges alone, at 48 crossings, because the transient
 benches take several times as long per crossing.
 Each figure comes from ``signoff sim`` on the configuration that
@@ -23,14 +23,12 @@ crossings are not part of CI.
 In these runs every leaf cell was simulated from the netlist extracted from
 its layout.
 
-The function, startup and model benches were not run at the crossings in this run, so this document holds no figure of theirs.
-
 1. Crossings
 ============
 
 The crossings are every combination of the values below, 120 in all. The
-sparam bench runs at all of them, and the noise
-bench at the 48 crossings at -40 and 85 C. Each crossing trims at its own
+sparam bench runs at all of them, and the function, noise, startup, model and power
+benches at the 48 crossings at -40 and 85 C. Each crossing trims at its own
 process, resistor and capacitor corner at 1.2 V and 27 C (``trim_vdd`` and
 ``trim_temp``), then runs the bench at its supply and temperature with that
 code. The HBT corner follows the resistor corner. A crossing is named by its
@@ -69,15 +67,15 @@ fields in the order of the table, for example ``ss_114_m40_rb_cw`` or
 The table gives the main figures at each crossing. A figure that misses a
 locked row is set in bold with the row's name. A bench that did not run at one
 of its crossings, or printed no value of a figure, is shown as failed there.
-At 0, 27 and 55 C the figures of the noise
+At 0, 27 and 55 C the figures of the function, noise, startup, model and power
 benches are shown as not run, since these benches are not simulated there.
 The code is the one chosen by the sparam bench. The codes of the function,
-noise and model benches are added in parentheses where their own search chose
-another.
+noise, model and power benches are added in parentheses where their own search
+chose another.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 7 7 7 7 7 7 7 7
+   :widths: 18 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7 7
 
    * - Crossing
      - Code
@@ -88,6 +86,18 @@ another.
      - K min
      - \|Delta\| max
      - NF mean (dB)
+     - Tone gain (dB)
+     - Headroom (mV)
+     - Interstage (V)
+     - Supply settle (us)
+     - Enable settle (us)
+     - Model error (dB)
+     - Model IIP3 (dBm)
+     - Power code 8 (mW)
+     - Power trimmed (mW)
+     - Current trimmed (mA)
+     - Power code 15 (mW)
+     - Current code 15 (mA)
    * - ``tt_114_m40_rb_cb``
      - 5
      - 11.76
@@ -97,6 +107,18 @@ another.
      - 106.9
      - 0.9236
      - 4.281
+     - 11.7
+     - 95.9
+     - 1.077
+     - 0.9431
+     - 1.514
+     - 0.01444
+     - -5.437
+     - 26.93
+     - 24.64
+     - 21.62
+     - 32.28
+     - 28.31
    * - ``tt_114_m40_rb_cw``
      - 7
      - 11.92
@@ -106,6 +128,18 @@ another.
      - 132.3
      - 0.936
      - 4.239
+     - 11.86
+     - 82.9
+     - 1.073
+     - 0.8476
+     - 1.74
+     - 0.02185
+     - -5.648
+     - 26.92
+     - 26.18
+     - 22.96
+     - 32.28
+     - 28.31
    * - ``tt_114_m40_rw_cb``
      - 13
      - 12.17
@@ -115,6 +149,18 @@ another.
      - 93.8
      - 0.9232
      - 4.18
+     - 12.11
+     - 134.5
+     - 1.087
+     - 1.176
+     - 2.299
+     - 0.01589
+     - -5.532
+     - 17.69
+     - 20.27
+     - 17.78
+     - 21.28
+     - 18.67
    * - ``tt_114_m40_rw_cw``
      - 15
      - 12.15
@@ -124,6 +170,18 @@ another.
      - 116.3
      - 0.9358
      - 4.148
+     - 12.08
+     - 125.2
+     - 1.084
+     - 1.742
+     - 2.74
+     - 0.02122
+     - -5.617
+     - 17.64
+     - 21.28
+     - 18.67
+     - 21.28
+     - 18.67
    * - ``tt_114_0_rb_cb``
      - 5
      - 12.15
@@ -132,6 +190,18 @@ another.
      - -17.12
      - 95.17
      - 0.9235
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_0_rb_cw``
      - 7
@@ -142,6 +212,18 @@ another.
      - 117.8
      - 0.9358
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_0_rw_cb``
      - 13
      - 12.37
@@ -150,6 +232,18 @@ another.
      - -13.08
      - 84.9
      - 0.923
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_0_rw_cw``
      - 15
@@ -160,6 +254,18 @@ another.
      - 105
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_27_rb_cb``
      - 5
      - 12.18
@@ -168,6 +274,18 @@ another.
      - -16.42
      - 90.92
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_27_rb_cw``
      - 7
@@ -178,6 +296,18 @@ another.
      - 112.3
      - 0.9357
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_27_rw_cb``
      - 13
      - 12.31
@@ -186,6 +316,18 @@ another.
      - -12.63
      - 81.65
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_27_rw_cw``
      - 15
@@ -196,6 +338,18 @@ another.
      - 101.1
      - 0.9355
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_55_rb_cb``
      - 5
      - 11.99
@@ -204,6 +358,18 @@ another.
      - -15.81
      - 89.22
      - 0.9233
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_55_rb_cw``
      - 7
@@ -214,6 +380,18 @@ another.
      - 110.4
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_55_rw_cb``
      - 13
      - 12.12
@@ -222,6 +400,18 @@ another.
      - -12.23
      - 80.05
      - 0.9227
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_114_55_rw_cw``
      - 15
@@ -232,6 +422,18 @@ another.
      - 99.31
      - 0.9354
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_114_85_rb_cb``
      - 5
      - 11.6
@@ -241,6 +443,18 @@ another.
      - 89.71
      - 0.9232
      - 5.864
+     - 11.54
+     - 44.2
+     - 1.068
+     - 0.7469
+     - 1.165
+     - 0.04521
+     - -5.691
+     - 30.21
+     - 27.64
+     - 24.24
+     - 36.15
+     - 31.71
    * - ``tt_114_85_rb_cw``
      - 7
      - 11.62
@@ -250,6 +464,18 @@ another.
      - 111.5
      - 0.9355
      - 5.849
+     - 11.55
+     - 35.7
+     - 1.063
+     - 0.7147
+     - 1.309
+     - 0.05544
+     - -5.693
+     - 30.2
+     - 29.35
+     - 25.75
+     - 36.15
+     - 31.71
    * - ``tt_114_85_rw_cb``
      - 13
      - 11.75
@@ -259,6 +485,18 @@ another.
      - 80.17
      - 0.9225
      - 5.712
+     - 11.68
+     - 66
+     - 1.081
+     - 0.4478
+     - 1.711
+     - 0.03859
+     - -5.964
+     - 19.58
+     - 22.38
+     - 19.63
+     - 23.49
+     - 20.6
    * - ``tt_114_85_rw_cw``
      - 15
      - 11.61
@@ -268,6 +506,18 @@ another.
      - 99.67
      - 0.9352
      - 5.706
+     - 11.53
+     - 59.9
+     - 1.078
+     - 0.8292
+     - 2.023
+     - 0.04382
+     - -5.897
+     - 19.56
+     - 23.49
+     - 20.6
+     - 23.49
+     - 20.6
    * - ``tt_126_m40_rb_cb``
      - 5
      - 12.29
@@ -277,6 +527,18 @@ another.
      - 100.6
      - 0.9236
      - 4.189
+     - 12.24
+     - 166.7
+     - 1.195
+     - 0.1796
+     - 1.394
+     - 0.00764
+     - -4.937
+     - 30.38
+     - 27.79
+     - 22.05
+     - 36.43
+     - 28.92
    * - ``tt_126_m40_rb_cw``
      - 7
      - 12.52
@@ -286,6 +548,18 @@ another.
      - 123.6
      - 0.9359
      - 4.129
+     - 12.47
+     - 160.3
+     - 1.191
+     - 0.835
+     - 1.657
+     - 0.0146
+     - -5.089
+     - 30.37
+     - 29.52
+     - 23.43
+     - 36.43
+     - 28.92
    * - ``tt_126_m40_rw_cb``
      - 13
      - 12.5
@@ -295,6 +569,18 @@ another.
      - 90.49
      - 0.9232
      - 4.13
+     - 12.44
+     - 180.9
+     - 1.206
+     - 1.557
+     - 2.267
+     - 0.01084
+     - -5.26
+     - 19.87
+     - 22.76
+     - 18.06
+     - 23.89
+     - 18.96
    * - ``tt_126_m40_rw_cw``
      - 15
      - 12.51
@@ -304,6 +590,18 @@ another.
      - 111.9
      - 0.9358
      - 4.091
+     - 12.45
+     - 176
+     - 1.203
+     - 2.024
+     - 2.716
+     - 0.01628
+     - -5.307
+     - 19.83
+     - 23.89
+     - 18.96
+     - 23.89
+     - 18.96
    * - ``tt_126_0_rb_cb``
      - 5
      - 12.56
@@ -312,6 +610,18 @@ another.
      - -17.08
      - 90.91
      - 0.9235
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_0_rb_cw``
      - 7
@@ -322,6 +632,18 @@ another.
      - 111.9
      - 0.9358
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_0_rw_cb``
      - 13
      - 12.66
@@ -330,6 +652,18 @@ another.
      - -13.06
      - 82.31
      - 0.923
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_0_rw_cw``
      - 15
@@ -340,6 +674,18 @@ another.
      - 101.9
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_27_rb_cb``
      - 5
      - 12.58
@@ -348,6 +694,18 @@ another.
      - -16.38
      - 86.98
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_27_rb_cw``
      - 7
@@ -358,6 +716,18 @@ another.
      - 107.3
      - 0.9357
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_27_rw_cb``
      - 13
      - 12.63
@@ -366,6 +736,18 @@ another.
      - -12.61
      - 78.98
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_27_rw_cw``
      - 15
@@ -376,6 +758,18 @@ another.
      - 97.88
      - 0.9355
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_55_rb_cb``
      - 5
      - 12.45
@@ -384,6 +778,18 @@ another.
      - -15.77
      - 84.84
      - 0.9233
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_55_rb_cw``
      - 7
@@ -394,6 +800,18 @@ another.
      - 104.9
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_55_rw_cb``
      - 13
      - 12.46
@@ -402,6 +820,18 @@ another.
      - -12.22
      - 77.14
      - 0.9227
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``tt_126_55_rw_cw``
      - 15
@@ -412,6 +842,18 @@ another.
      - 95.71
      - 0.9354
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``tt_126_85_rb_cb``
      - 5
      - 12.13
@@ -421,6 +863,18 @@ another.
      - 84.53
      - 0.9232
      - 5.751
+     - 12.08
+     - 83.7
+     - 1.187
+     - 0.5294
+     - 1.104
+     - 0.0317
+     - -5.504
+     - 33.93
+     - 31.03
+     - 24.63
+     - 40.66
+     - 32.27
    * - ``tt_126_85_rb_cw``
      - 7
      - 12.19
@@ -430,6 +884,18 @@ another.
      - 104.8
      - 0.9355
      - 5.723
+     - 12.13
+     - 75.4
+     - 1.182
+     - 0.39
+     - 1.267
+     - 0.04024
+     - -5.537
+     - 33.93
+     - 32.96
+     - 26.16
+     - 40.66
+     - 32.27
    * - ``tt_126_85_rw_cb``
      - 13
      - 12.14
@@ -439,6 +905,18 @@ another.
      - 76.82
      - 0.9226
      - 5.63
+     - 12.08
+     - 104.7
+     - 1.2
+     - 0.8622
+     - 1.672
+     - 0.02995
+     - -5.726
+     - 21.87
+     - 24.99
+     - 19.83
+     - 26.23
+     - 20.82
    * - ``tt_126_85_rw_cw``
      - 15
      - 12.03
@@ -448,6 +926,18 @@ another.
      - 95.45
      - 0.9353
      - 5.615
+     - 11.95
+     - 98.9
+     - 1.197
+     - 1.273
+     - 1.996
+     - 0.03478
+     - -5.676
+     - 21.85
+     - 26.23
+     - 20.82
+     - 26.23
+     - 20.82
    * - ``ss_114_m40_rb_cb``
      - 7
      - 11.66
@@ -457,6 +947,18 @@ another.
      - 110.2
      - 0.9233
      - 4.376
+     - 11.59
+     - 46.4
+     - 1.073
+     - 3.281
+     - 3.45
+     - 0.01645
+     - -6.159
+     - 26
+     - 26.24
+     - 23.02
+     - 32.3
+     - 28.34
    * - ``ss_114_m40_rb_cw``
      - 9
      - 11.68
@@ -466,6 +968,18 @@ another.
      - 139.5
      - 0.9357
      - 4.368
+     - 11.56
+     - 35.4
+     - 1.069
+     - 3.322
+     - 3.497
+     - 0.0252
+     - -6.244
+     - 25.96
+     - 27.76
+     - 24.35
+     - 32.3
+     - 28.34
    * - ``ss_114_m40_rw_cb``
      - 14
      - 12.09
@@ -475,6 +989,18 @@ another.
      - 96.92
      - 0.923
      - 4.234
+     - 12
+     - 93
+     - 1.086
+     - 2.48
+     - 3.013
+     - 0.01491
+     - -6.348
+     - 17.36
+     - 20.81
+     - 18.26
+     - 21.32
+     - 18.7
    * - ``ss_114_m40_rw_cw``
      - 15
      - 11.82
@@ -484,6 +1010,18 @@ another.
      - 124.7
      - 0.9356
      - 4.239
+     - 11.71
+     - 88.7
+     - 1.084
+     - 2.337
+     - 3.325
+     - 0.0209
+     - -6.284
+     - 17.27
+     - 21.32
+     - 18.7
+     - 21.32
+     - 18.7
    * - ``ss_114_0_rb_cb``
      - 7
      - 11.9
@@ -492,6 +1030,18 @@ another.
      - -17.1
      - 100.2
      - 0.9233
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_0_rb_cw``
      - 9
@@ -502,6 +1052,18 @@ another.
      - 127.1
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_0_rw_cb``
      - 14
      - 12.26
@@ -510,6 +1072,18 @@ another.
      - -13.06
      - 88.25
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_0_rw_cw``
      - 15
@@ -520,6 +1094,18 @@ another.
      - 113.5
      - 0.9354
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_27_rb_cb``
      - 7
      - 11.86
@@ -528,6 +1114,18 @@ another.
      - -16.4
      - 96.71
      - 0.9232
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_27_rb_cw``
      - 9
@@ -538,6 +1136,18 @@ another.
      - 122.9
      - 0.9355
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_27_rw_cb``
      - 14
      - 12.21
@@ -546,6 +1156,18 @@ another.
      - -12.62
      - 84.89
      - 0.9227
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_27_rw_cw``
      - 15
@@ -556,6 +1178,18 @@ another.
      - 109.1
      - 0.9353
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_55_rb_cb``
      - 7
      - 11.65
@@ -564,6 +1198,18 @@ another.
      - -15.79
      - 95.24
      - 0.9231
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_55_rb_cw``
      - 9
@@ -574,6 +1220,18 @@ another.
      - 121.4
      - 0.9354
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_55_rw_cb``
      - 14
      - 12.03
@@ -582,6 +1240,18 @@ another.
      - -12.22
      - 83.08
      - 0.9226
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_114_55_rw_cw``
      - 15
@@ -592,6 +1262,18 @@ another.
      - 106.8
      - 0.9352
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_114_85_rb_cb``
      - 7
      - 11.27
@@ -601,6 +1283,18 @@ another.
      - 95.77
      - 0.9231
      - 6.033
+     - 11.2
+     - 27
+     - 1.063
+     - 1.089
+     - 1.379
+     - 0.05022
+     - -5.452
+     - 30.26
+     - 29.42
+     - 25.81
+     - 36.14
+     - 31.7
    * - ``ss_114_85_rb_cw``
      - 9
      - 11.08
@@ -610,6 +1304,18 @@ another.
      - 122.6
      - 0.9353
      - 6.082
+     - 11.01
+     - 12.7
+     - 1.059
+     - 1.117
+     - 1.491
+     - 0.06233
+     - -5.331
+     - 30.26
+     - 31.12
+     - 27.3
+     - 36.14
+     - 31.7
    * - ``ss_114_85_rw_cb``
      - 14
      - 11.71
@@ -619,6 +1325,18 @@ another.
      - 82.81
      - 0.9225
      - 5.758
+     - 11.64
+     - 83.5
+     - 1.079
+     - 1.029
+     - 1.811
+     - 0.03641
+     - -5.823
+     - 19.64
+     - 23.01
+     - 20.19
+     - 23.57
+     - 20.68
    * - ``ss_114_85_rw_cw``
      - 15
      - 11.33
@@ -628,6 +1346,18 @@ another.
      - 106.4
      - 0.9351
      - 5.79
+     - 11.25
+     - 79
+     - 1.077
+     - 0.8213
+     - 2.106
+     - 0.04133
+     - -5.643
+     - 19.61
+     - 23.57
+     - 20.68
+     - 23.57
+     - 20.68
    * - ``ss_126_m40_rb_cb``
      - 7
      - 12.57
@@ -637,6 +1367,18 @@ another.
      - 98.93
      - 0.9235
      - 4.187
+     - 12.51
+     - 154.6
+     - 1.191
+     - 0.8975
+     - 1.527
+     - 0.006008
+     - -5.488
+     - 30.55
+     - 29.69
+     - 23.56
+     - 36.64
+     - 29.08
    * - ``ss_126_m40_rb_cw``
      - 9
      - 12.69
@@ -646,6 +1388,18 @@ another.
      - 123.7
      - 0.9357
      - 4.15
+     - 12.63
+     - 142.2
+     - 1.187
+     - 0.718
+     - 1.757
+     - 0.01389
+     - -5.599
+     - 30.53
+     - 31.43
+     - 24.94
+     - 36.64
+     - 29.08
    * - ``ss_126_m40_rw_cb``
      - 14
      - 12.7
@@ -655,6 +1409,18 @@ another.
      - 90.18
      - 0.923
      - 4.117
+     - 12.64
+     - 202.2
+     - 1.204
+     - 1.393
+     - 2.324
+     - 0.008264
+     - -5.72
+     - 19.94
+     - 23.44
+     - 18.6
+     - 24.01
+     - 19.05
    * - ``ss_126_m40_rw_cw``
      - 15
      - 12.45
@@ -664,6 +1430,18 @@ another.
      - 115.8
      - 0.9356
      - 4.113
+     - 12.38
+     - 197.8
+     - 1.203
+     - 1.906
+     - 2.774
+     - 0.0147
+     - -5.659
+     - 19.89
+     - 24.01
+     - 19.05
+     - 24.01
+     - 19.05
    * - ``ss_126_0_rb_cb``
      - 7
      - 12.8
@@ -672,6 +1450,18 @@ another.
      - -17.05
      - 90.01
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_0_rb_cw``
      - 9
@@ -682,6 +1472,18 @@ another.
      - 112.7
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_0_rw_cb``
      - 14
      - 12.81
@@ -690,6 +1492,18 @@ another.
      - -13.05
      - 82.66
      - 0.9229
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_0_rw_cw``
      - 15
@@ -700,6 +1514,18 @@ another.
      - 106
      - 0.9354
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_27_rb_cb``
      - 7
      - 12.78
@@ -708,6 +1534,18 @@ another.
      - -16.36
      - 86.49
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_27_rb_cw``
      - 9
@@ -718,6 +1556,18 @@ another.
      - 108.4
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_27_rw_cb``
      - 14
      - 12.72
@@ -726,6 +1576,18 @@ another.
      - -12.6
      - 79.93
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_27_rw_cw``
      - 15
@@ -736,6 +1598,18 @@ another.
      - 102.5
      - 0.9353
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_55_rb_cb``
      - 7
      - 12.58
@@ -744,6 +1618,18 @@ another.
      - -15.75
      - 85.09
      - 0.9233
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_55_rb_cw``
      - 9
@@ -754,6 +1640,18 @@ another.
      - 106.5
      - 0.9355
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_55_rw_cb``
      - 14
      - 12.5
@@ -762,6 +1660,18 @@ another.
      - -12.2
      - 78.6
      - 0.9227
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ss_126_55_rw_cw``
      - 15
@@ -772,6 +1682,18 @@ another.
      - 100.8
      - 0.9352
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ss_126_85_rb_cb``
      - 7
      - 12.2
@@ -781,6 +1703,18 @@ another.
      - 85.54
      - 0.9232
      - 5.794
+     - 12.14
+     - 107.9
+     - 1.182
+     - 0.7551
+     - 1.179
+     - 0.0317
+     - -5.147
+     - 34.13
+     - 33.16
+     - 26.32
+     - 40.89
+     - 32.45
    * - ``ss_126_85_rb_cw``
      - 9
      - 12.17
@@ -790,6 +1724,18 @@ another.
      - 107.3
      - 0.9354
      - 5.786
+     - 12.11
+     - 100.1
+     - 1.177
+     - 0.7286
+     - 1.326
+     - 0.04082
+     - -5.063
+     - 34.13
+     - 35.1
+     - 27.86
+     - 40.89
+     - 32.45
    * - ``ss_126_85_rw_cb``
      - 14
      - 12.14
@@ -799,6 +1745,18 @@ another.
      - 78.72
      - 0.9225
      - 5.66
+     - 12.08
+     - 134.4
+     - 1.198
+     - 0.3219
+     - 1.736
+     - 0.02762
+     - -5.609
+     - 22
+     - 25.78
+     - 20.46
+     - 26.4
+     - 20.95
    * - ``ss_126_85_rw_cw``
      - 15
      - 11.79
@@ -808,6 +1766,18 @@ another.
      - 101
      - 0.9351
      - 5.681
+     - 11.72
+     - 131.7
+     - 1.197
+     - 1.016
+     - 2.055
+     - 0.03251
+     - -5.431
+     - 21.97
+     - 26.4
+     - 20.95
+     - 26.4
+     - 20.95
    * - ``ff_114_m40_rb_cb``
      - 5
      - 12.07
@@ -817,6 +1787,18 @@ another.
      - 99.92
      - 0.9238
      - 4.225
+     - 12.01
+     - 108.3
+     - 1.077
+     - 0.2654
+     - 1.383
+     - 0.01388
+     - -5.448
+     - 26.87
+     - 24.58
+     - 21.56
+     - 32.21
+     - 28.26
    * - ``ff_114_m40_rb_cw``
      - 6
      - 12.02
@@ -826,6 +1808,18 @@ another.
      - 127.1
      - 0.9362
      - 4.199
+     - 11.96
+     - 105.1
+     - 1.075
+     - 0.7195
+     - 1.638
+     - 0.02119
+     - -5.505
+     - 26.86
+     - 25.35
+     - 22.23
+     - 32.21
+     - 28.26
    * - ``ff_114_m40_rw_cb``
      - 12
      - 12.08
@@ -835,6 +1829,18 @@ another.
      - 92.23
      - 0.9234
      - 4.19
+     - 12.02
+     - 125.6
+     - 1.088
+     - 1.467
+     - 2.235
+     - 0.01716
+     - -5.631
+     - 17.66
+     - 19.73
+     - 17.3
+     - 21.24
+     - 18.63
    * - ``ff_114_m40_rw_cw``
      - 15
      - 12.34
@@ -844,6 +1850,18 @@ another.
      - 110.2
      - 0.9361
      - 4.121
+     - 12.27
+     - 117.8
+     - 1.084
+     - 1.925
+     - 2.679
+     - 0.02172
+     - -5.772
+     - 17.63
+     - 21.24
+     - 18.63
+     - 21.24
+     - 18.63
    * - ``ff_114_0_rb_cb``
      - 5
      - 12.32
@@ -852,6 +1870,18 @@ another.
      - -17.11
      - 90.49
      - 0.9236
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_0_rb_cw``
      - 6
@@ -862,6 +1892,18 @@ another.
      - 115.3
      - 0.936
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_0_rw_cb``
      - 12
      - 12.24
@@ -870,6 +1912,18 @@ another.
      - -13.08
      - 83.86
      - 0.9231
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_0_rw_cw``
      - 15
@@ -880,6 +1934,18 @@ another.
      - 100.4
      - 0.9359
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_27_rb_cb``
      - 5
      - 12.29
@@ -888,6 +1954,18 @@ another.
      - -16.41
      - 86.98
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_27_rb_cw``
      - 6
@@ -898,6 +1976,18 @@ another.
      - 110.9
      - 0.9359
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_27_rw_cb``
      - 12
      - 12.18
@@ -906,6 +1996,18 @@ another.
      - -12.63
      - 80.63
      - 0.923
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_27_rw_cw``
      - 15
@@ -916,6 +2018,18 @@ another.
      - 96.79
      - 0.9357
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_55_rb_cb``
      - 5
      - 12.09
@@ -924,6 +2038,18 @@ another.
      - -15.8
      - 85.54
      - 0.9232
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_55_rb_cw``
      - 6
@@ -934,6 +2060,18 @@ another.
      - 109.2
      - 0.9358
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_55_rw_cb``
      - 12
      - 11.97
@@ -942,6 +2080,18 @@ another.
      - -12.24
      - 79.1
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_114_55_rw_cw``
      - 15
@@ -952,6 +2102,18 @@ another.
      - 95.26
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_114_85_rb_cb``
      - 5
      - 11.66
@@ -961,6 +2123,18 @@ another.
      - 86.42
      - 0.9231
      - 5.862
+     - 11.59
+     - 23.7
+     - 1.068
+     - 0.4979
+     - 1.093
+     - 0.0476
+     - -6.193
+     - 30.09
+     - 27.53
+     - 24.15
+     - 36.04
+     - 31.61
    * - ``ff_114_85_rb_cw``
      - 6
      - 11.47
@@ -970,6 +2144,18 @@ another.
      - 110.5
      - 0.9356
      - 5.87
+     - 11.4
+     - 19.6
+     - 1.066
+     - 0.3459
+     - 1.254
+     - 0.05577
+     - -6.129
+     - 30.09
+     - 28.39
+     - 24.9
+     - 36.04
+     - 31.61
    * - ``ff_114_85_rw_cb``
      - 12
      - 11.58
@@ -979,6 +2165,18 @@ another.
      - 79.42
      - 0.9226
      - 5.743
+     - 11.51
+     - 47.8
+     - 1.082
+     - 0.7968
+     - 1.649
+     - 0.04028
+     - -6.31
+     - 19.49
+     - 21.72
+     - 19.05
+     - 23.38
+     - 20.51
    * - ``ff_114_85_rw_cw``
      - 15
      - 11.65
@@ -988,6 +2186,18 @@ another.
      - 96.07
      - 0.9354
      - 5.707
+     - 11.56
+     - 38.7
+     - 1.078
+     - 1.225
+     - 1.964
+     - 0.04593
+     - -6.349
+     - 19.47
+     - 23.38
+     - 20.51
+     - 23.38
+     - 20.51
    * - ``ff_126_m40_rb_cb``
      - 5
      - 12.41
@@ -997,6 +2207,18 @@ another.
      - 96.52
      - 0.9238
      - 4.176
+     - 12.35
+     - 137.8
+     - 1.196
+     - 0.73
+     - 1.352
+     - 0.007747
+     - -5.233
+     - 30.21
+     - 27.63
+     - 21.92
+     - 36.23
+     - 28.75
    * - ``ff_126_m40_rb_cw``
      - 6
      - 12.36
@@ -1006,6 +2228,18 @@ another.
      - 123
      - 0.9362
      - 4.148
+     - 12.31
+     - 134.3
+     - 1.194
+     - 0.9993
+     - 1.621
+     - 0.01517
+     - -5.296
+     - 30.2
+     - 28.49
+     - 22.61
+     - 36.23
+     - 28.75
    * - ``ff_126_m40_rw_cb``
      - 12
      - 12.34
@@ -1015,6 +2249,18 @@ another.
      - 89.86
      - 0.9234
      - 4.151
+     - 12.29
+     - 156.6
+     - 1.208
+     - 1.674
+     - 2.212
+     - 0.01241
+     - -5.4
+     - 19.78
+     - 22.07
+     - 17.52
+     - 23.76
+     - 18.86
    * - ``ff_126_m40_rw_cw``
      - 15
      - 12.62
@@ -1024,6 +2270,18 @@ another.
      - 107.4
      - 0.9361
      - 4.08
+     - 12.55
+     - 148.7
+     - 1.204
+     - 2.136
+     - 2.657
+     - 0.01693
+     - -5.536
+     - 19.76
+     - 23.76
+     - 18.86
+     - 23.76
+     - 18.86
    * - ``ff_126_0_rb_cb``
      - 5
      - 12.7
@@ -1032,6 +2290,18 @@ another.
      - -17.06
      - 87.03
      - 0.9236
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_0_rb_cw``
      - 6
@@ -1042,6 +2312,18 @@ another.
      - 111
      - 0.936
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_0_rw_cb``
      - 12
      - 12.51
@@ -1050,6 +2332,18 @@ another.
      - -13.06
      - 81.63
      - 0.9232
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_0_rw_cw``
      - 15
@@ -1060,6 +2354,18 @@ another.
      - 97.7
      - 0.9359
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_27_rb_cb``
      - 5
      - 12.71
@@ -1068,6 +2374,18 @@ another.
      - -16.37
      - 83.25
      - 0.9234
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_27_rb_cw``
      - 6
@@ -1078,6 +2396,18 @@ another.
      - 106.2
      - 0.9359
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_27_rw_cb``
      - 12
      - 12.48
@@ -1086,6 +2416,18 @@ another.
      - -12.61
      - 78.29
      - 0.923
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_27_rw_cw``
      - 15
@@ -1096,6 +2438,18 @@ another.
      - 93.87
      - 0.9357
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_55_rb_cb``
      - 5
      - 12.56
@@ -1104,6 +2458,18 @@ another.
      - -15.76
      - 81.3
      - 0.9233
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_55_rb_cw``
      - 6
@@ -1114,6 +2480,18 @@ another.
      - 103.8
      - 0.9358
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_55_rw_cb``
      - 12
      - 12.3
@@ -1122,6 +2500,18 @@ another.
      - -12.22
      - 76.47
      - 0.9228
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
      - not run
    * - ``ff_126_55_rw_cw``
      - 15
@@ -1132,6 +2522,18 @@ another.
      - 91.92
      - 0.9356
      - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ``ff_126_85_rb_cb``
      - 5
      - 12.21
@@ -1141,6 +2543,18 @@ another.
      - 81.29
      - 0.9231
      - 5.743
+     - 12.15
+     - 58.8
+     - 1.187
+     - 0.03877
+     - 1.056
+     - 0.03324
+     - -6.017
+     - 33.7
+     - 30.82
+     - 24.46
+     - 40.39
+     - 32.06
    * - ``ff_126_85_rb_cw``
      - 6
      - 12.05
@@ -1150,6 +2564,18 @@ another.
      - 103.9
      - 0.9357
      - 5.741
+     - 11.98
+     - 54.8
+     - 1.185
+     - 0.434
+     - 1.226
+     - 0.04092
+     - -5.977
+     - 33.7
+     - 31.78
+     - 25.22
+     - 40.39
+     - 32.06
    * - ``ff_126_85_rw_cb``
      - 12
      - 11.97
@@ -1159,6 +2585,18 @@ another.
      - 76.24
      - 0.9226
      - 5.659
+     - 11.9
+     - 81.7
+     - 1.202
+     - 1.062
+     - 1.623
+     - 0.03164
+     - -6.045
+     - 21.72
+     - 24.19
+     - 19.2
+     - 26.04
+     - 20.67
    * - ``ff_126_85_rw_cw``
      - 15
      - 12.08
@@ -1168,6 +2606,18 @@ another.
      - 91.97
      - 0.9355
      - 5.612
+     - 12
+     - 73
+     - 1.197
+     - 1.418
+     - 1.94
+     - 0.03635
+     - -6.117
+     - 21.7
+     - 26.04
+     - 20.67
+     - 26.04
+     - 20.67
 
 3. Missed rows
 ==============
@@ -1178,7 +2628,8 @@ ran.
 The row function_tt has the same figure and limits as the row function. The
 specification binds it at tt alone, but ``--corner`` takes the place of every
 row's corners, so it is judged at each crossing of the function bench and
-listed with function.
+listed with function. The row power, supply power at code 8, is bound at tt
+alone in the same way and judged here at every crossing of the power bench.
 
 4. Failed runs
 ==============
@@ -1260,8 +2711,242 @@ limit, so only their range is given.
      - ``ss_114_85_rb_cw``
      - 4.08 to 6.082
      - met
+   * - Tone gain (dB)
+     - function
+     - at least 11, at most 13
+     - 11.01
+     - ``ss_114_85_rb_cw``
+     - 11.01 to 12.64
+     - met
+   * - Headroom (mV)
+     - headroom
+     - at least 0
+     - 12.7
+     - ``ss_114_85_rb_cw``
+     - 12.7 to 202.2
+     - met
+   * - Interstage (V)
+     - none
+     - none
+     -
+     -
+     - 1.059 to 1.208
+     - recorded
+   * - Supply settle (us)
+     - startup_supply
+     - at most 5
+     - 3.32157
+     - ``ss_114_m40_rb_cw``
+     - 0.038775 to 3.3216
+     - met
+   * - Enable settle (us)
+     - startup_enable
+     - at most 5
+     - 3.49681
+     - ``ss_114_m40_rb_cw``
+     - 1.0564 to 3.4968
+     - met
+   * - Model error (dB)
+     - model_gain
+     - at most 0.5
+     - 0.06233
+     - ``ss_114_85_rb_cw``
+     - 0.006008 to 0.06233
+     - met
+   * - Model IIP3 (dBm)
+     - iip3
+     - at least -12
+     - -6.349
+     - ``ff_114_85_rw_cw``
+     - -6.349 to -4.937
+     - met
+   * - Power code 8 (mW)
+     - power
+     - at most 40
+     - 34.13
+     - ``ss_126_85_rb_cb``
+     - 17.27 to 34.13
+     - met
+   * - Power trimmed (mW)
+     - none
+     - none
+     -
+     -
+     - 19.73 to 35.1
+     - recorded
+   * - Current trimmed (mA)
+     - none
+     - none
+     -
+     -
+     - 17.3 to 27.86
+     - recorded
+   * - Power code 15 (mW)
+     - none
+     - none
+     -
+     -
+     - 21.24 to 40.89
+     - recorded
+   * - Current code 15 (mA)
+     - none
+     - none
+     -
+     -
+     - 18.63 to 32.45
+     - recorded
 
-6. Run time
+6. Drift at a held code
+=======================
+
+A cascade of two matrices on one code doubles each matrix's drift in dB. The
+table gives, for each process and passive corner, the sparam bench's figures
+over its crossings at both supplies and at -40, 0, 27, 55 and 85 C, all at the
+code trimmed there: the least and greatest gain at 4 GHz and their spread, the
+greatest change of the gain at 4 GHz from 1.14 to 1.26 V at one temperature
+(1.26 V less 1.14 V, with the temperature), the worst ripple and the least S21
+from 0.5 to 8 GHz. The aims of a single matrix for a cascade of two (TMA2X2
+design review, H1) are not locked rows: the gain at 4 GHz inside 11.3 to 12.7 dB
+(window) with a spread of 1.2 dB or less (spread), a supply change of 0.3 dB or
+less (supply) and a ripple of 1.0 dB or less (ripple). The last column names the
+aims that a corner misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 10 6 14 8 14 8 9 14
+
+   * - Process
+     - Resistors
+     - Capacitors
+     - Code
+     - S21 4 GHz (dB)
+     - Spread (dB)
+     - Supply change (dB)
+     - Ripple (dB)
+     - In-band least (dB)
+     - Aims missed
+   * - tt
+     - bcs
+     - bcs
+     - 5
+     - 11.60 to 12.58
+     - 0.98
+     - +0.53 at 85 C
+     - 1.43
+     - 10.70
+     - supply, ripple
+   * - tt
+     - bcs
+     - wcs
+     - 7
+     - 11.62 to 12.75
+     - 1.13
+     - +0.60 at -40 C
+     - 1.10
+     - 11.13
+     - window, supply, ripple
+   * - tt
+     - wcs
+     - bcs
+     - 13
+     - 11.75 to 12.66
+     - 0.91
+     - +0.39 at 85 C
+     - 1.15
+     - 10.79
+     - supply, ripple
+   * - tt
+     - wcs
+     - wcs
+     - 15
+     - 11.61 to 12.64
+     - 1.03
+     - +0.42 at 85 C
+     - 1.39
+     - 10.94
+     - supply, ripple
+   * - ss
+     - bcs
+     - bcs
+     - 7
+     - 11.27 to 12.80
+     - 1.53
+     - +0.93 at 55 C
+     - 1.43
+     - 10.35
+     - window, spread, supply, ripple
+   * - ss
+     - bcs
+     - wcs
+     - 9
+     - 11.08 to 12.87
+     - 1.79
+     - +1.09 at 85 C
+     - 1.08
+     - 10.57
+     - window, spread, supply, ripple
+   * - ss
+     - wcs
+     - bcs
+     - 14
+     - 11.71 to 12.81
+     - 1.10
+     - +0.61 at -40 C
+     - 1.16
+     - 10.71
+     - window, supply, ripple
+   * - ss
+     - wcs
+     - wcs
+     - 15
+     - 11.33 to 12.53
+     - 1.20
+     - +0.63 at -40 C
+     - 1.41
+     - 10.63
+     - supply, ripple
+   * - ff
+     - bcs
+     - bcs
+     - 5
+     - 11.66 to 12.71
+     - 1.05
+     - +0.55 at 85 C
+     - 1.48
+     - 10.77
+     - window, supply, ripple
+   * - ff
+     - bcs
+     - wcs
+     - 6
+     - 11.47 to 12.62
+     - 1.15
+     - +0.58 at 85 C
+     - 1.15
+     - 10.99
+     - supply, ripple
+   * - ff
+     - wcs
+     - bcs
+     - 12
+     - 11.58 to 12.51
+     - 0.93
+     - +0.39 at 85 C
+     - 1.13
+     - 10.65
+     - supply, ripple
+   * - ff
+     - wcs
+     - wcs
+     - 15
+     - 11.65 to 12.74
+     - 1.09
+     - +0.43 at 85 C
+     - 1.36
+     - 11.02
+     - window, supply, ripple
+
+7. Run time
 ===========
 
 The table gives the time of each bench over its own crossings, from one
@@ -1280,11 +2965,31 @@ started.
      - CPU per crossing (s)
    * - sparam
      - 120
-     - 675
-     - 3059
-     - 25.5
+     - 556
+     - 3137
+     - 26.1
+   * - function
+     - 48
+     - 2983
+     - 18923
+     - 394.2
    * - noise
      - 48
-     - 1446
-     - 2439
-     - 50.8
+     - 393
+     - 2424
+     - 50.5
+   * - startup
+     - 48
+     - 4335
+     - 24119
+     - 502.5
+   * - model
+     - 48
+     - 1716
+     - 11477
+     - 239.1
+   * - power
+     - 48
+     - 5946
+     - 5695
+     - 118.6
