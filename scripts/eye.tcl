@@ -9,6 +9,8 @@
 # the peak-to-peak spread, folded onto one bit, of the times at which
 # the waveform crosses the mid-level between the two means.
 
+source [file join [file dirname [info script]] rf.tcl]
+
 namespace eval eye {
     # Phases tried in one bit, and whole-bit delays tried
     variable phases 64
@@ -106,26 +108,10 @@ proc eye::waveform {path vector} {
     return [list [dict get $columns time] [dict get $columns $vector]]
 }
 
+# Both lists of equal length, at least two points, finite numbers, and
+# times that rise
 proc eye::check {times values} {
-    if {[llength $times] != [llength $values]} {
-        error "waveform has [llength $times] times and [llength $values] values"
-    }
-    if {[llength $times] < 2} {
-        error "waveform has fewer than two points"
-    }
-    set previous ""
-    foreach t $times v $values {
-        foreach {x what} [list $t time $v value] {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x]
-                    || [string match -nocase *inf* $x]} {
-                error "waveform $what '$x' is not a number"
-            }
-        }
-        if {$previous ne "" && $t <= $previous} {
-            error "waveform times do not rise at $t"
-        }
-        set previous $t
-    }
+    rf::curve $times $values
 }
 
 # Values at the times first + i * step, i = 0 .. count-1, by linear
