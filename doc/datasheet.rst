@@ -276,8 +276,8 @@ extracted from the layouts of the gain cells and bias_gen, with the estimated
 loads of the wires between them (section 9), except those marked model. The
 crossings combine process (tt, ss, ff), supply (1.14, 1.26 V), temperature and
 the resistor and capacitor corners. The sparam bench runs at 120 crossings,
-with -40, 0, 27, 55 and 85 C, and the function, noise, startup and model
-benches at the 48 of them at -40 and 85 C. ss_cold and ff_hot are among the
+with -40, 0, 27, 55 and 85 C, and the function, noise, startup, model and
+power benches at the 48 of them at -40 and 85 C. ss_cold and ff_hot are among the
 crossings. The trim code is chosen at each corner and held.
 
 The table gives each figure at tt (1.2 V, 27 C), with its least and greatest
