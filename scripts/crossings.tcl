@@ -419,8 +419,11 @@ proc crossings::collect {bench corners} {
 # ------------------------------------------------------------------
 
 # A cell is {value text rows-missed}, {failed reason} or {"not run"}
-proc crossings::cell {results column corner} {
-    lassign $column heading unit bench figure rows format
+# A bench's figure at a crossing as {value V}, {failed reason} or
+# {"not run"}: from values.csv under its row, else from the line that
+# signoff printed, because signoff leaves a row out of values.csv when
+# any run lacks it
+proc crossings::lookup {results bench row figure corner} {
     set result [dict get $results $bench]
     if {$corner ni [dict get $result corners]} {
         return [list "not run"]
@@ -432,15 +435,31 @@ proc crossings::cell {results column corner} {
     if {[dict exists $run failed]} {
         return [list failed [dict get $run failed]]
     }
-    set row [lindex $rows 0]
     if {[dict exists $result values $row $corner]} {
-        set value [dict get $result values $row $corner]
-    } elseif {[dict exists $run figures $figure]} {
-        # signoff leaves a row out of values.csv when any run lacks it
-        set value [ngspice::number [dict get $run figures $figure] "$bench $figure at $corner"]
-    } else {
-        return [list failed "no value of $figure was printed"]
+        return [list value [dict get $result values $row $corner]]
     }
+    if {[dict exists $run figures $figure]} {
+        return [list value [ngspice::number [dict get $run figures $figure] "$bench $figure at $corner"]]
+    }
+    return [list failed "no value of $figure was printed"]
+}
+
+# The value alone, or "" where the bench gave none at the crossing
+proc crossings::figure_at {results bench row figure corner} {
+    if {![dict exists $results $bench]} {
+        return ""
+    }
+    lassign [lookup $results $bench $row $figure $corner] kind value
+    expr {$kind eq "value" ? $value : ""}
+}
+
+proc crossings::cell {results column corner} {
+    lassign $column heading unit bench figure rows format
+    set found [lookup $results $bench [lindex $rows 0] $figure $corner]
+    if {[lindex $found 0] ne "value"} {
+        return $found
+    }
+    set value [lindex $found 1]
     set missed {}
     foreach name $rows {
         set said [row_said $results $bench $name]
@@ -795,24 +814,6 @@ proc crossings::document_text {results corners run} {
 # Drift at a held code
 # ------------------------------------------------------------------
 
-# A sparam figure at a crossing: from values.csv, else from the printed
-# line, else ""
-proc crossings::sparam_figure {results row figure corner} {
-    set result [dict get $results sparam]
-    if {[dict exists $result broken] || $corner ni [dict get $result corners]
-            || [dict exists $result printout runs $corner failed]} {
-        return ""
-    }
-    if {[dict exists $result values $row $corner]} {
-        return [dict get $result values $row $corner]
-    }
-    if {[dict exists $result printout runs $corner figures $figure]} {
-        return [ngspice::number [dict get $result printout runs $corner figures $figure] \
-            "sparam $figure at $corner"]
-    }
-    return ""
-}
-
 # One dict a process and passive corner, from the sparam crossings: the
 # code, least and greatest gain at 4 GHz and their spread, the greatest
 # supply change at one temperature (signed, with its temperature), the
@@ -837,14 +838,14 @@ proc crossings::drift {results corners} {
                         continue
                     }
                     set name [dict get $corner name]
-                    set gain [sparam_figure $results gain_4g gain_4g_db $name]
+                    set gain [figure_at $results sparam gain_4g gain_4g_db $name]
                     if {$gain ne ""} {
                         lappend gains $gain
                         dict set by_point [dict get $corner temp] [dict get $corner vdd] $gain
                     }
                     foreach {list row figure} {ripples ripple ripple_db lows gain_min gain_min_db
                             codes trim_code_sparam trim_code} {
-                        set value [sparam_figure $results $row $figure $name]
+                        set value [figure_at $results sparam $row $figure $name]
                         if {$value ne ""} {
                             lappend $list [expr {$list eq "codes" ? [format %.0f $value] : $value}]
                         }
@@ -1022,21 +1023,11 @@ proc crossings::other_codes {results corner code} {
     set notes {}
     foreach {bench row} {function trim_code_function noise trim_code_noise model trim_code_model
             power trim_code_power} {
-        if {![dict exists $results $bench]} {
+        set other [figure_at $results $bench $row trim_code $corner]
+        if {$other eq ""} {
             continue
         }
-        set result [dict get $results $bench]
-        if {$corner ni [dict get $result corners] || [dict exists $result broken]
-                || [dict exists $result printout runs $corner failed]} {
-            continue
-        }
-        if {[dict exists $result values $row $corner]} {
-            set other [format %.0f [dict get $result values $row $corner]]
-        } elseif {[dict exists $result printout runs $corner figures trim_code]} {
-            set other [format %.0f [dict get $result printout runs $corner figures trim_code]]
-        } else {
-            continue
-        }
+        set other [format %.0f $other]
         if {$other ne $code} {
             lappend notes "$bench $other"
         }

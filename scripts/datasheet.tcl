@@ -512,7 +512,6 @@ proc datasheet::figure_twotone {revision} {
     puts [format "datasheet: two-tone at %s: IIP3 %.2f dBm, OIP3 %.2f dBm" $place $iip3 $oip3]
 }
 
-
 # The eye bench's output over its judged pattern period, folded onto two
 # bits that start half a bit before the sampling phase that the bench
 # found, one trace a two-bit span, with the bench's figures

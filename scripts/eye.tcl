@@ -108,12 +108,6 @@ proc eye::waveform {path vector} {
     return [list [dict get $columns time] [dict get $columns $vector]]
 }
 
-# Both lists of equal length, at least two points, finite numbers, and
-# times that rise
-proc eye::check {times values} {
-    rf::curve $times $values
-}
-
 # Values at the times first + i * step, i = 0 .. count-1, by linear
 # interpolation; every time must lie inside the waveform
 proc eye::resample {times values first step count} {
@@ -151,7 +145,7 @@ proc eye::resample {times values first step count} {
 proc eye::measure {times values period start bits} {
     variable phases
     variable delays
-    check $times $values
+    rf::curve $times $values
     foreach {value what} [list $period period $start start] {
         if {![string is double -strict $value]} {
             error "$what '$value' is not a number"
