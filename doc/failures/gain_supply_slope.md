@@ -19,3 +19,11 @@ Two parts add. The bias current rose 4 percent over the supply range, from the c
 - The cell cascodes are wider ("Gain cells in triode at ss, 85 C and 1.14 V"), which moves the CS further from the saturation edge.
 
 Over the 48 crossings of the final design (`make crossings`, "TMA2X2 corner crossings", gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.
+
+## 5. With the external feeds
+
+The aim of 0.3 dB was missed again with the feeds and lines of the second release. Over the 120 sparam crossings (`make crossings` on revision 001bdc7, all three leaf cells extracted; "TMA2X2 corner crossings", section 6) the gain at 4 GHz moves +0.39 to +0.60 dB from 1.14 to 1.26 V at tt and ff, and up to +1.09 dB at ss with res bcs.
+
+Cause, from scratch operating points at 27 C with the code held (extracted cells, the circuits of revision 1c83adc): at ss the vcas clamp is open, so vcas follows VDD one for one, and the tier-1 CS Vds - Vdsat runs from 60 mV at 1.14 V to 168 mV at 1.26 V while its output conductance falls by 30 percent. At tt and ff the clamp moves vcas by about 0.3 V per volt.
+
+Tried, scratch runs only, neither kept: RX at half its length (the supply change at ss with res and cap bcs from 0.92 to 0.58 dB, at tt from 0.40 to 0.17 dB, at ff from 0.32 to -0.05 dB), and a second feed-forward resistor from vcas (0.68 dB at ss). No fix is in this release; the next step needs more CS drain headroom at ss, with the lines retuned.
