@@ -6,7 +6,7 @@ With replicas of two cell fingers for vb1 and vb2, fed with 240 uA each at code 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: an operating point of bias_gen with its cell loads (two tier-1 cells through 50 ohm and 40 pF, two tier-2 cells through 100 kohm rhigh) at ff, 1.26 V, 85 C, res_bcs and cap_bcs, code 8. Every figure in this note is from the schematic cells.
+Scratch run, not kept in the repository: an operating point of bias_gen with its cell loads (two tier-1 cells through 50 ohm and 40 pF, two tier-2 cells through 100 kohm rhigh) at ff, 1.26 V, 85 C, res_bcs and cap_bcs, code 8. It ran on a draft of the first cut with two-finger replicas, which was never committed. The fix is in revision f5ef31c, the first cut, and the currents after it are from the circuits of that revision. The figures of section 5 are from the circuits of revision 061187c. Every figure in this note is from the schematic cells, on revisions earlier than this release.
 
 ## 3. Cause
 
@@ -14,7 +14,7 @@ The beta multiplier runs one cell finger at the cell's own density (about 120 uA
 
 ## 4. Fix
 
-Each replica is one finger (CS and cascode of w=2u, l=0.13u), and the DAC unit leg was halved to 3.53 uA. The generator now draws 480 uA at typical and code 8, and 668 uA at ff_hot and code 15.
+Each replica is one finger (CS and cascode of w=2u, l=0.13u), and the DAC unit leg was halved to 3.53 uA. On revision f5ef31c the generator draws 480 uA at typical and code 8, and 668 uA at ff_hot and code 15.
 
 ## 5. Later change
 

@@ -6,7 +6,7 @@ At ss, 1.14 V, 85 C with res and cap bcs, the first-stage bias_gen held its mult
 
 ## 2. Run
 
-Scratch runs, not kept in the repository: operating points of the whole amplifier at the crossings with the first-stage netlists (XMN2 at 136 mV Vds against 228 mV Vdsat, the base leg at 251 mV against 307 mV), and `signoff sim` of the sparam bench over the 48 crossings. Every figure in this note is from the schematic cells.
+Scratch runs, not kept in the repository: operating points of the whole amplifier at the crossings with the first-stage netlists (XMN2 at 136 mV Vds against 228 mV Vdsat, the base leg at 251 mV against 307 mV), and `signoff sim` of the sparam bench over the 48 crossings. They ran on the circuits of revision 7d7caa3, before the fix of revision 353a245, with the schematic cells. The margins after the fix are from the margins bench over the crossings on revision 4bb30d6, whose circuits are those of d9b5fc8, with the gain cells extracted and bias_gen from its schematic. Both revisions are earlier than this release.
 
 ## 3. Cause
 
@@ -23,4 +23,4 @@ The table lists the changes.
 | pmos unit finger | w=2u l=2u, 3.5 uA | w=16u l=2u, 7 uA |
 | DAC legs | series switch on each leg | gate switched, no series device |
 
-The leg gates now go to pbias through a transmission gate, or to vdd, so a leg costs one Vdsat only. At the same crossing XMN2 keeps 160 mV and the base leg 93 mV, and every bias-carrying device keeps 19.6 mV or more at all 48 crossings and the three sign-off corners, least in the replica CS XMR1 at ss, 1.14 V, 85 C, res bcs, cap wcs (`signoff sim build/crossings/crossings.toml margins --samples 0`, after `make crossings` wrote that configuration; gain cells extracted, bias_gen from its schematic).
+The leg gates now go to pbias through a transmission gate, or to vdd, so a leg costs one Vdsat only. At the same crossing XMN2 keeps 160 mV and the base leg 93 mV, and every bias-carrying device keeps 19.6 mV or more at all 48 crossings and the three sign-off corners, least in the replica CS XMR1 at ss, 1.14 V, 85 C, res bcs, cap wcs (`signoff sim build/crossings/crossings.toml margins --samples 0` on revision 4bb30d6, before the first release, after `make crossings` wrote that configuration; gain cells extracted, bias_gen from its schematic).

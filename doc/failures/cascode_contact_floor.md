@@ -6,7 +6,7 @@ The extracted gain_cell_t2 carries 3.47 fF between cs_drain and d, against an ai
 
 ## 2. Run
 
-`signoff extract signoff/gain_cell_t2.toml gain_cell_t2` on the committed layout script. The share of the bare device comes from a Magic extraction of the generated 25-finger, 4 um cascode alone, with the cell's generator parameters and each strip labelled, a scratch run not kept in the repository.
+`signoff extract signoff/gain_cell_t2.toml gain_cell_t2` on the layout script of revision 89abdfa, as committed with this note in revision 1e899b3. The share of the bare device comes from a Magic extraction of the generated 25-finger, 4 um cascode alone, with the cell's generator parameters and each strip labelled, a scratch run not kept in the repository. Every figure in this note is from the extracted layout of that revision, which is earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ A draft of bias_gen failed TM1.b of the kit's KLayout deck once, at (193.415, 64
 
 ## 2. Run
 
-`signoff run signoff/bias_gen.toml --only drc` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository.
+`signoff run signoff/bias_gen.toml --only drc` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository, made between revisions ea619e1 and 245a14f. The fix is in revision 245a14f. The figures are from the layout of that draft, which is earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first draft of gain_cell_t1 failed M5.a and M5.b (width and space of 0.2 and
 
 ## 2. Run
 
-`signoff run signoff/gain_cell_t1.toml --only drc` and the same for gain_cell_t2, on first drafts of the layout scripts, scratch versions not kept in the repository.
+`signoff run signoff/gain_cell_t1.toml --only drc` and the same for gain_cell_t2, on first drafts of the layout scripts, scratch versions not kept in the repository, made between revisions adac350 and d446ee6. The fix is in revision d446ee6, the first committed layout scripts. The figures are from the layouts of those drafts, which are earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With ideal bias currents in place of bias_gen, the amplifier at ss, 1.14 V and 8
 
 ## 2. Run
 
-Scratch runs, not kept in the repository: a one-point `.sp` at 4 GHz of the whole amplifier with ideal currents into the two replicas, swept in current, at the corners of the crossings. Every figure in this note is from the schematic cells.
+Scratch runs, not kept in the repository: a one-point `.sp` at 4 GHz of the whole amplifier with ideal currents into the two replicas, swept in current, at the corners of the crossings. They ran on the circuits of revision 7d7caa3, and the ceiling after the fix on those of revision 353a245, which holds it. Every figure in this note is from the schematic cells, on revisions earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first crossings run with the inner temperatures gave 13.06 dB at 4 GHz at ss
 
 ## 2. Run
 
-`make crossings` on revision 579f4a4 (sparam bench, all three leaf cells extracted), and two scratch runs of the sparam bench at six crossings (ss, 1.26 V, 0 and 27 C with res bcs and cap wcs; ss, 1.14 V, 85 C with res bcs and both cap corners, and with res and cap wcs; ff, 1.14 V, 27 C with res and cap bcs) on copies of that revision with one change each.
+`make crossings` on revision 579f4a4 (sparam bench, all three leaf cells extracted), and two scratch runs of the sparam bench at six crossings (ss, 1.26 V, 0 and 27 C with res bcs and cap wcs; ss, 1.14 V, 85 C with res bcs and both cap corners, and with res and cap wcs; ff, 1.14 V, 27 C with res and cap bcs) on copies of that revision with one change each. These figures are from a revision earlier than this release. The fix is in revision 1c83adc, and the figures after it are from the sparam bench at the same crossings on the circuits of that revision, which are the circuits of this release. `make crossings` on revision 001bdc7 gives the same figures ("TMA2X2 corner crossings").
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ At tt and 27 C with the trim code held, the first-stage amplifier gave 11.39, 11
 
 ## 2. Run
 
-Scratch runs, not kept in the repository: operating points and a one-point `.sp` at 4 GHz of the whole amplifier at 1.14, 1.2 and 1.26 V, first with bias_gen, then with ideal sources in its place (a fixed vb1, and ideal currents into the replicas). Every figure in this note is from the schematic cells.
+Scratch runs, not kept in the repository: operating points and a one-point `.sp` at 4 GHz of the whole amplifier at 1.14, 1.2 and 1.26 V, first with bias_gen, then with ideal sources in its place (a fixed vb1, and ideal currents into the replicas). They ran on the circuits of revision 7d7caa3, before the fix of revision 353a245, and the replica current after the fix on those of revision 353a245, all with the schematic cells. The crossings of section 4 are from `make crossings` on revision d9b5fc8, with the gain cells extracted and bias_gen from its schematic. These revisions are all earlier than this release. Section 5 names its own runs.
 
 ## 3. Cause
 
@@ -18,7 +18,7 @@ Two parts add. The bias current rose 4 percent over the supply range, from the c
 - The vcas clamp (bias_gen.sch, vcas filter and clamp) holds vcas below VDD where the replica cascodes would leave saturation, so at tt and ff the CS drain no longer follows the supply above about 1.15 V.
 - The cell cascodes are wider ("Gain cells in triode at ss, 85 C and 1.14 V"), which moves the CS further from the saturation edge.
 
-Over the 48 crossings of the final design (`make crossings`, "TMA2X2 corner crossings", gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.
+Over the 48 crossings of the design as it stood on revision d9b5fc8 (`make crossings`, gain cells extracted, bias_gen from its schematic) the gain at 4 GHz moves 0.25 to 0.56 dB from 1.14 to 1.26 V at tt and ff, and 0.96 to 1.14 dB at ss with res bcs, where the clamp stays open and the CS sits nearest the saturation edge. The aim of 0.3 dB is not reached there.
 
 ## 5. With the external feeds
 
@@ -26,4 +26,4 @@ The aim of 0.3 dB was missed again with the feeds and lines of the second releas
 
 Cause, from scratch operating points at 27 C with the code held (extracted cells, the circuits of revision 1c83adc): at ss the vcas clamp is open, so vcas follows VDD one for one, and the tier-1 CS Vds - Vdsat runs from 60 mV at 1.14 V to 168 mV at 1.26 V while its output conductance falls by 30 percent. At tt and ff the clamp moves vcas by about 0.3 V per volt.
 
-Tried, scratch runs only, neither kept: RX at half its length (the supply change at ss with res and cap bcs from 0.92 to 0.58 dB, at tt from 0.40 to 0.17 dB, at ff from 0.32 to -0.05 dB), and a second feed-forward resistor from vcas (0.68 dB at ss). No fix is in this release; the next step needs more CS drain headroom at ss, with the lines retuned.
+Tried, scratch runs only, neither kept: RX at half its length (the supply change at ss with res and cap bcs from 0.92 to 0.58 dB, at tt from 0.40 to 0.17 dB, at ff from 0.32 to -0.05 dB), and a second feed-forward resistor from vcas (0.68 dB at ss). No fix is in this release. The next step needs more CS drain headroom at ss, with the lines retuned.

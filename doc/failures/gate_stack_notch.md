@@ -6,7 +6,7 @@ The first draft of the device rows failed M1.b of the kit's KLayout deck nine ti
 
 ## 2. Run
 
-`signoff run signoff/bias_gen.toml --only drc` on a scratch drawing of the two device rows alone, not kept in the repository.
+`signoff run signoff/bias_gen.toml --only drc` on a scratch drawing of the two device rows alone, not kept in the repository, made between revisions ea619e1 and 7d3a5a7. The fix is in revision 7d3a5a7, the first committed drawing of bias_gen. The figures are from the layout of that drawing, which is earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ At typical the interstage sits at 1.044 V at mid2 and 0.999 V at mid1, with VDD 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen. Every figure in this note is from the schematic cells.
+Scratch run, not kept in the repository: operating point of the S-parameter decks at tt, ss_cold and ff_hot with ideal bias sources in place of bias_gen, on the circuits of revision f5ef31c, the first cut. Every figure in this note is from the schematic cells, on a revision earlier than this release.
 
 ## 3. Cause
 
@@ -14,4 +14,4 @@ The feed choke carries 12 mA through its 16 ohm winding. The tier-1a current als
 
 ## 4. Fix
 
-None. The CS devices keep 53 mV over Vdsat at ss, 1.14 V and -40 C and 81 mV at 85 C, 1.14 V and rsil wcs, and every cascode is saturated, so the headroom rows hold. A coil model with a lower DC resistance would move mid1 toward 1.05 V.
+None. On revision f5ef31c the CS devices keep 53 mV over Vdsat at ss, 1.14 V and -40 C and 81 mV at 85 C, 1.14 V and rsil wcs, and every cascode is saturated, so the headroom rows hold. A coil model with a lower DC resistance would move mid1 toward 1.05 V.

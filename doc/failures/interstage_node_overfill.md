@@ -6,7 +6,7 @@ A 100 ohm interstage node holds 122 fF at 26 GHz cut-off. The tier-1 drain with 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: AC characterization of one tier-1 and one tier-2 cell at tt, 1.2 V and 27 C with the drain held at 1.05 V. The gate capacitance was 170 fF (tier 1) and 85 fF (tier 2), the drain capacitance 68 and 34 fF. Every figure in this note is from the schematic cells.
+Scratch run, not kept in the repository: AC characterization of one tier-1 and one tier-2 cell at tt, 1.2 V and 27 C with the drain held at 1.05 V. The gate capacitance was 170 fF (tier 1) and 85 fF (tier 2), the drain capacitance 68 and 34 fF. It ran on the cells of the first cut before revision f5ef31c was committed, and that revision holds the split interstage of the fix. Every figure in this note is from the schematic cells, earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With every line at its constant-k values (245 fF and 612.5 pH at 50 ohm, 122 fF 
 
 ## 2. Run
 
-Scratch run, not kept in the repository: S-parameter deck at tt, 1.2 V and 27 C with ideal bias sources in place of bias_gen (120 uA a finger), followed by an AC run that printed every line node against the input port. Every figure in this note is from the schematic cells.
+Scratch run, not kept in the repository: S-parameter deck at tt, 1.2 V and 27 C with ideal bias sources in place of bias_gen (120 uA a finger), followed by an AC run that printed every line node against the input port. It ran on a draft of the first cut with the constant-k lines, which was never committed. The fix is in revision f5ef31c, the first cut, and the ripple after it is from the circuits of that revision. Every figure in this note is from the schematic cells, on revisions earlier than this release.
 
 ## 3. Cause
 
@@ -14,4 +14,4 @@ The gain held flat to 4 GHz and then fell. The tier-2a gate sits on a 100 ohm no
 
 ## 4. Fix
 
-The coil and padding values of the three lines were tuned in simulation, starting from the constant-k values, for flat gain at 27, -40 and 85 C together. The tuned values are in the line netlists. At typical the ripple is now 0.93 dB.
+The coil and padding values of the three lines were tuned in simulation, starting from the constant-k values, for flat gain at 27, -40 and 85 C together. The tuned values are in the line netlists. On revision f5ef31c the ripple at typical is 0.93 dB.

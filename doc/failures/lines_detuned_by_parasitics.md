@@ -6,7 +6,7 @@ With the external chokes, pads, bond wires, port capacitor plates, coil capacita
 
 ## 2. Run
 
-Scratch `.sp` runs of the top level at tt with the three leaf cells extracted, on the working tree of this change before the lines were retuned, at fixed codes with the trim procedure's deck. Every figure in this note is from the extracted cells.
+Scratch `.sp` runs of the top level at tt with the three leaf cells extracted, at fixed codes with the trim procedure's deck. They ran on a working tree between revisions a36f0eb and c7cb0c4, never committed, which held the first release's lines with the buildable parts added and not yet retuned. The figure before the buildable parts (12.58 dB at code 9) is from the circuits of the first release, revision f5b48d3. The fix is in revision c7cb0c4. Every figure in this note is from the extracted cells, on revisions earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ With each termination and drain shunt returned to a local cmim bank of about 5 p
 
 ## 2. Run
 
-Scratch `signoff sim signoff/tma.toml sparam --corner tt --samples 0` on the working tree of this change before the straps were damped, with the three leaf cells extracted and the lines not yet retuned. S21 and S22 were read from the sweep at 0.1 to 20 GHz.
+Scratch `signoff sim signoff/tma.toml sparam --corner tt --samples 0` on a working tree between revisions a36f0eb and c7cb0c4, never committed, before the straps were damped, with the three leaf cells extracted and the lines not yet retuned. S21 and S22 were read from the sweep at 0.1 to 20 GHz. The fix is in revision c7cb0c4. Every figure in this note is from the extracted cells, on circuits earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first loop break of the bias_gen bench gave the multiplier's return ratio a 
 
 ## 2. Run
 
-`signoff sim signoff/bias_gen.toml bias_gen --corner tt,ss_cold,ff_hot --schematic`, first with the copies' drain and source on unity followers alone, then with the followers behind 1 GH and 1 F to ground. Every figure in this note is from the schematic.
+`signoff sim signoff/bias_gen.toml bias_gen --corner tt,ss_cold,ff_hot --schematic`, first with the copies' drain and source on unity followers alone, then with the followers behind 1 GH and 1 F to ground. The first loop break was a draft of the bench, never committed, run on the bias_gen schematic of revision ea619e1. The fix is in `scripts/loop.tcl` of revision 4eb282f. The failure's figures are from the schematic. The ratio after the fix is from the same bench on revisions between 4eb282f and b6b36eb, with the schematic and with the extracted bias_gen. All of these revisions are earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first complete draft of bias_gen failed NW.b of the kit's KLayout deck once,
 
 ## 2. Run
 
-`signoff run signoff/bias_gen.toml --only drc` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository.
+`signoff run signoff/bias_gen.toml --only drc` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository, made between revisions ea619e1 and 7d3a5a7. The fix is in revision 7d3a5a7, the first committed drawing of bias_gen. The figures are from the layout of that draft, which is earlier than this release.
 
 ## 3. Cause
 

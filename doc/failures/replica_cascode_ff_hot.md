@@ -6,7 +6,7 @@ At ff_hot the replica cascodes XMR1C and XMR2C of bias_gen sit 129.5 mV below sa
 
 ## 2. Run
 
-`signoff sim signoff/tma.toml margins --corner ff_hot` (trim code 2), with the same bench at tt and ss_cold for comparison (53.3 and 257.6 mV on the same devices). Every figure in this note is from the schematic cells.
+`signoff sim signoff/tma.toml margins --corner ff_hot` (trim code 2), with the same bench at tt and ss_cold for comparison (53.3 and 257.6 mV on the same devices), on the circuits of revision adac350, which are those of dcc3dfe. Every figure in sections 1 to 4 is from the schematic cells. Section 5 rests on the clamp of revision 353a245 and on the margins bench over the 48 crossings on revisions 4bb30d6 and c2949b2 ("vcas clamp too soft, and a replica cascode out of saturation under it"). All of these revisions are earlier than this release.
 
 ## 3. Cause
 
@@ -14,7 +14,7 @@ The replica CS gate is tied to the top of its stack, so the cascode drain sits o
 
 ## 4. Fix
 
-None in this release. The replica CS still carries its current and sets vb1 and vb2. Its margin is 191 mV against 239 mV in the cells' CS, so its Vds is somewhat lower than theirs and the cells run slightly above the replica's density. The headroom, gain and ripple rows hold at ff_hot. A level shift in the diode connection, or a vcas below VDD for the replica alone, would put the replica cascode back in saturation; the corner work takes this up.
+None on revision adac350. The replica CS still carries its current and sets vb1 and vb2. Its margin is 191 mV against 239 mV in the cells' CS, so its Vds is somewhat lower than theirs and the cells run slightly above the replica's density. The headroom, gain and ripple rows hold at ff_hot. A level shift in the diode connection, or a vcas below VDD for the replica alone, would put the replica cascode back in saturation; the corner work takes this up.
 
 ## 5. Later change
 

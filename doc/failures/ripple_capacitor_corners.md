@@ -6,7 +6,7 @@ With the gain cells extracted and the lines as tuned for the schematic cells, th
 
 ## 2. Run
 
-Scratch runs, not kept in the repository: direct S-parameter decks built like `benches/sparam.tcl` at eleven corners (tt at 27 C; tt at 1.2 V, -40 and 85 C with res and cap both bcs, both wcs, and opposed; ss at 1.14 V and ff at 1.26 V at both temperature ends with the passives against the transistors), each at the code that the trim procedure picks there. The gain cells were the netlists that `signoff extract` writes, with the exactly parallel fingers of each cell merged into one instance (0.001 dB from the unmerged netlist at tt). Every figure in this note is from the extracted gain cells and the schematic bias_gen.
+Scratch runs, not kept in the repository: direct S-parameter decks built like `benches/sparam.tcl` at eleven corners (tt at 27 C; tt at 1.2 V, -40 and 85 C with res and cap both bcs, both wcs, and opposed; ss at 1.14 V and ff at 1.26 V at both temperature ends with the passives against the transistors), each at the code that the trim procedure picks there. The gain cells were the netlists that `signoff extract` writes, with the exactly parallel fingers of each cell merged into one instance (0.001 dB from the unmerged netlist at tt). The failure is on the circuits of revision 2825dd5 and the fix on those of revision 36b13b1, which holds it. The first crossings run is `make crossings` on revision 09d10dd, with every cell from its schematic, and the 48 crossings after the fix are `make crossings` on revision d9b5fc8. Every other figure in this note is from the extracted gain cells and the schematic bias_gen. All of these revisions are earlier than this release.
 
 ## 3. Cause
 
@@ -14,4 +14,4 @@ The earlier tuning took the resistor corners with the capacitor corner at typica
 
 ## 4. Fix
 
-The coils, the padding cmim, Rg and the output shunts were retuned by a pattern search of about 900 evaluations over the eleven corners, against the worst ripple, with S11 and S22 held below -10.5 and -10 dB and the typical gain at 4 GHz held within 0.15 dB of its value before. The worst ripple over the eleven corners fell from 1.60 to 1.23 dB, and over the 48 crossings it is 1.27 dB ("TMA2X2 corner crossings"). Below about 1.23 dB the search found no step that kept the gain, so the ripple aim of 1.2 dB over the crossings is not reached.
+The coils, the padding cmim, Rg and the output shunts were retuned by a pattern search of about 900 evaluations over the eleven corners, against the worst ripple, with S11 and S22 held below -10.5 and -10 dB and the typical gain at 4 GHz held within 0.15 dB of its value before. The worst ripple over the eleven corners fell from 1.60 to 1.23 dB, and over the 48 crossings of `make crossings` on revision d9b5fc8, before the first release, it was 1.27 dB. Below about 1.23 dB the search found no step that kept the gain, so the ripple aim of 1.2 dB over the crossings is not reached.

@@ -6,7 +6,7 @@ After trim, the ripple of S21 from 0.5 to 8 GHz followed the absolute value of t
 
 ## 2. Run
 
-`signoff sim CONFIG sparam --corner C --samples 0` at the three locked corners and at tt_cold, tt_hot, tt_cold_rbcs, tt_hot_rwcs, tt_rbcs and tt_rwcs. The last two corners came from a scratch configuration that is not kept. The line values were tuned by a scratch CMA-ES search over direct S-parameter decks built like `benches/sparam.tcl`. Each evaluation trimmed every corner at its own process and resistor corner at 1.2 V and 27 C, then ran all nine corners, and nearly 1000 evaluations were made in all. Every figure in this note is from the schematic cells.
+`signoff sim CONFIG sparam --corner C --samples 0` at the three locked corners and at tt_cold, tt_hot, tt_cold_rbcs, tt_hot_rwcs, tt_rbcs and tt_rwcs. The last two corners came from a scratch configuration that is not kept. The line values were tuned by a scratch CMA-ES search over direct S-parameter decks built like `benches/sparam.tcl`. Each evaluation trimmed every corner at its own process and resistor corner at 1.2 V and 27 C, then ran all nine corners, and nearly 1000 evaluations were made in all. The figures before the fix are from the circuits of revision 45b9eb6, and those after it from revision dcc3dfe, which holds the fix. Every figure in this note is from the schematic cells, on revisions earlier than this release.
 
 ## 3. Cause
 

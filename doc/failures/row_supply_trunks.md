@@ -6,7 +6,7 @@ A draft of bias_gen failed LVS with "33 nets in the layout, 31 in the schematic"
 
 ## 2. Run
 
-`signoff extract signoff/bias_gen.toml bias_gen` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository.
+`signoff extract signoff/bias_gen.toml bias_gen` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository, made between revisions ea619e1 and 7d3a5a7. The fix is in revision 7d3a5a7, the first committed drawing of bias_gen, and the KLayout pass ran on a layout between revisions 7d3a5a7 and e75af62. The figures are from those layouts, extracted, which are earlier than this release.
 
 ## 3. Cause
 

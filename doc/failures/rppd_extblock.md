@@ -6,7 +6,7 @@ The first complete draft of bias_gen failed LVS with "the resistor at (214.55,75
 
 ## 2. Run
 
-`signoff extract signoff/bias_gen.toml bias_gen` on drafts of `layout/bias_gen.tcl`, scratch versions not kept in the repository, and `build/signoff/bias_gen.extract.bias_gen/cells/bias_gen/flat.spice` read after each.
+`signoff extract signoff/bias_gen.toml bias_gen` on drafts of `layout/bias_gen.tcl`, scratch versions not kept in the repository, made between revisions ea619e1 and 7d3a5a7, and `build/signoff/bias_gen.extract.bias_gen/cells/bias_gen/flat.spice` read after each. The fix is in revision 7d3a5a7, the first committed drawing of bias_gen. The figures are from the layouts of those drafts, extracted, which are earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first draft of gain_cell_t1 failed the kit's KLayout deck with 149 errors of
 
 ## 2. Run
 
-`signoff run signoff/gain_cell_t1.toml --only drc` on the first draft of `layout/gain_cell_t1.tcl`, a scratch version not kept in the repository.
+`signoff run signoff/gain_cell_t1.toml --only drc` on the first draft of `layout/gain_cell_t1.tcl`, a scratch version not kept in the repository, made between revisions adac350 and d446ee6. The fix is in revision d446ee6, the first committed layout scripts. The figures are from the layout of that draft, which is earlier than this release.
 
 ## 3. Cause
 

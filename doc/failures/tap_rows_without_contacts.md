@@ -6,7 +6,7 @@ A draft of gain_cell_t1 failed LU.d1 of the kit's KLayout deck three times, at (
 
 ## 2. Run
 
-`signoff run signoff/gain_cell_t1.toml --only drc` on a draft of `layout/gain_cell_t1.tcl`, a scratch version not kept in the repository.
+`signoff run signoff/gain_cell_t1.toml --only drc` on a draft of `layout/gain_cell_t1.tcl`, a scratch version not kept in the repository, made between revisions 1a76498 and 89abdfa. The fix is in revision 89abdfa, and the share of g after it is from the extracted layout of that revision. The figures are from layouts earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ The first two-tone run on the transistors at tt stopped 7 ps after its start wit
 
 ## 2. Run
 
-`signoff sim signoff/tma.toml twotone --corner tt`, with the tolerances that the model's runs use (reltol 1e-6, abstol 1e-15 A, vntol 1 nV) and the time step held at 1 ps. All three leaf cells were extracted.
+`signoff sim signoff/tma.toml twotone --corner tt`, with the tolerances that the model's runs use (reltol 1e-6, abstol 1e-15 A, vntol 1 nV) and the time step held at 1 ps, on the circuits of revision 854aaa2, which are those of the first release. All three leaf cells were extracted. The fix is in revision 21d9026, and the intercept after it is from the same command on that revision. These figures are from revisions earlier than this release.
 
 ## 3. Cause
 

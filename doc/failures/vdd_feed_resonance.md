@@ -6,7 +6,7 @@ With the bench supply fed through 1 nH and 0.2 ohm, the gain rose to a peak of 1
 
 ## 2. Run
 
-`signoff sim signoff/tma.toml sparam --corner ss_cold --samples 0`, S21 and S22 read from the sweep at 0.1 to 2 GHz. Every figure in this note is from the schematic cells.
+`signoff sim signoff/tma.toml sparam --corner ss_cold --samples 0`, S21 and S22 read from the sweep at 0.1 to 2 GHz, on the circuits of revision f5ef31c. The fix is the damped bank of revision b793c7a, and the figures after it are from the circuits of that revision. Every figure in this note is from the schematic cells, on revisions earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ A draft of bias_gen failed LVS with, among others, "in the layout, port en lacks
 
 ## 2. Run
 
-`signoff extract signoff/bias_gen.toml bias_gen` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository.
+`signoff extract signoff/bias_gen.toml bias_gen` on a draft of `layout/bias_gen.tcl`, a scratch version not kept in the repository, made between revisions ea619e1 and 7d3a5a7. The fix is in revision 7d3a5a7, the first committed drawing of bias_gen. The figures are from the layout of that draft, extracted, which is earlier than this release.
 
 ## 3. Cause
 

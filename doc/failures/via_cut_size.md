@@ -6,7 +6,7 @@ The first drafts of the redrawn cells failed LVS. `signoff extract` reported for
 
 ## 2. Run
 
-`signoff extract signoff/gain_cell_t1.toml gain_cell_t1` and the same for gain_cell_t2, on drafts of the layout scripts not kept in the repository.
+`signoff extract signoff/gain_cell_t1.toml gain_cell_t1` and the same for gain_cell_t2, on drafts of the layout scripts not kept in the repository, made between revisions 1a76498 and 89abdfa. The fix is in revision 89abdfa. The figures are from the layouts of those drafts, extracted, which are earlier than this release.
 
 ## 3. Cause
 

@@ -6,7 +6,7 @@ A draft of gain_cell_t2 with a vss bus 2 um wide failed LVS: "6 nets in the layo
 
 ## 2. Run
 
-`signoff extract signoff/gain_cell_t2.toml gain_cell_t2` on a draft of `layout/gain_cell_t2.tcl`, a scratch version not kept in the repository.
+`signoff extract signoff/gain_cell_t2.toml gain_cell_t2` on a draft of `layout/gain_cell_t2.tcl`, a scratch version not kept in the repository, made between revisions 1a76498 and 89abdfa. The fix is in revision 89abdfa. The figures are from the layout of that draft, extracted, which is earlier than this release.
 
 ## 3. Cause
 
