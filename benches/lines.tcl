@@ -13,26 +13,26 @@ source [file join $root scripts rf.tcl]
 # Nodes of each line in signal order. A port of a line subcircuit is
 # probed by its name at the top level.
 set lines {
-    in  {xdut.input xdut.g1a xdut.xin.tap xdut.g1b xdut.xin.end}
-    mid {xdut.mid1 xdut.xmid.tap xdut.mid2 xdut.feed_mid}
-    out {xdut.out1 xdut.out2 xdut.output}
+    in  {xdut.input xdut.g1a_line xdut.xin.tap xdut.g1b_line xdut.xin.end}
+    mid {xdut.mid1_line xdut.xmid.tap xdut.mid2_line feed_mid}
+    out {xdut.out1_line xdut.out2_line xdut.output}
 }
 
 # Coils that the signal of each cell of a tier passes along a line,
 # from the line entry to the tier-1 gate, or from the drain to the
-# tier-2 gate or the output node
+# tier-2 gate or the output node. xin.xl2 is a wire, left out.
 set paths {
-    in  {{xin.xl1} {xin.xl1 xin.xl2 xin.xl3}}
+    in  {{xin.xl1} {xin.xl1 xin.xl3}}
     mid {{xmid.xl1} {xmid.xl1 xmid.xl2}}
     out {{xout.xl1 xout.xl2} {xout.xl2}}
 }
 
 # The coupling divider as simulated, tier-2 gate against its tap
-set dividers {xdut.g2a xdut.xmid.tap xdut.g2b xdut.mid2}
+set dividers {xdut.g2a xdut.xmid.tap xdut.g2b xdut.mid2_line}
 
 # Section impedance of each coil, from the line design
 set sections {
-    xin.xl1  50   xin.xl2  50   xin.xl3  50
+    xin.xl1  50   xin.xl3  50
     xmid.xl1 100  xmid.xl2 100
     xout.xl1 100  xout.xl2 50
 }
@@ -161,7 +161,7 @@ bench::main {
     # passives.spice. The printed series resistance proves it took. A
     # zero loss is clamped to 1e-12 ohm, which leaves the operating point
     # matrix singular with the extracted cells, so a millionth is kept.
-    set probe "@r.xdut.xin.xl2.rloss\[resistance\]"
+    set probe "@r.xdut.xin.xl1.rloss\[resistance\]"
     set body [join [list ".param coil_loss = 1e-6" $ports \
         ".control" \
         "op" \
@@ -194,7 +194,7 @@ bench::main {
             }
             set lag [rf::phase_lag [lindex [dict get $columns v($from)] 0] \
                 [lindex [dict get $columns v($to)] 0]]
-            set label [string map {xdut. "" xin. "" xmid. "" xout. ""} "${from}_$to"]
+            set label [string map {xdut. "" xin. "" xmid. "" xout. "" _line ""} "${from}_$to"]
             lappend phases "phase_${line}_${label}_deg" $lag
         }
     }
