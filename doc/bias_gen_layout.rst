@@ -187,9 +187,11 @@ strips, with RPPD over its last segment, and RX as three segments of 0.5u x
 36.667u between two dummies. The dummies have both heads on vss. LVS merges
 the segments, so the schematic keeps one device for each. Each joint adds two
 heads of the model's contact resistance, 4.5 ohm each on RSIL, so the drawn
-RSIL is 18 ohm (1.5 percent) above the schematic's single device. The supply
-power of the amplifier at code 8 and tt is 24.10 mW with bias_gen extracted,
-against 24.6 mW with its schematic. The replicas MR1/MR1C and MR2/MR2C
+RSIL is 18 ohm (1.5 percent) above the schematic's single device. In the
+first release, before the external feeds (revision 4396d85), the supply power
+of the amplifier at code 8 and tt was 24.10 mW with bias_gen extracted,
+against 24.6 mW with its schematic. This release draws 23.93 mW there with
+bias_gen extracted (power bench at tt, revision ecda392). The replicas MR1/MR1C and MR2/MR2C
 are drawn as the gain cells draw their CS device and cascode, eight fingers of
 2 um under eight cascode fingers of 2.5 um (MR1C) or 4 um (MR2C), the density
 of each tier's cascode, with l = 0.13 um, and stand one above the other at the
@@ -218,11 +220,11 @@ takes vcas to a Metal5 island and down onto the spine's vcas trunk.
 5. Checks and wiring capacitance
 ================================
 
-``signoff run signoff/bias_gen.toml --only drc,lvs,pex`` reports no error in
-the kit's KLayout deck and an LVS match, and a wiring capacitance of 3.87 pF
-(``bias_gen.wiring_fF``). The table gives the largest capacitances between
-nets of the extracted cell, from ``signoff extract signoff/bias_gen.toml
-bias_gen``.
+``signoff run signoff/bias_gen.toml --only drc,lvs,pex`` on revision ecda392
+reports no error in the kit's KLayout deck and an LVS match, and a wiring
+capacitance of 3.87 pF (``bias_gen.wiring_fF``). The table gives the ten
+largest capacitances between nets of the extracted cell, from ``signoff
+extract signoff/bias_gen.toml bias_gen`` on the same revision.
 
 .. list-table::
    :header-rows: 1
@@ -236,12 +238,18 @@ bias_gen``.
      - 284 fF
    * - lg3 to pbias
      - 188 fF
+   * - lg2 to lg3
+     - 184 fF
    * - vb1 to vdd
      - 167 fF
+   * - lg2 to vdd
+     - 164 fF
    * - nbias to vss
      - 149 fF
+   * - lg1 to lg2
+     - 131 fF
    * - vb1 to vb2
-     - 115 fF
+     - 116 fF
    * - nbias to pbias
      - 98 fF
 
@@ -249,7 +257,7 @@ Most of the capacitance from pbias to vdd lies along the 243 fingers gated by
 pbias, about 4 fF a finger, between the gate heads and the n-well and between
 each gate and the Metal1 of its source strip. The schematic carried estimated
 wire loads (cap_cpara) on five nets until the cell was drawn. The table sets
-them beside the wiring capacitance of the same nets in the extracted cell, all
+them beside the wiring capacitance of the same nets in the same extraction, all
 capacitors of each net added.
 
 .. list-table::
@@ -270,7 +278,7 @@ capacitors of each net added.
      - 468 fF
    * - vb2
      - 20 fF
-     - 426 fF
+     - 427 fF
    * - vcas
      - 30 fF
      - 94 fF

@@ -192,13 +192,18 @@ design, the drain currents of the cells that the pin feeds.
      - DC current
    * - feed_mid
      - tier-1 drain current
-     - about 12 mA at tt, up to about 17 mA at ss, 1.14 V, 85 C with res bcs
+     - 12.6 mA at tt, up to 16.6 mA at ss, 1.26 V, 85 C, res bcs, cap wcs
    * - feed_out
      - tier-2 drain current
-     - about 6 mA
+     - 6.3 mA at tt, up to 8.3 mA at the same crossing
 
-The choke's DC resistance lowers the DC level of its line by its current
-times that resistance, about 50 mV at 17 mA with the 3 ohm of the benches.
+The currents are the drain currents of the CS devices of each tier at the
+operating point of the margins bench, at tt and at the 48 crossings at -40 and
+85 C (``signoff sim`` of the margins bench on revision ecda392, whose circuits
+are those of 1c83adc, extracted cells). Ri, beside the choke at feed_mid,
+takes a few percent of the tier-1 current. The choke's DC resistance lowers
+the DC level of its line by its current times that resistance, about 50 mV at
+16.6 mA with the 3 ohm of the benches.
 
 The port capacitors and the feed chokes set the low corner of the gain and
 raise the group delay toward the low end of the band. The table gives the
@@ -206,7 +211,8 @@ spread of the group delay of S21 from 0.5 to 8 GHz (the greatest less the
 least) and the low -3 dB corner, the highest frequency under 0.5 GHz at which
 S21 lies 3 dB under its value at 4 GHz. They come from the sparam bench at
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
-1.26 V, 85 C, passives bcs), revision 1c83adc, extracted cells.
+1.26 V, 85 C, passives bcs), ``signoff sim signoff/tma.toml sparam`` on
+revision ecda392, whose circuits are those of 1c83adc, extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -284,15 +290,20 @@ The table gives each figure at tt (1.2 V, 27 C), with its least and greatest
 value over the three sign-off corners and the crossings. The runs are named
 in the last column:
 
-- *corners* is the sparam bench at tt, ss_cold and ff_hot, revision 1c83adc
+- *corners* is the sparam bench at tt, ss_cold and ff_hot, revision ecda392
   (``signoff sim signoff/tma.toml sparam --corner tt,ss_cold,ff_hot``), with
   ten mismatch samples at each corner;
-- *tt* is the function, noise, power, startup or model bench at tt, revision
-  1c83adc (``signoff sim signoff/tma.toml <bench> --corner tt --samples 0``);
-- *crossings* is ``make crossings``, revision 001bdc7, whose circuits are
-  those of 1c83adc ("TMA2X2 corner crossings"), every bench included, the
-  power bench on revision 1c857f1;
-- *curves* is ``make datasheet``, revision 1c83adc.
+- *tt* is the function, noise, power, startup or margins bench at tt,
+  revision ecda392, or the model bench at tt, revision 1c83adc (``signoff sim
+  signoff/tma.toml <bench> --corner tt --samples 0``);
+- *crossings* is ``make crossings``, revision 001bdc7 ("TMA2X2 corner
+  crossings"), every bench included, the power bench on revision 1c857f1;
+- *margins over the crossings* is ``signoff sim
+  build/crossings/crossings.toml margins`` at the 48 crossings at -40 and
+  85 C, revision ecda392;
+- *curves* is ``make datasheet``, revision 81537d7.
+
+Every revision named here holds the circuits of 1c83adc.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +405,12 @@ in the last column:
      - 202.2
      - mV
      - tt function, crossings
+   * - Least Vds - Vdsat in bias_gen, operating point
+     - 11.0
+     - 81.1
+     -
+     - mV
+     - tt margins, margins over the crossings (48)
    * - Interstage DC, mid2
      - 1.059
      - 1.137
@@ -410,11 +427,15 @@ in the last column:
 S21 at 4 GHz was least, 11.08 dB, at ss, 1.14 V, 85 C with res bcs and cap
 wcs, and greatest, 12.87 dB, at ss, 1.26 V, 0 C with the same passive
 corners (crossings). The ten mismatch samples at each corner, with the
-corner's code held, gave S21 at 4 GHz of 12.30 to 12.51 dB at tt, 11.60 to
-11.82 dB at ss_cold and 12.05 to 12.22 dB at ff_hot, and a ripple of
-1.48 dB at most, at ff_hot (corners). The sign-off in CI holds the mismatch
-rows at tt only. The project's range configuration
-``signoff/tma_range.toml`` was not rerun on this release.
+corner's code held, gave S21 at 4 GHz of 12.29 to 12.53 dB at tt, 11.60 to
+11.84 dB at ss_cold and 12.03 to 12.24 dB at ff_hot, and a ripple of
+1.465 dB at most, at ff_hot (``signoff sim signoff/tma.toml sparam --corner
+tt,ss_cold,ff_hot`` on revision ecda392, whose circuits are those of 1c83adc,
+extracted cells). The ten samples at ss, 1.14 V, 85 C with res bcs and cap
+wcs, the crossing of least gain, gave 11.01 to 11.11 dB and a ripple of 0.99
+to 1.10 dB (``signoff sim signoff/tma_range.toml sparam --corner
+ss_114_85_rb_cw``, the same revision). ``make check`` holds the mismatch rows
+at all three corners and at that crossing.
 
 The figures show S21, S11 and S22 from 0.1 to 20 GHz and the group delay of
 S21 at the three sign-off corners. At tt the group delay was 156 ps at
@@ -635,25 +656,27 @@ en low is largest at ff, 1.26 V, 85 C.
      - uA
      - tt, crossings
 
-At tt the startup bench took 395 s of analysis time. It is allowed 60
+At tt the startup bench took 228 s of CPU time, its trim search included
+(``signoff sim signoff/tma.toml startup --corner tt`` on revision ecda392,
+whose circuits are those of 1c83adc, extracted cells). It is allowed 60
 minutes: over the crossings its slowest run, at ff, 1.14 V, -40 C with bcs
-passives, took 2263 s (38 minutes) of analysis time.
+passives, took 2263 s (38 minutes) of analysis time (``make crossings``,
+revision 001bdc7, extracted cells).
 
 8. Supply power
 ===============
 
 The amplifier drew 23.93 mW at tt, 1.2 V, 27 C and code 8, bias_gen included
 (power bench at tt, the mean over 3.5 to 4 us of a transient from the supply
-ramp). Both feed chokes hang on the bench's supply source, so the figure
+ramp, ``signoff sim signoff/tma.toml power --corner tt`` on revision ecda392,
+whose circuits are those of 1c83adc, extracted cells). Both feed chokes hang on the bench's supply source, so the figure
 counts the currents of feed_mid and feed_out with that of vdd. The limit of
 the specification is 40 mW, at code 8.
 
 The power bench also gives the supply power and current at the operating
 point of the code that the trim chose and of code 15, the most that any trim
 draws. At tt the trim chose code 10: 25.31 mW and 21.09 mA. Code 15 draws
-28.71 mW and 23.93 mA, and code 8 19.96 mA. Every figure of this paragraph is
-from ``signoff sim signoff/tma.toml power --corner tt`` on the circuits of
-revision 1c83adc, extracted cells.
+28.71 mW and 23.93 mA, and code 8 19.96 mA, from the same run.
 
 The table gives the largest supply power and current over the 48 crossings
 at the ends of the supply and temperature ranges, each at its own trimmed
@@ -691,7 +714,7 @@ where the trim chose code 9. The least are given for comparison.
      - mA
 
 bias_gen alone drew 2.25 mA at code 10 at tt (model bench at tt, revision
-1c83adc). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at
+1c83adc, extracted cells). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at
 ss_cold and 2.88 mA at ff_hot (``signoff run signoff/bias_gen.toml`` on
 revision 21d9026). That configuration was not rerun on this release.
 
@@ -1106,7 +1129,9 @@ and no start-up.
 ============
 
 ``make check`` runs ``signoff run --release`` on every configuration in
-``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/tma.toml``
+``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/pending``
+holds one row of the project's own, the tone gain with the drawn gate
+resistance (section 13), which no configuration checks. ``signoff/tma.toml``
 holds the locked rows of the specification at tt, ss_cold and ff_hot, ten
 mismatch samples at each with the code of the circuit without mismatch held,
 and the planted faults. The project's own configuration
@@ -1120,10 +1145,11 @@ bcs, cap wcs). Each drawn cell has its own configuration
 alone. ``make crossings`` ("TMA2X2 corner crossings") runs the benches at the
 crossings outside CI.
 
-The ten mismatch samples at tt give 12.30 to 12.51 dB at 4 GHz with the
-typical code held (sparam bench at tt, revision 1c83adc). The ten samples at
-the crossing of least gain give 11.01 to 11.11 dB (revision 81537d7, whose
-circuits are those of 1c83adc).
+The ten mismatch samples at tt give 12.29 to 12.53 dB at 4 GHz with the
+typical code held, and the ten at the crossing of least gain 11.01 to
+11.11 dB, 0.01 dB above the floor (section 5, ``signoff sim`` of the sparam
+bench on ``signoff/tma.toml`` and ``signoff/tma_range.toml``, revision
+ecda392, extracted cells).
 
 The planted faults are patches that the tests apply to a copy of the
 project. startup_gate (the start-up NOR gate of bias_gen takes en for en_b)
@@ -1161,16 +1187,17 @@ The following is not verified in this release.
   pads or bond wires.
 - The extraction of the cells is capacitance only, with no resistance of the
   wiring inside the cells, and the gate resistance is computed ("TMA2X2 gate
-  resistance of the cells") and simulated in a review bench only.
+  resistance of the cells") and simulated in a review bench only. A scratch
+  run of the function bench with it at ss, 1.14 V, 85 C, res bcs, cap wcs
+  gave a tone gain of 10.98 dB, under the floor of 11 dB (revision ecda392),
+  and ``signoff/pending`` lists that miss.
 - Mismatch is run only at tt, ss_cold and ff_hot and at the crossing of
   least gain (ss, 1.14 V, 85 C, res bcs, cap wcs), ten samples each. At that
-  crossing S21 at 4 GHz is 11.01 to 11.11 dB (sparam bench, revision
-  81537d7, whose circuits are those of 1c83adc).
-- The function, startup, model and power benches ran at the 48 crossings at
-  -40 and 85 C only, not at 0, 27 and 55 C, where only the sparam bench ran.
-- The margins bench (every bias device) was run over the crossings only on
-  bias_gen as it stands with the first release's lines, not with the
-  external chokes.
+  crossing S21 at 4 GHz is 11.01 to 11.11 dB (sparam bench on
+  ``signoff/tma_range.toml``, revision ecda392, extracted cells).
+- The function, startup, model, power and margins benches ran at the 48
+  crossings at -40 and 85 C only, not at 0, 27 and 55 C, where only the
+  sparam bench ran.
 - The model's IIP3 was compared with the transistors' only in the first
   release, at tt, and the model's large-signal behaviour beyond -25 dBm a
   tone is not compared.

@@ -78,8 +78,8 @@ Metal1 only over their contacts.
 
 The gate buses are Metal1 and Metal2, joined at both ends by Metal2 columns
 0.6 um wide. A Metal5 bar from the left-hand g column to the right-hand one
-over the CS was tried and added about 3 fF to g in gain_cell_t1, so it is
-left out. The right-hand vcas column is tied to the decoupling through a
+over the CS was tried in a scratch extraction of the layout of revision
+89abdfa and added about 3 fF to g in gain_cell_t1, so it is left out. The right-hand vcas column is tied to the decoupling through a
 Metal4 riser.
 
 The buses and straps are sized at the maximum current densities of the SG13G2
@@ -94,8 +94,10 @@ cells' 6 and 3 mA. A strip carries two fingers' 0.24 mA at 6 mA, against
 
 The table gives every capacitor between nets of the extracted cells, from
 ``signoff extract signoff/gain_cell_t1.toml gain_cell_t1`` and the same for
-gain_cell_t2, which write ``build/extracted/CELL.spice``. They are Magic's
-wiring capacitances of the drawn layout. The device capacitances are in the
+gain_cell_t2 on revision ecda392, which write ``build/extracted/CELL.spice``.
+They are Magic's wiring capacitances of the drawn layout of this release, and
+they equal those of the first extraction on revision 6a91146 to the last
+digit. The device capacitances are in the
 models and not in the table.
 
 .. list-table::
@@ -137,10 +139,12 @@ models and not in the table.
      - 23.34 fF
 
 The next table sums them for the two line nodes of a cell and sets them
-against the wiring aims of the cells. The tier-1 gate node of the input line
-has about 37 fF of padding to give up and the tier-1 drain nodes of the
-interstage line about 12 to 24 fF, and capacitance from cs_drain to d lands on
-the line node as drain capacitance. The aims of gain_cell_t2 are about half
+against the wiring aims of the cells. The aims were set on revision 6a91146
+from the padding that the line nodes then held, about 37 fF at the tier-1
+gate and 12 to 24 fF at the tier-1 drains. Capacitance from cs_drain to d
+lands on the line node as drain capacitance. In this release the coils'
+capacitance to substrate fills those nodes, and the lines were retuned with
+the cells' wiring in. The aims of gain_cell_t2 are about half
 of those of gain_cell_t1.
 
 .. list-table::

@@ -136,10 +136,11 @@ netlists as they are and with a series resistance between the g port and every
 CS gate and between the vcas port and every cascode gate of the four cells. It
 holds one value a cell, the higher of the cell's two devices in section 2:
 1.62 ohm for gain_cell_t1 and 2.05 ohm for gain_cell_t2. The table gives its
-figures from ``make review`` at tt (code 8) and from ``signoff sim
-build/crossings/crossings.toml gate_resistance --corner ss_114_85_rb_cb`` at the
-crossing with the lowest gain (code 7), both with the gain cells extracted from
-their layouts and bias_gen from its schematic.
+figures on revision ecda392, whose circuits are those of 1c83adc, from
+``signoff sim signoff/tma.toml gate_resistance --corner tt`` (code 10) and from
+``signoff sim build/crossings/crossings.toml gate_resistance --corner
+ss_114_85_rb_cw`` at the crossing with the lowest gain (code 9), with all three
+leaf cells extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +148,28 @@ their layouts and bias_gen from its schematic.
    * - Figure
      - tt, without
      - tt, with
-     - ss_114_85_rb_cb, without
-     - ss_114_85_rb_cb, with
+     - ss_114_85_rb_cw, without
+     - ss_114_85_rb_cw, with
    * - S21 at 4 GHz
-     - 12.57 dB
-     - 12.56 dB
-     - 11.24 dB
-     - 11.23 dB
+     - 12.50 dB
+     - 12.48 dB
+     - 11.08 dB
+     - 11.06 dB
    * - Ripple, 0.5 to 8 GHz
-     - 0.475 dB
-     - 0.475 dB
-     - 1.178 dB
-     - 1.138 dB
+     - 0.757 dB
+     - 0.727 dB
+     - 1.078 dB
+     - 0.993 dB
    * - Mean noise figure, 0.5 to 8 GHz
-     - 4.77 dB
-     - 4.87 dB
-     - 5.80 dB
-     - 5.90 dB
+     - 4.97 dB
+     - 5.08 dB
+     - 6.08 dB
+     - 6.20 dB
 
-The resistance costs 0.10 dB of noise figure and 0.01 dB of gain at 4 GHz at
-both points, and it has not been run at the other corners.
+The resistance costs about 0.11 dB of noise figure and 0.02 dB of gain at
+4 GHz at both points, and it damps the ripple a little. It has not been run at
+the other corners. The benches that the rows read leave it out. A scratch run
+of the function bench at ss_114_85_rb_cw with the same resistances in the
+cells (revision ecda392, not kept) gave a tone gain of 10.98 dB, under the
+floor of 11 dB, against 11.01 dB without them, so ``signoff/pending`` lists
+that miss.

@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds no item of the specification.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds one row of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.98 dB, under its floor of 11 dB.
 
 ## 1. Block diagram
 
@@ -47,7 +47,7 @@ en and trim must be driven. A floating en leaves the amplifier off. Each feed pi
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on the circuits of revision 1c83adc, and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision ecda392 (the model bench on 1c83adc), and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Lowest S21, 0.5 to 8 GHz | 12.02 dB | 10.35 dB (ss, 1.14 V, 85 C, res and cap bcs) | aim 11 dB | sparam |
 | Eye of a 10 Gb/s PRBS7, opening over level | 0.78 | tt only | | eye (review) |
 
-Every locked row is met at the three sign-off corners and at every crossing where its bench ran, and `make check` ends SIGNOFF PASS on every configuration. The tone gain stands 0.01 dB above its floor at ss, 1.14 V, 85 C with res bcs and cap wcs, and the ripple 0.02 dB inside its limit at ff, 1.26 V, 27 C with res and cap bcs. The aims that a cascade of two matrices sets for the single matrix are not reached: over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against 11.3 to 12.7 dB, the worst ripple of each process and passive corner is 1.08 to 1.48 dB against 1.0 dB, and from 1.14 to 1.26 V the gain moves 0.39 to 0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB. "TMA2X2 datasheet" gives the rest: mismatch, the configurations and planted faults (section 12), and what is not verified (section 13). "TMA2X2 design review" gives the runs behind the design choices, "TMA2X2 benches" describes the benches, and the drawn cells and the floorplan of the core have documents of their own ("TMA2X2 drawn gain cells", "TMA2X2 drawn bias generator", "TMA2X2 core floorplan").
+Every locked row is met at the three sign-off corners and at every crossing where its bench ran, and `make check` ends SIGNOFF PASS on every configuration. The tone gain stands 0.01 dB above its floor at ss, 1.14 V, 85 C with res bcs and cap wcs, and a scratch run with the drawn gate resistance of the cells put it at 10.98 dB there, which `signoff/pending` lists. The ripple stands 0.02 dB inside its limit at ff, 1.26 V, 27 C with res and cap bcs. The aims that a cascade of two matrices sets for the single matrix are not reached: over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against 11.3 to 12.7 dB, the worst ripple of each process and passive corner is 1.08 to 1.48 dB against 1.0 dB, and from 1.14 to 1.26 V the gain moves 0.39 to 0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB. "TMA2X2 datasheet" gives the rest: mismatch, the configurations and planted faults (section 12), and what is not verified (section 13). "TMA2X2 design review" gives the runs behind the design choices, "TMA2X2 benches" describes the benches, and the drawn cells and the floorplan of the core have documents of their own ("TMA2X2 drawn gain cells", "TMA2X2 drawn bias generator", "TMA2X2 core floorplan").
 
 ## 4. Set-up and use
 
