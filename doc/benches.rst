@@ -92,8 +92,8 @@ The function bench takes ``headroom_mv`` as the least Vds - Vdsat (PSP ``vds``
 and ``vdss``) of the CS and cascode devices in ``xt1a``, ``xt1b``, ``xt2a`` and
 ``xt2b``, saved during the measured cycles. The devices are found by their nets
 as described in section 3. Its transient step is left to the error control,
-because a fixed 10 ps step over the whole start-up takes about 310,000 points
-and 6 minutes. ``gain_db`` is the 4 GHz component of ``rf_out`` against the
+because a fixed 10 ps step over the whole start-up took about 310,000 points
+and 6 minutes on the first cut (revision f5ef31c, schematic cells). ``gain_db`` is the 4 GHz component of ``rf_out`` against the
 10 mV available input amplitude, and ``interstage_v`` is the mean of
 ``xdut.mid2`` over the measured cycles. ``hd2_dbc`` is the 8 GHz component of
 ``rf_out`` against the 4 GHz one over the same 80 cycles of the tone.
@@ -280,26 +280,24 @@ which every finger is a device of its own (50 CS and 50 cascode devices in
 gain_cell_t1, 25 and 25 in gain_cell_t2). On the schematic netlists the benches
 find XM1 as the CS and XM2 as the cascode. Both forms, and hand-written ones
 with the devices in other orders, are covered by the Tcl tests in
-``tests/devices.test``. At tt the headroom read 124.8 mV on the schematic cells
-and 124.9 mV on the extracted ones, on the same lines.
+``tests/devices.test``. On revision 43de6bf, before the external feeds, the
+headroom at tt read 124.8 mV on the schematic cells and 124.9 mV on the
+extracted ones, on the same lines.
 
 4. CPU time
 ===========
 
 The table gives the ngspice analysis time (``rusage``, summed over the decks of
 one bench run, the trim search included) and the accepted time points of the
-bench's transients, read from the logs of ``signoff run signoff/tma.toml``
-with all three leaf cells extracted, on the first release. The model row is
-from the run of revision 21d9026, the others from an earlier run of the same
-circuits. With the external chokes and the wire parasitics of this release the
-transients are slower: at tt on revision 1c83adc the function deck took 517 s
-of analysis and the startup deck 395 s, against 282 and 246 s in the table
-(``signoff sim signoff/tma.toml BENCH --corner tt``, run beside other jobs). The model's
-points are those of its eight two-tone runs on the model, at 1 ps steps. The
-sparam and noise benches run no transient, and the power bench runs at tt alone. With one
-extracted device a finger the function bench takes about five times longer
-than on the schematic cells, and the drawn bias_gen, with 508 extracted devices,
-dummies included, doubles it again.
+bench's transients, from ``signoff sim signoff/tma.toml BENCH --corner C
+--samples 0`` on revision ecda392 (the circuits of 1c83adc), with all three
+leaf cells extracted. The runs shared the 8 cores with one to ten other
+ngspice runs, and the time of a deck grows with the load: the function bench
+at tt took 385.7 s beside ten other runs and 155.3 s beside one, with the same
+8268 points, and the table gives the second. The
+model's points are those of its eight two-tone runs on the model, at 1 ps
+steps. The sparam and noise benches run no transient, and the power bench
+runs at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -312,55 +310,54 @@ dummies included, doubles it again.
      - ff_hot (s)
      - ff_hot points
    * - function
-     - 282.3
-     - 7227
-     - 292.6
-     - 7286
-     - 282.2
-     - 7213
+     - 155.3
+     - 8268
+     - 238.3
+     - 8106
+     - 233.4
+     - 8274
    * - sparam
-     - 18.3
+     - 11.6
      - 0
-     - 18.5
+     - 17.1
      - 0
-     - 18.0
+     - 20.7
      - 0
    * - noise
-     - 19.5
+     - 18.2
      - 0
-     - 18.6
+     - 10.6
      - 0
-     - 17.5
+     - 13.3
      - 0
    * - power
-     - 66.3
-     - 2119
+     - 114.4
+     - 2148
      - not run
-     - 
+     -
      - not run
-     - 
+     -
    * - startup
-     - 246.1
-     - 4683
-     - 172.8
-     - 4515
-     - 321.4
-     - 4835
+     - 158.6
+     - 4538
+     - 254.1
+     - 5027
+     - 179.4
+     - 4711
    * - model
-     - 78.4
-     - 656035
-     - 73.7
-     - 656049
-     - 68.9
-     - 656046
+     - 135.7
+     - 710430
+     - 129.0
+     - 709711
+     - 130.7
+     - 706368
 
-The runs chose trim code 9 at tt, 12 at ss_cold and 6 at ff_hot. The whole
+The runs chose trim code 10 at tt, 15 at ss_cold and 5 at ff_hot. The whole
 ``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its
-mismatch samples and planted faults) and ``signoff/tma_range.toml`` (22 corners
-and 10 mismatch samples at one of them), each held to the release bars. In the
-clean-clone CI run of revision f5b48d3, alone on the machine, it took 11 min
-36 s of wall time and 66 min of user time on 8 cores. An earlier run of
-revision 7524a0d took 34 min 54 s while ``make crossings`` ran beside it.
+mismatch samples and planted faults) and ``signoff/tma_range.toml`` (24 corners
+and 10 mismatch samples at one of them), each held to the release bars. The
+clean-clone CI run of revision c88f9dd, on the circuits of this release, took
+1709 s (28.5 minutes) of wall time on 8 cores.
 
 5. Crossings
 ============
@@ -388,4 +385,8 @@ function, noise, startup and model benches took 2 h 46 min of wall time at
 ``JOBS=7`` with one or two other runs beside them, 16.7 CPU hours in all, the
 startup bench the longest (72 min of wall time). The power bench was added
 after them and run alone at ``-jobs 1`` on revision 1c857f1 (99 min of wall
-time), and the table was then written with ``-doc-only`` from both runs.
+time), and the table was then written with ``-doc-only`` from both runs. The
+margins bench is not in the target. It was run at the 48 crossings at -40 and
+85 C with ``signoff sim build/crossings/crossings.toml margins`` on revision
+ecda392 (8 min 55 s of wall time at ``-j 6``), and "TMA2X2 design review",
+section 4.4, gives its least figures.

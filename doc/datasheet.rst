@@ -656,9 +656,9 @@ en low is largest at ff, 1.26 V, 85 C.
      - uA
      - tt, crossings
 
-At tt the startup bench took 228 s of CPU time, its trim search included
-(``signoff sim signoff/tma.toml startup --corner tt`` on revision ecda392,
-whose circuits are those of 1c83adc, extracted cells). It is allowed 60
+At tt the startup bench took 158.6 s of analysis time, its trim search
+included (``signoff sim signoff/tma.toml startup --corner tt`` on revision
+ecda392, whose circuits are those of 1c83adc, extracted cells). It is allowed 60
 minutes: over the crossings its slowest run, at ff, 1.14 V, -40 C with bcs
 passives, took 2263 s (38 minutes) of analysis time (``make crossings``,
 revision 001bdc7, extracted cells).

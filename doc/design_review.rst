@@ -649,7 +649,8 @@ judge something other than the design.
      - The tone starts after the bias has settled, and the step before it
        is left to the error control.
      - CPU time in "TMA2X2 benches", section 4
-     - Closed. The function deck took 370 s of analysis at tt (tt runs).
+     - Closed. The function bench took 155.3 s of analysis at tt with 8268
+       points (a rerun of the tt run beside one other run).
    * - G4
      - The model linearises the cells at the transistors' operating point,
        so it does not follow trim, supply or temperature.
