@@ -252,7 +252,7 @@ two means, folded onto one bit.
 
 At tt (code 10) the eye at rf_out opens 0.78 of a level of 212 mV, with a
 crossing spread of 14.9 ps, 0.15 of a bit (``signoff sim signoff/tma.toml eye
---corner tt`` on the circuits of revision 1c83adc, extracted cells). The
+--corner tt``, ``make datasheet`` on revision dc1bbc8, extracted cells). The
 source's own eye at rf_in, after the 50 ohm and the input's reflection,
 opens 0.86 with 8.2 ps. The eye was not run at any other corner.
 
@@ -270,14 +270,14 @@ droop; a pattern with runs of many tens of bits closes the eye.
 
 A 4 GHz tone of -30 dBm available from 50 ohm gives a second harmonic at
 8 GHz 28.5 dB under the fundamental at rf_out, and the output carries
--17.6 dBm of fundamental (function bench at tt, code 10, on the circuits of
-revision 1c83adc, extracted cells, 80 cycles of the tone after start-up).
+-17.6 dBm of fundamental (function bench at tt, code 10, on revision ecda392,
+extracted cells, 80 cycles of the tone after start-up).
 
 5. Electrical characteristics
 =============================
 
-Every figure of this section is from revision 1c83adc, the design of this
-release with its buildable feeds. Each comes from ngspice on the netlists
+Every figure of this section is from the circuits of revision 1c83adc, the
+design of this release with its buildable feeds, on the runs named below. Each comes from ngspice on the netlists
 extracted from the layouts of the gain cells and bias_gen, with the estimated
 loads of the wires between them (section 9), except those marked model. The
 crossings combine process (tt, ss, ff), supply (1.14, 1.26 V), temperature and
@@ -301,7 +301,7 @@ in the last column:
 - *margins over the crossings* is ``signoff sim
   build/crossings/crossings.toml margins`` at the 48 crossings at -40 and
   85 C, revision ecda392;
-- *curves* is ``make datasheet``, revision 81537d7.
+- *curves* is ``make datasheet``, revision dc1bbc8.
 
 Every revision named here holds the circuits of 1c83adc.
 
@@ -440,18 +440,17 @@ at all three corners and at that crossing.
 The figures show S21, S11 and S22 from 0.1 to 20 GHz and the group delay of
 S21 at the three sign-off corners. At tt the group delay was 156 ps at
 0.5 GHz, 137 ps at 2 GHz, 147 ps at 4 GHz and 194 ps at 8 GHz (curves). The
-plots of ``make datasheet`` are stamped revision 81537d7, which holds the
-same circuit as 1c83adc with two netlist lines moved and their comments
-rewritten.
+plots of ``make datasheet`` are stamped with the revision that they were drawn
+on, dc1bbc8.
 
 .. figure:: datasheet_sparam.png
 
    S-parameters after trim at tt, ss_cold and ff_hot (curves, revision
-   1c83adc, extracted cells)
+   dc1bbc8, extracted cells)
 
 .. figure:: datasheet_group_delay.png
 
-   Group delay of S21 at tt, ss_cold and ff_hot (curves, revision 1c83adc,
+   Group delay of S21 at tt, ss_cold and ff_hot (curves, revision dc1bbc8,
    extracted cells)
 
 At tt the noise figure was 4.90 dB at 0.5 GHz, 4.96 dB at 4 GHz and 5.14 dB
@@ -460,7 +459,7 @@ ff_hot (curves).
 
 .. figure:: datasheet_nf.png
 
-   Noise figure at tt, ss_cold and ff_hot (curves, revision 1c83adc,
+   Noise figure at tt, ss_cold and ff_hot (curves, revision dc1bbc8,
    extracted cells)
 
 With code 10 held at tt, S21 at 4 GHz was 12.35 dB at -40 C, peaked at
@@ -470,11 +469,11 @@ With code 10 held at tt, S21 at 4 GHz was 12.35 dB at -40 C, peaked at
 .. figure:: datasheet_temperature.png
 
    S21 at 4 GHz against temperature at tt, code held (curves, revision
-   1c83adc, extracted cells)
+   dc1bbc8, extracted cells)
 
 .. figure:: datasheet_supply.png
 
-   S21 at 4 GHz against supply at tt, code held (curves, revision 1c83adc,
+   S21 at 4 GHz against supply at tt, code held (curves, revision dc1bbc8,
    extracted cells)
 
 6. Trim
@@ -491,7 +490,7 @@ range from code 0 to 15 was 4.099 dB at tt, 4.129 dB at ss and 3.655 dB at ff
 (curves, codes bench).
 
 The table gives S21 at 4 GHz at every code (curves, codes bench, each at 1.2 V
-and 27 C, revision 1c83adc, extracted cells).
+and 27 C, revision dc1bbc8, extracted cells).
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +572,7 @@ passives. At ss with wcs passives even code 15 stays under the target, at
 .. figure:: datasheet_codes.png
 
    S21 at 4 GHz against trim code at each process corner (curves, revision
-   1c83adc, extracted cells)
+   dc1bbc8, extracted cells)
 
 Over the 120 crossings the code ran from 5 to 15. The table gives the code
 that each process and passive corner chose (crossings, revision 001bdc7).
@@ -615,7 +614,7 @@ edge, to the bias current within 2 percent of its final value. The supply
 current counts the currents of both feed chokes with that of vdd.
 
 The table gives the start-up figures. The tt column is from the startup bench
-at tt, revision 1c83adc, and the least and greatest values from the same bench
+at tt, revision ecda392, and the least and greatest values from the same bench
 at the 48 crossings at -40 and 85 C (``make crossings``, revision 001bdc7,
 whose circuits are those of 1c83adc), extracted cells. Both settling times are
 longest at ss, 1.14 V, -40 C with res bcs and cap wcs, and the current with
@@ -1111,7 +1110,7 @@ CI.
 .. figure:: datasheet_twotone.png
 
    Two-tone output of the model at tt and the IIP3 construction (curves,
-   model bench, revision 1c83adc, model)
+   model bench, revision dc1bbc8, model)
 
 To use the model in a system simulation, load both compiled modules into
 ngspice (``osdi build/model/tma_gain_cell.osdi`` and ``osdi

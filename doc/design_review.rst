@@ -60,8 +60,8 @@ from.
        ss_114_85_rb_cw --samples 0``
      - ecda392
    * - eye
-     - ``signoff sim signoff/tma.toml eye --corner tt``
-     - 9e17671
+     - ``signoff sim signoff/tma.toml eye --corner tt`` in ``make datasheet``
+     - dc1bbc8
    * - sweep
      - ``make sweep`` (sparam at tt from -40 to 85 C at the code trimmed at
        27 C)

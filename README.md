@@ -47,7 +47,7 @@ en and trim must be driven. A floating en leaves the amplifier off. Each feed pi
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision ecda392 (the model bench on 1c83adc), and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision ecda392 (the model bench on 1c83adc, the eye bench on dc1bbc8), and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
