@@ -6,8 +6,9 @@ TMA2X2 drawn bias generator
 ==========
 
 bias_gen is drawn in Magic by ``layout/bias_gen.tcl`` with the kit's device
-generators and placed by hand. The replicas are drawn with the procedures of
-the gain cells in ``layout/gain_cell.tcl``. Magic writes the rppd resistors
+generators and placed by hand. The replicas are drawn by the procedure that
+draws the CS device and cascode of the gain cells (``draw_pair`` in
+``layout/gain_cell.tcl``). Magic writes the rppd resistors
 without their EXTBlock, so ``make layout`` adds it in KLayout with
 ``scripts/extblock.py``. The cell is 194.9 by 195.4 um (38,082 um2).
 

@@ -657,98 +657,23 @@ set control_devices {
 # ------------------------------------------------------------------
 # Replicas, subcells drawn as the gain cells draw theirs
 # ------------------------------------------------------------------
-# An eight-finger CS device under an eight-finger cascode, with the
-# gain cells' strips, straps, gate buses and vss bus. The drain bus and
-# the gate are both the output, joined by a Metal3 riser on the left.
-# Each replica's cascode fingers are as wide as those of its tier.
-# Returns the edges and rows the top cell connects to.
+# An eight-finger CS device under an eight-finger cascode, drawn by the
+# gain cells' draw_pair. The drain bus and the gate are both the output,
+# joined by a Metal3 riser on the left. Each replica's cascode fingers
+# are as wide as those of its tier. Returns the edges and rows the top
+# cell connects to.
 
 proc draw_replica {cell cascode_width} {
-    global pitch contact strap
     load $cell
-
-    set fingers       8
-    set cs_width      2.0
-    set d_width       1.5
-    set vss_width     1.5
-
-    set cs_height      [ring_height $cs_width]
-    set cascode_height [ring_height $cascode_width]
-    set cs_center      [expr {$cs_height / 2.0}]
-    set cascode_center [expr {$cs_height + $cascode_height / 2.0}]
-    set top            [expr {$cs_height + $cascode_height}]
-
-    box values 0um 0um 0um 0um
-    magic::gencell sg13g2::sg13_lv_nmos cs {*}[mos_params $cs_width $fingers]
-    box values 0um [format %.3fum $cs_height] 0um [format %.3fum $cs_height]
-    magic::gencell sg13g2::sg13_lv_nmos cascode {*}[mos_params $cascode_width $fingers]
-
-    set cs_contact      $contact
-    set cascode_contact [expr {max($contact, floor(20.0 * ($cascode_width - 0.14)) / 100.0)}]
-
-    set width  [expr {$pitch * ($fingers + 2)}]
-    set column 0.6
-    set left   [expr {-0.5 - $column}]
-    set right  [expr {$width + 0.5}]
-    set feed   [expr {$right + $column}]
-
-    set g_low     [expr {$cs_center - [bus_offset $cs_width]}]
-    set g_high    [expr {$cs_center + [bus_offset $cs_width]}]
-    set vcas_low  [expr {$cascode_center - [bus_offset $cascode_width]}]
-    set vcas_high [expr {$cascode_center + [bus_offset $cascode_width]}]
-
-    # Source and drain straps
-    set vss_top  -0.35
-    set d_bottom [expr {$vcas_high + 0.145 + 0.6}]
-    set d_top    [expr {$d_bottom + $d_width}]
-
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [strip_x $k]
-        if {$k % 2} {
-            set start [strip_stack $x $cs_center -1 $cs_contact]
-            strap $x $start $vss_top
-        } else {
-            set start [strip_stack $x $cs_center 1 $cs_contact]
-            set end   [strip_stack $x $cascode_center -1 $cascode_contact]
-            strap $x $start $end
-        }
-    }
-    for {set k 1} {$k <= $fingers} {incr k 2} {
-        set x [strip_x $k]
-        set start [strip_stack $x $cascode_center 1 $cascode_contact]
-        strap $x $start $d_bottom
-    }
-    rect m3 [expr {[strip_x 0] - $strap}] [expr {$cs_height - 0.2}] [expr {[strip_x $fingers] + $strap}] [expr {$cs_height + 0.2}]
-    set d_right [expr {[strip_x $fingers] + 0.5}]
-    rect m3 $left $d_bottom $d_right $d_top
-
-    # Gate feeds
-    foreach {low high} [list $g_low $g_high $vcas_low $vcas_high] {
-        foreach y [list $low $high] {
-            rect m2 $left [expr {$y - 0.145}] $feed [expr {$y + 0.145}]
-        }
-        rect m2 $left [expr {$low - 0.145}] [expr {$left + $column}] [expr {$high + 0.145}]
-        rect m2 $right [expr {$low - 0.145}] $feed [expr {$high + 0.145}]
-    }
+    set pair [draw_pair 8 2.0 $cascode_width 1.5 1.5]
+    dict with pair {}
 
     # Output riser from the drain bus down to the left gate column
     rect m3 $left [expr {$g_low - 0.145}] [expr {$left + 0.4}] $d_bottom
     rect via2 [expr {$left + 0.1}] [expr {$g_low}] [expr {$left + 0.3}] [expr {$g_high}]
 
-    # Substrate tie and vss bus
-    set vss_bottom [expr {$vss_top - $vss_width}]
-    rect m3 $left $vss_bottom $right $vss_top
-    foreach x [list 0 $width] {
-        rect m1 [expr {$x - 0.08}] -0.9 [expr {$x + 0.08}] [expr {$top - 0.4}]
-        rect m1 [expr {$x - 0.2}] -0.9 [expr {$x + 0.2}] -0.4
-        rect via1 [expr {$x - 0.1}] -0.76 [expr {$x + 0.1}] -0.56
-        rect m2 [expr {$x - 0.15}] -0.9 [expr {$x + 0.15}] -0.4
-        rect via2 [expr {$x - 0.1}] -0.76 [expr {$x + 0.1}] -0.56
-    }
-
-    return [dict create left $left right $right feed $feed d_bottom $d_bottom d_top $d_top \
-        g [expr {($g_low + $g_high) / 2.0}] vcas_low $vcas_low vcas_high $vcas_high \
-        vss_bottom $vss_bottom vss_top $vss_top]
+    dict set pair g [expr {($g_low + $g_high) / 2.0}]
+    return $pair
 }
 
 # ------------------------------------------------------------------

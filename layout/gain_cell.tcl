@@ -66,23 +66,17 @@ proc mos_params {width fingers} {
 }
 
 # ------------------------------------------------------------------
-# Gain cell
+# CS device under its cascode
 # ------------------------------------------------------------------
+# The cascode sits straight above the CS device and the two tap rings
+# share the row between them. Each ring is set back 1 um from the gate
+# buses and carries metal only over its contacts, to keep vss off g.
+# Draws into the cell being edited and returns the edges and rows that
+# the caller connects to. The gain cells and the replicas of bias_gen
+# both use it.
 
-proc draw_gain_cell {cell values} {
+proc draw_pair {fingers cs_width cascode_width d_width vss_width} {
     global pitch contact strap
-    dict with values {}
-
-    # Generated subcells get random names, kept from run to run by the seed
-    random seed 1
-    load $cell
-
-    # ------------------------------------------------------------------
-    # Devices
-    # ------------------------------------------------------------------
-    # The cascode sits straight above the CS device and the two tap rings
-    # share the row between them. Each ring is set back 1 um from the gate
-    # buses and carries metal only over its contacts, to keep vss off g.
 
     set cs_height      [ring_height $cs_width]
     set cascode_height [ring_height $cascode_width]
@@ -183,6 +177,25 @@ proc draw_gain_cell {cell values} {
         rect m2 [expr {$x - 0.15}] -0.9 [expr {$x + 0.15}] -0.4
         rect via2 [expr {$x - 0.1}] -0.76 [expr {$x + 0.1}] -0.56
     }
+
+    return [dict create left $left right $right feed $feed \
+        d_bottom $d_bottom d_top $d_top g_low $g_low g_high $g_high \
+        vcas_low $vcas_low vcas_high $vcas_high vss_bottom $vss_bottom vss_top $vss_top]
+}
+
+# ------------------------------------------------------------------
+# Gain cell
+# ------------------------------------------------------------------
+
+proc draw_gain_cell {cell values} {
+    dict with values {}
+
+    # Generated subcells get random names, kept from run to run by the seed
+    random seed 1
+    load $cell
+
+    set pair [draw_pair $fingers $cs_width $cascode_width $d_width $vss_width]
+    dict with pair {}
 
     rect m4 $left $vss_bottom $right -0.6
     rect via3 [expr {$left + 0.2}] -1.6 [expr {$right - 0.2}] -0.8
