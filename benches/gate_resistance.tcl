@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# gate_resistance.tcl   gain, ripple and noise with drawn gate resistance
+# gate_resistance.tcl   gain, ripple, noise and tone gain with gate resistance
 # ------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -7,7 +7,8 @@ source [file join $root scripts trim.tcl]
 source [file join $root scripts rf.tcl]
 source [file join $root scripts gates.tcl]
 
-# Series gate resistance in ohm, as computed in doc/gate_resistance.rst.
+# Series gate resistance in ohm, as computed in "TMA2X2 gate resistance
+# of the cells".
 # Each cell takes the higher of its two devices (the cascode) for both.
 set resistance {gain_cell_t1 1.62 gain_cell_t2 2.05}
 
@@ -51,4 +52,26 @@ bench::main {
     }
     set env(SIGNOFF_NETLIST) $plain
     bench::figure trim_code $code %d
+
+    # Tone gain and cell headroom of the function bench on both netlists,
+    # each in a folder of its own. The function bench trims again, so
+    # the resistance takes part in the code choice as it would on chip.
+    set folder [ngspice::environment SIGNOFF_DIR]
+    foreach label {plain series} netlist [list $plain $series] {
+        set env(SIGNOFF_DIR) [file join $folder function_$label]
+        set env(SIGNOFF_NETLIST) $netlist
+        file mkdir $env(SIGNOFF_DIR)
+        if {[catch {exec tclsh [file join $root benches function.tcl] 2>@ stderr} output]} {
+            error "function bench on the $label cells failed: $output"
+        }
+        set suffix [expr {$label eq "plain" ? "" : "_rg"}]
+        foreach name {gain_db headroom_mv trim_code} {
+            if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+                error "function bench on the $label cells printed no $name"
+            }
+            bench::figure tone_$name$suffix $value
+        }
+    }
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_NETLIST) $plain
 }

@@ -6,17 +6,18 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval gates {}
 
-# Moves the gate of every sg13_lv_nmos in the subcircuit whose gate is
-# the g or vcas port onto an inner node, and joins each inner node to
-# its port through the resistance. Device lines are found by their nets
-# and model, so schematic and extracted netlists both serve.
+# Puts a resistance between the g and vcas ports of the subcircuit and
+# the gates of every sg13_lv_nmos on them. The ports become g_port and
+# vcas_port, which every other element keeps, while the devices keep
+# their gates on g and vcas, so the benches still find the CS and the
+# cascode by their nets. Device lines are found by their nets and
+# model, so schematic and extracted netlists both serve.
 proc gates::series {text cell resistance} {
     if {![string is double -strict $resistance] || $resistance <= 0} {
         error "gate resistance '$resistance' is not a positive number"
     }
-
+    set ports {g vcas}
     set lines [ngspice::joined $text]
-
     set result {}
     set inside 0
     set found 0
@@ -27,21 +28,26 @@ proc gates::series {text cell resistance} {
         if {$first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
             set inside 1
             incr found
+            set line [join [lmap field $fields {
+                expr {$field in $ports ? "${field}_port" : $field}
+            }]]
         } elseif {$inside && $first eq ".ends"} {
-            foreach port {g vcas} {
+            foreach port $ports {
                 if {[dict get $moved $port] == 0} {
                     error "$cell has no sg13_lv_nmos with its gate on $port"
                 }
-                lappend result "rgate_$port $port ${port}_series $resistance"
+                lappend result "rgate_$port ${port}_port $port $resistance"
             }
             set inside 0
         } elseif {$inside && [string match -nocase x* $first] && [llength $fields] >= 6
-                && [string equal -nocase [lindex $fields 5] sg13_lv_nmos]} {
-            set gate [lindex $fields 2]
-            if {[dict exists $moved $gate]} {
-                dict incr moved $gate
-                set line [join [lreplace $fields 2 2 ${gate}_series]]
-            }
+                && [string equal -nocase [lindex $fields 5] sg13_lv_nmos]
+                && [lindex $fields 2] in $ports} {
+            dict incr moved [lindex $fields 2]
+            set line [join $fields]
+        } elseif {$inside && $first ne "" && ![string match {[*.]*} $first]} {
+            set line [join [lmap field $fields {
+                expr {$field in $ports ? "${field}_port" : $field}
+            }]]
         }
         lappend result $line
     }
