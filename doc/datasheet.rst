@@ -1186,10 +1186,10 @@ The following is not verified in this release.
   pads or bond wires.
 - The extraction of the cells is capacitance only, with no resistance of the
   wiring inside the cells, and the gate resistance is computed ("TMA2X2 gate
-  resistance of the cells") and simulated in a review bench only. A scratch
-  run of the function bench with it at ss, 1.14 V, 85 C, res bcs, cap wcs
-  gave a tone gain of 10.98 dB, under the floor of 11 dB (revision ecda392),
-  and ``signoff/pending`` lists that miss.
+  resistance of the cells") and simulated in a review bench only. With it
+  the function bench at ss, 1.14 V, 85 C, res bcs, cap wcs gives a tone gain
+  of 10.99 dB, under the floor of 11 dB (gate_resistance review bench,
+  revision 49cda8b), and ``signoff/pending`` lists that miss.
 - Mismatch is run only at tt, ss_cold and ff_hot and at the crossing of
   least gain (ss, 1.14 V, 85 C, res bcs, cap wcs), ten samples each. At that
   crossing S21 at 4 GHz is 11.01 to 11.11 dB (sparam bench on

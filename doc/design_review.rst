@@ -32,9 +32,8 @@ from.
      - Revision
    * - tt runs
      - ``signoff sim signoff/tma.toml BENCH --corner tt --samples 0`` for the
-       function, sparam, noise, startup, power, margins, lines and
-       gate_resistance benches, and the codes bench at tt, ss_cold and
-       ff_hot
+       function, sparam, noise, startup, power, margins and lines benches,
+       and the codes bench at tt, ss_cold and ff_hot
      - ecda392 (lines on 6140c42)
    * - corner runs
      - ``signoff sim signoff/tma.toml startup --corner ss_cold,ff_hot
@@ -55,10 +54,11 @@ from.
      - ``signoff sim build/crossings/crossings.toml margins --samples 0`` at
        the 48 crossings at -40 and 85 C
      - ecda392
-   * - gate resistance at the weakest crossing
-     - ``signoff sim build/crossings/crossings.toml gate_resistance --corner
-       ss_114_85_rb_cw --samples 0``
-     - ecda392
+   * - gate resistance
+     - ``signoff sim signoff/tma.toml gate_resistance --corner tt`` and
+       ``signoff sim build/crossings/crossings.toml gate_resistance --corner
+       ss_114_85_rb_cw``, each with ``--samples 0``
+     - 49cda8b
    * - eye
      - ``signoff sim signoff/tma.toml eye --corner tt`` in ``make datasheet``
      - dc1bbc8
@@ -81,7 +81,7 @@ The table lists the risks that this release leaves open. Every locked row is
 met at the three sign-off corners and at every crossing where its bench ran.
 One figure outside the signed-off benches misses a locked limit: with the
 drawn gate resistance in the cells the tone gain at ss_114_85_rb_cw is
-10.98 dB (N2), and ``signoff/pending`` lists it as a row of the project's own.
+10.99 dB (N2), and ``signoff/pending`` lists it as a row of the project's own.
 The aims of H1 and G5 are the project's, not rows of the specification, so
 ``signoff/pending`` does not list them.
 
@@ -121,8 +121,8 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
        (crossings); replica cascode MR2C 11.0 mV over its saturation
        voltage at ff_126_85_rw_cb (margins over the crossings). With the
        drawn gate resistance in the cells, which no signed-off bench
-       carries, a scratch function run at ss_114_85_rb_cw gave a tone gain
-       of 10.98 dB, under the floor (F3, section 4.6). That miss stands in
+       carries, the function bench at ss_114_85_rb_cw gives a tone gain of
+       10.99 dB, under the floor (F3, section 4.6). That miss stands in
        ``signoff/pending``.
      - more gain at ss, 1.14 V, 85 C (with H1); the drawn core with
        extracted resistance (G2, H5)
@@ -550,7 +550,7 @@ The table lists the risks to the noise figure.
      - gate_resistance at tt and at ss_114_85_rb_cw (section 4.6)
      - Open, part of N2. It costs about 0.1 dB of noise figure and 0.02 dB
        of S21 at 4 GHz, and the tone gain at ss_114_85_rb_cw falls to
-       10.98 dB with it (scratch run, section 4.6).
+       10.99 dB with it (section 4.6).
 
 3.6 Start-up and enable
 -----------------------
@@ -920,8 +920,10 @@ The review bench ``gate_resistance`` trims the amplifier, then runs ``.sp`` and
 ``.noise`` at that code with the cell netlists as they are and with the drawn
 gate resistance in series with every CS and cascode gate (1.62 ohm in the
 tier-1 cells and 2.05 ohm in the tier-2 cells, from "TMA2X2 gate resistance of
-the cells"). The table gives it at tt (tt runs) and at the weakest crossing
-(gate resistance at the weakest crossing).
+the cells"). The tables give it at tt and at the weakest crossing, from
+``signoff sim signoff/tma.toml gate_resistance --corner tt`` and ``signoff sim
+build/crossings/crossings.toml gate_resistance --corner ss_114_85_rb_cw`` on
+revision 49cda8b.
 
 .. list-table::
    :header-rows: 1
@@ -947,14 +949,39 @@ the cells"). The table gives it at tt (tt runs) and at the weakest crossing
      - 6.08 dB
      - 6.20 dB
 
+The bench also runs the function bench on both netlists, each trimmed again.
+The table gives its tone gain and the least Vds - Vdsat of the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, without
+     - tt, with
+     - ss_114_85_rb_cw, without
+     - ss_114_85_rb_cw, with
+   * - Tone gain at 4 GHz
+     - 12.44 dB
+     - 12.42 dB
+     - 11.01 dB
+     - 10.99 dB
+   * - Least Vds - Vdsat in the cells
+     - 116.3 mV
+     - 116.3 mV
+     - 12.7 mV
+     - 12.6 mV
+   * - Code
+     - 10
+     - 10
+     - 9
+     - 9
+
 The drawn gate resistance costs about 0.1 dB of noise figure and 0.02 dB of
-S21 at 4 GHz, and it damps the ripple a little. The benches that the rows read
-leave it out, because the kit's plain MOS model gives the gate none and the
-extraction is capacitance only. A scratch run of the function bench at
-ss_114_85_rb_cw with the same resistances in the cells (revision ecda392, not
-kept) gave a tone gain of 10.98 dB, under the floor of 11 dB, against 11.01 dB
-without them. That miss stands in ``signoff/pending`` as a row of the
-project's own, and it is part of N2.
+gain, and it damps the ripple a little. The benches that the rows read leave
+it out, because the kit's plain MOS model gives the gate none and the
+extraction is capacitance only. With it the tone gain at ss_114_85_rb_cw falls
+to 10.99 dB, under the floor of 11 dB. That miss stands in ``signoff/pending``
+as a row of the project's own, and it is part of N2.
 
 5. Changes from the plan
 ========================

@@ -135,12 +135,14 @@ resistance, then runs ``.sp`` and ``.noise`` at that code twice: with the cell
 netlists as they are and with a series resistance between the g port and every
 CS gate and between the vcas port and every cascode gate of the four cells. It
 holds one value a cell, the higher of the cell's two devices in section 2:
-1.62 ohm for gain_cell_t1 and 2.05 ohm for gain_cell_t2. The table gives its
-figures on revision ecda392, whose circuits are those of 1c83adc, from
-``signoff sim signoff/tma.toml gate_resistance --corner tt`` (code 10) and from
-``signoff sim build/crossings/crossings.toml gate_resistance --corner
-ss_114_85_rb_cw`` at the crossing with the lowest gain (code 9), with all three
-leaf cells extracted from their layouts.
+1.62 ohm for gain_cell_t1 and 2.05 ohm for gain_cell_t2. It then runs the
+function bench on both netlists, each trimmed again, for the tone gain and the
+least Vds - Vdsat of the cells. The table gives its figures on revision
+49cda8b, whose circuits are those of 1c83adc, from ``signoff sim
+signoff/tma.toml gate_resistance --corner tt`` and from ``signoff sim
+build/crossings/crossings.toml gate_resistance --corner ss_114_85_rb_cw`` at
+the crossing with the lowest gain, with all three leaf cells extracted from
+their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -165,11 +167,24 @@ leaf cells extracted from their layouts.
      - 5.08 dB
      - 6.08 dB
      - 6.20 dB
+   * - Tone gain at 4 GHz
+     - 12.44 dB
+     - 12.42 dB
+     - 11.01 dB
+     - 10.99 dB
+   * - Least Vds - Vdsat in the cells
+     - 116.3 mV
+     - 116.3 mV
+     - 12.7 mV
+     - 12.6 mV
+   * - Code
+     - 10
+     - 10
+     - 9
+     - 9
 
 The resistance costs about 0.11 dB of noise figure and 0.02 dB of gain at
 4 GHz at both points, and it damps the ripple a little. It has not been run at
-the other corners. The benches that the rows read leave it out. A scratch run
-of the function bench at ss_114_85_rb_cw with the same resistances in the
-cells (revision ecda392, not kept) gave a tone gain of 10.98 dB, under the
-floor of 11 dB, against 11.01 dB without them, so ``signoff/pending`` lists
-that miss.
+the other corners. The benches that the rows read leave it out, and with it
+the tone gain at ss_114_85_rb_cw falls to 10.99 dB, under the floor of 11 dB,
+so ``signoff/pending`` lists that miss.

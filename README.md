@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds one row of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.98 dB, under its floor of 11 dB.
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. `signoff/pending` holds one row of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB.
 
 ## 1. Block diagram
 
@@ -71,7 +71,7 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Lowest S21, 0.5 to 8 GHz | 12.02 dB | 10.35 dB (ss, 1.14 V, 85 C, res and cap bcs) | aim 11 dB | sparam |
 | Eye of a 10 Gb/s PRBS7, opening over level | 0.78 | tt only | | eye (review) |
 
-Every locked row is met at the three sign-off corners and at every crossing where its bench ran, and `make check` ends SIGNOFF PASS on every configuration. The tone gain stands 0.01 dB above its floor at ss, 1.14 V, 85 C with res bcs and cap wcs, and a scratch run with the drawn gate resistance of the cells put it at 10.98 dB there, which `signoff/pending` lists. The ripple stands 0.02 dB inside its limit at ff, 1.26 V, 27 C with res and cap bcs. The aims that a cascade of two matrices sets for the single matrix are not reached: over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against 11.3 to 12.7 dB, the worst ripple of each process and passive corner is 1.08 to 1.48 dB against 1.0 dB, and from 1.14 to 1.26 V the gain moves 0.39 to 0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB. "TMA2X2 datasheet" gives the rest: mismatch, the configurations and planted faults (section 12), and what is not verified (section 13). "TMA2X2 design review" gives the runs behind the design choices, "TMA2X2 benches" describes the benches, and the drawn cells and the floorplan of the core have documents of their own ("TMA2X2 drawn gain cells", "TMA2X2 drawn bias generator", "TMA2X2 core floorplan").
+Every locked row is met at the three sign-off corners and at every crossing where its bench ran, and `make check` ends SIGNOFF PASS on every configuration. The tone gain stands 0.01 dB above its floor at ss, 1.14 V, 85 C with res bcs and cap wcs, and the gate_resistance review bench, with the drawn gate resistance of the cells, puts it at 10.99 dB there, which `signoff/pending` lists. The ripple stands 0.02 dB inside its limit at ff, 1.26 V, 27 C with res and cap bcs. The aims that a cascade of two matrices sets for the single matrix are not reached: over the crossings the gain at 4 GHz spans 11.08 to 12.87 dB against 11.3 to 12.7 dB, the worst ripple of each process and passive corner is 1.08 to 1.48 dB against 1.0 dB, and from 1.14 to 1.26 V the gain moves 0.39 to 0.60 dB at tt and ff and up to 1.09 dB at ss with res bcs, against 0.3 dB. "TMA2X2 datasheet" gives the rest: mismatch, the configurations and planted faults (section 12), and what is not verified (section 13). "TMA2X2 design review" gives the runs behind the design choices, "TMA2X2 benches" describes the benches, and the drawn cells and the floorplan of the core have documents of their own ("TMA2X2 drawn gain cells", "TMA2X2 drawn bias generator", "TMA2X2 core floorplan").
 
 ## 4. Set-up and use
 
