@@ -1100,12 +1100,11 @@ the products falling 3 dB/dB. At tt they fell 2.992 and 2.993 dB/dB over the
 two steps.
 
 The same two-tone runs on the transistors (review bench twotone, ``signoff
-sim signoff/tma.toml twotone --corner tt``, extracted cells, reltol 1e-5)
-were not rerun on this release, so the model's intercept has not been
-compared with the transistors' on this design. In the first release, on
-revision 21d9026, the model's IIP3 at tt lay 0.41 dB above the transistors'.
-Each transistor run took about 20 minutes there, so the bench is left out of
-CI.
+sim signoff/tma.toml twotone --corner tt`` on revision ecda392, extracted
+cells, reltol 1e-5) gave an IIP3 of -5.95 dBm and an OIP3 of 6.27 dBm at tt,
+with the products falling 2.91 and 2.93 dB/dB over the two steps, so the
+model's IIP3 lies 0.13 dB above the transistors'. The three transistor runs
+took 72 minutes beside other jobs, so the bench is left out of CI.
 
 .. figure:: datasheet_twotone.png
 
@@ -1197,9 +1196,8 @@ The following is not verified in this release.
 - The function, startup, model, power and margins benches ran at the 48
   crossings at -40 and 85 C only, not at 0, 27 and 55 C, where only the
   sparam bench ran.
-- The model's IIP3 was compared with the transistors' only in the first
-  release, at tt, and the model's large-signal behaviour beyond -25 dBm a
-  tone is not compared.
+- The model's IIP3 is compared with the transistors' at tt only, and the
+  model's large-signal behaviour beyond -25 dBm a tone is not compared.
 - Electrostatic discharge is not simulated at any pin, the feed pins
   included, and latch-up beyond the kit's DRC rules and ageing are not
   verified.

@@ -94,7 +94,7 @@ Two commands do all the set-up:
 | `make crossings` | sparam once at each of the 120 crossings of process, supply (1.14, 1.26 V), temperature (-40, 0, 27, 55, 85 C) and passive corners, and function, noise, startup, model and power at the 48 of them at -40 and 85 C, written into "TMA2X2 corner crossings" with the drift of the gain at a held code for each process and passive corner |
 | `make layout` | the drawn cells' GDS in `build/layout/` |
 | `make pictures` | the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout |
-| `make review` | trim table, line phases and gain equation, device margins, gate resistance, the two-tone intercept of the transistors and the eye of a 10 Gb/s PRBS7 at tt (about an hour) |
+| `make review` | trim table, line phases and gain equation, device margins, gate resistance, the two-tone intercept of the transistors and the eye of a 10 Gb/s PRBS7 at tt (about an hour and a half, most of it the two-tone runs) |
 | `make sweep` | S-parameters from -40 to 85 C at a held code |
 
 ## 5. Files
