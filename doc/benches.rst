@@ -98,6 +98,16 @@ and 6 minutes on the first cut (revision f5ef31c, schematic cells). ``gain_db`` 
 ``xdut.mid2`` over the measured cycles. ``hd2_dbc`` is the 8 GHz component of
 ``rf_out`` against the 4 GHz one over the same 80 cycles of the tone.
 
+``gain_db`` reads about 0.06 dB under S21 at 4 GHz (12.44 against 12.50 dB at
+tt). Part of that is the integration: scratch reruns of the function deck of
+tt on revision ecda392 gave 12.461 dB with the trapezoidal rule and 12.469 dB
+with Gear's method at reltol 1e-5, against 12.441 dB with Gear's method at
+reltol 1e-4, the settings of the configuration. The rest fits the cubic of the
+cells: a tone 24 dB under the transistors' IIP3 of -5.95 dBm is compressed by
+about 0.035 dB. The bench keeps the configuration's settings, because Gear's
+method avoids the timestep failures of the kit's MOS model, and a reltol of
+1e-5 takes 2.4 times the analysis time.
+
 The power bench gives ``supply_mw``, the row of the specification, from the
 transient at code 8, and the other figures from operating points, which the
 transient reaches in its last 0.5 us: ``supply_ma`` at code 8, and the supply

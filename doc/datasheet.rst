@@ -713,9 +713,10 @@ where the trim chose code 9. The least are given for comparison.
      - mA
 
 bias_gen alone drew 2.25 mA at code 10 at tt (model bench at tt, revision
-1c83adc, extracted cells). In the first release it drew 2.14 mA at code 8 at tt, 1.67 mA at
-ss_cold and 2.88 mA at ff_hot (``signoff run signoff/bias_gen.toml`` on
-revision 21d9026). That configuration was not rerun on this release.
+1c83adc, extracted cells). At code 8 it draws 2.14 mA at tt, 1.67 mA at
+ss_cold and 2.88 mA at ff_hot, with a loop gain of its multiplier of 0.55 at
+most (``signoff run signoff/bias_gen.toml`` on revision 04fd8be, extracted
+cell, SIGNOFF PASS).
 
 9. Layout
 =========
@@ -1198,6 +1199,12 @@ The following is not verified in this release.
   sparam bench ran.
 - The model's IIP3 is compared with the transistors' at tt only, and the
   model's large-signal behaviour beyond -25 dBm a tone is not compared.
+- The model is fitted at each corner where it runs and has not been run at
+  any other trim code, supply or temperature, so its error away from the
+  point of its fit is not known.
+- The eye, the line phases and gain equation, and the transistors' two-tone
+  intercept are review benches run at tt only, and the gate resistance bench
+  at tt and at the crossing of least gain only.
 - Electrostatic discharge is not simulated at any pin, the feed pins
   included, and latch-up beyond the kit's DRC rules and ageing are not
   verified.

@@ -123,7 +123,9 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
        drawn gate resistance in the cells, which no signed-off bench
        carries, the function bench at ss_114_85_rb_cw gives a tone gain of
        10.99 dB, under the floor (F3, section 4.6). That miss stands in
-       ``signoff/pending``.
+       ``signoff/pending``. The bench's Gear integration reads the tone
+       about 0.03 dB low ("TMA2X2 benches", section 2), which is of the
+       same size as these margins.
      - more gain at ss, 1.14 V, 85 C (with H1); the drawn core with
        extracted resistance (G2, H5)
    * - G4
