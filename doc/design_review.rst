@@ -110,8 +110,8 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
      - The trim runs out of range with res and cap wcs.
      - The codes bench at ss_cold gives 12.24 dB at code 15 against the
        target of 12.45 dB (tt runs). Code 15 is chosen at every process
-       with res and cap wcs (crossings, section 6), so no code is left to
-       raise the gain there.
+       with res and cap wcs ("TMA2X2 corner crossings", section 6), so no
+       code is left to raise the gain there.
      - a wider trim range or more gain per code, with H1
    * - N2
      - Thin margins at the weakest crossings, where layout will add wire
