@@ -418,7 +418,6 @@ proc crossings::collect {bench corners} {
 # Table
 # ------------------------------------------------------------------
 
-# A cell is {value text rows-missed}, {failed reason} or {"not run"}
 # A bench's figure at a crossing as {value V}, {failed reason} or
 # {"not run"}: from values.csv under its row, else from the line that
 # signoff printed, because signoff leaves a row out of values.csv when
@@ -453,6 +452,7 @@ proc crossings::figure_at {results bench row figure corner} {
     expr {$kind eq "value" ? $value : ""}
 }
 
+# A cell is {value text rows-missed}, {failed reason} or {"not run"}
 proc crossings::cell {results column corner} {
     lassign $column heading unit bench figure rows format
     set found [lookup $results $bench [lindex $rows 0] $figure $corner]

@@ -6,6 +6,13 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval gates {}
 
+# A line with each port among its fields renamed PORT_port
+proc gates::on_ports {fields ports} {
+    return [join [lmap field $fields {
+        expr {$field in $ports ? "${field}_port" : $field}
+    }]]
+}
+
 # Puts a resistance between the g and vcas ports of the subcircuit and
 # the gates of every sg13_lv_nmos on them. The ports become g_port and
 # vcas_port, which every other element keeps, while the devices keep
@@ -28,9 +35,7 @@ proc gates::series {text cell resistance} {
         if {$first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
             set inside 1
             incr found
-            set line [join [lmap field $fields {
-                expr {$field in $ports ? "${field}_port" : $field}
-            }]]
+            set line [on_ports $fields $ports]
         } elseif {$inside && $first eq ".ends"} {
             foreach port $ports {
                 if {[dict get $moved $port] == 0} {
@@ -45,9 +50,7 @@ proc gates::series {text cell resistance} {
             dict incr moved [lindex $fields 2]
             set line [join $fields]
         } elseif {$inside && $first ne "" && ![string match {[*.]*} $first]} {
-            set line [join [lmap field $fields {
-                expr {$field in $ports ? "${field}_port" : $field}
-            }]]
+            set line [on_ports $fields $ports]
         }
         lappend result $line
     }
