@@ -1,0 +1,17 @@
+# Trim range exhausted with high resistors and low capacitors
+
+## 1. Failure
+
+At every process corner with res and cap wcs the trim procedure chooses code 15, the top of the range. At ss with res and cap wcs, 1.2 V and 27 C, code 15 gives 12.24 dB at 4 GHz, 0.21 dB under the target of 12.45 dB, so the trim cannot centre the gain there and ss_cold (ss, 1.14 V, -40 C) runs at 11.82 dB.
+
+## 2. Run
+
+`signoff sim signoff/tma.toml codes --corner tt,ss_cold,ff_hot --samples 0` on revision ecda392, whose circuits are those of 1c83adc, with all three leaf cells extracted, and the codes chosen at the crossings in "TMA2X2 corner crossings", section 6 (`make crossings` on revision 001bdc7).
+
+## 3. Cause
+
+The retuned lines of revision c7cb0c4 lose more in their coils (1.23 dB at 4 GHz at tt), and res wcs raises the rsil and rppd terminations and the bias resistor, which lowers the bias current at a given code. The range of 4.1 dB from code 0 to 15 was set for the first release, and it no longer reaches the target at that corner.
+
+## 4. Fix
+
+None in this release. Every locked row holds there. A wider range or more gain per code is to come with the work on the drift aims ("TMA2X2 design review", N1 and H1).
