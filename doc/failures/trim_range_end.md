@@ -1,4 +1,4 @@
-# Trim range exhausted with high resistors and low capacitors
+# Trim range exhausted with res and cap wcs
 
 ## 1. Failure
 
@@ -10,7 +10,7 @@ At every process corner with res and cap wcs the trim procedure chooses code 15,
 
 ## 3. Cause
 
-The retuned lines of revision c7cb0c4 lose more in their coils (1.23 dB at 4 GHz at tt), and res wcs raises the rsil and rppd terminations and the bias resistor, which lowers the bias current at a given code. The range of 4.1 dB from code 0 to 15 was set for the first release, and it no longer reaches the target at that corner.
+The gain at a given code fell with the buildable feeds and the retuned lines of revision c7cb0c4. In the first release ss_cold gave 13.28 dB at code 15 and chose code 11 (the codes bench as quoted in the design review of revision 43ba3b4, from an earlier run), against 12.24 dB at code 15 now, while the trim range of about 4.1 dB from code 0 to 15 stayed as it was. Which part of the retune costs most at this corner was not isolated by a run.
 
 ## 4. Fix
 
