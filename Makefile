@@ -6,8 +6,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
 CELLS    := gain_cell_t1 gain_cell_t2 bias_gen
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN    := gain_cell_t1 gain_cell_t2 bias_gen
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tma_core.spice
+DRAWN    := gain_cell_t1 gain_cell_t2 bias_gen tma_core
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MODELS   := tma_gain_cell tma_bias
 OSDI     := $(MODELS:%=build/model/%.osdi)
@@ -28,6 +28,11 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $@
 
+# The core's netlist for LVS: the leaf cells and the hand-written core
+build/netlist/tma_core.spice: $(CELLS:%=build/netlist/%.spice) spice/tma_core.spice
+	{ echo "* tma_core with its leaf cells, joined by make from the files below; do not edit"; \
+	  for file in $^; do echo "* $$file"; cat $$file; done; } > $@
+
 # Drawn cells, one Magic run each. Magic can end a failed script with
 # exit status 0, so the GDS is removed first and must be there after.
 layout: $(LAYOUTS)
@@ -40,6 +45,14 @@ build/layout/%.gds: layout/%.tcl layout/gain_cell.tcl
 # bias_gen draws its replicas with the gain cells' procedures, and its
 # rppd resistors get the EXTBlock that Magic leaves out
 build/layout/bias_gen.gds: layout/bias_gen.tcl layout/gain_cell.tcl scripts/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+	klayout -b -r scripts/extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
+
+# The core reads the drawn cells' GDS and draws its passives and wires
+build/layout/tma_core.gds: layout/tma_core.tcl layout/core_parts.tcl layout/gain_cell.tcl \
+		scripts/extblock.py $(CELLS:%=build/layout/%.gds)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@

@@ -1129,8 +1129,9 @@ and no start-up.
 
 ``make check`` runs ``signoff run --release`` on every configuration in
 ``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/pending``
-holds one row of the project's own, the tone gain with the drawn gate
-resistance (section 13), which no configuration checks. ``signoff/tma.toml``
+holds four rows of the project's own: the tone gain with the drawn gate
+resistance (section 13), which no configuration checks, and three parts of
+the drawn core that are not done (section 9). ``signoff/tma.toml``
 holds the locked rows of the specification at tt, ss_cold and ff_hot, ten
 mismatch samples at each with the code of the circuit without mismatch held,
 and the planted faults. The project's own configuration
