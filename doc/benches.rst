@@ -156,8 +156,9 @@ operating point. Otherwise the deck says why and the start-up rows fail.
 the en driver, so that only the pull-down inside ``bias_gen`` holds the pin.
 
 The cell benches below are listed in the configurations of the drawn cells
-(``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml`` and
-``signoff/bias_gen.toml``), and each simulates its cell alone.
+and core (``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml``,
+``signoff/bias_gen.toml`` and ``signoff/tma_core.toml``), and each simulates
+its cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +179,13 @@ The cell benches below are listed in the configurations of the drawn cells
        1 us supply ramp, then an AC run of the loop broken at the gates of MN2
      - ``supply_ma``, ``loop_gain``, ``loop_peak_hz``, ``loop_gain_dc``,
        ``loop_phase_dc``
+   * - tma_core
+     - deck
+     - the drawn core at code 8 with its drains and terminations unpowered,
+       the input line's pins to rg through 1 Mohm, the other coil pins to
+       ground through 1 Mohm, the strap pins on the supply; a 1 A AC current
+       into rg at 0.5 and 4 GHz
+     - ``vb1_v``, ``rg_low_ohm``, ``rg_4g_ohm``
 
 The bias_gen bench reads the supply current as the mean from 18 to 20 us.
 For the loop, ``scripts/loop.tcl`` moves the gates of every device of the

@@ -721,10 +721,11 @@ cell, SIGNOFF PASS).
 9. Layout
 =========
 
-The drawn core holds the four gain cells and bias_gen. Each drawn cell is
-clean in DRC and matches its schematic in LVS (``signoff/gain_cell_t1.toml``,
-``signoff/gain_cell_t2.toml``, ``signoff/bias_gen.toml``). The parts below are
-not drawn yet, and every bench carries them as estimates.
+Each drawn cell is clean in DRC and matches its schematic in LVS
+(``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml``,
+``signoff/bias_gen.toml``). The whole core is drawn as well (section 9.1),
+but the amplifier's benches do not use it yet: they simulate the three
+drawn cells and carry the parts below as estimates.
 
 - The eleven coils of the lines are TopMetal2 spirals of 81 to 104 um,
   placed outside the core in the band of their line (section 10).
@@ -774,6 +775,55 @@ The table gives the size of each drawn cell.
    :width: 70%
 
    bias_gen
+
+9.1 Drawn core
+--------------
+
+The core (``layout/tma_core.tcl``) places the two gain cells of each tier and
+bias_gen and draws the line padding, the terminations with their banks and
+strap dampers, the rhigh gate resistors, Cc, C_in, C_out, the decoupling and
+the wires between them. It is 957.4 by 992.8 um, with the three coil bands
+left empty, and it is clean in DRC, matches its netlist in LVS and meets its
+own row (``signoff/tma_core.toml``, revision 578c143). vdd, vcas and the
+damped supply bank are decoupled by thin-oxide nMOS, to keep the MIM area
+under the deck's limit ("TMA2X2 core floorplan", section 4). The table
+gives its pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Pins
+     - Use
+   * - cin_top, input, g1a, tap_in, g1b, rg
+     - input port capacitor and the input line's nodes, each a branch of its
+       own
+   * - mid1, rd, cc_a, mid2, cc_b, ri
+     - the interstage line's nodes
+   * - out1, sh1, out2, sh2, cout_plate, cout_top
+     - the output line's nodes and the output port capacitor
+   * - ri_strap, rd_strap, sh1_strap, sh2_strap
+     - strap dampers to the supply ring
+   * - en, trim[3:0]
+     - enable and trim code, on bias_gen's west edge
+   * - vdd, vss
+     - supply and ground, in pieces that the rings join
+
+Its own row holds the real part of the impedance into the rg pin at 0.5 GHz
+to 46 to 66 ohm; the extracted core reads 55.7 ohm at tt and 48.6 to
+63.3 ohm over the three corners from -40 to 85 C (``signoff sim
+signoff/tma_core.toml tma_core``, revision 578c143). The core is extracted
+with capacitance only, so the resistance of its routes is not in that
+figure. Three parts are not done and stand in ``signoff/pending``: the
+amplifier's benches on the extracted core, its wire resistance, and its
+crossings. A scratch run of the extracted core in the top level at tt gave a
+ripple of 1.62 dB, over the limit, so the lines must be retuned before the
+benches move to it ("TMA2X2 core floorplan", section 4.3).
+
+.. figure:: layout_tma_core.png
+   :width: 90%
+
+   tma_core
 
 10. Coils
 =========
@@ -1131,7 +1181,7 @@ and no start-up.
 ``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/pending``
 holds four rows of the project's own: the tone gain with the drawn gate
 resistance (section 13), which no configuration checks, and three parts of
-the drawn core that are not done (section 9). ``signoff/tma.toml``
+the drawn core that are not done (section 9.1). ``signoff/tma.toml``
 holds the locked rows of the specification at tt, ss_cold and ff_hot, ten
 mismatch samples at each with the code of the circuit without mismatch held,
 and the planted faults. The project's own configuration
@@ -1142,7 +1192,7 @@ held-code mismatch rows at the crossing of least gain (ss, 1.14 V, 85 C, res
 bcs, cap wcs). Each drawn cell has its own configuration
 (``signoff/gain_cell_t1.toml``, ``signoff/gain_cell_t2.toml``,
 ``signoff/bias_gen.toml``) with DRC, LVS and rows on the extracted cell
-alone. ``make crossings`` ("TMA2X2 corner crossings") runs the benches at the
+alone, and so has the drawn core (``signoff/tma_core.toml``, section 9.1). ``make crossings`` ("TMA2X2 corner crossings") runs the benches at the
 crossings outside CI.
 
 The ten mismatch samples at tt give 12.29 to 12.53 dB at 4 GHz with the
@@ -1154,8 +1204,9 @@ ecda392, extracted cells).
 The planted faults are patches that the tests apply to a copy of the
 project. startup_gate (the start-up NOR gate of bias_gen takes en for en_b)
 is caught by the startup_enable row, t2_cs_fingers (the tier-2 CS device
-drawn with 19 of its 25 fingers) by the gain_4g row, and cs_source_strap (a
-layout slip in gain_cell_t2) by LVS.
+drawn with 19 of its 25 fingers) by the gain_4g row, cs_source_strap (a
+layout slip in gain_cell_t2) by LVS, and rg_bank_tie (Rg's bank drawn
+without its tie to vss) by the core's LVS.
 
 Some figures have aims beyond the rows of the specification, set for a
 cascade of two matrices on one code, and these are not reached ("TMA2X2
@@ -1176,9 +1227,9 @@ The following is not verified in this release.
 - The coils are not drawn, and their inductance, capacitance to substrate
   and Q are estimates (section 10). Every bench holds them at Q = 10 at
   4 GHz.
-- The port capacitors, the decoupling banks and the wires between the cells
-  are not drawn, and the resistance, inductance and capacitance of the wires
-  and straps are estimates ("TMA2X2 core floorplan", sections 2 and 3).
+- The amplifier's benches simulate the port capacitors, the decoupling banks
+  and the wires between the cells as estimates ("TMA2X2 core floorplan",
+  sections 2 and 3), not as the drawn core (section 9.1).
 - The external chokes' own self-resonance is not modelled, and no land above
   60 fF, nor any bond wire other than 1 nH, is simulated.
 - The coupling between the bond wires of rf_out and feed_out is not

@@ -9,7 +9,9 @@ TMA2X2 was reviewed at five points, each time by reviewers who had no part in
 the work under review: the plan before any design (R1 to R10, and a second
 reading, S1 to S4), the first stage of the design run over the whole range
 (F1 to F7), the first release (G1 to G9), the plan of the second release (H1 to
-H6) and the proposal for buildable feeds and returns (P1 to P7). This document
+H6) and the proposal for buildable feeds and returns (P1 to P7). Drawing the
+whole core raised risks of its own (D1 to D6), found by its DRC, LVS and
+extraction runs rather than by a reviewer. This document
 lists every risk that they found, what the design does about it, the run or
 test that covers it and its status in this release. How each fix was found is
 in the notes on design failures in ``doc/failures/``.
@@ -66,13 +68,25 @@ from.
      - ``make sweep`` (sparam at tt from -40 to 85 C at the code trimmed at
        27 C)
      - ecda392
+   * - drawn core
+     - ``signoff run signoff/tma_core.toml --release`` and ``signoff sim
+       signoff/tma_core.toml tma_core --corner tt,ss_cold,ff_hot --at
+       temp=-40,85``, the drawn core alone
+     - 578c143
+   * - core scratch run
+     - the core extracted by ``signoff extract signoff/tma_core.toml
+       tma_core`` in a scratch top level with the coils and the branch
+       inductances, run by the sparam deck of the tt run at code 10 (not
+       kept in the repository)
+     - 578c143
 
 The sign-off corners ss_cold and ff_hot are the crossings ss_114_m40_rw_cw and
 ff_126_85_rb_cb, so the crossings give their figures as well. The weakest
 crossing is ss_114_85_rb_cw (ss, 1.14 V, 85 C, res bcs, cap wcs), where the
 gain at 4 GHz, the tone gain, the headroom and the noise figure are all at
 their worst. Revisions after 1c83adc changed benches, scripts and documents,
-never a circuit.
+never a circuit. The drawn core of revision 578c143 is signed off alone, and
+no amplifier bench uses it yet.
 
 2. Open risks
 =============
@@ -137,10 +151,26 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
    * - H5
      - Magic extracts no inductance, and the wires between the cells are
        estimates.
-     - Open. Every RF wire carries its estimated R, L and C from the
-       floorplan ("TMA2X2 core floorplan").
-     - core drawn and extracted with resistance, inductance kept in the
-       top level
+     - Open. The core is drawn, and each branch into it has a pin of its
+       own so that its inductance can stand in the top level ("TMA2X2 core
+       floorplan", section 4.1), but the amplifier's benches still carry
+       the estimates (D3).
+     - with D3
+   * - D1
+     - Magic's resistance extraction of the core is too large to simulate.
+     - 106,531 resistors, most in the nMOS decoupling, and five minutes for
+       one operating point (drawn core runs). The core is extracted with
+       capacitance only, so the 9.24 ohm vb1 route and the other route
+       resistances are lost (``signoff/pending``, core_wire_resistance).
+     - the routes' intended resistances as drawn resistors, or a reduced
+       extraction of the project's own
+   * - D3
+     - The amplifier's benches do not use the drawn core.
+     - In the core scratch run S21 at 0.5, 4 and 8 GHz was 11.77, 12.31 and
+       13.35 dB, ripple 1.62 dB, against 12.27, 12.50, 12.78 and 0.76 dB
+       with the estimates (``signoff/pending``, core_in_amplifier).
+     - retune the lines on the extracted core, then every locked row and
+       ``make crossings`` on it (core_crossings)
    * - H2
      - A shared vb1 closes a loop through the first matrix of a cascade.
      - Not started: no cascade exists in this release.
@@ -433,10 +463,60 @@ The table lists the risks of parts that the first release could not build.
      - Magic extracts no inductance, so a drawn core would lose the wire
        inductance (0.21 nH in the vb1 return lifted the gain to 13.21 dB).
      - medium
-     - Every RF wire carries its inductance in the top level, and the drawn
-       core is to keep it beside the extracted resistance.
-     - sparam on the extracted core, next step
+     - Every RF wire carries its inductance in the top level. Each branch
+       into the drawn core has a pin of its own, and its drawn wire's
+       inductance is to stand between the line node and the pin. A scratch
+       run at tt without the vb1 route's 236 pH moved S21 at 4 GHz by
+       +0.021 dB, and the route is drawn inside the core, so that inductance
+       is left out.
+     - sparam on the extracted core with the branch inductances (core
+       scratch run)
+     - Open, section 2 (D3).
+   * - D1
+     - Resistance extraction of the drawn core (106,531 resistors).
+     - high
+     - Capacitance only, as for the leaf cells.
+     - drawn core runs
      - Open, section 2.
+   * - D2
+     - The kit's deck allows 174,800 um2 of MIM a chip, and the core drawn
+       with the banks of section 3 of "TMA2X2 core floorplan" held
+       340,718 um2 (MIM.gR).
+     - high
+     - vdd, the damped supply bank and vcas are decoupled by thin-oxide
+       nMOS, 757 fF a unit at Q 10.8 at 8 GHz ("Drawn core over the kit's
+       MIM area").
+     - DRC of ``signoff/tma_core.toml``
+     - Closed for the core: 164,348 um2. The amplifier's top level still
+       carries the cmim banks (D3).
+   * - D4
+     - The supply damping rppd of the top level (20 by 0.3 um) is under the
+       deck's shortest rppd.
+     - medium
+     - 27 by 0.5 um, 7.41 ohm against 7.40 ohm ("Supply damping rppd under
+       the deck's shortest length").
+     - DRC of ``signoff/tma_core.toml``
+     - Closed for the core. The amplifier's top level still carries
+       20 by 0.3 um (D3).
+   * - D5
+     - The cells and bias_gen touch the substrate, so the extraction takes
+       their vss pieces for one net and attaches the port at one of them;
+       with wire resistance the amplifier drew 3.4 mA where the leaf cells
+       draw 21.1 mA.
+     - high
+     - The cells and bias_gen share one metal vss ("Cells starved of
+       current in the core's resistance extraction").
+     - drawn core runs; the core scratch run drew 21.1 mA, as the leaf
+       cells do
+     - Closed for capacitance-only extraction. With wire resistance the
+       sources still sat up to 41 mV above vss (D1).
+   * - D6
+     - A return of the drawn core could be left open or shorted by a slip.
+     - medium
+     - LVS of the core, and its row on Rg's termination at the rg pin.
+     - rg_bank_tie, a planted fault of ``signoff/tma_core.toml`` (Rg's bank
+       drawn without its tie to vss), caught by LVS
+     - Closed.
 
 3.4 Bias, trim and headroom
 ---------------------------
@@ -636,7 +716,8 @@ judge something other than the design.
      - faults check of ``signoff/gain_cell_t2.toml`` and
        ``signoff/tma.toml`` in ``make check``
      - Closed. ``cs_source_strap`` caught by LVS, ``startup_gate`` by the
-       startup_enable row and ``t2_cs_fingers`` by the gain_4g row.
+       startup_enable row and ``t2_cs_fingers`` by the gain_4g row; the
+       drawn core's ``rg_bank_tie`` by its LVS (D6).
    * - R8
      - The gain equation of the plan counted the coupling divider once
        although both tiers were AC-coupled.

@@ -255,8 +255,8 @@ at most 30 um, and the area counts a pitch of the unit plus 2 um.
 The banks and port capacitors take about 0.41 mm2, which is more than the core
 of section 1, so they are placed in the bands around it: the port
 capacitors at the left end with rf_in and rf_out, the vdd banks along the
-supply ring, and each local bank beside its resistor. Their exact places are
-drawn with the core.
+supply ring, and each local bank beside its resistor. Section 4 gives the
+drawn core, whose decoupling differs from this table.
 
 The feed pins sit at the left end. The feed node, where Ri ends the
 interstage line, lies at the core's edge and is the feed_mid pin itself.
@@ -264,3 +264,146 @@ feed_out leaves the output node over 100 um of TopMetal2 10 um wide to the
 core's edge. Beyond the edge each pin has 100 um of TopMetal2 to its pad. The pads, bond wires and
 external chokes beyond the edge are the application's (``spice/external.spice``
 in every bench).
+
+4. Drawn core
+=============
+
+``layout/tma_core.tcl`` draws the whole core (``make layout``): it reads the
+GDS of the two gain cells and bias_gen, places them, and draws the line
+padding, the terminations, the rhigh gate resistors, Cc, the port
+capacitors, the decoupling and the wires between them with the procedures of
+``layout/core_parts.tcl``. Its netlist is ``spice/tma_core.spice``. The core is
+957.4 by 992.8 um (0.95 mm2) and holds 164,348 um2 of MIM. It is clean in the
+kit's DRC deck and matches its netlist in LVS (``signoff run
+signoff/tma_core.toml --release``, revision 578c143). The amplifier's benches
+do not use it yet: they still simulate the leaf cells with the estimates of
+sections 2 and 3 (``signoff/pending``, row core_in_amplifier).
+
+The cells keep the rows of section 1, at new places. The coil bands are left
+empty, and every coil terminal is a TopMetal2 pin on a band's edge. The table
+gives the origin of each cell and the extent of each band in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Place (um)
+   * - t1b, t1a
+     - origins at (300, 0) and (560, 0)
+   * - t2b, t2a
+     - origins at (300, 250.5) and (460, 250.5)
+   * - bias_gen
+     - origin at (-20, 60)
+   * - input band
+     - x 190 to 770, y -215 to -80
+   * - interstage band
+     - x 190 to 640, y 30 to 165
+   * - output band
+     - x 190 to 560, y 285 to 420
+
+4.1 Pins and branches
+---------------------
+
+A line node of the top level is a junction of coil terminals outside the
+core. Each branch that leaves it into the core has a pin of its own, so the
+inductance of the branch's drawn wire can stand between the node and the
+pin, which Magic's extraction cannot give. Three branches cross their band
+from the node to a pin on the far edge: cc_b from mid2, and sh1 and sh2 from
+out1 and out2, because the shunts and the tier-2 coupling sit on the other
+side of the band from the drain that shares their node. The table gives each
+pin, its branch and the inductance of its drawn wire (``scripts/parasitics.tcl
+wire``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Pin
+     - Branch
+     - Drawn wire, inductance
+   * - cin_top, input
+     - C_in's top and bottom plates
+     - under 10 um
+   * - g1a, g1b
+     - padding (g1a only) and the stub to the tier-1 gate
+     - 81 um TopMetal1, 65 pH
+   * - tap_in
+     - padding of the input line's tap
+     - 15 um TopMetal1, 8 pH
+   * - rg
+     - Rg (rsil and rppd) and its bank
+     - 45 um TopMetal1, 31 pH
+   * - mid1, mid2
+     - drain stub of tier 1 (padding on mid2)
+     - 12 um TopMetal1, 4 pH
+   * - rd
+     - Rd and its bank
+     - 45 um TopMetal1, 31 pH
+   * - cc_a, cc_b
+     - Cc and the stub to the tier-2 gate
+     - 60 um TopMetal1, 44 pH
+   * - ri
+     - Ri (rsil and rppd) and its bank
+     - 20 um TopMetal1, 11 pH
+   * - out1, out2
+     - drain stub of tier 2 (padding on out1)
+     - 16 um TopMetal1, 6 pH
+   * - sh1, sh2
+     - drain shunt and its bank
+     - 5 and 15 um TopMetal1, 3 and 8 pH
+   * - cout_plate, cout_top
+     - C_out's bottom and top plates
+     - 38 um Metal5 (30 pH), and under 10 um
+   * - ri_strap, rd_strap, sh1_strap, sh2_strap
+     - far end of each strap damper, to the supply ring
+     - the straps of section 3, in the top level
+   * - vdd, vss
+     - in pieces on the outline, joined by the supply and ground rings
+     -
+   * - en, trim[3:0]
+     - bias_gen's own pins on the west edge
+     -
+
+4.2 Decoupling, routes and ground
+---------------------------------
+
+Drawn in cap_cmim as section 3 lists them, the core held 340,718 um2 of MIM,
+about twice the 174,800 um2 that the kit's deck allows a chip (MIM.gR). The
+supply banks and the vcas bank are therefore thin-oxide nMOS capacitors
+(sg13_lv_nmos, 8 fingers of 10 by 0.75 um a unit, 757 fF): 57 units for
+44.6 pF at the vdd pin and at vcas, and 280 units for 220 pF behind the
+damping rppd, in a row under the input band. The damping rppd is 27 by
+0.5 um (7.41 ohm), because the 20 by 0.3 um of section 3 is under the deck's
+shortest rppd. vb1, the local banks, Cc and the port capacitors stay
+cap_cmim. The notes "Drawn core over the kit's MIM area" and "Supply damping
+rppd under the deck's shortest length" give the runs.
+
+Rg's bank reaches the vb1 bank over a Metal4 route drawn for 9.24 ohm
+(2.56 um wide over 269 um). vcas runs down a Metal4 spine beside bias_gen to
+a rail above each tier and to its bank. vb2 stays on Metal3 under both. The
+cells and bias_gen share one metal vss (Metal4 under the cells, TopMetal2
+round the east end of the interstage band and along the foot of tier 1),
+because their tap rings join them through the substrate ("Cells starved of
+current in the core's resistance extraction"). Each bank's bottom plates
+leave on the outline as a vss piece of their own.
+
+4.3 Extraction
+--------------
+
+The core is extracted with capacitance only, as the leaf cells are. With
+wire resistance Magic gave it 106,531 resistors, most of them in the nMOS
+decoupling, and one operating point took five minutes, so the routes'
+resistance, the 9.24 ohm route among them, is not in the extracted core yet
+(``signoff/pending``, row core_wire_resistance).
+
+A scratch run put the extracted core in a top level with the coils, the
+branch inductances of section 4.1 and the three crossing leads (135 um of
+TopMetal2 each), and ran the sparam deck of the tt run at code 10 (revision
+578c143, extracted core, not kept in the repository). It drew 21.1 mA, as
+the leaf cells do, but S21 was 11.77 dB at 0.5 GHz, 12.31 dB at 4 GHz and
+13.35 dB at 8 GHz, with a ripple of 1.62 dB, against 12.27, 12.50 and
+12.78 dB and 0.76 dB with the estimates. The lines must be retuned for the
+drawn core before the amplifier's benches move to it. The run took 18 s
+against 3.9 s.
+

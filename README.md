@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"), and every part of it is one that can be built. The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. `signoff/pending` holds four rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB, and three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings).
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. Drawing it found two parts of the benches' top level that can't be built as written, the supply damping rppd (under the kit's shortest rppd) and the cmim supply banks (together over the kit's MIM area per chip); the drawn core has buildable replacements, which the benches will take with it. `signoff/pending` holds four rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB, and three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings).
 
 ## 1. Block diagram
 
@@ -92,8 +92,8 @@ Two commands do all the set-up:
 | `make cards` | runs the model bench at tt, ss_cold and ff_hot and copies its parameter sets into `model/` |
 | `make datasheet` | runs `signoff sim` on the sparam, noise and codes benches at tt, ss_cold and ff_hot, on the sparam bench over temperature and supply at tt on the model and eye benches at tt, and draws the curves of "TMA2X2 datasheet" into `doc/` with gnuplot, which it installs from the Debian package gnuplot-nox where it is missing |
 | `make crossings` | sparam once at each of the 120 crossings of process, supply (1.14, 1.26 V), temperature (-40, 0, 27, 55, 85 C) and passive corners, and function, noise, startup, model and power at the 48 of them at -40 and 85 C, written into "TMA2X2 corner crossings" with the drift of the gain at a held code for each process and passive corner |
-| `make layout` | the drawn cells' GDS in `build/layout/` |
-| `make pictures` | the PNG of each drawn cell in `doc/`, rendered from its GDS by KLayout |
+| `make layout` | the GDS of the drawn cells and of the drawn core in `build/layout/` |
+| `make pictures` | the PNG of each drawn cell and of the core in `doc/`, rendered from its GDS by KLayout |
 | `make review` | trim table, line phases and gain equation, device margins, gate resistance, the two-tone intercept of the transistors and the eye of a 10 Gb/s PRBS7 at tt (about an hour and a half, most of it the two-tone runs) |
 | `make sweep` | S-parameters from -40 to 85 C at a held code |
 
@@ -104,11 +104,11 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells gain_cell_t1, gain_cell_t2 and bias_gen |
-| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, and `layout/bias_gen.tcl` of bias_gen (194.9 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`; all write into `build/layout/` (`make layout`) |
-| `spice/` | coil and wire models, the three lines, the top level tma2x2, and the pads, bond wires and external chokes of the feed pins that every bench adds (`spice/external.spice`) |
+| `layout/` | Magic scripts of gain_cell_t1 (55.0 by 74.5 um) and gain_cell_t2 (40.0 by 59.0 um), which pass their own values to the drawing procedure in `layout/gain_cell.tcl`, shared by both, `layout/bias_gen.tcl` of bias_gen (194.9 by 195.4 um), which draws its replicas with the procedures of `layout/gain_cell.tcl`, and `layout/tma_core.tcl` of the whole core (957.4 by 992.8 um), which places the three drawn cells and draws its passives with the procedures of `layout/core_parts.tcl`; all write into `build/layout/` (`make layout`) |
+| `spice/` | coil and wire models, the three lines, the top level tma2x2, the pads, bond wires and external chokes of the feed pins that every bench adds (`spice/external.spice`), and the netlist of the drawn core (`spice/tma_core.spice`) |
 | `model/` | the Verilog-A gain cell and bias generator of the behavioural model, and its parameter sets at tt, ss_cold and ff_hot (generated by `make cards`) |
-| `benches/` | function, sparam, noise, power and model (Tcl command benches), startup (an ngspice deck), review benches (the transistors' two-tone intercept and the eye among them), and the benches of the drawn cells alone (gain_cell_t1, gain_cell_t2, bias_gen) |
-| `scripts/` | coil, wire and cmim plate parasitics from the kit's metal stack (`scripts/parasitics.tcl`), netlisting, the trim procedure, ngspice runs, RF measurements, the model's parameter fits (`scripts/model.tcl`), the two-tone intercept (`scripts/twotone.tcl`), the PRBS7 pattern and the eye measurement (`scripts/eye.tcl`), the loop break of the bias_gen bench, the EXTBlock that KLayout adds to the rppd resistors of bias_gen (`scripts/extblock.py`), the pictures of the drawn cells (`scripts/render_layout.py`, `make pictures`, KLayout), and the datasheet curves (`scripts/datasheet.tcl` with the gnuplot scripts in `doc/plots/`, `make datasheet`) |
-| `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` (startup_gate and t2_cs_fingers in the circuits, cs_source_strap in the layout) |
+| `benches/` | function, sparam, noise, power and model (Tcl command benches), startup (an ngspice deck), review benches (the transistors' two-tone intercept and the eye among them), and the benches of the drawn cells and core alone (gain_cell_t1, gain_cell_t2, bias_gen, tma_core) |
+| `scripts/` | coil, wire and cmim plate parasitics from the kit's metal stack (`scripts/parasitics.tcl`), netlisting, the trim procedure, ngspice runs, RF measurements, the model's parameter fits (`scripts/model.tcl`), the two-tone intercept (`scripts/twotone.tcl`), the PRBS7 pattern and the eye measurement (`scripts/eye.tcl`), the loop break of the bias_gen bench, the EXTBlock and nSD that KLayout adds to the rppd and rhigh resistors of bias_gen and the core (`scripts/extblock.py`), the pictures of the drawn cells (`scripts/render_layout.py`, `make pictures`, KLayout), and the datasheet curves (`scripts/datasheet.tcl` with the gnuplot scripts in `doc/plots/`, `make datasheet`) |
+| `tests/` | Tcl tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` (startup_gate and t2_cs_fingers in the circuits, cs_source_strap and rg_bank_tie in the layout) |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, benches, crossings table (generated), drawn gain cells and their gate resistance, drawn bias generator, core floorplan and wire loads, pictures of the drawn cells (generated), datasheet curves (generated), notes on design failures |
