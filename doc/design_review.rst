@@ -162,8 +162,13 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
        one operating point (drawn core runs). The core is extracted with
        capacitance only, so the 9.24 ohm vb1 route and the other route
        resistances are lost (``signoff/pending``, core_wire_resistance).
-     - the routes' intended resistances as drawn resistors, or a reduced
-       extraction of the project's own
+     - each branch's drawn wire as a series R and L at its pin in the top
+       level, and the vb1 route as a drawn rppd of 9.24 ohm. Scratch runs
+       at tt on the estimates (revision 578c143, sparam deck of the tt run)
+       bound the rest: with the wire resistance of every in-core wire but
+       the vb1 route set to 1 mohm, S21 at 8 GHz rose 0.030 dB and the
+       ripple 0.091 dB; the vcas route's 39 ohm alone moved S21 by
+       0.004 dB at most
    * - D3
      - The amplifier's benches do not use the drawn core.
      - In the core scratch run S21 at 0.5, 4 and 8 GHz was 11.77, 12.31 and
