@@ -66,14 +66,6 @@ proc coil_pin {name index x1 y1 x2 y2} {
     pin $name $index m7 $x1 $y1 $x2 $y2
 }
 
-proc hbar {layer y x1 x2 width} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
-}
-
-proc vbar {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
-
 # Path of bars through the points, each bar grown by half its width past
 # its ends so that corners close
 proc path {layer width points} {
@@ -89,12 +81,6 @@ proc path {layer width points} {
 proc middle {box} {
     lassign $box x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# Stack over a rectangle and return it
-proc landing {from to box} {
-    stack $from $to {*}$box
-    return $box
 }
 
 proc band_edge {name side} {
@@ -557,9 +543,6 @@ box values [format %.3fum $bx] [format %.3fum [expr {$by + 190.4}]] [format %.3f
 paint m3
 label vdd c m3
 
-select top cell
-lassign [box size] width height
-puts "tma_core: [format %.1f [expr {$width / 200.0}]] by [format %.1f [expr {$height / 200.0}]] um"
 file mkdir build/layout
 gds write build/layout/tma_core.gds
 quit -noprompt
