@@ -290,22 +290,20 @@ set vb1_extra [flipped_bank vb1_extra 3 1 30.0 -20.0 [expr {$y2 + 2.6}]]
 lassign [dict get $vb1_extra top_bus] ex1 ey1 ex2 ey2
 rect m6 $ex1 $y2 $ex2 $ey1
 
-# Every stack from a top plate bus stands clear of the bank's Metal5
+# Every stack from a top plate bus stands clear of the bank's Metal5.
+# Rg's bank reaches the vb1 bank through the 9.24 ohm rppd, over wide
+# Metal4 under the bank.
 lassign [dict get $rg_bank top_bus] x1 y1 x2 y2
 rect m6 [expr {$x1 - 6.0}] $y1 $x1 $y2
 stack m4 m6 [expr {$x1 - 6.0}] $y1 [expr {$x1 - 2.0}] $y2
 lassign [dict get $vb1_main top_bus] - - - vb1_bus_top
 set landing_y [expr {$vb1_bus_top + 5.0}]
-rect m6 90.0 [expr {$vb1_bus_top - 1.0}] 96.0 [expr {$landing_y + 1.5}]
-stack m4 m6 90.0 [expr {$landing_y - 1.5}] 96.0 [expr {$landing_y + 1.5}]
-set route [list [expr {$x1 - 4.0}] [expr {($y1 + $y2) / 2.0}] -4.0 [expr {($y1 + $y2) / 2.0}] \
-    -4.0 -190.0 93.0 -190.0 93.0 $landing_y]
-set length 0.0
-foreach {xa ya} [lrange $route 0 end-2] {xb yb} [lrange $route 2 end] {
-    if {$xb eq ""} break
-    set length [expr {$length + abs($xb - $xa) + abs($yb - $ya)}]
-}
-path m4 [format %.2f [expr {0.088 * $length / 9.24}]] $route
+set route [draw_resistor rppd vb1_route 21.65 0.5 100.0 [expr {$vb1_bus_top + 6.6}]]
+lassign [dict get $route a] ax1 ay1 ax2 ay2
+rect m6 $ax1 [expr {$vb1_bus_top - 1.0}] $ax2 $ay1
+lassign [middle [dict get $route b]] route_x route_y
+path m4 12.0 [list [expr {$x1 - 4.0}] [expr {($y1 + $y2) / 2.0}] $route_x [expr {($y1 + $y2) / 2.0}] \
+    $route_x [expr {$route_y + 6.5}]]
 
 rect m6 160.0 [expr {$vb1_bus_top - 1.0}] 166.0 [expr {$landing_y + 1.5}]
 stack m5 m6 160.0 [expr {$landing_y - 1.5}] 166.0 [expr {$landing_y + 1.5}]

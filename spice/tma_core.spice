@@ -32,11 +32,13 @@ xc2    tap_in vss     cap_cmim  w=1.30e-6  l=1.30e-6  m=1
 xt1a   mid1   g1a  vcas vss  gain_cell_t1
 xt1b   mid2   g1b  vcas vss  gain_cell_t1
 
-* Rg, 23 percent rsil, and its bank, which joins vb1 over a Metal4
-* route drawn for 9.24 ohm
+* Rg, 23 percent rsil, and its bank. The 9.24 ohm between Rg's bank and
+* the vb1 bank sets the termination at the low end of the band, so it is
+* an rppd rather than the length of a route.
 xrgs   rg     rg_join  vss  rsil  w=4e-6   l=6.01e-6   m=1  b=0
-xrgp   rg_join vb1    vss  rppd  w=10e-6  l=1.38e-6   m=1  b=0
-xdrg   vb1    vss     cap_cmim  w=29.0e-6  l=29.0e-6  m=6
+xrgp   rg_join rg_bank vss  rppd  w=10e-6  l=1.38e-6   m=1  b=0
+xdrg   rg_bank vss    cap_cmim  w=29.0e-6  l=29.0e-6  m=6
+xrvb1  rg_bank vb1    vss  rppd  w=21.65e-6 l=0.5e-6   m=1  b=0   $ 9.24 ohm
 
 * ------------------------------------------------------------------
 * Interstage and tier 2
