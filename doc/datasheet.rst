@@ -784,7 +784,7 @@ bias_gen and draws the line padding, the terminations with their banks and
 strap dampers, the rhigh gate resistors, Cc, C_in, C_out, the decoupling and
 the wires between them. It is 957.4 by 992.8 um, with the three coil bands
 left empty, and it is clean in DRC, matches its netlist in LVS and meets its
-own row (``signoff/tma_core.toml``, revision 578c143). vdd, vcas and the
+own row (``signoff/tma_core.toml``, revision c510f9a). vdd, vcas and the
 damped supply bank are decoupled by thin-oxide nMOS, to keep the MIM area
 under the deck's limit ("TMA2X2 core floorplan", section 4). The table
 gives its pins.
@@ -810,14 +810,15 @@ gives its pins.
      - supply and ground, in pieces that the rings join
 
 Its own row holds the real part of the impedance into the rg pin at 0.5 GHz
-to 46 to 66 ohm; the extracted core reads 55.7 ohm at tt and 48.6 to
-63.3 ohm over the three corners from -40 to 85 C (``signoff sim
-signoff/tma_core.toml tma_core``, revision 578c143). The core is extracted
-with capacitance only, so the resistance of its routes is not in that
-figure. Three parts are not done and stand in ``signoff/pending``: the
+to 52 to 73 ohm; the extracted core reads 62.2 ohm at tt and 54.9 to
+70.1 ohm over the three corners from -40 to 85 C (``signoff sim
+signoff/tma_core.toml tma_core``, revision c510f9a). The 9.24 ohm between
+Rg's bank and the vb1 bank is a drawn rppd, and the core is extracted with
+capacitance only, so the resistance of its wires is not in that figure. Three parts are not done and stand in ``signoff/pending``: the
 amplifier's benches on the extracted core, its wire resistance, and its
 crossings. A scratch run of the extracted core in the top level at tt gave a
-ripple of 1.62 dB, over the limit, so the lines must be retuned before the
+ripple of 1.49 dB, 0.01 dB inside the limit, and 0.46 dB more gain at 8 GHz
+than the estimates give, so the lines must be retuned before the
 benches move to it ("TMA2X2 core floorplan", section 4.3).
 
 .. figure:: layout_tma_core.png

@@ -72,20 +72,20 @@ from.
      - ``signoff run signoff/tma_core.toml --release`` and ``signoff sim
        signoff/tma_core.toml tma_core --corner tt,ss_cold,ff_hot --at
        temp=-40,85``, the drawn core alone
-     - 578c143
+     - c510f9a
    * - core scratch run
      - the core extracted by ``signoff extract signoff/tma_core.toml
        tma_core`` in a scratch top level with the coils and the branch
        inductances, run by the sparam deck of the tt run at code 10 (not
        kept in the repository)
-     - 578c143
+     - c510f9a
 
 The sign-off corners ss_cold and ff_hot are the crossings ss_114_m40_rw_cw and
 ff_126_85_rb_cb, so the crossings give their figures as well. The weakest
 crossing is ss_114_85_rb_cw (ss, 1.14 V, 85 C, res bcs, cap wcs), where the
 gain at 4 GHz, the tone gain, the headroom and the noise figure are all at
 their worst. Revisions after 1c83adc changed benches, scripts and documents,
-never a circuit. The drawn core of revision 578c143 is signed off alone, and
+never a circuit. The drawn core of revision c510f9a is signed off alone, and
 no amplifier bench uses it yet.
 
 2. Open risks
@@ -159,11 +159,14 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
    * - D1
      - Magic's resistance extraction of the core is too large to simulate.
      - 106,531 resistors, most in the nMOS decoupling, and five minutes for
-       one operating point (drawn core runs). The core is extracted with
-       capacitance only, so the 9.24 ohm vb1 route and the other route
-       resistances are lost (``signoff/pending``, core_wire_resistance).
+       one operating point (``signoff sim signoff/tma_core.toml tma_core``
+       with ``parasitics = "rc"``, on the working tree before revision
+       578c143). The core is extracted with
+       capacitance only. The 9.24 ohm between Rg's bank and the vb1 bank is
+       a drawn rppd, so the extraction keeps it, but the resistance of the
+       other wires is lost (``signoff/pending``, core_wire_resistance).
      - each branch's drawn wire as a series R and L at its pin in the top
-       level, and the vb1 route as a drawn rppd of 9.24 ohm. Scratch runs
+       level. Scratch runs
        at tt on the estimates (revision 578c143, sparam deck of the tt run)
        bound the rest: with the wire resistance of every in-core wire but
        the vb1 route set to 1 mohm, S21 at 8 GHz rose 0.030 dB and the
@@ -171,8 +174,8 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
        0.004 dB at most
    * - D3
      - The amplifier's benches do not use the drawn core.
-     - In the core scratch run S21 at 0.5, 4 and 8 GHz was 11.77, 12.31 and
-       13.35 dB, ripple 1.62 dB, against 12.27, 12.50, 12.78 and 0.76 dB
+     - In the core scratch run S21 at 0.5, 4 and 8 GHz was 12.20, 12.23 and
+       13.24 dB, ripple 1.49 dB, against 12.27, 12.50, 12.78 and 0.76 dB
        with the estimates (``signoff/pending``, core_in_amplifier).
      - retune the lines on the extracted core, then every locked row and
        ``make crossings`` on it (core_crossings)

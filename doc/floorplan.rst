@@ -275,7 +275,7 @@ capacitors, the decoupling and the wires between them with the procedures of
 ``layout/core_parts.tcl``. Its netlist is ``spice/tma_core.spice``. The core is
 957.4 by 992.8 um (0.95 mm2) and holds 164,348 um2 of MIM. It is clean in the
 kit's DRC deck and matches its netlist in LVS (``signoff run
-signoff/tma_core.toml --release``, revision 578c143). The amplifier's benches
+signoff/tma_core.toml --release``, revision c510f9a). The amplifier's benches
 do not use it yet: they still simulate the leaf cells with the estimates of
 sections 2 and 3 (``signoff/pending``, row core_in_amplifier).
 
@@ -379,8 +379,10 @@ shortest rppd. vb1, the local banks, Cc and the port capacitors stay
 cap_cmim. The notes "Drawn core over the kit's MIM area" and "Supply damping
 rppd under the deck's shortest length" give the runs.
 
-Rg's bank reaches the vb1 bank over a Metal4 route drawn for 9.24 ohm
-(2.56 um wide over 269 um). vcas runs down a Metal4 spine beside bias_gen to
+The 9.24 ohm between Rg's bank and the vb1 bank, the vb1 route of section 2,
+sets the input line's termination at the low end of the band, so in the
+drawn core it is an rppd of 21.65 by 0.5 um, reached from Rg's bank over
+Metal4 12 um wide. vcas runs down a Metal4 spine beside bias_gen to
 a rail above each tier and to its bank. vb2 stays on Metal3 under both. The
 cells and bias_gen share one metal vss (Metal4 under the cells, TopMetal2
 round the east end of the interstage band and along the foot of tier 1),
@@ -394,15 +396,15 @@ leave on the outline as a vss piece of their own.
 The core is extracted with capacitance only, as the leaf cells are. With
 wire resistance Magic gave it 106,531 resistors, most of them in the nMOS
 decoupling, and one operating point took five minutes, so the routes'
-resistance, the 9.24 ohm route among them, is not in the extracted core yet
+resistance is not in the extracted core yet, except the 9.24 ohm rppd
 (``signoff/pending``, row core_wire_resistance).
 
 A scratch run put the extracted core in a top level with the coils, the
 branch inductances of section 4.1 and the three crossing leads (135 um of
 TopMetal2 each), and ran the sparam deck of the tt run at code 10 (revision
-578c143, extracted core, not kept in the repository). It drew 21.1 mA, as
-the leaf cells do, but S21 was 11.77 dB at 0.5 GHz, 12.31 dB at 4 GHz and
-13.35 dB at 8 GHz, with a ripple of 1.62 dB, against 12.27, 12.50 and
+c510f9a, extracted core, not kept in the repository). It drew 21.1 mA, as
+the leaf cells do, but S21 was 12.20 dB at 0.5 GHz, 12.23 dB at 4 GHz and
+13.24 dB at 8 GHz, with a ripple of 1.49 dB, against 12.27, 12.50 and
 12.78 dB and 0.76 dB with the estimates. The lines must be retuned for the
 drawn core before the amplifier's benches move to it. The run took 18 s
 against 3.9 s.
