@@ -8,96 +8,64 @@ source [file join $root scripts rf.tcl]
 source [file join $root scripts model.tcl]
 source [file join $root scripts twotone.tcl]
 
-set cells {t1 {gain_cell_t1 g1a g1b mid1 mid2} t2 {gain_cell_t2 g2a g2b out1 out2}}
+# Each tier's cell, the generator output on its gates and that
+# output's column in the bias rows
+set tiers {t1 {gain_cell_t1 vb1 3} t2 {gain_cell_t2 vb2 4}}
+set gates {g1a g1b g2a g2b}
 
 # ------------------------------------------------------------------
-# Block simulations
+# Block runs
 # ------------------------------------------------------------------
 
-# Node voltages of the amplifier at the code
-proc amplifier_bias {code} {
-    set nodes {vdd g1a g1b mid1 mid2 g2a g2b out1 out2 vb1 vb2 vcas}
-    set probes {}
-    foreach node $nodes {
-        lappend probes [expr {$node eq "vdd" ? "v(vdd)" : "v(xdut.$node)"}]
-    }
-    set log [bench::operating_point bias $code $probes]
-    set result [dict create]
-    foreach node $nodes probe $probes {
-        dict set result $node [ngspice::printed $log $probe]
-    }
-    return $result
+proc temperature_tag {temperature} {
+    return [string map {- m . p} $temperature]
 }
 
-# One cell alone at its bias: drain current against gate voltage, and
-# Y-parameters with the gate, then the drain, driven
-proc cell_block {name type gate drain cascode} {
-    variable model::halfwidth
-    variable model::step
-    variable model::low_frequency
-    variable model::fit_frequency
-    set body [join [list \
-        "vg g 0 dc $gate ac 1" \
-        "vd d 0 dc $drain ac 0" \
-        "vc vcas 0 dc $cascode" \
-        "xcell d g vcas 0 $type" \
-        ".control" \
-        "set filetype=ascii" \
-        "op" \
-        "print i(vd)" \
-        "ac lin 1 $low_frequency $low_frequency" \
-        "ac lin 1 $fit_frequency $fit_frequency" \
-        "alter vg acmag=0" \
-        "alter vd acmag=1" \
-        "ac lin 1 $low_frequency $low_frequency" \
-        "ac lin 1 $fit_frequency $fit_frequency" \
-        "let y11_low = -ac1.i(vg)" \
-        "let y21_low = -ac1.i(vd)" \
-        "let y11_fit = -ac2.i(vg)" \
-        "let y21_fit = -ac2.i(vd)" \
-        "let y12_low = -ac3.i(vg)" \
-        "let y22_low = -ac3.i(vd)" \
-        "let y12_fit = -ac4.i(vg)" \
-        "let y22_fit = -ac4.i(vd)" \
-        "write ${name}_y.raw y11_low y21_low y12_low y22_low y11_fit y21_fit y12_fit y22_fit" \
-        "dc vg [expr {$gate - $halfwidth}] [expr {$gate + $halfwidth + 0.5 * $step}] $step" \
-        "write ${name}_dc.raw i(vd)" \
-        "rusage all" \
-        ".endc"] \n]
-    set log [ngspice::run $name [ngspice::deck "$name alone at its bias" $body]]
-    set current [expr {-[ngspice::printed $log i(vd)]}]
-
-    set folder [ngspice::environment SIGNOFF_DIR]
-    set admittances [ngspice::read_raw [file join $folder ${name}_y.raw]]
-    set low [dict create]
-    set fit [dict create]
-    foreach entry {y11 y12 y21 y22} {
-        foreach point {low fit} {
-            # ngspice files a vector made from currents as i(NAME)
-            set vector "i(${entry}_$point)"
-            if {![dict exists $admittances $vector]} {
-                error "${name}_y.raw holds no $vector"
-            }
-            dict set $point $entry [lindex [dict get $admittances $vector] 0]
+# bias_gen alone at one temperature: every code, each over the supply
+# range. The enable and trim pins follow the supply through controlled
+# sources, as they do behind the amplifier's drivers.
+proc bias_runs {temperature} {
+    set supplies $model::supplies
+    set first [lindex $supplies 0]
+    set last [lindex $supplies end]
+    set step [expr {($last - $first) / ([llength $supplies] - 1)}]
+    set lines [list "vsupply vdd 0 dc $model::vdd0" "eenable en 0 vdd 0 1"]
+    foreach bit {3 2 1 0} {
+        lappend lines "etrim$bit trim$bit 0 vdd 0 0"
+    }
+    lappend lines "xbias vdd 0 en trim3 trim2 trim1 trim0 vb1 vb2 vcas bias_gen" ".control"
+    for {set code 0} {$code < 16} {incr code} {
+        foreach bit {3 2 1 0} {
+            lappend lines "alter etrim$bit gain=[expr {($code >> $bit) & 1}]"
         }
+        lappend lines \
+            "dc vsupply $first [expr {$last + 0.5 * $step}] $step" \
+            "let supply = v(vdd)" \
+            "let out1 = v(vb1)" \
+            "let out2 = v(vb2)" \
+            "let cascode = v(vcas)" \
+            "let current = -i(vsupply)" \
+            "let point = 0" \
+            "while point < length(supply)" \
+            "  let a = supply\[point\]" \
+            "  let b = out1\[point\]" \
+            "  let c = out2\[point\]" \
+            "  let d = cascode\[point\]" \
+            "  let e = current\[point\]" \
+            "  echo bias_point $code \$&a \$&b \$&c \$&d \$&e" \
+            "  let point = point + 1" \
+            "end"
     }
-    set sweep [ngspice::read_raw [file join $folder ${name}_dc.raw]]
-    foreach vector {v(v-sweep) i(vd)} {
-        if {![dict exists $sweep $vector]} {
-            error "${name}_dc.raw holds no $vector"
-        }
-    }
-    set currents {}
-    foreach value [dict get $sweep i(vd)] {
-        lappend currents [expr {-$value}]
-    }
-    set bias [dict create vgs $gate vds $drain id $current]
-    return [model::cell $bias [dict get $sweep v(v-sweep)] $currents $low $fit]
+    lappend lines "rusage all" ".endc"
+    set name bias_gen_[temperature_tag $temperature]
+    set deck [ngspice::deck "bias_gen alone at $temperature C" [join $lines \n] -temp $temperature]
+    return [model::bias_table [ngspice::run $name $deck] $temperature]
 }
 
-# bias_gen alone at the amplifier's supply: supply current and the low
-# frequency resistance of each output
-proc bias_block {code supply} {
+# bias_gen alone at the corner's supply and temperature, mid-scale
+# code: the low frequency resistance of each output
+proc bias_resistances {supply} {
+    set code $model::code0
     set lines [list "vsupply vdd 0 dc $supply" "venable en 0 dc $supply"]
     foreach bit {3 2 1 0} {
         lappend lines "vtrim$bit trim$bit 0 dc [expr {($code >> $bit) & 1 ? $supply : 0}]"
@@ -107,7 +75,7 @@ proc bias_block {code supply} {
     foreach output $outputs {
         lappend lines "iprobe_$output 0 $output dc 0 ac 0"
     }
-    lappend lines ".control" "op" "print i(vsupply)"
+    lappend lines ".control" "op"
     foreach output $outputs {
         foreach other $outputs {
             lappend lines "alter iprobe_$other acmag=[expr {$other eq $output ? 1 : 0}]"
@@ -117,7 +85,7 @@ proc bias_block {code supply} {
     lappend lines "rusage all" ".endc"
     set log [ngspice::run bias_gen [ngspice::deck "bias_gen alone at code $code" [join $lines \n]]]
 
-    set result [dict create idd [expr {-[ngspice::printed $log i(vsupply)]}]]
+    set result [dict create]
     foreach output $outputs key {rb1 rb2 rcas} {
         set resistance [ngspice::printed $log real(v($output))]
         if {$resistance <= 0.0} {
@@ -128,6 +96,130 @@ proc bias_block {code supply} {
     return $result
 }
 
+# One cell alone at one temperature: DC sweeps of the gate at each
+# cascode level, then Y-parameters with the gate, then the drain,
+# driven at each AC point. Returns the sweeps and admittance points of
+# model::cell_fit.
+proc cell_runs {name type temperature gate_low gate_high cascode_low cascode_high} {
+    set halfwidth $model::halfwidth
+    set step $model::step
+    set drain $model::drain
+    set low $model::low_frequency
+    set fit $model::fit_frequency
+    set span $model::cascode_span
+    if {$cascode_high - $cascode_low < $span} {
+        set middle [expr {0.5 * ($cascode_low + $cascode_high)}]
+        set cascode_low [expr {$middle - 0.5 * $span}]
+        set cascode_high [expr {$middle + 0.5 * $span}]
+    }
+    set biases [model::spread $gate_low $gate_high $model::gate_points]
+    set levels [model::spread $cascode_low $cascode_high $model::cascode_levels]
+    set start [expr {$gate_low - $halfwidth - $step}]
+    set stop [expr {$gate_high + $halfwidth + 1.5 * $step}]
+    set tag ${name}_[temperature_tag $temperature]
+
+    set lines [list \
+        "vg g 0 dc $gate_low ac 1" \
+        "vd d 0 dc $drain ac 0" \
+        "vc vcas 0 dc $cascode_low" \
+        "xcell d g vcas 0 $type" \
+        ".control" \
+        "set filetype=ascii"]
+    set index 0
+    foreach level $levels {
+        lappend lines \
+            "alter vc dc=$level" \
+            "dc vg $start $stop $step" \
+            "write ${tag}_dc$index.raw i(vd)"
+        incr index
+    }
+    foreach gate [model::spread $gate_low $gate_high 3] {
+        foreach level [model::spread $cascode_low $cascode_high 3] {
+            lappend lines "alter vg dc=$gate" "alter vc dc=$level"
+            foreach drive {g d} {
+                lappend lines \
+                    "alter vg acmag=[expr {$drive eq "g" ? 1 : 0}]" \
+                    "alter vd acmag=[expr {$drive eq "d" ? 1 : 0}]"
+                foreach frequency [list $low $fit] {
+                    lappend lines \
+                        "ac lin 1 $frequency $frequency" \
+                        "let gate_re = real(i(vg))" \
+                        "let gate_im = imag(i(vg))" \
+                        "let drain_re = real(i(vd))" \
+                        "let drain_im = imag(i(vd))" \
+                        "echo cell_point $gate $level $drive $frequency \$&gate_re \$&gate_im \$&drain_re \$&drain_im"
+                }
+            }
+        }
+    }
+    lappend lines "rusage all" ".endc"
+    set deck [ngspice::deck "$name alone at $temperature C" [join $lines \n] -temp $temperature]
+    set log [ngspice::run $tag $deck]
+
+    set folder [ngspice::environment SIGNOFF_DIR]
+    set sweeps {}
+    set index 0
+    foreach level $levels {
+        set path [file join $folder ${tag}_dc$index.raw]
+        set sweep [ngspice::read_raw $path]
+        foreach vector {v(v-sweep) i(vd)} {
+            if {![dict exists $sweep $vector]} {
+                error "$path holds no $vector"
+            }
+        }
+        set currents [lmap value [dict get $sweep i(vd)] {expr {-$value}}]
+        lappend sweeps [list $temperature $level [dict get $sweep v(v-sweep)] $currents $biases]
+        incr index
+    }
+    set admittances [lmap point [model::admittance_table $log] {list $temperature {*}$point}]
+    return [list $sweeps $admittances]
+}
+
+# ------------------------------------------------------------------
+# Amplifier runs
+# ------------------------------------------------------------------
+
+# S21 at 4 GHz, dB, at a code, supply and temperature
+proc s21_4g {name code supply temperature args} {
+    set body [join [list [bench::sources $code] \
+        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" \
+        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" \
+        "sp lin 1 4e9 4e9" \
+        "let gain = db(s_2_1)" \
+        "print gain" \
+        "rusage all" \
+        ".endc"] \n]
+    set deck [ngspice::deck "$name at code $code, $supply V, $temperature C" $body \
+        -temp $temperature -vdd $supply {*}$args]
+    return [ngspice::printed [ngspice::run $name $deck] gain]
+}
+
+# Voltage at each gate over the open-circuit source voltage, at both
+# tones, with 50 ohm at the source and the load as in the two-tone runs
+proc gate_gains {code} {
+    global gates
+    set lines [list [bench::sources $code -steady 1] \
+        "vtone tone 0 dc 0 ac 1" \
+        "rsource tone rf_in 50" \
+        "rload rf_out 0 50" \
+        ".control"]
+    foreach frequency [list $twotone::tone_low $twotone::tone_high] tone {low high} {
+        lappend lines "ac lin 1 $frequency $frequency"
+        foreach gate $gates {
+            lappend lines "let ${gate}_$tone = mag(v(xdut.$gate))"
+        }
+        lappend lines [join [list print {*}[lmap gate $gates {set gate ${gate}_$tone}]]]
+    }
+    lappend lines "rusage all" ".endc"
+    set log [ngspice::run gate_gains [ngspice::deck "gate gains at code $code" [join $lines \n]]]
+    set gains [dict create]
+    foreach gate $gates {
+        dict set gains $gate [list [ngspice::printed $log ${gate}_low] [ngspice::printed $log ${gate}_high]]
+    }
+    return $gains
+}
+
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
@@ -135,29 +227,58 @@ proc bias_block {code supply} {
 bench::main {
     lassign [trim::search] code table
     set folder [ngspice::environment SIGNOFF_DIR]
+    set corner [ngspice::environment SIGNOFF_CORNER]
+    set own_supply [ngspice::number [ngspice::environment SIGNOFF_VDD] SIGNOFF_VDD]
+    set own_temperature [ngspice::number [ngspice::environment SIGNOFF_TEMP] SIGNOFF_TEMP]
 
     # Transistors at the corner and code
     set vectors {s_1_1 s_2_1 s_1_2 s_2_2}
     set transistor [bench::sparam transistor $code $vectors]
 
-    # Parameters from the blocks at the amplifier's bias
-    set bias [amplifier_bias $code]
-    set parameters [dict create]
-    dict for {tier entry} $cells {
-        lassign $entry type gate_a gate_b drain_a drain_b
-        set gate [expr {0.5 * ([dict get $bias $gate_a] + [dict get $bias $gate_b])}]
-        set drain [expr {0.5 * ([dict get $bias $drain_a] + [dict get $bias $drain_b])}]
-        dict set parameters $tier [cell_block $tier $type $gate $drain [dict get $bias vcas]]
+    # Bias generator alone over code, supply and temperature
+    set rows {}
+    foreach temperature $model::temperatures {
+        lappend rows {*}[bias_runs $temperature]
     }
-    set generator [bias_block $code [dict get $bias vdd]]
-    dict set parameters bias [dict merge \
-        [dict create vb1_dc [dict get $bias vb1] vb2_dc [dict get $bias vb2] vcas_dc [dict get $bias vcas]] \
-        $generator]
+    set bias [dict merge [model::bias_fit $rows] [bias_resistances $own_supply]]
+    set residual [model::bias_residual $bias $rows]
+    bench::say "model: bias surfaces within [format %.2f [expr {1e3 * $residual}]] mV of the runs"
+    if {$residual > $model::bias_tolerance} {
+        error "bias surfaces miss the runs by [format %.1f [expr {1e3 * $residual}]] mV"
+    }
+
+    # Each cell alone over the generator's range at each temperature
+    set vcas0 [model::clamp [dict get $bias vcas_dc] $model::vdd0 [dict get $bias vcas_knee]]
+    set parameters [dict create bias $bias]
+    dict for {tier entry} $tiers {
+        lassign $entry type output column
+        set sweeps {}
+        set admittances {}
+        foreach temperature $model::temperatures {
+            set outputs {}
+            set cascodes {}
+            foreach row $rows {
+                if {[lindex $row 2] == $temperature} {
+                    lappend outputs [lindex $row $column]
+                    lappend cascodes [lindex $row 5]
+                }
+            }
+            lassign [cell_runs $tier $type $temperature \
+                [tcl::mathfunc::min {*}$outputs] [tcl::mathfunc::max {*}$outputs] \
+                [tcl::mathfunc::min {*}$cascodes] [tcl::mathfunc::max {*}$cascodes]] found measured
+            lappend sweeps {*}$found
+            lappend admittances {*}$measured
+        }
+        set expansion [dict create vg0 [dict get $bias ${output}_dc] vc0 $vcas0 vd0 $model::drain]
+        dict set parameters $tier [model::cell_fit $expansion $sweeps $admittances]
+    }
 
     set cells [file join $folder model_cells.spice]
     ngspice::write_file $cells [join [list \
-        "* TMA2X2 behavioural cells at corner [ngspice::environment SIGNOFF_CORNER], code $code" \
-        "* Generated by benches/model.tcl from block simulations at this corner and code" \
+        "* TMA2X2 behavioural cells at corner $corner" \
+        "* Generated by benches/model.tcl from runs of gain_cell_t1, gain_cell_t2 and bias_gen alone" \
+        "* at this corner over codes 0 to 15, [lindex $model::supplies 0] to [lindex $model::supplies end] V\
+            and [lindex $model::temperatures 0] to [lindex $model::temperatures end] C" \
         [model::cells [dict get $parameters t1] [dict get $parameters t2] [dict get $parameters bias]]] \n]
 
     # Model S-parameters
@@ -172,6 +293,30 @@ bench::main {
     set model_output [rf::db_complex [dict get $model s_2_2]]
     set gain_4g [rf::at $frequency $model_gain 4e9]
     set reference_4g [rf::at $frequency $transistor_gain 4e9]
+
+    # Points the card was not fitted at, one change at a time
+    set lines [list "# point code vdd temp model_db transistor_db error_db, model at corner $corner" \
+        [format "%-10s %4d %6.3f %6.1f %9.3f %9.3f %8.3f" trimmed $code $own_supply $own_temperature \
+            $gain_4g $reference_4g [expr {$gain_4g - $reference_4g}]]]
+    set pairs {}
+    foreach point [model::unfitted_points $code $own_supply $own_temperature] {
+        lassign $point label other_code supply temperature
+        set tag [string map {" " _ . p - m} $label]
+        set reference [s21_4g transistor_$tag $other_code $supply $temperature]
+        set predicted [s21_4g model_$tag $other_code $supply $temperature -cells $cells]
+        lappend pairs [list $predicted $reference]
+        lappend lines [format "%-10s %4d %6.3f %6.1f %9.3f %9.3f %8.3f" [string map {" " ""} $label] \
+            $other_code $supply $temperature $predicted $reference [expr {$predicted - $reference}]]
+    }
+    ngspice::write_file [file join $folder unfitted.txt] "[join $lines \n]\n"
+
+    # Gate swing at the two-tone reference level, the highest of the
+    # intercept runs, against the window of the drain current fits
+    lassign [twotone::gate_swing $twotone::reference [gate_gains $code]] widest swing
+    if {$swing > $model::halfwidth} {
+        error [format "gate %s swings %.1f mV at %.1f dBm a tone, past the %.0f mV window of the drain current fits" \
+            $widest [expr {1e3 * $swing}] $twotone::reference [expr {1e3 * $model::halfwidth}]]
+    }
 
     # Two tones: the reference with its steps, then the sweep
     lassign [twotone::measure $code -cells $cells] runs slopes iip3 oip3
@@ -198,4 +343,6 @@ bench::main {
     bench::figure im3_slope_1db        [lindex $slopes 1]
     bench::figure im3_slope_3db        [lindex $slopes 3]
     bench::figure trim_code            $code %d
+    bench::figure unfitted_error_db    [model::worst_error $pairs]
+    bench::figure gate_swing_mv        [expr {1e3 * $swing}]
 }

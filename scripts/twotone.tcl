@@ -27,6 +27,13 @@ namespace eval twotone {
     variable im3_slope   3.0
     variable fund_slope  1.0
     variable slope_slack 0.1
+
+    # One tone at tone_low for the compression point, read over whole
+    # periods after the same settling: a linear run, then levels up
+    # until the gain has fallen 1 dB
+    variable tone_window        5e-9
+    variable linear_level       -40.0
+    variable compression_levels {-19.0 -16.0 -13.0 -10.0 -7.0 -4.0}
 }
 
 # ------------------------------------------------------------------
@@ -46,6 +53,36 @@ proc twotone::dbm {amplitude resistance} {
 proc twotone::source_amplitude {dbm resistance} {
     rf::finite $dbm "input power"
     return [expr {sqrt(8.0 * $resistance * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# Peak gate voltage of two tones of a level each from a 50 ohm source.
+# Gains are each gate's voltage over the open-circuit source voltage,
+# {at tone_low at tone_high}, and the tones add at their peaks. Returns
+# the gate with the largest swing and that swing, V.
+proc twotone::gate_swing {level gains} {
+    set amplitude [source_amplitude $level 50.0]
+    set widest ""
+    set largest 0.0
+    dict for {gate pair} $gains {
+        if {[llength $pair] != 2} {
+            error "gate $gate needs a gain at each tone, got '$pair'"
+        }
+        foreach gain $pair {
+            rf::finite $gain "gain to $gate"
+            if {$gain < 0.0} {
+                error "gain to $gate is negative: $gain"
+            }
+        }
+        set swing [expr {$amplitude * ([lindex $pair 0] + [lindex $pair 1])}]
+        if {$widest eq "" || $swing > $largest} {
+            set widest $gate
+            set largest $swing
+        }
+    }
+    if {$widest eq ""} {
+        error "no gate gain"
+    }
+    return [list $widest $largest]
 }
 
 # ------------------------------------------------------------------
@@ -143,6 +180,42 @@ proc twotone::slopes {runs} {
     return $result
 }
 
+# Input and output at 1 dB compression, dBm, from single-tone runs
+# {input output} in any order. The lowest input sets the linear gain,
+# and the point is interpolated between the last run under 1 dB of
+# compression and the first at or over it.
+proc twotone::compression {runs} {
+    if {[llength $runs] < 2} {
+        error "compression needs a linear run and one more"
+    }
+    foreach run $runs {
+        if {[llength $run] != 2} {
+            error "garbled single-tone run '$run'"
+        }
+        foreach value $run {
+            rf::finite $value "single-tone level"
+        }
+    }
+    set sorted [lsort -real -index 0 $runs]
+    lassign [lindex $sorted 0] input0 output0
+    set gain [expr {$output0 - $input0}]
+    set previous [list $input0 0.0]
+    foreach run [lrange $sorted 1 end] {
+        lassign $run input output
+        if {$input == [lindex $previous 0]} {
+            error "two single-tone runs at $input dBm"
+        }
+        set drop [expr {$gain - ($output - $input)}]
+        if {$drop >= 1.0} {
+            lassign $previous before drop_before
+            set p1db [expr {$before + (1.0 - $drop_before) * ($input - $before) / ($drop - $drop_before)}]
+            return [list $p1db [expr {$p1db + $gain - 1.0}]]
+        }
+        set previous [list $input $drop]
+    }
+    error [format "gain has fallen %.2f dB at %.1f dBm, short of 1 dB" [lindex $previous 1] [lindex $previous 0]]
+}
+
 # ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
@@ -155,14 +228,25 @@ proc twotone::run {code level args} {
     variable tone_high
     variable settle
     variable window
-    variable time_step
-    variable tolerances
     set name [format "twotone_%03d" [expr {round(-10 * $level)}]]
     set amplitude [source_amplitude $level 50.0]
     set stop [expr {$settle + $window}]
-    set body [join [list [bench::sources $code -steady 1] \
+    set columns [transient $code $name "two tones at $level dBm" [list \
         "vtone_low tone_mid 0 dc 0 sin(0 $amplitude $tone_low)" \
-        "vtone_high tone tone_mid dc 0 sin(0 $amplitude $tone_high)" \
+        "vtone_high tone tone_mid dc 0 sin(0 $amplitude $tone_high)"] $stop {*}$args]
+    return [levels [products [dict get $columns time] [dict get $columns v(rf_out)] \
+        $tone_low $tone_high $settle $stop] 50.0]
+}
+
+# Transient from the operating point at the code, the tone sources
+# driving rf_in through 50 ohm into a 50 ohm load; returns the columns
+# of NAME.raw, which hold v(rf_out)
+proc twotone::transient {code name title tones stop args} {
+    variable settle
+    variable time_step
+    variable tolerances
+    set body [join [list [bench::sources $code -steady 1] \
+        {*}$tones \
         "rsource tone rf_in 50" \
         "rload rf_out 0 50" \
         ".options $tolerances" \
@@ -173,13 +257,12 @@ proc twotone::run {code level args} {
         "write $name.raw v(rf_out)" \
         "rusage all" \
         ".endc"] \n]
-    ngspice::run $name [ngspice::deck "$name two tones at $level dBm" $body {*}$args]
+    ngspice::run $name [ngspice::deck "$name $title" $body {*}$args]
     set columns [ngspice::read_raw [file join [ngspice::environment SIGNOFF_DIR] $name.raw]]
     if {![dict exists $columns v(rf_out)]} {
         error "$name.raw holds no v(rf_out)"
     }
-    return [levels [products [dict get $columns time] [dict get $columns v(rf_out)] \
-        $tone_low $tone_high $settle $stop] 50.0]
+    return $columns
 }
 
 # The reference run and its steps: the runs as {input fund im3}, the
@@ -195,4 +278,44 @@ proc twotone::measure {code args} {
     lassign [lindex $runs 0] input fund im3
     set iip3 [intercept $input $fund $im3]
     return [list $runs $found $iip3 [expr {$iip3 + $fund - $input}]]
+}
+
+# Output of the amplifier for one tone at tone_low of a level from a
+# 50 ohm source into 50 ohm, from the operating point at the code, dBm
+proc twotone::tone {code level args} {
+    variable tone_low
+    variable settle
+    variable tone_window
+    if {$level > 0.0} {
+        error "single-tone level $level dBm is above 0 dBm"
+    }
+    set name [format "tone_%03d" [expr {round(-10 * $level)}]]
+    set stop [expr {$settle + $tone_window}]
+    set periods [expr {$tone_window * $tone_low}]
+    if {abs($periods - round($periods)) > 1e-6 * $periods} {
+        error "window of $tone_window s holds [format %.4f $periods] periods of the tone"
+    }
+    set columns [transient $code $name "one tone at $level dBm" [list \
+        "vtone tone 0 dc 0 sin(0 [source_amplitude $level 50.0] $tone_low)"] $stop {*}$args]
+    set amplitude [rf::tone_amplitude [dict get $columns time] [dict get $columns v(rf_out)] \
+        $tone_low $settle $stop]
+    return [dbm $amplitude 50.0]
+}
+
+# The linear run, then each compression level until the gain has
+# fallen 1 dB: the runs as {input output}, and the input and output at
+# 1 dB compression, dBm
+proc twotone::p1db {code args} {
+    variable linear_level
+    variable compression_levels
+    set runs [list [list $linear_level [tone $code $linear_level {*}$args]]]
+    set gain [expr {[lindex $runs 0 1] - $linear_level}]
+    foreach level $compression_levels {
+        set output [tone $code $level {*}$args]
+        lappend runs [list $level $output]
+        if {$gain - ($output - $level) >= 1.0} {
+            return [list $runs {*}[compression $runs]]
+        }
+    }
+    error "gain has not fallen 1 dB at [lindex $compression_levels end] dBm"
 }

@@ -138,4 +138,73 @@ test slopes-4 {steps out of order, garbled or missing fail} {
         [catch {twotone::slopes {{-25 -15 -55}}}]
 } {1 1 1}
 
+# ------------------------------------------------------------------
+# Gate swing
+# ------------------------------------------------------------------
+
+# Two tones of -25 dBm each from 50 ohm are 35.6 mV open circuit each
+set tone_amplitude [twotone::source_amplitude -25.0 50.0]
+
+test swing-1 {a gate of unit gain swings twice the tone amplitude} {
+    lassign [twotone::gate_swing -25.0 {g1a {1.0 1.0}}] gate swing
+    list $gate [near $swing [expr {2.0 * $tone_amplitude}]] [near $swing 0.0711312 1e-5]
+} {g1a 1 1}
+
+test swing-2 {twice the gain gives twice the swing, and the gains at the two tones add} {
+    lassign [twotone::gate_swing -25.0 {g1a {0.52 0.52}}] -> single
+    lassign [twotone::gate_swing -25.0 {g1a {1.04 1.04}}] -> double
+    lassign [twotone::gate_swing -25.0 {g1a {0.50 0.54}}] -> mixed
+    list [near $double [expr {2.0 * $single}]] [near $mixed $single]
+} {1 1}
+
+test swing-3 {the widest gate is found whichever comes first} {
+    list [lindex [twotone::gate_swing -25.0 {g1a {0.52 0.52} g2a {2.49 2.49}}] 0] \
+        [lindex [twotone::gate_swing -25.0 {g2a {2.49 2.49} g1a {0.52 0.52}}] 0]
+} {g2a g2a}
+
+test swing-4 {a missing tone, a negative or garbled gain and no gate fail} {
+    list [catch {twotone::gate_swing -25.0 {g1a {0.52}}}] [catch {twotone::gate_swing -25.0 {g1a {0.52 -0.5}}}] \
+        [catch {twotone::gate_swing -25.0 {g1a {0.52 x}}}] [catch {twotone::gate_swing -25.0 {}}] \
+        [catch {twotone::gate_swing abc {g1a {0.52 0.52}}}]
+} {1 1 1 1 1}
+
+# ------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------
+
+# 12 dB of gain that falls 0.25 dB for each dB of input over -20 dBm,
+# so 1 dB down at -16 dBm in and -5 dBm out
+proc compressed {input} {
+    return [expr {$input + 12.0 - 0.25 * max(0.0, $input + 20.0)}]
+}
+set tones [lmap input {-40.0 -19.0 -15.0} {list $input [compressed $input]}]
+
+test compression-1 {a known compression point is found} {
+    lassign [twotone::compression $tones] input output
+    list [near $input -16.0] [near $output -5.0]
+} {1 1}
+
+test compression-2 {levels raised by a factor of 2 in amplitude move the point by 6.02 dB} {
+    set shift [expr {20.0 * log10(2.0)}]
+    lassign [twotone::compression [lmap run $tones {lmap value $run {expr {$value + $shift}}}]] input output
+    list [near $input [expr {-16.0 + $shift}]] [near $output [expr {-5.0 + $shift}]]
+} {1 1}
+
+test compression-3 {runs in either order give one point} {
+    list [twotone::compression $tones] [twotone::compression [lreverse $tones]]
+} [list [twotone::compression $tones] [twotone::compression $tones]]
+
+test compression-4 {a point between the linear run and the first step is interpolated from zero} {
+    lassign [twotone::compression [list {-40.0 -28.0} [list -12.0 [compressed -12.0]]]] input
+    near $input [expr {-40.0 + 28.0 / 2.0}]
+} 1
+
+test compression-5 {one run, a repeated level, a garbled run and too little compression fail} {
+    list [catch {twotone::compression {{-40.0 -28.0}}}] \
+        [catch {twotone::compression [list {-40.0 -28.0} {-40.0 -28.0} [list -15.0 [compressed -15.0]]]}] \
+        [catch {twotone::compression [list {-40.0 -28.0} {-19.0}]}] \
+        [catch {twotone::compression [list {-40.0 -28.0} {-19.0 nan}]}] \
+        [catch {twotone::compression [lrange $tones 0 1]} message] [string match "*short of 1 dB" $message]
+} {1 1 1 1 1 1}
+
 cleanupTests
