@@ -73,12 +73,15 @@ scripts that write their own decks, and plain decks are run by signoff directly.
      - ``supply_settle_us``, ``enable_settle_us``, ``idle_ua``, ``float_ua``
    * - model
      - command
-     - trim, ``.sp`` of the transistors, block runs of each gain cell and of
-       bias_gen at the amplifier's bias, ``.sp`` of the behavioural model and
-       eight two-tone transients of the model at 4.00 and 4.02 GHz
+     - trim, ``.sp`` of the transistors, runs of bias_gen and of each gain
+       cell alone over code, supply and temperature, ``.sp`` of the
+       behavioural model at the trimmed code and at seven points it was not
+       fitted at, and eight two-tone transients of the model at 4.00 and
+       4.02 GHz
      - ``gain_error_db``, ``s21_4g_db``, ``transistor_s21_4g_db``,
        ``ripple_db``, ``s11_max_db``, ``s22_max_db``, ``iip3_dbm``,
-       ``oip3_dbm``, ``im3_slope_1db``, ``im3_slope_3db``, ``trim_code``
+       ``oip3_dbm``, ``im3_slope_1db``, ``im3_slope_3db``, ``trim_code``,
+       ``unfitted_error_db``, ``gate_swing_mv``
 
 The sparam bench gives ``gain_min_db`` and ``gain_max_db`` as the lowest and
 highest S21 from 0.5 to 8 GHz. ``delay_spread_ps`` is the greatest less the
@@ -198,19 +201,35 @@ AC ground, so that no test signal reaches nbias through the copies.
 the operating point of the AC run must carry the transient's supply current
 within 5 percent, or the bench fails.
 
-The model bench takes the operating point of the whole amplifier at the code
-and the corner, then simulates each gain cell type alone with ideal sources at
-the mean gate, drain and cascode voltages of its two instances. A DC sweep of
-the gate over 60 mV each side of the bias, in 2 mV steps, gives the cubic
-drain current fit. AC runs at 0.1 GHz and 8 GHz, with the gate and then the
-drain driven, give the Y-parameters. Cgd, gm and gds come from the 0.1 GHz
-point. The input and output branches (a capacitance with its series
-resistance) and the lag of the transconductance (a pole and a first-order
-all-pass) come from the 8 GHz point, where they are largest. bias_gen is run
-alone at the amplifier's supply for its supply current and the resistance of
-each output at 1 kHz. The parameters are written to ``model_cells.spice`` in
-the run folder, under the names of the transistor cells, so the model runs in
-the same top level, lines and coil models as the transistors.
+The model bench fits one parameter set from runs of the blocks alone at the
+corner, never from the amplifier's operating point. bias_gen is run at every
+code from 1.14 to 1.26 V in 30 mV steps at -40, -10, 27, 55 and 85 C, and vb1,
+vb2, vcas and the supply current are each fitted as a quadratic in code,
+supply and temperature about code 8, 1.2 V and 27 C. vcas is fitted where it
+stays 10 mV under the supply, and the card holds it there, because the
+generator clamps it at vdd. A run of the fit more than 10 mV from its point
+fails the bench. Each gain cell is run alone with its drain at 1.1 V at the
+same temperatures, its gate swept over the generator's range and 0.2 V each
+side at five cascode voltages. A quintic fitted over 0.2 V about each of
+seven biases gives the bias current, gm and the square and cubic terms, each
+fitted as a quadratic in gate bias, cascode voltage and temperature. AC runs
+at 0.1 and 8 GHz, with the gate and then the drain driven, at three gate and
+three cascode voltages, give the other branches as planes in the same
+variables: Cgd, gm and gds from the 0.1 GHz point, the input and output
+branches (a capacitance with its series resistance) and the lag of the
+transconductance (a pole and a first-order all-pass) from the 8 GHz point.
+The card is written to ``model_cells.spice`` in the run folder, under the
+names of the transistor cells, so the model runs in the same top level, lines
+and coil models as the transistors.
+
+The card is then run at the trimmed code and, one change at a time, at the
+code less and more 3, at 1.14 and 1.26 V and at -40 and 85 C; a code outside 0
+to 15, or a supply or temperature equal to the corner's own, is left out.
+``unfitted_error_db`` is the largest difference in S21 at 4 GHz over those
+points, which are written to ``unfitted.txt``. ``gate_swing_mv`` is the
+largest peak swing of two -25 dBm tones at the four gates, from an AC run of
+the transistors at 4.00 and 4.02 GHz, and the bench fails when it exceeds the
+0.2 V fit window.
 
 The two-tone runs drive the model from two series sine sources and 50 ohm into
 50 ohm. They start from the operating point, settle for 30 ns and are read over
@@ -218,7 +237,12 @@ the next 50 ns, which holds whole periods of the 20 MHz spacing. The steps are
 held at 1 ps with reltol 1e-6, and the amplitudes at 4.00, 4.02, 3.98 and
 4.04 GHz are read by a Fourier integral over that window
 (``scripts/twotone.tcl``). The intercept is taken at -25 dBm a tone, from the
-mean of the two tones and the stronger product. The runs at 1 dB and 3 dB
+mean of the two tones and the stronger product. The twotone review bench also
+runs one tone at 4 GHz (30 ns settle, 5 ns window, 1 ps steps) at -40 dBm and
+then from -19 dBm up in 3 dB steps until the gain has fallen 1 dB, and gives
+the input and output 1 dB compression points, ``p1db_in_dbm`` and
+``p1db_out_dbm``, interpolated between the runs and written to
+``compression.txt``. The runs at 1 dB and 3 dB
 below it must show the tones falling 1 dB/dB and the products 3 dB/dB, each
 within 10 percent, or the bench fails. The runs at -40 to -15 dBm are written to
 ``twotone.txt`` for the datasheet curve. ``tests/model.test`` and
@@ -314,8 +338,11 @@ ngspice runs, and the time of a deck grows with the load: the function bench
 at tt took 385.7 s beside ten other runs and 155.3 s beside one, with the same
 8268 points, and the table gives the second. The
 model's points are those of its eight two-tone runs on the model, at 1 ps
-steps. The sparam and noise benches run no transient, and the power bench
-runs at tt alone.
+steps, and its row is from ``make cards`` on revision 1fbcaa2, the model
+that follows code, supply and temperature. The sparam and noise benches run
+no transient, and the power bench runs at tt alone. The twotone review bench
+took 6903 s at tt on revision 1fbcaa2, 2658 s of it in the four one-tone
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -363,12 +390,12 @@ runs at tt alone.
      - 179.4
      - 4711
    * - model
-     - 135.7
-     - 710430
-     - 129.0
-     - 709711
-     - 130.7
-     - 706368
+     - 172.3
+     - 710448
+     - 170.9
+     - about 710,000
+     - 168.7
+     - about 710,000
 
 The runs chose trim code 10 at tt, 15 at ss_cold and 5 at ff_hot. The whole
 ``make check`` runs the three cell configurations, ``signoff/tma.toml`` (its

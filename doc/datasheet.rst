@@ -301,7 +301,9 @@ in the last column:
 - *margins over the crossings* is ``signoff sim
   build/crossings/crossings.toml margins`` at the 48 crossings at -40 and
   85 C, revision ecda392;
-- *curves* is ``make datasheet``, revision dc1bbc8.
+- *curves* is ``make datasheet``, revision dc1bbc8, but for the model's
+  two-tone curve, which is from the model bench and ``scripts/datasheet.tcl
+  twotone`` on revision 1fbcaa2.
 
 Every revision named here holds the circuits of 1c83adc.
 
@@ -973,26 +975,29 @@ capacitance at each end.
 The model is the amplifier's own top level, lines, coil and wire models and
 kit passives, with each gain cell and bias_gen replaced by a Verilog-A module
 (``model/``), compiled by OpenVAF (``make model``, into ``build/model/``).
-Each gain cell is a transconductor with a cubic drain current about its bias,
-a lag of one pole and one first-order all-pass, a gate capacitance with its
-series resistance, a gate to drain capacitance, and an output conductance and
-capacitance with its series resistance. bias_gen is three outputs at their
-bias voltages through their output resistances, and a supply current, all
-switched by en. The model holds the trim code that its parameters were taken
-at and does not read the trim pins.
+bias_gen reads the code from its trim pins and gives vb1, vb2, vcas and its
+supply current as quadratics in code, supply and temperature, with vcas held
+under the supply, each output through its output resistance and all switched
+by en. Each gain cell is a transconductor whose bias current, gm and square
+and cubic terms are quadratics in its gate bias (taken through a 1 us
+low-pass), its cascode voltage and temperature, with a lag of one pole and one
+first-order all-pass, a gate capacitance with its series resistance, a gate
+to drain capacitance, and an output conductance and capacitance with its
+series resistance, each a plane in the same variables.
 
-The model bench (``benches/model.tcl``) takes the parameters at the corner and
-code from block runs of the extracted cells at the amplifier's own bias, as
-"TMA2X2 benches", section 2 describes, and writes them into its run folder as
-``model_cells.spice``. ``make cards`` copies the sets of the three sign-off
-corners into ``model/cells_tt.spice``, ``model/cells_ss_cold.spice`` and
-``model/cells_ff_hot.spice``. The sets in ``model/`` are still those of the
-first release.
+The model bench (``benches/model.tcl``) fits one parameter set at each corner
+from runs of bias_gen and of each cell alone, never from the amplifier's
+operating point, as "TMA2X2 benches", section 2 describes, and writes it into
+its run folder as ``model_cells.spice``. ``make cards`` copies the sets of the
+three sign-off corners into ``model/cells_tt.spice``,
+``model/cells_ss_cold.spice`` and ``model/cells_ff_hot.spice`` (revision
+1fbcaa2).
 
-The table gives the parameters of the two gain cells at tt and code 10
-(``model_cells.spice`` of the model bench at tt, revision 1c83adc, fitted to
-the extracted cells). At the same point bias_gen held vb1 at 0.746 V, vb2 at
-0.741 V and vcas at 1.136 V through 153, 156 and 1271 ohm, and drew 2.25 mA.
+The table gives the cells' parameters at their expansion points at tt (drain
+at 1.1 V, vcas at 1.131 V, 27 C; ``model/cells_tt.spice``, fitted to the
+extracted cells). At code 8, 1.2 V and 27 C the card's bias_gen gives vb1 at
+0.737 V, vb2 at 0.732 V and vcas at 1.131 V through 158, 161 and 1247 ohm,
+and draws 2.14 mA.
 
 .. list-table::
    :header-rows: 1
@@ -1003,165 +1008,163 @@ the extracted cells). At the same point bias_gen held vb1 at 0.746 V, vb2 at
      - gain_cell_t1
      - gain_cell_t2
      - Unit
-   * - ``vgs0``
-     - Gate bias
-     - 0.746
-     - 0.741
-     - V
-   * - ``vds0``
-     - Drain bias
-     - 1.087
-     - 1.167
+   * - ``vg0``
+     - Gate bias of the expansion
+     - 0.737
+     - 0.732
      - V
    * - ``id0``
      - Drain current
-     - 6.28
-     - 3.14
+     - 5.94
+     - 2.97
      - mA
    * - ``gm1``
      - gm
-     - 38.6
-     - 19.9
+     - 37.6
+     - 19.3
      - mS
    * - ``gm2``
      - Second-order coefficient
-     - 54.4
-     - 32.1
+     - 56.4
+     - 32.8
      - mA/V^2
    * - ``gm3``
      - Third-order coefficient
-     - -101.8
-     - -30.3
+     - -96.5
+     - -28.2
      - mA/V^3
    * - ``tau_pole``
      - Pole of the lag
-     - 3.29
-     - 3.79
+     - 3.48
+     - 4.01
      - ps
    * - ``tau_pass``
      - All-pass of the lag
-     - 2.09
-     - 2.03
+     - 2.19
+     - 2.12
      - ps
    * - ``cin``
      - Gate capacitance
-     - 184.7
-     - 89.5
+     - 184.3
+     - 89.1
      - fF
    * - ``rin``
      - Its series resistance
-     - 6.57
-     - 12.84
+     - 6.93
+     - 13.52
      - ohm
    * - ``cgd``
      - Gate to drain capacitance
-     - 2.44
-     - 1.24
+     - 2.43
+     - 1.31
      - fF
    * - ``gds``
      - Output conductance
-     - 0.153
-     - 0.068
+     - 0.150
+     - 0.070
      - mS
    * - ``cout``
      - Output capacitance
-     - 95.6
-     - 73.7
+     - 95.4
+     - 74.4
      - fF
    * - ``rout``
      - Its series resistance
-     - 1.54
-     - 1.96
+     - 1.62
+     - 2.31
      - ohm
 
-The table gives the model's figures (model bench at tt, revision 1c83adc, and
-at the 48 crossings of ``make crossings``, revision 001bdc7, model).
+The table gives the model's figures at the three sign-off corners (``make
+cards``, revision 1fbcaa2, model against the extracted cells). The unfitted
+error is the largest difference from the transistors' S21 at 4 GHz at the
+trimmed code less and more 3, at 1.14 and 1.26 V and at -40 and 85 C, one
+change at a time, where the card was not fitted; a row of the project's own
+in ``signoff/tma.toml`` holds it to 0.5 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 8 32
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - Min
      - tt
-     - Max
+     - ss_cold
+     - ff_hot
      - Unit
-     - Run, source
-   * - abs(model S21 - transistor S21) at 4 GHz
-     - 0.006
-     - 0.024
-     - 0.062
+   * - abs(model S21 - transistor S21) at 4 GHz, trimmed code
+     - 0.015
+     - 0.076
+     - 0.044
      - dB
-     - tt model, crossings
+   * - Same, largest at the unfitted points
+     - 0.080
+     - 0.102
+     - 0.084
+     - dB
    * - Model S21 at 4 GHz
-     - 11.14
-     - 12.53
-     - 12.71
+     - 12.52
+     - 11.89
+     - 12.17
      - dB
-     - tt model, crossings
    * - Model ripple, 0.5 to 8 GHz
-     - 0.75
-     - 0.75
+     - 0.73
+     - 0.92
      - 1.50
      - dB
-     - tt model, crossings
    * - Model highest S11, 0.5 to 8 GHz
-     - -16.05
      - -14.10
-     - -10.86
+     - -12.89
+     - -14.79
      - dB
-     - tt model, crossings
    * - Model highest S22, 0.5 to 8 GHz
-     - -17.14
-     - -14.16
-     - -10.64
+     - -14.18
+     - -11.73
+     - -15.35
      - dB
-     - tt model, crossings
    * - IIP3 at 4 GHz, model
-     - -6.35
-     - -5.82
-     - -4.94
+     - -5.92
+     - -6.33
+     - -6.07
      - dBm
-     - tt model, crossings
    * - OIP3 at 4 GHz, model
-     - 4.99
-     - 6.44
-     - 7.23
+     - 6.32
+     - 5.26
+     - 5.79
      - dBm
-     - tt model, crossings
-   * - Fall of the products over the 3 dB step
-     - 2.982
-     - 2.993
-     - 3.000
-     - dB/dB
-     - tt model, crossings
+   * - Peak swing of two -25 dBm tones at the gates
+     - 177.3
+     - 166.0
+     - 175.1
+     - mV
 
-The model's S21 at 4 GHz lay 0.024 dB from the transistors' at tt, against
-the limit of 0.5 dB. Over the 48 crossings at the ends of the supply and
-temperature ranges the difference is 0.006 to 0.062 dB, largest at ss,
-1.14 V, 85 C with res bcs and cap wcs (model bench in ``make crossings``,
-revision 001bdc7, whose circuits are those of 1c83adc). The model refits its
-parameters at each crossing, so this shows the fit, not the model's reach
-away from the point where it was fitted. At tt the model's ripple,
-S11 and S22 lay within 0.04 dB of the transistors' (corners). IIP3 is a
-stretch row of the specification (-12 dBm or better) and gates nothing. The
-two-tone runs drive tones of equal level at 4.00 and 4.02 GHz from a 50 ohm
-source into 50 ohm and read the products at 3.98 and 4.04 GHz. The intercept
-is taken at -25 dBm a tone, and the runs at 1 dB and 3 dB below it must show
-the products falling 3 dB/dB. At tt they fell 2.992 and 2.993 dB/dB over the
-two steps.
+At tt the unfitted points give, against the transistors, 11.74 against
+11.74 dB at code 7, 13.21 against 13.18 dB at code 13, 12.38 against 12.30 dB
+at 1.14 V, 12.64 against 12.67 dB at 1.26 V, 12.40 against 12.35 dB at
+-40 C and 11.97 against 11.96 dB at 85 C (``unfitted.txt`` of the same runs).
+The largest error over the three corners, 0.102 dB, is at ss_cold and 85 C.
+The 48 crossings of ``make crossings`` ran the model of the first release
+(revision 001bdc7), which refitted at each crossing; it lay 0.006 to 0.062 dB
+from the transistors there ("TMA2X2 corner crossings"). The crossings have not
+run the present model.
+
+IIP3 is a stretch row of the specification (-12 dBm or better) and gates
+nothing. The two-tone runs drive tones of equal level at 4.00 and 4.02 GHz
+from a 50 ohm source into 50 ohm and read the products at 3.98 and 4.04 GHz.
+The intercept is taken at -25 dBm a tone, and the runs at 1 dB and 3 dB below
+it must show the products falling 3 dB/dB; at tt they fell 2.991 and
+2.993 dB/dB over the two steps.
 
 The same two-tone runs on the transistors (review bench twotone, ``signoff
-sim signoff/tma.toml twotone --corner tt`` on revision ecda392, extracted
+sim signoff/tma.toml twotone --corner tt``, revision 1fbcaa2, extracted
 cells, reltol 1e-5) gave an IIP3 of -5.95 dBm and an OIP3 of 6.27 dBm at tt,
 with the products falling 2.91 and 2.93 dB/dB over the two steps, so the
-model's IIP3 lies 0.13 dB above the transistors'. The three transistor runs
-took 72 minutes beside other jobs, so the bench is left out of CI.
+model's IIP3 lies 0.04 dB above the transistors'. The same bench gives the
+transistors' 1 dB compression point at 4 GHz: -14.69 dBm in and -3.19 dBm
+out. It took 116 minutes, so it is left out of CI.
 
 .. figure:: datasheet_twotone.png
 
    Two-tone output of the model at tt and the IIP3 construction (curves,
-   model bench, revision dc1bbc8, model)
+   model bench, revision 1fbcaa2, model)
 
 To use the model in a system simulation, load both compiled modules into
 ngspice (``osdi build/model/tma_gain_cell.osdi`` and ``osdi
@@ -1169,11 +1172,13 @@ build/model/tma_bias.osdi`` in ``.spiceinit``, or ``pre_osdi`` in the deck),
 include the kit's model libraries at the corner, one set of model cells,
 ``spice/tma2x2.spice`` and ``spice/external.spice``, instantiate ``tma2x2``
 with the pins of section 2, and hang an ``external_choke`` on each feed pin as
-section 4 gives. The cubic drain current is fitted over 60 mV either side of
-the gate bias, and outside that window it is an extrapolation. The intercept
-comes from runs at -25 dBm a tone and below, and the model's compression at
-higher levels was not compared with the transistors. The model has no noise
-and no start-up.
+section 4 gives. The drain current is fitted over 0.2 V either side of each
+gate bias, which holds two tones up to about -24 dBm each, or one tone up to
+about -18 dBm, at the tier-2 gates; above that, at the compression point for
+one, it is an extrapolation. A scratch run of the model at tt put its input
+1 dB compression point at -14.92 dBm, against -14.69 dBm for the
+transistors. The model holds over codes 0 to 15, 1.14 to 1.26 V and -40 to
+85 C at the corner that it was fitted at. It has no noise and no start-up.
 
 12. Sign-off
 ============
@@ -1250,11 +1255,11 @@ The following is not verified in this release.
 - The function, startup, model, power and margins benches ran at the 48
   crossings at -40 and 85 C only, not at 0, 27 and 55 C, where only the
   sparam bench ran.
-- The model's IIP3 is compared with the transistors' at tt only, and the
-  model's large-signal behaviour beyond -25 dBm a tone is not compared.
-- The model is fitted at each corner where it runs and has not been run at
-  any other trim code, supply or temperature, so its error away from the
-  point of its fit is not known.
+- The model's IIP3 and compression are compared with the transistors' at tt
+  only (compression in a scratch run), and the model is an extrapolation
+  beyond the 0.2 V window of its fit (section 11).
+- The model is judged at points it was not fitted at only at tt, ss_cold
+  and ff_hot; the crossings ran the model of the first release.
 - The eye, the line phases and gain equation, and the transistors' two-tone
   intercept are review benches run at tt only, and the gate resistance bench
   at tt and at the crossing of least gain only.

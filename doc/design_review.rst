@@ -68,6 +68,11 @@ from.
      - ``make sweep`` (sparam at tt from -40 to 85 C at the code trimmed at
        27 C)
      - ecda392
+   * - model
+     - ``make cards`` (the model bench at tt, ss_cold and ff_hot), and
+       ``signoff sim signoff/tma.toml twotone --corner tt`` for the
+       transistors' compression
+     - 1fbcaa2
    * - drawn core
      - ``signoff run signoff/tma_core.toml --release`` and ``signoff sim
        signoff/tma_core.toml tma_core --corner tt,ss_cold,ff_hot --at
@@ -142,12 +147,6 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
        same size as these margins.
      - more gain at ss, 1.14 V, 85 C (with H1); the drawn core with
        extracted resistance (G2, H5)
-   * - G4
-     - The model does not follow trim, supply or temperature away from the
-       point that it was fitted at.
-     - Open. The model bench meets its row at every corner where it runs
-       because it refits there.
-     - model from runs of bias_gen and of the cell alone
    * - H5
      - Magic extracts no inductance, and the wires between the cells are
        estimates.
@@ -746,9 +745,14 @@ judge something other than the design.
      - The model linearises the cells at the transistors' operating point,
        so it does not follow trim, supply or temperature.
      - medium
-     - None in this release.
-     - model bench at the sign-off corners and crossings
-     - Open, section 2.
+     - One parameter set a corner, fitted from runs of bias_gen and of each
+       cell alone over code, supply and temperature; the model bench runs
+       it at seven points it was not fitted at, and a row of the project's
+       own in ``signoff/tma.toml`` holds the error there to 0.5 dB.
+     - model bench at tt, ss_cold and ff_hot (``make cards``, revision
+       1fbcaa2)
+     - Closed at the sign-off corners: 0.080, 0.102 and 0.084 dB at the
+       unfitted points. The crossings ran the model of the first release.
 
 3.8 Cascade
 -----------

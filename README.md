@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice, and it takes its parameters from block simulations of the extracted cells at each corner. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. Drawing it found two parts of the benches' top level that can't be built as written, the supply damping rppd (under the kit's shortest rppd) and the cmim supply banks (together over the kit's MIM area per chip); the drawn core has buildable replacements, which the benches will take with it. `signoff/pending` holds four rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB, and three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings).
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice. One parameter set at each sign-off corner, fitted from runs of bias_gen and of each extracted cell alone, follows the trim code, the supply and the temperature, within 0.102 dB of the transistors' gain at 4 GHz at the points it was not fitted at. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. Drawing it found two parts of the benches' top level that can't be built as written, the supply damping rppd (under the kit's shortest rppd) and the cmim supply banks (together over the kit's MIM area per chip); the drawn core has buildable replacements, which the benches will take with it. `signoff/pending` holds four rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB, and three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings).
 
 ## 1. Block diagram
 
@@ -47,7 +47,7 @@ en and trim must be driven. A floating en leaves the amplifier off. Each feed pi
 
 ## 3. Results
 
-The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision ecda392 (the model bench on 1c83adc, the eye bench on dc1bbc8), and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
+The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over the three sign-off corners and the crossings of process, supply, temperature and passive corners: 120 crossings for the sparam bench (-40, 0, 27, 55 and 85 C) and 48 for the other benches (-40 and 85 C). The tt figures come from `signoff sim signoff/tma.toml BENCH --corner tt` on revision ecda392 (the eye bench on dc1bbc8), and the crossings from `make crossings` on revision 001bdc7, the power bench on revision 1c857f1, with the same circuits ("TMA2X2 corner crossings"). The model rows come from `make cards` on revision 1fbcaa2 at the three sign-off corners alone, because the crossings ran an earlier model. Every figure is from ngspice on the extracted layouts of all three leaf cells, with the coils' capacitance, the feed pins' pads, bond wires and external chokes, and the estimated resistance, inductance and capacitance of the wires between the cells, except the model rows. The trim procedure chose code 10 at tt.
 
 | Figure | tt | Worst (where) | Limit | Bench |
 |---|---|---|---|---|
@@ -64,8 +64,8 @@ The table gives the figures at tt, 1.2 V and 27 C, and the worst of each over th
 | Bias settled after the supply ramp | 0.56 us | 3.32 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
 | Bias settled after enable | 1.73 us | 3.50 us (ss, 1.14 V, -40 C, res bcs, cap wcs) | 5 us or less | startup |
 | Least Vds - Vdsat in the cells | 116.3 mV | 12.7 mV (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0 mV or more | function |
-| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.024 dB | 0.062 dB (ss, 1.14 V, 85 C, res bcs, cap wcs) | 0.5 dB or less | model |
-| IIP3 of the model at 4 GHz, stretch row | -5.82 dBm | -6.35 dBm (ff, 1.14 V, 85 C, res and cap wcs) | -12 dBm or better | model |
+| Model S21 minus transistor S21 at 4 GHz, magnitude | 0.015 dB | 0.076 dB (ss_cold); 0.102 dB at the points the card was not fitted at (ss_cold at 85 C) | 0.5 dB or less | model |
+| IIP3 of the model at 4 GHz, stretch row | -5.92 dBm | -6.33 dBm (ss_cold) | -12 dBm or better | model |
 | Group delay spread, 0.5 to 8 GHz | 57.8 ps | 73.7 ps (ff, 1.14 V, -40 C, res bcs, cap wcs) | aim 60 ps at tt | sparam |
 | Low -3 dB corner, from S21 at 4 GHz | 21.8 MHz | 27.7 MHz (ss, 1.26 V, 0 C, res and cap bcs) | | sparam |
 | Lowest S21, 0.5 to 8 GHz | 12.02 dB | 10.35 dB (ss, 1.14 V, 85 C, res and cap bcs) | aim 11 dB | sparam |
