@@ -784,7 +784,8 @@ The table gives the size of each drawn cell.
 The core (``layout/tma_core.tcl``) places the two gain cells of each tier and
 bias_gen and draws the line padding, the terminations with their banks and
 strap dampers, the rhigh gate resistors, Cc, C_in, C_out, the decoupling and
-the wires between them. It is 957.4 by 992.8 um, with the three coil bands
+the wires between them. It is 957.4 by 992.8 um (its GDS, revision 578c143),
+with the three coil bands
 left empty, and it is clean in DRC, matches its netlist in LVS and meets its
 own row (``signoff/tma_core.toml``, revision c510f9a). vdd, vcas and the
 damped supply bank are decoupled by thin-oxide nMOS, to keep the MIM area
@@ -1175,8 +1176,9 @@ with the pins of section 2, and hang an ``external_choke`` on each feed pin as
 section 4 gives. The drain current is fitted over 0.2 V either side of each
 gate bias, which holds two tones up to about -24 dBm each, or one tone up to
 about -18 dBm, at the tier-2 gates; above that, at the compression point for
-one, it is an extrapolation. A scratch run of the model at tt put its input
-1 dB compression point at -14.92 dBm, against -14.69 dBm for the
+one, it is an extrapolation. A scratch run of the model of revision 1fbcaa2 at
+tt, not kept in the repository, put its input 1 dB compression point at
+-14.92 dBm, against -14.69 dBm for the
 transistors. The model holds over codes 0 to 15, 1.14 to 1.26 V and -40 to
 85 C at the corner that it was fitted at. It has no noise and no start-up.
 

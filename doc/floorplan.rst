@@ -273,7 +273,8 @@ GDS of the two gain cells and bias_gen, places them, and draws the line
 padding, the terminations, the rhigh gate resistors, Cc, the port
 capacitors, the decoupling and the wires between them with the procedures of
 ``layout/core_parts.tcl``. Its netlist is ``spice/tma_core.spice``. The core is
-957.4 by 992.8 um (0.95 mm2) and holds 164,348 um2 of MIM. It is clean in the
+957.4 by 992.8 um (0.95 mm2) and holds 164,348 um2 of MIM (its GDS read in
+KLayout, revision 578c143; later revisions added no MIM). It is clean in the
 kit's DRC deck and matches its netlist in LVS (``signoff run
 signoff/tma_core.toml --release``, revision c510f9a). The amplifier's benches
 do not use it yet: they still simulate the leaf cells with the estimates of
@@ -400,8 +401,8 @@ resistance is not in the extracted core yet, except the 9.24 ohm rppd
 (``signoff/pending``, row core_wire_resistance).
 
 A scratch run put the extracted core in a top level with the coils, the
-branch inductances of section 4.1 and the three crossing leads (135 um of
-TopMetal2 each), and ran the sparam deck of the tt run at code 10 (revision
+branch inductances of section 4.1 and the three wires that cross the bands
+(135 um of TopMetal2 each), and ran the sparam deck of the tt run at code 10 (revision
 c510f9a, extracted core, not kept in the repository). It drew 21.1 mA, as
 the leaf cells do, but S21 was 12.20 dB at 0.5 GHz, 12.23 dB at 4 GHz and
 13.24 dB at 8 GHz, with a ripple of 1.49 dB, against 12.27, 12.50 and

@@ -203,25 +203,6 @@ proc draw_resistor {device name width length x y} {
 }
 
 # ------------------------------------------------------------------
-# Substrate tie
-# ------------------------------------------------------------------
-
-# pSD grows 0.03 um around the tap and must cover 0.25 um2 (pSD.k)
-proc draw_tap {x1 y1 x2 y2} {
-    set width  [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    if {$width < 0.36 - 1e-6 || $height < 0.36 - 1e-6 || ($width + 0.06) * ($height + 0.06) < 0.25 - 1e-6} {
-        error "tap of $width by $height um is under 0.36 um or 0.25 um2 of pSD"
-    }
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect m1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    if {$width >= 3.0 && $height >= 3.0} {
-        stack m1 m5 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    }
-}
-
-# ------------------------------------------------------------------
 # MOS capacitor array
 # ------------------------------------------------------------------
 # Thin-oxide NMOS units from the kit's generator, each in its own tap
