@@ -1187,12 +1187,13 @@ transistors. The model holds over codes 0 to 15, 1.14 to 1.26 V and -40 to
 
 ``make check`` runs ``signoff run --release`` on every configuration in
 ``signoff/``, and each ends SIGNOFF PASS in this release. ``signoff/pending``
-holds four rows of the project's own: the tone gain with the drawn gate
-resistance (section 13), which no configuration checks, and three parts of
-the drawn core that are not done (section 9.1). ``signoff/tma.toml``
-holds the locked rows of the specification at tt, ss_cold and ff_hot, ten
-mismatch samples at each with the code of the circuit without mismatch held,
-and the planted faults. The project's own configuration
+holds five rows of the project's own: the tone gain with the drawn gate
+resistance (section 13), which no configuration checks, three parts of the
+drawn core that are not done (section 9.1), and the present model at the
+crossings (section 11). ``signoff/tma.toml`` holds the locked rows of the
+specification at tt, ss_cold and ff_hot, ten mismatch samples at each with
+the code of the circuit without mismatch held, the planted faults, and the
+model's unfitted-point row of the project's own (section 11). The project's own configuration
 ``signoff/tma_range.toml`` keeps the crossings that once missed a row, seven
 corners at 1.2 V that pair temperature with the resistor corners, and two
 points at 0 C inside the temperature span, as rows of its own, with its

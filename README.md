@@ -2,7 +2,7 @@
 
 TMA2X2 is a 2x2 tapered matrix distributed amplifier, a hard IP gain block for the post-amplifier of an optical-link receiver. It is built in IHP SG13G2 with sg13_lv MOS on a 1.2 V supply and gives 12 dB of flat gain from 0.5 to 8 GHz between 50 ohm ports. Two tiers of two cascode gain cells share a 50 ohm input line, a tapered interstage line and a tapered output line, all lumped ladders of coils and cap_cmim. A constant-gm bias generator with a 4-bit current trim sets the gain, and the trim code is chosen once per process corner at 1.2 V and 27 C.
 
-This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice. One parameter set at each sign-off corner, fitted from runs of bias_gen and of each extracted cell alone, follows the trim code, the supply and the temperature, within 0.102 dB of the transistors' gain at 4 GHz at the points it was not fitted at. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. Drawing it found two parts of the benches' top level that can't be built as written, the supply damping rppd (under the kit's shortest rppd) and the cmim supply banks (together over the kit's MIM area per chip); the drawn core has buildable replacements, which the benches will take with it. `signoff/pending` holds four rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB, and three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings).
+This release is the whole amplifier at transistor level, closed over the specified supply and temperature range, with its behavioural model and its datasheet ("TMA2X2 datasheet"). The two gain cells and bias_gen are drawn in Magic, and every amplifier bench simulates the netlists extracted from their layouts. The levels above the cells are SPICE. Each line coil carries the capacitance to substrate of its TopMetal2 spiral, both feeds are external chokes behind pins of their own with their pads and bond wires in every bench, and every wire that carries RF current carries its resistance and inductance, estimated from a floorplan of the core ("TMA2X2 core floorplan"). The model is written in Verilog-A, compiled by OpenVAF and loaded into ngspice. One parameter set at each sign-off corner, fitted from runs of bias_gen and of each extracted cell alone, follows the trim code, the supply and the temperature, within 0.102 dB of the transistors' gain at 4 GHz at the points it was not fitted at. The whole core (cells, bias generator, line capacitors, terminations, gate resistors, port capacitors, decoupling and the wires between them) is drawn and signed off on its own, but the amplifier's benches do not use it yet. Drawing it found two parts of the benches' top level that can't be built as written, the supply damping rppd (under the kit's shortest rppd) and the cmim supply banks (together over the kit's MIM area per chip); the drawn core has buildable replacements, which the benches will take with it. `signoff/pending` holds five rows of the project's own: with the drawn gate resistance of the cells, which the signed-off benches leave out, the tone gain at the weakest crossing falls to 10.99 dB, under its floor of 11 dB; three parts of the drawn core are not done (the amplifier's benches on the extracted core, its wire resistance, and its crossings); and the crossings have not run the present model.
 
 ## 1. Block diagram
 
