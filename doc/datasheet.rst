@@ -144,11 +144,17 @@ supply must be decoupled at the far end of each choke. rf_in and rf_out are
 AC-coupled on the die and take the 50 ohm source and load directly.
 
 Each feed pin reaches its pad over 100 um of TopMetal2, and a bond wire takes
-it to the choke's land on the board. The bond wire and the land, which
-includes the choke's own capacitance at that end, form a series resonance
-across the pin node. The land must be at most 60 fF for each nH of bond wire,
-which keeps that resonance at about 20 GHz or above. The choke's impedance
-must stay high up to 20 GHz.
+it to the choke's land on the board. The pad, the bond wire and the land are
+part of the lines, because feed_mid is the interstage line's feed node and
+feed_out the output line's own node. The bond wire must be 1 nH and the land,
+which includes the choke's own capacitance at that end, 60 fF, because the
+lines are tuned with them. The two form a series resonance across the pin
+node at about 20 GHz. A shorter bond wire or a smaller land lifts the gain at
+4 GHz and at the top of the band. A 0.5 nH bond wire with no land or with a
+land of 30 fF, or a 1 nH bond wire with a land of 30 fF or less, fails the
+ripple limit at ff, 1.26 V, 27 C with bcs passives, and with no land the gain
+at 4 GHz also rises over 13 dB there. A larger land lowers the series
+resonance toward the band. The choke's impedance must stay high up to 20 GHz.
 
 The table gives each part on the way from a feed pin to the supply, and what
 every bench assumes of it (``spice/external.spice``).
@@ -167,10 +173,10 @@ every bench assumes of it (``spice/external.spice``).
      - 100 fF
      - 100 fF
    * - Bond wire
-     - 1 nH or less for each pin
+     - 1 nH for each pin
      - 1 nH and 0.1 ohm
    * - Land at the choke end
-     - 60 fF or less for each nH of bond wire
+     - 60 fF, the choke's own capacitance at that end included
      - 60 fF
    * - Choke
      - 1 uH, broadband, impedance high up to 20 GHz
@@ -1239,8 +1245,8 @@ The following is not verified in this release.
 - The amplifier's benches simulate the port capacitors, the decoupling banks
   and the wires between the cells as estimates ("TMA2X2 core floorplan",
   sections 2 and 3), not as the drawn core (section 9.1).
-- The external chokes' own self-resonance is not modelled, and no land above
-  60 fF, nor any bond wire other than 1 nH, is simulated.
+- The external chokes' own self-resonance is not modelled, and no bond wire
+  over 1 nH or land over 60 fF is simulated.
 - The coupling between the bond wires of rf_out and feed_out is not
   simulated.
 - The benches meet rf_in and rf_out with 50 ohm at the core's pins, without

@@ -183,10 +183,19 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
      - Not started: no cascade exists in this release.
      - bias nets of each matrix through resistors of their own
    * - P3
-     - The land and bond wire at each feed pin are fixed values.
-     - Only a land of 60 fF and a bond wire of 1 nH are simulated, and the
-       external chokes' own resonance is not modelled.
-     - a sweep of the land and bond wire
+     - The land and bond wire at each feed pin are part of the lines'
+       tuning.
+     - A shorter bond wire or a smaller land lifts the gain at 4 GHz and at
+       the top of the band. A 0.5 nH bond wire with no land or with a land
+       of 30 fF, or a 1 nH bond wire with a land of 30 fF or less, fails
+       the ripple limit at ff, 1.26 V, 27 C with bcs passives, and with no
+       land the gain at 4 GHz also rises over 13 dB there. With the 0.5 nH
+       bond wire and no land, a code trimmed with that part in place still
+       fails the ripple limit. "TMA2X2 datasheet", section 4, requires the
+       benches' part, a bond wire of 1 nH and a land of 60 fF. No bond wire over 1 nH or land over 60 fF is
+       simulated, and the external chokes' own resonance is not modelled.
+     - a tolerance on the bond wire and land, from a sweep of both at the
+       crossings
 
 3. Risks and their status
 =========================
@@ -454,10 +463,13 @@ The table lists the risks of parts that the first release could not build.
      - A bond wire that ends in an ideal choke makes a series LC with the
        land at the pin; 100 fF at feed_mid costs 0.9 dB at 4 GHz.
      - high
-     - Every bench carries a land of 60 fF at the choke end, which rings
-       with the bond wire at 20 GHz, and the datasheet states the limit.
+     - Every bench carries a bond wire of 1 nH and a land of 60 fF at the
+       choke end, which ring at 20 GHz, and the datasheet requires that
+       part.
      - every bench
-     - Open, section 2. No other land or bond wire is simulated.
+     - Open, section 2. A shorter bond wire or a smaller land lifts the
+       gain, and some such parts fail the ripple limit at ff, so the datasheet
+       requires the benches' part.
    * - P7
      - A 3 um TopMetal2 track gives a DC-resistance Q at 4 GHz of 5.9 to
        9.9, under the Q of 10 that the coil model assumes.
