@@ -144,17 +144,17 @@ supply must be decoupled at the far end of each choke. rf_in and rf_out are
 AC-coupled on the die and take the 50 ohm source and load directly.
 
 Each feed pin reaches its pad over 100 um of TopMetal2, and a bond wire takes
-it to the choke's land on the board. The pad, the bond wire and the land are
-part of the lines, because feed_mid is the interstage line's feed node and
-feed_out the output line's own node. The bond wire must be 1 nH and the land,
-which includes the choke's own capacitance at that end, 60 fF, because the
-lines are tuned with them. The two form a series resonance across the pin
-node at about 20 GHz. A shorter bond wire or a smaller land lifts the gain at
-4 GHz and at the top of the band. A 0.5 nH bond wire with no land or with a
-land of 30 fF, or a 1 nH bond wire with a land of 30 fF or less, fails the
-ripple limit at ff, 1.26 V, 27 C with bcs passives, and with no land the gain
-at 4 GHz also rises over 13 dB there. A larger land lowers the series
-resonance toward the band. The choke's impedance must stay high up to 20 GHz.
+it to the choke's land on the board. feed_mid is the interstage line's feed
+node and feed_out the output line's own node, so the pad, the bond wire and
+the land are part of the lines, which are tuned with them. The bond wire must
+be 1 nH and the land, which includes the choke's own capacitance at that end,
+60 fF. The two form a series resonance across the pin node at about 20 GHz. A
+shorter bond wire or a smaller land lifts the gain at 4 GHz and at the top of
+the band. A 0.5 nH bond wire with no land or with a land of 30 fF, or a 1 nH
+bond wire with a land of 30 fF or less, fails the ripple limit at ff, 1.26 V,
+27 C with bcs passives, and with no land the gain at 4 GHz also rises over 13
+dB there. A larger land lowers the series resonance toward the band. The
+choke's impedance must stay high up to 20 GHz.
 
 The table gives each part on the way from a feed pin to the supply, and what
 every bench assumes of it (``spice/external.spice``).

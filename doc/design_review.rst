@@ -185,15 +185,13 @@ The aims of H1 and G5 are the project's, not rows of the specification, so
    * - P3
      - The land and bond wire at each feed pin are part of the lines'
        tuning.
-     - A shorter bond wire or a smaller land lifts the gain at 4 GHz and at
-       the top of the band. A 0.5 nH bond wire with no land or with a land
-       of 30 fF, or a 1 nH bond wire with a land of 30 fF or less, fails
-       the ripple limit at ff, 1.26 V, 27 C with bcs passives, and with no
-       land the gain at 4 GHz also rises over 13 dB there. With the 0.5 nH
-       bond wire and no land, a code trimmed with that part in place still
-       fails the ripple limit. "TMA2X2 datasheet", section 4, requires the
-       benches' part, a bond wire of 1 nH and a land of 60 fF. No bond wire over 1 nH or land over 60 fF is
-       simulated, and the external chokes' own resonance is not modelled.
+     - A shorter bond wire or a smaller land fails the ripple limit at ff,
+       1.26 V, 27 C with bcs passives, in the cases that "TMA2X2
+       datasheet", section 4, names. A code trimmed with a 0.5 nH bond wire
+       and no land in place still fails it. The datasheet requires the
+       benches' part, a bond wire of 1 nH and a land of 60 fF. No bond wire
+       over 1 nH or land over 60 fF is simulated, and the external chokes'
+       own resonance is not modelled.
      - a tolerance on the bond wire and land, from a sweep of both at the
        crossings
 
@@ -467,9 +465,8 @@ The table lists the risks of parts that the first release could not build.
        choke end, which ring at 20 GHz, and the datasheet requires that
        part.
      - every bench
-     - Open, section 2. A shorter bond wire or a smaller land lifts the
-       gain, and some such parts fail the ripple limit at ff, so the datasheet
-       requires the benches' part.
+     - Open, section 2. Some shorter bond wires and smaller lands fail the
+       ripple limit, so the datasheet requires the benches' part.
    * - P7
      - A 3 um TopMetal2 track gives a DC-resistance Q at 4 GHz of 5.9 to
        9.9, under the Q of 10 that the coil model assumes.

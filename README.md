@@ -43,7 +43,7 @@ The IP has the following pins.
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
-en and trim must be driven. A floating en leaves the amplifier off. Each feed pin reaches its choke through a pad, a bond wire and a land at the choke end, which are part of the lines' tuning. The figures below need a bond wire of 1 nH and a land of 60 fF, as in every bench. A shorter bond wire or a smaller land lifts the gain at 4 GHz and at the top of the band, and some such parts fail the ripple limit ("TMA2X2 datasheet", section 4).
+en and trim must be driven. A floating en leaves the amplifier off. Each feed pin reaches its choke through a pad, a bond wire and a land at the choke end, which are part of the lines' tuning. The figures below need a bond wire of 1 nH and a land of 60 fF, as in every bench, and some shorter bond wires and smaller lands fail the ripple limit ("TMA2X2 datasheet", section 4).
 
 ## 3. Results
 
