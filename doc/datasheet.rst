@@ -152,8 +152,8 @@ be 1 nH and the land, which includes the choke's own capacitance at that end,
 shorter bond wire or a smaller land lifts the gain at 4 GHz and at the top of
 the band. A 0.5 nH bond wire with no land or with a land of 30 fF, or a 1 nH
 bond wire with a land of 30 fF or less, fails the ripple limit at ff, 1.26 V,
-27 C with bcs passives, and with no land the gain at 4 GHz also rises over 13
-dB there. A larger land lowers the series resonance toward the band. The
+27 C with bcs passives, and with no land the gain at 4 GHz also rises over
+13 dB there. A larger land lowers the series resonance toward the band. The
 choke's impedance must stay high up to 20 GHz.
 
 The table gives each part on the way from a feed pin to the supply, and what
