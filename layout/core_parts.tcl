@@ -297,9 +297,11 @@ proc draw_moscap {name columns rows x y} {
             rect m1 $ux $inner_low [expr {$ux + 0.5}] $inner_high
             rect m1 [expr {$ux + $pitch_x - 0.5}] $inner_low [expr {$ux + $pitch_x}] $inner_high
 
-            # sources and drains up to the vss strip
-            set sheet_low  [expr {$uy + 0.74}]
-            set sheet_high [expr {$uy + $pitch_y - 0.74}]
+            # sources and drains up to the vss strip. The sheet and the
+            # gate bars are both wider than 0.39 um, and Mn.e asks 0.24 um
+            # between such lines. The sheet ends 0.245 um from each bar.
+            set sheet_low  [expr {$uy + 0.76}]
+            set sheet_high [expr {$uy + $pitch_y - 0.76}]
             rect m2 [expr {$ux + 0.38}] $sheet_low [expr {$ux + $pitch_x - 0.38}] $sheet_high
             for {set k 0} {$k <= $nf} {incr k} {
                 set sx [expr {$ux + 0.51 + $k * $strip_pitch}]
