@@ -793,7 +793,7 @@ strap dampers, the rhigh gate resistors, Cc, C_in, C_out, the decoupling and
 the wires between them. It is 957.4 by 992.8 um (its GDS, revision 578c143),
 with the three coil bands
 left empty, and it is clean in DRC, matches its netlist in LVS and meets its
-own row (``signoff/tma_core.toml``, revision c510f9a). vdd, vcas and the
+own row (``signoff/tma_core.toml``, revision 66ddb28). vdd, vcas and the
 damped supply bank are decoupled by thin-oxide nMOS, to keep the MIM area
 under the deck's limit ("TMA2X2 core floorplan", section 4). The table
 gives its pins.
@@ -821,7 +821,7 @@ gives its pins.
 Its own row holds the real part of the impedance into the rg pin at 0.5 GHz
 to 52 to 73 ohm; the extracted core reads 62.2 ohm at tt and 54.9 to
 70.1 ohm over the three corners from -40 to 85 C (``signoff sim
-signoff/tma_core.toml tma_core``, revision c510f9a). The 9.24 ohm between
+signoff/tma_core.toml tma_core``, revision 66ddb28). The 9.24 ohm between
 Rg's bank and the vb1 bank is a drawn rppd, and the core is extracted with
 capacitance only, so the resistance of its wires is not in that figure. Three parts are not done and stand in ``signoff/pending``: the
 amplifier's benches on the extracted core, its wire resistance, and its

@@ -77,7 +77,7 @@ from.
      - ``signoff run signoff/tma_core.toml --release`` and ``signoff sim
        signoff/tma_core.toml tma_core --corner tt,ss_cold,ff_hot --at
        temp=-40,85``, the drawn core alone
-     - c510f9a
+     - 66ddb28
    * - core scratch run
      - the core extracted by ``signoff extract signoff/tma_core.toml
        tma_core`` in a scratch top level with the coils and the branch
@@ -90,7 +90,7 @@ ff_126_85_rb_cb, so the crossings give their figures as well. The weakest
 crossing is ss_114_85_rb_cw (ss, 1.14 V, 85 C, res bcs, cap wcs), where the
 gain at 4 GHz, the tone gain, the headroom and the noise figure are all at
 their worst. Revisions after 1c83adc changed benches, scripts and documents,
-never a circuit. The drawn core of revision c510f9a is signed off alone, and
+never a circuit. The drawn core of revision 66ddb28 is signed off alone, and
 no amplifier bench uses it yet.
 
 2. Open risks

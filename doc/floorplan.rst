@@ -276,7 +276,12 @@ capacitors, the decoupling and the wires between them with the procedures of
 957.4 by 992.8 um (0.95 mm2) and holds 164,348 um2 of MIM (its GDS read in
 KLayout, revision 578c143; later revisions added no MIM). It is clean in the
 kit's DRC deck and matches its netlist in LVS (``signoff run
-signoff/tma_core.toml --release``, revision c510f9a). The amplifier's benches
+signoff/tma_core.toml --release``, revision 66ddb28). The deck as installed
+gives no M2.e marker for two wide Metal2 lines 0.225 um apart, so the spaces
+of the MOS capacitors' sheets and gate bars were also measured against that
+rule's text in a scratch KLayout check, which finds none under 0.24 um in
+the core of revision 66ddb28 ("Metal2 sheets of the MOS capacitors too close
+to their gate bars"). The amplifier's benches
 do not use it yet: they still simulate the leaf cells with the estimates of
 sections 2 and 3 (``signoff/pending``, row core_in_amplifier).
 
