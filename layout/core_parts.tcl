@@ -244,8 +244,9 @@ proc draw_moscap {name columns rows x y} {
     set strip_low [expr {$bus_top + 1.64}]
     set y0        [expr {$strip_low + 0.86}]
     set y_end     [expr {$y0 + $rows * $pitch_y}]
-    set low       [expr {$y0 - 0.515}]
-    set high      [expr {$y_end + 0.515}]
+    set bar_half  0.515
+    set low       [expr {$y0 - $bar_half}]
+    set high      [expr {$y_end + $bar_half}]
     set top_low   [expr {$high + 0.5}]
     set top       [expr {$top_low + $moscap_bus}]
 
@@ -299,9 +300,9 @@ proc draw_moscap {name columns rows x y} {
 
             # sources and drains up to the vss strip. The sheet and the
             # gate bars are both wider than 0.39 um, and Mn.e asks 0.24 um
-            # between such lines. The sheet ends 0.245 um from each bar.
-            set sheet_low  [expr {$uy + 0.76}]
-            set sheet_high [expr {$uy + $pitch_y - 0.76}]
+            # between such lines: the sheet ends 0.245 um from each bar.
+            set sheet_low  [expr {$uy + $bar_half + 0.245}]
+            set sheet_high [expr {$uy + $pitch_y - $bar_half - 0.245}]
             rect m2 [expr {$ux + 0.38}] $sheet_low [expr {$ux + $pitch_x - 0.38}] $sheet_high
             for {set k 0} {$k <= $nf} {incr k} {
                 set sx [expr {$ux + 0.51 + $k * $strip_pitch}]
@@ -318,7 +319,7 @@ proc draw_moscap {name columns rows x y} {
 
     for {set row 0} {$row <= $rows} {incr row} {
         set ry [expr {$y0 + $row * $pitch_y}]
-        rect m2 [expr {$x0 - 0.5}] [expr {$ry - 0.515}] [expr {$x_end + 0.5}] [expr {$ry + 0.515}]
+        rect m2 [expr {$x0 - 0.5}] [expr {$ry - $bar_half}] [expr {$x_end + 0.5}] [expr {$ry + $bar_half}]
     }
 
     for {set column 0} {$column <= $columns} {incr column} {
